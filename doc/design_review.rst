@@ -1,0 +1,212 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    TIARS design review findings
+.. ------------------------------------------------------------------------------
+
+===================
+TIARS design review
+===================
+
+The plan of the DAC was reviewed before any design work, by reviewers who
+had only the requirements and the plan, and the plan was then fixed.
+Findings R10 and R11 come from a second round on the revised bias scheme.
+Each finding is listed with its failing case, its severity, the fix or the
+reason for none, and the test or run that covers it.
+
+1. Findings of the review
+=========================
+
+The table below lists the eleven findings of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - At ss -40 C with res high and R of 500 kOhm nominal (680 kOhm with the
+       stated temperature coefficient), the bottom mirror device sits at Vsd
+       0.127 V against a vdsat of 0.398 V. sigma_u then grows from 0.57 % to
+       1.92 %, and level 8 reaches 6.1 % (magnitude of the mean plus 3 sigma).
+       The margin is -0.02 V even at tt.
+     - high
+     - Cutting R to about 150 kOhm nominal closes the cold end (+0.11 V at
+       ss -40 C with 203 kOhm). A later probe put the cascode at about 0.05 V
+       at ff 125 C with R of 100 kOhm and Vout 0.9 V, so one fixed R may not
+       serve both ends. The resistor is replaced by a self-biased cascode, a
+       pfet_01v8 of W 1 um and L 0.2 um with its gate on VBP, which tracks the
+       mirror over process and temperature. The drain-side mirror margin is
+       +0.175 V at tt, +0.093 V at ss -40 C and +0.251 V at ff 125 C, the
+       cascode is saturated at Vout 0.9 V at all three corners, and sigma_u is
+       0.564 % over 200 seeds (the architecture, section 2.4).
+     - Now, benches/unit.sp prints the margin of the drain-side mirror device
+       over vdsat and the cascode margin at Vout 0.9 V for one unit. The
+       compliance and bias benches of the DAC, which print each device's margin
+       at each corner, are not run yet and come with the DAC schematic and
+       layout.
+   * - R2
+     - A res_xhigh_po of 0.35 um x 68 um at 1 uA reads 501 kOhm at -40 C,
+       27 C and 125 C, whereas the model's stated tc1 and tc2 give 586 kOhm
+       and 390 kOhm. A corner bench therefore sees only the sheet corners
+       (426 kOhm to 576 kOhm) in place of 334 kOhm to 678 kOhm.
+     - high
+     - Any bench that depends on R forces it to both ends of the stated span,
+       and the datasheet states the gap in the model. After the R1 fix the DAC
+       has no resistor, and the rule applies to the calibration study and the
+       later reference.
+     - Not run yet. The characterisation bench of the res_xhigh_po segment
+       (R at three temperatures against a hand calculation from the stated
+       coefficients) comes with the tiars_rxhp_seg cell. The crossing study
+       comes after the DAC benches.
+   * - R3
+     - At ss -40 C, level 8 and Vout 0.9 V, a switch at the output end, with
+       its gate at 0 V and body at VDD, needs its source near 1.15 V to pass
+       100 nA. This leaves at most 0.59 V for the mirror stack and cascode,
+       which need about 0.57 V.
+     - high
+     - The switch is placed between the mirror stack and the cascode, where it
+       runs in deep triode with about 5 mV across it.
+     - Now, benches/unit.sp prints the compliance of one unit over Vout 0.1 V
+       to 0.9 V and the cascode margin at Vout 0.9 V. The compliance bench of
+       the DAC at ss -40 C and the cascode margin from its bias bench are not
+       run yet and come with the DAC benches.
+   * - R4
+     - At tt with R of 500 kOhm, a single reference cascode of W 10 um falls
+       in another model bin and sets the reference mirror drain 44 mV above
+       those of the units (64 mV at ff 125 C). I(0) is then 102.4 nA at tt
+       and 110.7 nA at ss -40 C, and level 0 into 9 MOhm rises above 0.9 V.
+     - medium
+     - The reference is built from ten complete unit cells with their switches
+       on. The drains then agree within 4 mV and I(0) is 99.9 nA. With the
+       self-biased cascode the outputs of the reference units are strapped to
+       IREF, and I(0) is 100.0 nA at tt, ss -40 C and ff 125 C.
+     - Not run yet. The levels bench, which prints I(0) and the gain from IREF
+       to I(0) at each corner, and LVS of the reference strap come with the DAC
+       schematic, layout and levels bench.
+   * - R5
+     - At ss -40 C with res high and 680 kOhm, V(IREF) is 0.202 V, and
+       0.077 V at 1.62 V supply. Both are below the 0.25 V floor.
+     - medium
+     - The IREF floor in the datasheet is taken from the worst crossing of the
+       bias bench. The R1 fix lifts V(IREF) to 0.326 V at ss -40 C, and to
+       0.146 V at 1.62 V supply, which the crossing study records.
+     - Not run yet. The bias bench, which prints V(IREF) at each corner and
+       crossing, comes with the DAC benches, and the crossing study follows it.
+   * - R6
+     - The direct measurement uses one 10 pF capacitor and a fixed window.
+       Level 8 may ramp only 0.8 V, so level 0 ramps 3.1 mV, and 0.2 % of
+       that is 6 uV, far below the default tolerance of ngspice. The 255 drains
+       add 57 fF, which is an error of 0.57 %.
+     - medium
+     - Each level ramps between two thresholds about 0.5 V apart, into 100 pF
+       or more or with C_OUT from an AC run added, with tight reltol and vntol
+       and a first check against an ideal source. The capacitor was later
+       scaled with the level (finding R10).
+     - Not run yet. The test of the spec script against the direct measurement
+       at each level, within 0.2 %, comes with the levels and levels_direct
+       benches and the spec script.
+   * - R7
+     - At ff 85 C with EN low and Vout 0.9 V, one off switch reads 0.95 pA
+       with gmin 1e-12 S, against 53 fA with 1e-15 S. The 254 off units add
+       0.33 nA to level 0, which moves the level-8 ratio from -0.39 % to
+       -0.72 %.
+     - medium
+     - Each bench sets gmin to 1e-15 S or lower.
+     - Now, gmin is 1e-15 S in every bench that exists (benches/unit.sp). A
+       leakage case showing that the reading does not move when gmin is
+       lowered further is not run yet and comes with the leakage bench.
+   * - R8
+     - With sigma_u of 0.75 % the expected level-8 figure is 2.64 % with a
+       standard error of 0.28 %, so about one fixed-seed draw in ten misses
+       3 %. The 40-seed probe table also ranked 16.8 um2 ahead of 23.8 um2,
+       which is against the scaling of the kit.
+     - medium
+     - sigma_u is bounded at 0.63 % and is estimated with 200 seeds or more.
+       W 0.5 um with L 2 x 20 um gives 0.61 % over 200 seeds.
+     - Now, ``make mc-unit RUNS=200`` estimates sigma_u of the extracted unit
+       against the 0.63 % bound (doc/unit.md). ``make mc RUNS=200`` on the
+       extracted DAC, reported in the datasheet, and a repeat of the ratio rows
+       with a new seed are not run yet and come with the DAC layout and the
+       Monte Carlo bench.
+   * - R9
+     - A straight stack of 42.9 um at 1.4 um pitch, placed in 3 rows of 91,
+       needs 192 ring sites (11,520 um2) and a box of 31,400 um2, which is
+       more than the 30000 um2 that the specification allows.
+     - medium
+     - The mirror is folded into two strips, for a site of about 2.6 um x
+       22.5 um, in an array of 8 x 34. This needs 88 ring sites and about
+       24,500 um2.
+     - The unit cell with the folded mirror exists now. The area row on the
+       whole DAC is not run yet and comes with the DAC layout.
+   * - R10
+     - At tt 27 C the planned direct measurement ramps 100 pF from 0.2 V to
+       0.7 V. The 255 cascodes place about 29 fF between OUT and VBP, a node of
+       about 240 kOhm and 42 pF (10 us), so each unit that is on loses current
+       during the ramp. Level 8 reads 25.423 uA against 25.499 uA from .op
+       (-0.30 %), and level 7 is off by -0.23 %. An added 0.1 pF of strap
+       coupling gives -0.93 %, and 0.3 pF gives -2.17 % and stretches the 3 to
+       0 step from 28 us to 50 us.
+     - high
+     - The capacitor scales with the level (about 40 pF x 2^k) so that each
+       ramp lasts 200 us or more, and C_OUT comes from an AC run at 1 MHz or
+       above (0.007 % left by hand calculation). A VDD shield runs between VBP
+       and OUT in the layout. The VBC pin of the unit allows a filtered copy of
+       VBP for the output cascodes if the extracted coupling calls for it.
+     - Now, the unit carries a metal 1 VDD shield between the mirror gates and
+       the metal 2 stripes above them, and its extracted wiring puts 11 aF
+       between OUT and VBP (pex of tiars_unit_cs in ``make signoff``). The
+       agreement test at each level and the extracted
+       OUT-to-VBP capacitance printed by the bias bench are not run yet and
+       come with the levels_direct and bias benches and the DAC layout.
+   * - R11
+     - At level 0 and ff 125 C, the 254 off units keep their cascodes on, so
+       the junction leakage of each switch drain and cascode source (18.8 pA)
+       reaches OUT next to the 11.5 pA of the cascode drain, 31.2 pA per off
+       unit. Level 0 reads 107.9 nA and the level-8 ratio is -7.7 %. No
+       binding row sees it, because the ratio rows run at tt and the leakage
+       row runs with EN low at ff 85 C (0.30 nA). A longer or hvt switch does
+       not help.
+     - medium
+     - The switch drain and cascode source share one uncontacted diffusion, the
+       OUT junction is kept small, a project stretch row prints level 0 and the
+       ratios at ff 125 C, and the datasheet states the error. Tying the
+       cascode gates of off units to VDD would close the path fully and is kept
+       as a later option.
+     - Now, the unit layout merges the switch drain and cascode source into one
+       uncontacted diffusion and keeps the OUT junction at 1 um x 0.265 um. The
+       hot stretch row is not run yet and comes with the hot bench of the DAC.
+
+2. Finding from a later reading
+===============================
+
+One further case was found on a later reading of the plan, with no
+simulation run for it. The centroid check can pass while the wired segments
+are one-sided, and the table below lists it in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - C1
+     - cc_array writes the segment into each instance name, and the strap
+       tiler wires the gate lines separately. A check that groups units by
+       instance name passes a strap fault that walks the 191 S7 and S8 sites in
+       scan order and wires the first 127 to G8 and the last 64 to G7. The
+       names stay symmetric, LVS passes because all units are identical and the
+       counts are right, and extraction sees no gradient, so each ratio row
+       passes. On silicon, level 7 then takes the whole process gradient.
+     - high
+     - The centroid check takes the segment of each unit from the extracted
+       net on its switch gate, not from its instance name. The strap fault is
+       added as a planted case that the centroid check must fail.
+     - Not built yet. The centroid check and the strap tiler come later. The
+       rule and the case stand in their rows of the open-items list
+       (signoff/pending), tiars:check:centroid and tiars:tiler:straps.

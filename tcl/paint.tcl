@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------------------
+# paint.tcl    Magic painting in microns
+# ------------------------------------------------------------------------------
+
+namespace eval paint {
+    namespace export rect pin drc_errors
+    variable scale 200
+}
+
+proc paint::units {value} {
+    variable scale
+    set units [expr {round($value * $scale)}]
+    if {abs($units - $value * $scale) > 1e-6} {
+        error "paint: $value um is off the 0.005 um grid"
+    }
+    return $units
+}
+
+proc paint::area {x1 y1 x2 y2} {
+    foreach value [list $x1 $y1 $x2 $y2] {
+        units $value
+    }
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+proc paint::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "paint: empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc paint::pin {name layer x1 y1 x2 y2 {port ""}} {
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+    if {$port ne ""} {
+        port make $port
+    }
+}
+
+# DRC errors as {rule {x1 y1 x2 y2} ...} in microns
+proc paint::drc_errors {} {
+    variable scale
+    drc catchup
+    set result {}
+    foreach {rule boxes} [drc listall why] {
+        foreach area $boxes {
+            set um {}
+            foreach value $area {
+                lappend um [expr {double($value) / $scale}]
+            }
+            lappend result $rule $um
+        }
+    }
+    return $result
+}

@@ -1,0 +1,57 @@
+<!-- ------------------------------------------------------------------------------
+     README.md    TIARS overview, tools and commands
+     ------------------------------------------------------------------------------ -->
+
+# TIARS
+
+TIARS (Tiled Interface Arrays for Resistive Sensors) is a library of matched layout primitives for SKY130 (sky130A) and the sensor-excitation current DAC that is built from it. The DAC forces a known current of 100 nA x 2^k (k = 0..8) into a chemiresistor of 10 kOhm to 9 MOhm, and the voltage across the sensor is digitised by the sensor node.
+
+Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The first cells are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy). Their characterisation is in doc/unit.md and the design review of the plan is in doc/design_review.rst.
+
+## 1. Tools
+
+The project needs the tools below on PATH and the sky130A kit under PDK_ROOT. `make` stops with a message that names a missing tool or kit.
+
+| Tool | Version | Use |
+|---|---|---|
+| Magic | 8.3 | layout generators, extraction |
+| netgen | 1.5 | LVS, through signoff |
+| ngspice | 45 | benches and Monte Carlo |
+| KLayout | 0.30 | DRC, through signoff |
+| signoff | 1.6 | the project's sign-off |
+| tclsh | 8.6 | scripts and tests |
+| sky130A | under PDK_ROOT | models (libs.tech/combined/sky130.lib.spice) and Magic technology |
+
+The sign-off is the machine's `signoff` command, configured in signoff/idac.toml, which includes the locked specification signoff/idac.limits.toml. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the open-items list signoff/pending, which is printed by CI.
+
+## 2. Commands
+
+Two commands set up and run everything on a fresh machine with the tools above.
+
+```
+make          # build every layout and netlist from source, then signoff run signoff/idac.toml
+make test     # the project's own tests, ending with 'N passed, N failed'
+```
+
+The other targets are listed below.
+
+| Target | Result |
+|---|---|
+| `make layout` | cells/*.tcl generated into build/mag/*.mag |
+| `make views` | build/mag/*.mag copied to cells/, to be committed; signoff compares the two |
+| `make extract` | extracted netlists in build/extracted/ |
+| `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
+
+## 3. Repository
+
+The folders are laid out as below.
+
+| Folder | Content |
+|---|---|
+| cells/ | leaf cell generators (.tcl), generated layouts (.mag) and schematics (.spice) |
+| tcl/ | shared Magic procedures |
+| benches/ | ngspice decks |
+| scripts/ | Monte Carlo script and its library |
+| signoff/ | idac.toml, the locked idac.limits.toml, pending |
+| doc/ | unit report, design review |
+| tests/ | test runner, cases/ (own inputs), faults/ (planted test bugs) |

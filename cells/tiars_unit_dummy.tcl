@@ -8,5 +8,4 @@ load tiars_unit_dummy -silent
 unit_site::devices
 unit_site::wiring
 unit_site::tie_off
-unit_site::inner_labels
 unit_site::port_labels {VDD}

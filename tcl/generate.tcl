@@ -5,6 +5,9 @@
 drc off
 set cell $env(TIARS_CELL)
 set script [file join $env(TIARS_ROOT) cells $cell.tcl]
+
+# The generator's load would read an old .mag here and paint over it.
+file delete -force $cell.mag
 if {[catch {source $script} message]} {
     puts stderr "generate: $cell: $message"
     exit 1

@@ -16,11 +16,10 @@ proc paint::units {value} {
     return $units
 }
 
+# Magic truncates a value given in um, so 22.205um can land one unit low.
+# Pass rounded internal units instead.
 proc paint::area {x1 y1 x2 y2} {
-    foreach value [list $x1 $y1 $x2 $y2] {
-        units $value
-    }
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    box values [units $x1]i [units $y1]i [units $x2]i [units $y2]i
 }
 
 proc paint::rect {layer x1 y1 x2 y2} {

@@ -80,3 +80,19 @@ test generate_missing_cell_fails {
     expect {$code != 0} "generator for a missing cell exited 0"
     expect {![file exists [file join $folder tiars_no_such_cell.mag]]}
 }
+
+# an old .mag in the build folder must not survive into the new one
+test generate_ignores_old_view {
+    set folder [file join $::root build tests generate_stale]
+    file delete -force $folder
+    file mkdir $folder
+    set file [open [file join $folder tiars_unit_cs.mag] w]
+    puts $file "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\n<< metal5 >>\nrect 0 0 400 400\n<< end >>"
+    close $file
+    lassign [generate $::root tiars_unit_cs $folder] code output
+    expect {$code == 0} $output
+    set file [open [file join $folder tiars_unit_cs.mag] r]
+    set text [read $file]
+    close $file
+    expect {[string first "<< metal5 >>" $text] < 0} "the old view's metal 5 survived"
+}

@@ -17,11 +17,11 @@ The devices are listed below.
 | Switch | pfet_01v8 W 0.42 um, L 0.5 um | c G b VDD |
 | Cascode | pfet_01v8 W 1 um, L 0.2 um | OUT VBC c VDD |
 
-The dummy tiars_unit_dummy has the same devices, outline and front-end layers, with every gate and both ends of the stack on VDD.
+The dummy tiars_unit_dummy has the same devices, outline and front-end layers, with every terminal on VDD. Its inner nodes m, b and c carry a contact each, which the unit does not have. Left floating, those nodes hold only junction leakage, and ngspice did not converge at ss -40 C and 1.62 V with gmin at 1e-15 S (the unit's current then read 90 nA and its compliance 33 %).
 
 ## 2. Layout
 
-The site is 2.60 um x 22.575 um (58.7 um2). Five metal 2 stripes run up the cell and stop 0.07 um short of its top and bottom edges, so that stacked units stay apart and the strap tiler can join each stripe to a metal 3 line with a via. A metal 1 plate on VDD lies between the mirror gates and the stripes, to keep OUT and the gate lines off VBP. Each cell carries its own n-well tap at mid height, because the strips are 20 um long and every p+ region must lie within 15 um of a tap.
+The site is 2.60 um x 22.65 um (58.9 um2). Five metal 2 stripes run up the cell and stop 0.07 um short of its top and bottom edges, so that stacked units stay apart and the strap tiler can join each stripe to a metal 3 line with a via. A metal 1 plate on VDD lies between the mirror gates and the stripes, to keep OUT and the gate lines off VBP. Each cell carries its own n-well tap at mid height, because the strips are 20 um long and every p+ region must lie within 15 um of a tap.
 
 The pins are placed as below, from left to right.
 
@@ -33,11 +33,11 @@ The pins are placed as below, from left to right.
 | VDD | 1.68 to 1.96 | supply, sources, n-well |
 | VBP | 2.20 to 2.48 | mirror gates |
 
-In the dummy every stripe is joined to VDD by a metal 2 bar along the top. The layouts are written by cells/tiars_unit_cs.tcl and cells/tiars_unit_dummy.tcl through the shared procedures in tcl/unit_site.tcl, so the two sites cannot drift apart.
+In the dummy every stripe is joined to VDD by a metal 2 bar along the top, and the inner nodes reach VDD through the shield and the G stripe. The layouts are written by cells/tiars_unit_cs.tcl and cells/tiars_unit_dummy.tcl through the shared procedures in tcl/unit_site.tcl, so the two sites cannot drift apart.
 
 ## 3. Sign-off
 
-Both cells pass DRC (the kit's KLayout deck and Magic's full rules), LVS with device sizes and extraction in `make signoff`, which ends SIGNOFF OPEN because the DAC rows are not built yet. The extracted wiring is 29.4 fF in the unit and 11.0 fF in the dummy, of which 11 aF lies between OUT and VBP.
+Both cells pass DRC (the kit's KLayout deck and Magic's full rules), LVS with device sizes and extraction in `make signoff`, which ends SIGNOFF OPEN because the DAC rows are not built yet. The extracted wiring is 29.5 fF in the unit and 11.1 fF in the dummy. Of the unit's wiring, 9 aF lies between OUT and VBP.
 
 ## 4. Unit bench
 
@@ -58,7 +58,24 @@ The relative mismatch of one unit, sigma_u, is taken from the ratio of the two p
 
 | Run | Seeds | sigma_u (%) | Bound |
 |---|---|---|---|
-| `make mc-unit RUNS=200` | 1 to 200 | 0.548 | met |
-| `make signoff`, row unit_mismatch | 40 samples of signoff | 0.535 | met |
+| `make mc-unit RUNS=200` | 1 to 200 | 0.549 | met |
+| `make signoff`, row unit_mismatch | 40 samples of signoff | 0.536 | met |
 
-The hand figure is gm/Id of the mirror stack times its threshold spread. Each device has 5.856 mV um / sqrt(0.5 um x 20 um) = 1.852 mV, and the stack sees the mean of the two thresholds, 1.309 mV. With gm/Id of 3.983 /V from `make mc-unit` (a 2 mV step of the probe unit's gate at tt) this gives 0.522 %, 5 % below the simulated 0.548 %. The test suite checks that the two agree within 25 %, and that gm/Id agrees within 5 % with a second simulation from the reference branch (3.995 /V, printed by `make test`).
+The hand figure is gm/Id of the mirror stack times its threshold spread. Each device has 5.856 mV um / sqrt(0.5 um x 20 um) = 1.852 mV, and the stack sees the mean of the two thresholds, 1.309 mV. With gm/Id of 3.983 /V from `make mc-unit` (a 2 mV step of the probe unit's gate at tt) this gives 0.522 %, 5 % below the simulated 0.549 %. The test suite checks that the two agree within 25 %, and that gm/Id agrees within 5 % with a second simulation from the reference branch (3.995 /V, printed by `make test`).
+
+## 6. Corner crossings
+
+The unit bench was run once outside CI at the crossings in studies/unit_crossings.toml, with `signoff sim studies/unit_crossings.toml unit --corner NAME` on the layout of this commit. The unit has no resistor or capacitor of its own, so the res and cap corners only move the kit's parasitic models. The results are listed below.
+
+| Crossing | Supply (V) | Unit current (nA) | VBP (V) | Compliance (%) | Mirror margin (V) | Cascode margin (V) |
+|---|---|---|---|---|---|---|
+| ss, -40 C, res and cap low | 1.62 | 99.962 | 0.146 | 0.102 | 0.061 | 0.190 |
+| ff, 125 C, res and cap high | 1.62 | 99.995 | 0.319 | 0.055 | 0.181 | -0.046 |
+| fs, -40 C | 1.62 | 99.987 | 0.214 | 0.041 | 0.144 | 0.142 |
+| fs, 125 C | 1.62 | 99.996 | 0.329 | 0.072 | 0.179 | -0.063 |
+| sf, -40 C | 1.62 | 99.963 | 0.113 | 0.096 | 0.055 | 0.211 |
+| sf, 125 C | 1.62 | 99.991 | 0.227 | 0.055 | 0.132 | -0.027 |
+| ss, -40 C | 1.98 | 100.000 | 0.506 | 0.079 | 0.094 | 0.541 |
+| ff, 125 C | 1.98 | 100.000 | 0.679 | 0.021 | 0.246 | 0.269 |
+
+At 1.62 V and 125 C the cascode leaves saturation at Vout 0.9 V in every process corner, while the compliance stays at 0.072 % or less because the mirror stays saturated. The case is kept as the stretch row unit_cascode_margin_1v62 (ff 125 C at 1.62 V), which is printed as missed, and the row unit_compliance_1v62 holds the compliance at 1.62 V at both extremes. No binding corner runs below 1.8 V. The lowest VBP, 0.113 V at sf -40 C and 1.62 V, is the floor that an external reference sink would have to work down to at that supply.

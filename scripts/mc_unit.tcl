@@ -49,7 +49,9 @@ if {[catch {
     if {![file readable $unit]} {
         error "mc: no extracted unit netlist at $unit (run make extract)"
     }
-    file delete -force $out
+    file mkdir $out
+    file delete -force {*}[glob -nocomplain -directory $out worker_*] \
+        [file join $out gmid] [file join $out samples.csv] [file join $out summary.txt]
     set last [expr {${-first} + ${-runs} - 1}]
 
     # mismatch samples, one seed slice a worker

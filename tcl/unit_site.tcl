@@ -29,7 +29,7 @@ proc unit_site::devices {} {
     variable height
 
     # well over the whole site
-    rect nwell             0       0 $width $height
+    rect nwell 0 0 $width $height
 
     # mirror strips, joined at the bottom (node m)
     rect pdiff          0.59    0.18   1.86    0.43
@@ -66,7 +66,7 @@ proc unit_site::stack {x1 y1 x2 y2 stripe_x1 stripe_x2} {
     set via_x1 [expr {($stripe_x1 + $stripe_x2) / 2.0 - 0.13}]
     set via_x2 [expr {$via_x1 + 0.26}]
     set y_mid  [expr {($y1 + $y2) / 2.0}]
-    rect viali           $x1     $y1    $x2     $y2
+    rect viali $x1 $y1 $x2 $y2
     set m1_x1 [expr {min($x1 - 0.03, $via_x1)}]
     set m1_x2 [expr {max($x2 + 0.03, $via_x2)}]
     rect metal1 $m1_x1 [expr {$y_mid - 0.16}] $m1_x2 [expr {$y_mid + 0.16}]
@@ -109,7 +109,7 @@ proc unit_site::wiring {} {
 
 # Dummy: every stripe joined to VDD at the top, and the inner nodes m, b
 # and c contacted to VDD. Left floating, those nodes hold only junction
-# leakage, and ngspice fails to converge at -40 C with gmin at 1e-15 S.
+# leakage, and ngspice failed to converge at ss -40 C with gmin at 1e-15 S.
 proc unit_site::tie_off {} {
     variable height
     rect metal2 0.12 [expr {$height - 0.35}] 2.48 [expr {$height - 0.07}]

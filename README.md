@@ -54,4 +54,5 @@ The folders are laid out as below.
 | scripts/ | Monte Carlo script and its library |
 | signoff/ | idac.toml, the locked idac.limits.toml, pending |
 | doc/ | unit report, design review |
+| studies/ | configurations of studies run outside CI, such as the corner crossings |
 | tests/ | test runner, cases/ (own inputs), faults/ (planted test bugs) |

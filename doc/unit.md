@@ -17,7 +17,7 @@ The devices are listed below.
 | Switch | pfet_01v8 W 0.42 um, L 0.5 um | c G b VDD |
 | Cascode | pfet_01v8 W 1 um, L 0.2 um | OUT VBC c VDD |
 
-The dummy tiars_unit_dummy has the same devices, outline and front-end layers, with every terminal on VDD. Its inner nodes m, b and c carry a contact each, which the unit does not have. Left floating, those nodes hold only junction leakage, and ngspice did not converge at ss -40 C and 1.62 V with gmin at 1e-15 S (the unit's current then read 90 nA and its compliance 33 %).
+The dummy tiars_unit_dummy has the same devices, outline and front-end layers, with every terminal on VDD. Its inner nodes m, b and c carry a contact each, which the unit does not have. Left floating, those nodes hold only junction leakage, and ngspice did not converge at ss -40 C and 1.62 V with gmin at 1e-15 S. With the dummy as first drawn, that crossing of section 6 read a unit current of 90 nA and a compliance of 33 %.
 
 ## 2. Layout
 

@@ -156,7 +156,7 @@ The table below lists the eleven findings of the review.
        and OUT in the layout. The VBC pin of the unit allows a filtered copy of
        VBP for the output cascodes if the extracted coupling calls for it.
      - Now, the unit carries a metal 1 VDD shield between the mirror gates and
-       the metal 2 stripes above them, and its extracted wiring puts 11 aF
+       the metal 2 stripes above them, and its extracted wiring puts 9 aF
        between OUT and VBP (pex of tiars_unit_cs in ``make signoff``). The
        agreement test at each level and the extracted
        OUT-to-VBP capacitance printed by the bias bench are not run yet and

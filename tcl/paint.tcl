@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval paint {
-    namespace export rect pin drc_errors
+    namespace export rect pin
     variable scale 200
 }
 
@@ -36,21 +36,4 @@ proc paint::pin {name layer x1 y1 x2 y2 {port ""}} {
     if {$port ne ""} {
         port make $port
     }
-}
-
-# DRC errors as {rule {x1 y1 x2 y2} ...} in microns
-proc paint::drc_errors {} {
-    variable scale
-    drc catchup
-    set result {}
-    foreach {rule boxes} [drc listall why] {
-        foreach area $boxes {
-            set um {}
-            foreach value $area {
-                lappend um [expr {double($value) / $scale}]
-            }
-            lappend result $rule $um
-        }
-    }
-    return $result
 }

@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 
 PDK      ?= sky130A
-CELLS    := tiars_unit_cs tiars_unit_dummy
+CELLS    := tiars_unit_cs tiars_unit_dummy \
+            tiars_ntap_seg tiars_ntap_corner tiars_ptap_seg tiars_ptap_corner \
+            tiars_rxhp_seg tiars_mim_unit tiars_pnp_unit
 RUNS     ?= 200
 WORKERS  ?= 2
 TOOLS    := magic netgen ngspice klayout signoff tclsh
@@ -29,7 +31,7 @@ tools:
 # Layout
 # ==============================================================================
 
-build/mag/%.mag: cells/%.tcl tcl/paint.tcl tcl/unit_site.tcl tcl/generate.tcl | tools
+build/mag/%.mag: cells/%.tcl $(wildcard tcl/*.tcl) | tools
 	@mkdir -p build/mag
 	cd build/mag && TIARS_ROOT=$(CURDIR) TIARS_CELL=$* $(MAGIC) $(CURDIR)/tcl/generate.tcl > $*.log 2>&1 \
 	    || { cat $*.log; rm -f $*.mag; exit 1; }

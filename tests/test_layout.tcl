@@ -4,17 +4,6 @@
 
 source [file join $::root tcl paint.tcl]
 
-proc generate {root cell folder} {
-    file mkdir $folder
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set here [pwd]
-    cd $folder
-    set result [run env TIARS_ROOT=$root TIARS_CELL=$cell \
-        magic -dnull -noconsole -rcfile $rc [file join $root tcl generate.tcl]]
-    cd $here
-    return $result
-}
-
 # copy of the generators and procedures, for patched runs
 proc generator_copy {name} {
     set copy [file join $::root build tests $name]

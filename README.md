@@ -6,7 +6,7 @@
 
 TIARS (Tiled Interface Arrays for Resistive Sensors) is a library of matched layout primitives for SKY130 (sky130A) and the sensor-excitation current DAC that is built from it. The DAC forces a known current of 100 nA x 2^k (k = 0..8) into a chemiresistor of 10 kOhm to 9 MOhm, and the voltage across the sensor is digitised by the sensor node.
 
-Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The first cells are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy). Their characterisation is in doc/unit.md and the design review of the plan is in doc/design_review.rst.
+Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit and a pnp_05v5 unit, characterised in doc/primitives.md. The design review of the plan is in doc/design_review.rst.
 
 ## 1. Tools
 
@@ -22,7 +22,7 @@ The project needs the tools below on PATH and the sky130A kit under PDK_ROOT. `m
 | tclsh | 8.6 | scripts and tests |
 | sky130A | under PDK_ROOT | models (libs.tech/combined/sky130.lib.spice) and Magic technology |
 
-The sign-off is the machine's `signoff` command, configured in signoff/idac.toml, which includes the locked specification signoff/idac.limits.toml. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the open-items list signoff/pending, which is printed by CI.
+The sign-off is the machine's `signoff` command, configured in signoff/idac.toml, which includes the locked specification signoff/idac.limits.toml. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the open-items list signoff/pending, which is printed by CI. Where signoff itself cannot judge an item, its row there starts with 'tool:' and names the project's own check that stands in. The tap cells' LVS is such an item: the lvs check refuses a schematic without a device, and the match that `signoff extract` runs in `make extract` stands in.
 
 ## 2. Commands
 
@@ -41,6 +41,7 @@ The other targets are listed below.
 | `make views` | build/mag/*.mag copied to cells/, to be committed; signoff compares the two |
 | `make extract` | extracted netlists in build/extracted/ |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
+| `tclsh tests/run.tcl NAME ...` | only the tests in tests/test_NAME.tcl, after `make extract` |
 
 ## 3. Repository
 
@@ -49,10 +50,10 @@ The folders are laid out as below.
 | Folder | Content |
 |---|---|
 | cells/ | leaf cell generators (.tcl), generated layouts (.mag) and schematics (.spice) |
-| tcl/ | shared Magic procedures |
+| tcl/ | shared Magic procedures, tap ring placement |
 | benches/ | ngspice decks |
-| scripts/ | Monte Carlo script and its library |
+| scripts/ | Monte Carlo script, bench figure parsing, hand figures of the primitives |
 | signoff/ | idac.toml, the locked idac.limits.toml, pending |
-| doc/ | unit report, design review |
-| studies/ | configurations of studies run outside CI, such as the corner crossings |
+| doc/ | unit and primitive datasheets, design review |
+| studies/ | configurations of studies run outside CI, such as the corner crossings and the tap ring joints |
 | tests/ | test runner, cases/ (own inputs), faults/ (planted test bugs) |

@@ -1,0 +1,177 @@
+<!-- ------------------------------------------------------------------------------
+     primitives.md    tap, resistor, capacitor and pnp cell datasheet
+     ------------------------------------------------------------------------------ -->
+
+# Primitive cells
+
+The primitive library holds, besides the unit current source and its dummy (doc/unit.md), the cells below. Each is drawn in Magic by its own generator in cells/, has a SPICE schematic written apart from its layout, and is listed in signoff/idac.toml.
+
+| Cell | Content | Pins |
+|---|---|---|
+| tiars_ntap_seg, tiars_ntap_corner | n+ tap in n-well, ring segment and corner | VDD |
+| tiars_ptap_seg, tiars_ptap_corner | p+ tap on the substrate, ring segment and corner | VSS |
+| tiars_rxhp_seg | res_xhigh_po segment, 0.35 um wide, 100 kOhm | A, B, SUB |
+| tiars_mim_unit | cap_mim_m3_1, 10 um x 10 um, 206 fF | TOP, BOT |
+| tiars_pnp_unit | vertical pnp_05v5, emitter 0.68 um x 0.68 um | E, B, C |
+
+Unless a section says otherwise, every figure below comes from `make signoff` (stretch rows, sign-off checks) or from `signoff sim signoff/idac.toml BENCH --corner NAME --samples 0` (bench figures) on the layouts of this commit.
+
+## 1. Tap ring cells
+
+### 1.1 Design
+
+The n-well tap ring (VDD) and the p-tap ring (VSS) are tiled from a segment and a corner of each kind. The ring is a band 0.84 um wide, the minimum n-well width. A segment is 1.00 um along the ring and is drawn horizontal, and the tiler turns it by 90 degrees for the vertical sides. A corner is 0.84 um square and is drawn for the lower left of a ring. Its tap runs from the centre out to the right and top edges, where the segments join, so it is placed as 0, h, 180 and v (Magic orientations) at the lower left, lower right, upper right and upper left.
+
+Each cell carries one tap contact and one mcon at its centre, and li and metal 1 cover the tap along its whole length. The pin is the metal 1 over the tap. The dimensions are listed below in um, from the lower left of the outline.
+
+| Item | Segment | Corner |
+|---|---|---|
+| Outline | 1.00 x 0.84 | 0.84 x 0.84 |
+| Tap, li, metal 1 | x 0 to 1.00, y 0.18 to 0.66 | square 0.18 to 0.66, with arms of the same width to x = 0.84 and to y = 0.84 |
+| Contact and mcon | x 0.415 to 0.585, y 0.335 to 0.505 | 0.335 to 0.505 in x and y |
+| n-well (ntap cells) | x -0.18 to 1.18, y 0 to 0.84 | 0 to 1.02 x 0 to 0.84, and 0 to 0.84 x 0 to 1.02 |
+
+The n-well runs 0.18 um past every edge where the tap meets the outline, so that a lone cell meets the n-well enclosure of an n+ tap (diff/tap.10 in Magic's rules). In a ring this well falls on the neighbour's own well. Note that the opening inside an n-well ring must be at least 1.27 um across (nwell.2a) or be filled with n-well.
+
+### 1.2 Placement rule
+
+A side of length L between two corners (L >= 0 on the 0.005 um grid) takes n = ceil(L / 1.00 um) segments. The excess n x 1.00 um - L is spread over the n + 1 joints (corner to segment and segment to segment), larger shares first, so that no joint overlaps by more than 0.50 um and none leaves a gap. In grid units the largest overlap is ceil((200 n - L) / (n + 1)), at most 100. The contacts then stay at least 0.42 um apart at a corner joint and 0.50 um at a segment joint, above the 0.34 um and 0.36 um that the tap contact and mcon spacings need. Any side length is therefore filled exactly.
+
+The procedure ring::offsets in tcl/ring.tcl returns the segment offsets in um, measured from the inner edge of the first corner. It fails on a negative length, a length off the grid, a length over 10000 um and anything that is not a plain number. Its tests cover every side length from 0 to 20 um in grid steps.
+
+### 1.3 Joint study
+
+Magic writes GDS hierarchically, so overlapping instances were checked as GDS. The study builds 32 test parents, each one step of a ring (a horizontal and a turned vertical side with a corner at both ends) for both tap kinds and both step directions, so that all four corner orientations occur. It was run outside CI with the two commands below after `make layout`.
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc studies/ring_rule.tcl
+signoff run studies/ring_rule.toml --only drc
+```
+
+The cases are listed below. All but the last take their offsets from ring::offsets, and the last is placed by hand to reach a segment joint of 0.50 um, which the rule itself never exceeds 0.335 um at.
+
+| Case | L (um) | Segments at (um) | Joint overlaps (um) | DRC |
+|---|---|---|---|---|
+| abut | 0 | none | corners abut | clean |
+| lap0p5 | 0.005 | -0.500 | 0.500, 0.495 | clean |
+| lap0p255 | 0.49 | -0.255 | 0.255, 0.255 | clean |
+| lap0p005 | 0.995 | -0.005 | 0.005, 0 | clean |
+| lap0 | 1.00 | 0 | 0, 0 | clean |
+| two | 1.005 | -0.335, 0.335 | 0.335, 0.330, 0.330 | clean |
+| three | 2.50 | -0.125, 0.750, 1.625 | 0.125 at each of four | clean |
+| joint0p5 | 1.50 | 0, 0.50 | 0, 0.500, 0 | clean |
+
+The run ended with 32 of 32 parents clean in the kit's KLayout deck and in Magic's full rules. The corner as first drawn, a 0.48 um tap square in the middle of the cell, failed in 8 of 16 parents of the first run: a segment that laps a corner by less than 0.18 um leaves a tap gap under the 0.27 um tap spacing (difftap.3). The corner's tap, li and metal 1 now reach its two joined edges, and the rule is unchanged.
+
+### 1.4 Sign-off
+
+The four cells pass DRC and extraction. Their LVS in `signoff run` is open, because that check refuses a schematic that holds no device ("the schematic holds no device"), while a tap cell has only its port. The row idac:lvs:tiars_*tap_* in signoff/pending records this as a fault of the tool. The match that `signoff extract` runs on the same cells stands in. It compares ports, devices and nets, and `make extract`, which CI runs before the tests, stops on a mismatch. In a copy of the project it refused a segment with a stray pfet_01v8 ("pfet_01v8: 1 in the layout, 0 in the schematic") and a p-tap cell whose pin was labelled VDD ("the port VSS has no label on a drawn shape of the top cell").
+
+| Cell | DRC | LVS in signoff run | Match in signoff extract | Wiring (fF) | Area figure (um2) |
+|---|---|---|---|---|---|
+| tiars_ntap_seg | pass | open (tool) | pass | 0.36 | 1.1424 |
+| tiars_ntap_corner | pass | open (tool) | pass | 0.32 | 1.0404 |
+| tiars_ptap_seg | pass | open (tool) | pass | 0 | 0.9125 |
+| tiars_ptap_corner | pass | open (tool) | pass | 0 | 0.8281 |
+
+The area figures are larger than the outlines, because Magic grows the implants by 0.125 um around the taps in the GDS.
+
+## 2. res_xhigh_po segment tiars_rxhp_seg
+
+### 2.1 Design
+
+The segment is one res_xhigh_po body, 0.35 um wide and 13.43 um long as drawn, with a poly resistor contact head of 2.16 um at each end carrying li, five mcons and metal 1. Magic adds 0.16 um to the drawn length, so the device extracts as sky130_fd_pr__res_xhigh_po_0p35 with l = 13.59 um. A p-tap row 0.34 um high runs across the foot of the cell and makes the model's substrate terminal a labelled pin (SUB). Without it signoff names the substrate node untied_substrate and refuses a SUB port, and the DAC schematic could not tie the segments' substrate to VSS. The site is 1.27 um wide, the width to which Magic grows the 2 kOhm/sq implant, so segments placed side by side share one implant. Three segments at 1.27 um and two stacked at 19.05 um were clean in a scratch DRC run; no array of segments is signed off yet.
+
+The segment is the unit of the on-chip calibration reference and of the later reference current. The calibration drop V = I(k) x R must lie in the controller's 0.4 V to 0.9 V window (the CNT sensor paper, section IV.A, Control Schemes). The sheet corners (+/-15 %) and the model's stated temperature coefficients span 0.676 to 1.358 times nominal from ff 125 C to ss -40 C, so the nominal drop is placed at the window's geometric centre divided by the span's, 0.6 V / sqrt(0.676 x 1.358) = 0.63 V. At level 6 (6.4 uA) this is 98 kOhm, and 100 kOhm was chosen. The segment then serves each level as listed below.
+
+| Level | I(k) | Segments | R | Drop at nominal |
+|---|---|---|---|---|
+| 0 | 100 nA | 64 in series | 6.4 MOhm | 0.64 V |
+| 1 to 5 | 200 nA to 3.2 uA | 2^(6-k) in series | 3.2 MOhm to 200 kOhm | 0.64 V |
+| 6 | 6.4 uA | 1 | 100 kOhm | 0.64 V |
+| 7 | 12.8 uA | 2 in parallel | 50 kOhm | 0.64 V |
+| 8 | 25.5 uA | 4 in parallel | 25 kOhm | 0.64 V |
+
+### 2.2 Resistance over temperature
+
+The testbench benches/rxhp.sp forces 1 uA into A with B and SUB at ground and sweeps the temperature from -40 C to 125 C in one run. It prints the simulated R and the R that the model card's stated coefficients give (tnom 25 C), with the body and the two heads weighted by their shares. The body's tc1 is -1.47e-3 - 5e-7 x the corner's sheet resistance, so -2.47e-3 /K at 2000 Ohm/sq, and its tc2 is 2.7e-6 /K2. The heads have -4.3e-4 /K and -1.3e-5 /K2.
+
+The simulated R is flat over temperature in the kit's ngspice model. The body is an expression of its terminal voltages, and no coefficient is applied to it. Only the heads follow their coefficients, which moves R by 39 Ohm from 25 C to 125 C. The figures are listed below in kOhm.
+
+| Corner | R at -40 C | R at 27 C | R at 125 C | Stated R at -40 C | Stated R at 27 C | Stated R at 125 C |
+|---|---|---|---|---|---|---|
+| tt | 100.02 | 100.02 | 99.98 | 117.18 | 99.53 | 78.03 |
+| ss_cold (res high) | 115.01 | 115.02 | 114.97 | 135.86 | 114.42 | 88.00 |
+| ff_hot (res low) | 85.02 | 85.02 | 84.99 | 98.78 | 84.63 | 67.60 |
+
+The schematic gives 100.03 kOhm at tt 27 C (`--schematic`). Two stretch rows hold R at each corner's own temperature inside the window 62.5 kOhm to 140.6 kOhm (0.4 V to 0.9 V at 6.4 uA). The simulated R lies between 84.99 kOhm and 115.01 kOhm, and the stated R between 67.60 kOhm and 135.86 kOhm, so the level-6 drop runs from 0.433 V to 0.870 V. Because the model is flat, benches that depend on R must force it to both ends of the stated span. Note that LVS does not compare resistor bodies, so the length is held by the test of section 2.3.
+
+### 2.3 Hand figure
+
+The hand figure (hand::rxhp_resistance in scripts/hand_rxhp.tcl) is 2000 Ohm/sq times the squares of the body plus two heads. The effective length is the drawn length plus 0.16 um less 0.0592 um, and the effective width is 0.35 um less 0.056 um and less 0.0672 x (0.69 um - 0.35 um) for current crowding, 0.2712 um. Each head is 188.2 Ohm um / (0.2712 um + 1.41 um) = 112 Ohm. This gives 100.03 kOhm, or 7.38 kOhm per um of body. `make test` holds the simulated R at tt to it within 10 % and to 100 kOhm within 0.5 %, and the stated R at -40 C and 125 C to the hand formula within 2 %. They agree within 0.01 %.
+
+## 3. MIM unit tiars_mim_unit
+
+### 3.1 Design
+
+The unit is one cap_mim_m3_1 of 10 um x 10 um. Its top plate is the capm layer, contacted by 576 via3 cuts to metal 4, and its bottom plate is metal 3, which surrounds the capm by 0.14 um. The outline is 10.28 um x 10.28 um (105.68 um2). The unit serves later blocks: the filtered copy of VBP for the output cascodes, which the DAC keeps as an option against the coupling of OUT into VBP, and the envelope detector of the wake-up receiver. At 10 um a picofarad is five units, the model's edge term is 2.9 % of the value (it doubles at 5 um), and the model's matching coefficient gives 0.046 % for one unit, so matching does not call for a larger unit.
+
+The top plate has the smaller capacitance to the substrate and should carry the sensitive node. Units that share a bottom plate can be placed at a pitch of 10.84 um, and separate capacitors at 11.48 um (capm.2a, capm.2b, capm.11). These pitches follow from the rules and no bank has been run through DRC.
+
+### 3.2 Capacitance
+
+The testbench benches/mim.sp runs two AC analyses at 1 MHz. The first drives the top plate and holds the bottom plate at AC ground through a 0 V source, whose current gives C. The second drives the bottom plate, and each plate's capacitance to the substrate is its driving current less the current between the plates. The results are listed below in fF.
+
+| Corner | C, extracted | C, device alone (`--schematic`) | Hand figure | Top plate to substrate | Bottom plate to substrate |
+|---|---|---|---|---|---|
+| tt | 214.86 | 206.04 | 206.00 | 1.45 | 2.99 |
+| ss_cold (cap high) | 242.88 | 234.06 | 233.93 | 1.45 | 2.99 |
+| ff_hot (cap low) | 188.78 | 179.96 | 179.96 | 1.45 | 2.99 |
+
+The kit's model has no temperature or voltage term, so the corners differ only by their cap corner, and ff_85 repeats ff_hot. The extracted value is 4 % above the device, because Magic counts the metal 4 over metal 3 overlap through the capm (8.40 fF of the 8.82 fF of extracted plate coupling). The technology file places the capm plane outside the metal stack, so the extraction does not see that the capm, which belongs to the top plate, shields metal 4 from metal 3. The extracted substrate figures do not follow the cap corner. The stretch row mim_unit_c holds C between 175 fF and 250 fF at tt, ss_cold and ff_hot, which spans the kit's cap corners with the extracted overlap.
+
+### 3.3 Hand figure
+
+The kit's model is C = ca (W + dw) (L + dw), so hand::mim_capacitance in scripts/hand_mim.tcl takes Carea = ca and Cperim = ca dw / 2 per um of perimeter, and leaves out the constant ca dw^2 (0.045 fF at tt). With ca = 2.00 fF/um2 and dw = 0.15 um at tt it gives 206.00 fF. `make test` holds the extracted C at tt to it within 10 % (4.3 % apart).
+
+## 4. PNP unit tiars_pnp_unit
+
+### 4.1 Design
+
+The unit is one vertical pnp_05v5 with an emitter of 0.68 um x 0.68 um, drawn by hand: a p+ emitter in the n-well base, an n+ base ring and a p+ collector ring on the substrate, 3.22 um square. Magic extracts it as sky130_fd_pr__pnp_05v5_W0p68L0p68 because the emitter area lies between 0.45 um2 and 0.47 um2, and any other emitter size extracts as a device that the models do not define. The emitter carries four tap contacts, the base ring 14 and the collector ring 30, each with as many mcons.
+
+The W0p68L0p68 was chosen over the W3p40L3p40. At 1 uA it runs at 3 % of its high-current knee (IKF 33 uA). It is the size that the kit characterised directly, while the W3p40L3p40 model is derived from it and gives only 4.7 times the saturation current for 25 times the emitter area. The unit is small, so the later reference can build its 1:N pair and a common-centroid array from repeated units. The cost is mismatch, a Vbe sigma of 0.44 mV for one unit by the model's IS mismatch, which falls with the square root of the unit count.
+
+The collector is the substrate. In the lone cell Magic names the substrate node after the label C on the collector ring, and LVS matches it as an ordinary port. A block that places the unit must tie C to its ground, since the substrate is one node.
+
+### 4.2 Vbe and its slope
+
+The testbench benches/pnp.sp runs the unit diode connected, with base and collector at 0 V and 1 uA forced into the emitter. It prints Vbe at the corner temperature and the slope at 27 C from a `dc temp` sweep, as the central difference over 26 C to 28 C. The results are listed below.
+
+| Corner | Vbe (V) | Hand Vbe (V) | Slope at 27 C (mV/K) | Hand slope (mV/K) |
+|---|---|---|---|---|
+| tt, 27 C | 0.7425 | 0.7382 | -1.725 | -1.742 |
+| ss, -40 C, res high | 0.8570 | 0.8538 | -1.713 | -1.729 |
+| ff, 125 C, res low | 0.5606 | 0.5552 | -1.739 | -1.758 |
+| ff, 85 C, res low | 0.6342 | 0.6293 | -1.739 | -1.758 |
+
+Note that the res corner moves the saturation current, because the model divides IS by the p+ sheet parameter. Stretch rows hold Vbe in a window of 1 % below to 2 % above the hand figure at each corner and the slope between -1.77 mV/K and -1.69 mV/K. Each window excludes two units in parallel and the W3p40L3p40, so a wrong device is caught.
+
+### 4.3 Hand figure
+
+hand::pnp_vbe and hand::pnp_slope in scripts/hand_pnp.tcl take all of the emitter current as collector current and scale IS and NF with temperature as ngspice's BJT model does, with the parameters of the nominal device (IS 1.40e-18 A at tnom 30 C, NF 1.028, XTI 1.1, EG 1.2 eV). The slope is (Vbe - NF (EG + XTI Vt)) / T plus the term of the temperature dependence of NF. The simulated Vbe lies 4.3 mV (0.6 %) above the hand figure at tt, mostly from the model's reverse Early voltage (VAR 4.3 V), which diode connection puts Vbe across. The hand slope is 1 % steeper than the simulated one. `make test` holds the two at tt within 1 % and 3 %. A doubled IS moves Vbe by 2.5 % and a doubled XTI moves the slope by 5.5 %.
+
+## 5. Corner crossings
+
+The three benches were run once outside CI at the crossings of studies/primitive_crossings.toml, with `signoff sim studies/primitive_crossings.toml BENCH --corner NAME --samples 0`. The results are listed below. In that file ss_cold_low is ss -40 C with res and cap low and ff_hot_low is ff 125 C with res and cap high, both at 1.62 V.
+
+| Crossing | R (kOhm) | Stated R (kOhm) | Level-6 drop, stated (V) | C (fF) | Vbe (V) | Slope (mV/K) |
+|---|---|---|---|---|---|---|
+| ss, -40 C, res and cap low | 85.02 | 98.78 | 0.632 | 188.78 | 0.8505 | -1.741 |
+| ff, 125 C, res and cap high | 114.97 | 88.00 | 0.563 | 242.88 | 0.5718 | -1.710 |
+| fs and sf, -40 C, 1.62 V | 100.02 | 117.18 | 0.750 | 214.86 | 0.8516 to 0.8545 | -1.727 to -1.719 |
+| fs and sf, 125 C, 1.62 V | 99.98 | 78.03 | 0.499 | 214.86 | 0.5657 to 0.5673 | -1.727 to -1.719 |
+| ss, -40 C, 1.98 V | 100.02 | 117.18 | 0.750 | 214.86 | 0.8540 | -1.726 |
+| ff, 125 C, 1.98 V | 99.98 | 78.03 | 0.499 | 214.86 | 0.5666 | -1.723 |
+
+Every resistor and capacitor figure stays inside the span of the binding corners, and the level-6 drop stays inside 0.4 V to 0.9 V. The pnp at ff 125 C with res high gives a Vbe of 0.5718 V, 5 mV above the window of the ff_hot row, which belongs to res low. The window identifies the device at its own corner and is not a limit of the unit, but the later reference must budget for the whole span of 0.549 V to 0.572 V at 125 C.

@@ -61,7 +61,6 @@ proc run {args} {
     return [list -1 $output]
 }
 
-# optional names narrow the run, as in: tclsh tests/run.tcl figures mim
 # ==============================================================================
 # Cell generators
 # ==============================================================================
@@ -95,6 +94,7 @@ proc generated {cell} {
     return $text
 }
 
+# optional names narrow the run, as in: tclsh tests/run.tcl figures mim
 set files {}
 foreach file [lsort [glob -nocomplain -directory [file join $::root tests] test_*.tcl]] {
     set name [string range [file rootname [file tail $file]] 5 end]

@@ -138,7 +138,7 @@ The kit's model is C = ca (W + dw) (L + dw), so hand::mim_capacitance in scripts
 
 ### 4.1 Design
 
-The unit is one vertical pnp_05v5 with an emitter of 0.68 um x 0.68 um, drawn by hand: a p+ emitter in the n-well base, an n+ base ring and a p+ collector ring on the substrate, 3.22 um square. Magic extracts it as sky130_fd_pr__pnp_05v5_W0p68L0p68 because the emitter area lies between 0.45 um2 and 0.47 um2, and any other emitter size extracts as a device that the models do not define. The emitter carries four tap contacts, the base ring 14 and the collector ring 30, each with as many mcons.
+The unit is one vertical pnp_05v5 with an emitter of 0.68 um x 0.68 um, drawn by hand: a p+ emitter in the n-well base, an n+ base ring and a p+ collector ring on the substrate, 3.22 um square. Magic extracts it as sky130_fd_pr__pnp_05v5_W0p68L0p68 because the emitter area lies between 0.45 um2 and 0.47 um2, and any other emitter size extracts as a device that the models do not define. The emitter carries four licon cuts and one mcon, the base ring 14 of each and the collector ring 30 of each, as counted in the GDS of a sign-off run.
 
 The W0p68L0p68 was chosen over the W3p40L3p40. At 1 uA it runs at 3 % of its high-current knee (IKF 33 uA). It is the size that the kit characterised directly, while the W3p40L3p40 model is derived from it and gives only 4.7 times the saturation current for 25 times the emitter area. The unit is small, so the later reference can build its 1:N pair and a common-centroid array from repeated units. The cost is mismatch, a Vbe sigma of 0.44 mV for one unit by the model's IS mismatch, which falls with the square root of the unit count.
 

@@ -5,7 +5,6 @@
 source [file join $::root scripts hand_rxhp.tcl]
 source [file join $::root scripts figures.tcl]
 
-
 # drawn body {length width} in um, from the one xpolyres rectangle of a .mag
 proc rxhp_body {path} {
     set file [open $path r]
@@ -87,9 +86,15 @@ test rxhp_hand_garbled {
 # Bench at tt
 # ==============================================================================
 
+# one run serves both tests below
+set ::rxhp_tt {}
+test rxhp_bench_runs {
+    set ::rxhp_tt [figures::simulate rxhp tt]
+}
+
 test rxhp_bench_tt {
     lassign [rxhp_body [file join $::root build mag tiars_rxhp_seg.mag]] length width
-    set figures [figures::simulate rxhp tt]
+    set figures $::rxhp_tt
     set r_27 [expr {[figures::get $figures r_27] * 1e3}]
     expect {[figures::agree $r_27 [hand::rxhp_resistance $length $width] 0.10]} "R $r_27 Ohm"
     expect {[figures::agree $r_27 100e3 0.005]} "R $r_27 Ohm is not 100 kOhm within 0.5 %"
@@ -107,7 +112,7 @@ test rxhp_bench_tt {
 # The kit's ngspice model applies no coefficient to the body. Should a kit
 # update change that, this fails and the datasheet's statement must go.
 test rxhp_model_flat {
-    set figures [figures::simulate rxhp tt]
+    set figures $::rxhp_tt
     set r_27 [figures::get $figures r_27]
     foreach name {r_m40 r_125} {
         expect {[figures::agree [figures::get $figures $name] $r_27 0.001]} "$name moved"

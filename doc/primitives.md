@@ -114,7 +114,7 @@ The hand figure (hand::rxhp_resistance in scripts/hand_rxhp.tcl) is 2000 Ohm/sq 
 
 ### 3.1 Design
 
-The unit is one cap_mim_m3_1 of 10 um x 10 um. Its top plate is the capm layer, contacted by 576 via3 cuts to metal 4, and its bottom plate is metal 3, which surrounds the capm by 0.14 um. The outline is 10.28 um x 10.28 um (105.68 um2). The unit serves later blocks: the filtered copy of VBP for the output cascodes, which the DAC keeps as an option against the coupling of OUT into VBP, and the envelope detector of the wake-up receiver. At 10 um a picofarad is five units, the model's edge term is 2.9 % of the value (it doubles at 5 um), and the model's matching coefficient gives 0.046 % for one unit, so matching does not call for a larger unit.
+The unit is one cap_mim_m3_1 of 10 um x 10 um. Its top plate is the capm layer, contacted to metal 4 by 576 via3 cuts (counted with KLayout in the GDS of a sign-off run), and its bottom plate is metal 3, which surrounds the capm by 0.14 um. The outline is 10.28 um x 10.28 um (105.68 um2). The unit serves later blocks: the filtered copy of VBP for the output cascodes, which the DAC keeps as an option against the coupling of OUT into VBP, and the envelope detector of the wake-up receiver. At 10 um a picofarad is five units, the model's edge term is 2.9 % of the value (it doubles at 5 um), and the model's matching coefficient gives 0.046 % for one unit, so matching does not call for a larger unit.
 
 The top plate has the smaller capacitance to the substrate and should carry the sensitive node. Units that share a bottom plate can be placed at a pitch of 10.84 um, and separate capacitors at 11.48 um (capm.2a, capm.2b, capm.11). These pitches follow from the rules and no bank has been run through DRC.
 

@@ -6,15 +6,19 @@ PDK      ?= sky130A
 CELLS    := tiars_unit_cs tiars_unit_dummy \
             tiars_ntap_seg tiars_ntap_corner tiars_ptap_seg tiars_ptap_corner \
             tiars_rxhp_seg tiars_mim_unit tiars_pnp_unit
+ARRAY    := tiars_idac_array
+ARRAY_MAP ?= blocks/idac/segments.map
+SEGMENTS := S0 S1 S2 S3 S4 S5 S6 S7 S8 R
 RUNS     ?= 200
 WORKERS  ?= 2
 TOOLS    := magic netgen ngspice klayout signoff tclsh
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
+CHECK     = tclsh tcl/array_checks.tcl
 
-.PHONY: all tools layout views extract signoff mc-unit test clean
+.PHONY: all tools layout array views extract signoff checks centroid dummy-ring mc-unit test clean
 
-all: signoff
+all: checks signoff
 
 # ==============================================================================
 # Tools and kit
@@ -36,11 +40,48 @@ build/mag/%.mag: cells/%.tcl $(wildcard tcl/*.tcl) | tools
 	cd build/mag && TIARS_ROOT=$(CURDIR) TIARS_CELL=$* $(MAGIC) $(CURDIR)/tcl/generate.tcl > $*.log 2>&1 \
 	    || { cat $*.log; rm -f $*.mag; exit 1; }
 
-layout: $(CELLS:%=build/mag/%.mag)
+layout: $(CELLS:%=build/mag/%.mag) array
 
 # committed views, compared with the rebuilt ones by signoff
 views: layout
 	cp $(CELLS:%=build/mag/%.mag) cells/
+
+# ==============================================================================
+# Unit array and its checks
+# ==============================================================================
+
+build/idac/segments.map: scripts/segment_map.tcl blocks/idac/segments.tcl tcl/unit_site.tcl tcl/paint.tcl
+	@mkdir -p build/idac
+	tclsh scripts/segment_map.tcl $@
+
+build/idac/$(ARRAY).spice: scripts/array_schematic.tcl $(ARRAY_MAP) blocks/idac/segments.tcl tcl/segment_map.tcl
+	@mkdir -p build/idac
+	tclsh scripts/array_schematic.tcl $(ARRAY_MAP) $@ || { rm -f $@; exit 1; }
+
+# Magic builds the array beside its leaf cells, and the array then moves to
+# build/idac, so that build/mag holds only the leaf cells that cells/ commits.
+build/idac/$(ARRAY).mag: blocks/idac/$(ARRAY).tcl $(ARRAY_MAP) blocks/idac/segments.tcl $(wildcard tcl/*.tcl) \
+                         build/mag/tiars_unit_cs.mag build/mag/tiars_unit_dummy.mag | tools
+	@mkdir -p build/idac
+	rm -f $@
+	cd build/mag && TIARS_ROOT=$(CURDIR) TIARS_CELL=$(ARRAY) TIARS_SCRIPT=blocks/idac/$(ARRAY).tcl \
+	    TIARS_MAP=$(ARRAY_MAP) $(MAGIC) $(CURDIR)/tcl/generate.tcl > ../idac/$(ARRAY).log 2>&1 \
+	    || { cat ../idac/$(ARRAY).log; rm -f $(ARRAY).mag; exit 1; }
+	mv build/mag/$(ARRAY).mag $@
+
+array: build/idac/$(ARRAY).mag build/idac/$(ARRAY).spice build/idac/segments.map
+
+# The two checks judge the array as it is built and build nothing, so that a
+# planted fault's copy is judged as its own build left it.
+centroid:
+	$(CHECK) centroid build/idac/$(ARRAY).mag $(SEGMENTS)
+
+dummy-ring:
+	$(CHECK) dummy_ring build/idac/$(ARRAY).mag tiars_unit_dummy
+
+checks: array
+	$(CHECK) centroid build/idac/$(ARRAY).mag $(SEGMENTS)
+	$(CHECK) dummy_ring build/idac/$(ARRAY).mag tiars_unit_dummy
 
 # ==============================================================================
 # Sign-off, extraction and Monte Carlo
@@ -55,7 +96,7 @@ extract: layout
 mc-unit: extract
 	tclsh scripts/mc_unit.tcl -runs $(RUNS) -workers $(WORKERS)
 
-test: extract
+test: extract checks
 	tclsh tests/run.tcl
 
 clean:

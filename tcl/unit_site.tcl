@@ -73,12 +73,23 @@ proc unit_site::stack {x1 y1 x2 y2 stripe_x1 stripe_x2} {
     rect via1 $via_x1 [expr {$y_mid - 0.13}] $via_x2 [expr {$y_mid + 0.13}]
 }
 
+# Signal stripes stop 0.07 um short of the site's top and bottom edges, so
+# that stacked units stay apart. The VDD stripe runs edge to edge and joins
+# the sites of a column by abutment.
+proc unit_site::span {name} {
+    variable height
+    if {$name eq "VDD"} {
+        return [list 0 $height]
+    }
+    return [list 0.07 [expr {$height - 0.07}]]
+}
+
 proc unit_site::wiring {} {
     variable stripes
-    variable height
     foreach {name x1 x2} $stripes {
         set stripe($name) [list $x1 $x2]
-        rect metal2 $x1 0.07 $x2 [expr {$height - 0.07}]
+        lassign [span $name] y1 y2
+        rect metal2 $x1 $y1 $x2 $y2
     }
 
     # VDD: source of the top mirror device and the well tap
@@ -144,12 +155,12 @@ proc unit_site::inner_labels {} {
 
 proc unit_site::port_labels {names} {
     variable stripes
-    variable height
     set number 1
     foreach name $names {
         foreach {stripe x1 x2} $stripes {
             if {$stripe eq $name} {
-                pin $name metal2 $x1 0.07 $x2 [expr {$height - 0.07}] $number
+                lassign [span $name] y1 y2
+                pin $name metal2 $x1 $y1 $x2 $y2 $number
             }
         }
         incr number

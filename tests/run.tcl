@@ -55,6 +55,7 @@ proc run {args} {
         return [list 0 $output]
     }
     set status [lindex [dict get $options -errorcode] 0]
+    regsub {\n?child process exited abnormally$} $output {} output
     if {$status eq "CHILDSTATUS"} {
         return [list [lindex [dict get $options -errorcode] 2] $output]
     }

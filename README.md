@@ -6,7 +6,7 @@
 
 TIARS (Tiled Interface Arrays for Resistive Sensors) is a library of matched layout primitives for SKY130 (sky130A) and the sensor-excitation current DAC that is built from it. The DAC forces a known current of 100 nA x 2^k (k = 0..8) into a chemiresistor of 10 kOhm to 9 MOhm, and the voltage across the sensor is digitised by the sensor node.
 
-Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit and a pnp_05v5 unit, characterised in doc/primitives.md. The design review of the plan is in doc/design_review.rst.
+Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit and a pnp_05v5 unit, characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map and bordered with dummies (doc/array.md). The design review of the plan is in doc/design_review.rst.
 
 ## 1. Tools
 
@@ -37,7 +37,10 @@ The other targets are listed below.
 
 | Target | Result |
 |---|---|
-| `make layout` | cells/*.tcl generated into build/mag/*.mag |
+| `make layout` | cells/*.tcl generated into build/mag/*.mag, and the unit array |
+| `make array` | the unit array in build/idac/: layout, schematic and the segment map written again from its generator |
+| `make checks` | the array, then the centroid and dummy ring checks on it |
+| `make centroid`, `make dummy-ring` | one check on the array as it is built, building nothing |
 | `make views` | build/mag/*.mag copied to cells/, to be committed; signoff compares the two |
 | `make extract` | extracted netlists in build/extracted/ |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
@@ -50,10 +53,11 @@ The folders are laid out as below.
 | Folder | Content |
 |---|---|
 | cells/ | leaf cell generators (.tcl), generated layouts (.mag) and schematics (.spice) |
-| tcl/ | shared Magic procedures, tap ring placement |
+| tcl/ | shared Magic procedures, tap ring placement, array tilers and array checks |
+| blocks/idac/ | DAC segment sizes, segment map and array build script |
 | benches/ | ngspice decks |
-| scripts/ | Monte Carlo script, bench figure parsing, hand figures of the primitives |
+| scripts/ | Monte Carlo script, bench figure parsing, hand figures of the primitives, segment map and array schematic generators |
 | signoff/ | idac.toml, the locked idac.limits.toml, pending |
-| doc/ | unit and primitive datasheets, design review |
+| doc/ | unit, primitive and array datasheets, design review |
 | studies/ | configurations of studies run outside CI, such as the corner crossings and the tap ring joints |
-| tests/ | test runner, cases/ (own inputs), faults/ (planted test bugs) |
+| tests/ | test runner, Magic driver of the tiler tests, cases/ (own inputs), faults/ (planted test bugs) |

@@ -21,7 +21,7 @@ The dummy tiars_unit_dummy has the same devices, outline and front-end layers, w
 
 ## 2. Layout
 
-The site is 2.60 um x 22.65 um (58.9 um2). Five metal 2 stripes run up the cell and stop 0.07 um short of its top and bottom edges, so that stacked units stay apart and the strap tiler can join each stripe to a metal 3 line with a via. A metal 1 plate on VDD lies between the mirror gates and the stripes, to keep OUT and the gate lines off VBP. Each cell carries its own n-well tap at mid height, because the strips are 20 um long and every p+ region must lie within 15 um of a tap.
+The site is 2.60 um x 22.65 um (58.9 um2). Five metal 2 stripes run up the cell. The four signal stripes stop 0.07 um short of its top and bottom edges, so that stacked units stay apart and the strap tiler can join each stripe to a metal 3 line with a via. The VDD stripe runs from edge to edge, so that the sites of an array column share VDD by abutment. A metal 1 plate on VDD lies between the mirror gates and the stripes, to keep OUT and the gate lines off VBP. Each cell carries its own n-well tap at mid height, because the strips are 20 um long and every p+ region must lie within 15 um of a tap.
 
 The pins are placed as below, from left to right.
 

@@ -1,0 +1,72 @@
+<!-- ------------------------------------------------------------------------------
+     array.md    DAC unit array datasheet
+     ------------------------------------------------------------------------------ -->
+
+# Unit array tiars_idac_array
+
+## 1. Design
+
+The DAC's unit array holds 272 sites in 8 rows of 34 columns: the 255 units of the segments S0 to S8, the 10 reference units R and 7 in-array dummies D. A ring of 88 dummy sites borders it, so that every active site has the same neighbours on all four sides. Every site is a tiars_unit_cs or a tiars_unit_dummy of 2.60 um x 22.65 um (doc/unit.md), placed in one orientation. The array with its ring is 36 x 10 sites, 93.6 um x 226.5 um, and signoff reports 21,200 um2 for it.
+
+The sites are listed below.
+
+| Name | Cell | Sites | Function |
+|---|---|---|---|
+| S0 to S8 | tiars_unit_cs | 1, 1, 2, 4, 8, 16, 32, 64, 127 | output segments, level k turns on S0 to Sk |
+| R | tiars_unit_cs | 10 | reference units, always on |
+| D | tiars_unit_dummy | 7 | in-array dummies that fill the rectangle |
+| B | tiars_unit_dummy | 88 | dummy ring |
+
+The layout is built in `make` by blocks/idac/tiars_idac_array.tcl from the segment map blocks/idac/segments.map. The schematic is written from the same map by scripts/array_schematic.tcl into build/idac/tiars_idac_array.spice.
+
+## 2. Segment map
+
+The map has one line for each row, the top row first, and one name for each site. Row 0 is at the bottom and column 0 at the left of the layout.
+
+Every site (r, c) is paired with its point reflection (7 - r, 33 - c) about the array centre, so a segment built from whole pairs has its centroid exactly on the centre. S0 and S1 have one unit each and share the pair nearest the centre, at (3, 16) and (4, 17), which leaves each half a site from the centre in x and y. S8 (127 units) and D (7 sites) share one pair. The other pairs are ordered by their distance from the centre in um and dealt to the segments by a smooth weighted round robin, in proportion to each segment's pairs, so that every segment draws its units evenly from near the centre and from the edges.
+
+scripts/segment_map.tcl writes the map from the segment sizes in blocks/idac/segments.tcl. The map is committed, and signoff compares it with the one that `make` writes again into build/idac/segments.map.
+
+The centroid of each segment, as read from the built layout by `make checks`, is listed below in site pitches (2.60 um in x, 22.65 um in y).
+
+| Segment | Units | x offset | y offset |
+|---|---|---|---|
+| S0 | 1 | -0.500 | -0.500 |
+| S1 | 1 | 0.500 | 0.500 |
+| S2 to S7 | 2 to 64 | 0.000 | 0.000 |
+| S8 | 127 | -0.122 | 0.012 |
+| R | 10 | 0.000 | 0.000 |
+
+Level 0 is S0 alone, so its centroid lies 1.30 um left of and 11.33 um below the array centre. Levels 1 to 7 are centred exactly, and level 8 lies 0.061 site pitch left of the centre (127/255 of the offset of S8). A linear gradient of g per um along y therefore moves the ratio of every level to level 0 by g x 11.33 um, and one along x by g x 1.30 um.
+
+## 3. Tilers
+
+The tilers are Tcl procedures in tcl/tilers.tcl, run in Magic on the cell being edited.
+
+| Procedure | Arguments | Result |
+|---|---|---|
+| tiler::cc_array | map, expected units per segment, unit cell, dummy cell, origin x and y (um) | one instance per site, named SEGMENT_rROW_cCOLUMN (D_rROW_cCOLUMN for in-array dummies) |
+| tiler::dummy_border | dummy cell | one ring of dummy sites around the instances of the cell, named B_S_i and B_N_i along the bottom and top rows (corners included) and B_W_j and B_E_j up the sides |
+
+Both check every input before they place an instance. cc_array fails on a missing map, a map with no rows, rows of unequal length, a name that is neither an expected segment nor D, a segment count that differs from the expected one, a cell that Magic cannot read, and a unit and dummy cell of different sizes. dummy_border fails on a cell with no instances, and on instances that do not fill a rectangle of whole dummy sites. The array script then exits without saving, so that no layout is written.
+
+## 4. Wiring before the straps
+
+Each unit's VBP, VBC, G and OUT stripes stay open until the strap tiler is drawn, so that in the schematic each of them is a net of its own. The VDD stripe runs the full height of every site and joins a column by abutment. A metal 3 line across the bottom row of the dummy ring joins the columns through one via2 on each VDD stripe, because signoff refuses a source that reaches its net only through the well. The line carries the VDD pin of the array.
+
+## 5. Layout checks
+
+The two checks read the built layout, not the map. They are run by tcl/array_checks.tcl, which reads the Magic file line by line and stops on any line it does not understand, on a file that does not end with Magic's end marker, and on a file with no instances. `make checks` runs both on build/idac/tiars_idac_array.mag, and `make test` runs `make checks` first.
+
+| Check | Passes when | Prints |
+|---|---|---|
+| centroid | the centroid of each segment lies within one site pitch of the mean of all core sites, in x and in y | each segment's offset in site pitches, the worst offset, and one line beginning 'centroid check failed' for each offset past the limit |
+| dummy ring | every site on the outer row and column of every side holds exactly one dummy cell, and every instance lies on the site grid | the number of ring sites, or one line for each empty ring site or ring site holding another cell |
+
+The centroid check keeps its sums in whole layout units, so that a segment exactly one pitch off passes. It takes each site's segment from the instance name, and the pitch from the instance size, which must be the same for every site. Once the straps are drawn, the segment must come from the net on each unit's G pin in the extracted netlist instead, so that a strap fault is caught too; that item stays open in signoff/pending.
+
+## 6. Sign-off and faults
+
+tiars_idac_array passes DRC (the kit's KLayout deck and Magic's full rules), LVS (1,440 devices and one port) and extraction in `make signoff`, with 8,248 fF of extracted wiring. Both checks pass in `make checks`.
+
+The planted fault k8_one_sided builds the array from tests/cases/k8_one_sided.map, which puts the 127 S8 units and one dummy in the 16 left columns. The layout still passes DRC and LVS, and extraction cannot see a gradient. The centroid check reads S8 at -8.941 site pitches in x (by hand, 960 / 127 - 16.5 = -8.941) and fails, which `make signoff` confirms.

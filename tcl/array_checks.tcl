@@ -133,7 +133,7 @@ proc array_check::offset {value} {
 
 # Each segment's centroid must lie within one site pitch of the array
 # centroid in x and in y. A core site is named SEGMENT_rROW_cCOLUMN, with D
-# for an in-array dummy, and border sites start with B_. The array centroid
+# for an in-array dummy, and a border site B_SIDE_INDEX. The array centroid
 # is the mean of every core site. Sums are kept in whole file units, doubled
 # for the site centres, so that a segment exactly one pitch off passes.
 # Returns the report; fails with it when a segment is off.
@@ -151,7 +151,7 @@ proc array_check::centroid {path segments} {
     array set sum {,x 0 ,y 0}
     foreach instance $instances {
         lassign $instance name cell x1 y1 x2 y2
-        if {[string match ${border}_* $name]} {
+        if {[regexp "^${border}_\[SNWE\]_\[0-9\]+\$" $name]} {
             continue
         }
         if {![regexp {^(.+)_r[0-9]+_c[0-9]+$} $name -> segment]} {

@@ -309,27 +309,26 @@ test array_ring_dac {
     expect {$output eq "dummy ring: all 88 border sites of the 36 x 10 array hold tiars_unit_dummy"} $output
 }
 
-test array_ring_gap {
+# The small map with its border, edited in Magic, then the ring check
+proc array_ring_edited {name edits} {
     set body "tiler::cc_array [file join $::array_cases small.map] {P 3 Q 3} tiars_unit_cs tiars_unit_dummy
               tiler::dummy_border tiars_unit_dummy
-              select cell B_N_3
-              delete"
-    lassign [array_tile ring_gap $body] code output layout
-    expect {$code == 0} $output
-    lassign [array_command dummy_ring $layout tiars_unit_dummy] code output
+              $edits"
+    lassign [array_tile $name $body] code output layout
+    if {$code != 0} {
+        error "tiling exited $code: $output"
+    }
+    return [array_command dummy_ring $layout tiars_unit_dummy]
+}
+
+test array_ring_gap {
+    lassign [array_ring_edited ring_gap "select cell B_N_3; delete"] code output
     expect {$code == 1} $output
     expect {$output eq "dummy ring check failed: border site column 3, row 3 is empty"} $output
 }
 
 test array_ring_unit_on_border {
-    set body "tiler::cc_array [file join $::array_cases small.map] {P 3 Q 3} tiars_unit_cs tiars_unit_dummy
-              tiler::dummy_border tiars_unit_dummy
-              select cell B_W_1
-              delete
-              tiler::place tiars_unit_cs X -520 4530"
-    lassign [array_tile ring_unit $body] code output layout
-    expect {$code == 0} $output
-    lassign [array_command dummy_ring $layout tiars_unit_dummy] code output
+    lassign [array_ring_edited ring_unit "select cell B_W_1; delete; tiler::place tiars_unit_cs X -520 4530"] code output
     expect {$code == 1} $output
     expect {$output eq "dummy ring check failed: border site column 0, row 2 holds X, a tiars_unit_cs"} $output
 }

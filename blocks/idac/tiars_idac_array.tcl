@@ -13,18 +13,17 @@ if {[info exists env(TIARS_MAP)]} {
 }
 
 load tiars_idac_array -silent
-tiler::cc_array [file join $root $map] $idac::segments tiars_unit_cs tiars_unit_dummy \
-    $unit_site::width $unit_site::height
+lassign [tiler::cc_array [file join $root $map] $idac::segments tiars_unit_cs tiars_unit_dummy \
+    $unit_site::width $unit_site::height] rows columns
 tiler::dummy_border tiars_unit_dummy
 
 # Every column's VDD stripes abut. A metal 3 line across the bottom border
 # row joins the columns, so that no unit reaches VDD through the well alone.
 set index [lsearch -exact $unit_site::stripes VDD]
 lassign [lrange $unit_site::stripes $index+1 $index+2] x1 x2
-set columns [expr {$idac::columns + 2}]
-set last [expr {($columns - 1) * $unit_site::width}]
+set last [expr {($columns + 1) * $unit_site::width}]
 paint::rect metal3 [expr {$x1 - 0.03}] 11.00 [expr {$last + $x2 + 0.03}] 11.34
-for {set column 0} {$column < $columns} {incr column} {
+for {set column 0} {$column < $columns + 2} {incr column} {
     set x [expr {$column * $unit_site::width}]
     paint::rect via2 [expr {$x + $x1}] 11.03 [expr {$x + $x2}] 11.31
 }

@@ -29,7 +29,7 @@ The sign-off is the machine's `signoff` command, configured in signoff/idac.toml
 Two commands set up and run everything on a fresh machine with the tools above.
 
 ```
-make          # build every layout and netlist from source, then signoff run signoff/idac.toml
+make          # build every layout and netlist from source, run the array checks, then signoff run signoff/idac.toml
 make test     # the project's own tests, ending with 'N passed, N failed'
 ```
 

@@ -119,10 +119,14 @@ proc array_check::pitch {instances} {
     return [lindex [dict keys $sizes] 0]
 }
 
+# Three decimals, or six where three would print a failing offset as 1.000
 proc array_check::offset {value} {
     set text [format %.3f $value]
     if {$text eq "-0.000"} {
         return 0.000
+    }
+    if {abs($value) > 1 && abs($text) == 1} {
+        return [format %.6f $value]
     }
     return $text
 }

@@ -373,3 +373,16 @@ test array_schematic_counts {
     expect {$code == 1 && [string match "*S2 has 3 units*" $text]} $text
     expect {![file exists $output]}
 }
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+test array_offset_digits {
+    expect {[array_check::offset -0.0001] eq "0.000"}
+    expect {[array_check::offset 0.5] eq "0.500"}
+    expect {[array_check::offset 1.0] eq "1.000"}
+    expect {[array_check::offset 1.0002] eq "1.000200"}
+    expect {[array_check::offset -1.0002] eq "-1.000200"}
+    expect {[array_check::offset 1.0006] eq "1.001"}
+}

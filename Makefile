@@ -14,7 +14,8 @@ WORKERS  ?= 2
 TOOLS    := magic netgen ngspice klayout signoff tclsh
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
-CHECK     = tclsh tcl/array_checks.tcl
+CENTROID   = tclsh tcl/array_checks.tcl centroid build/idac/$(ARRAY).mag $(SEGMENTS)
+DUMMY_RING = tclsh tcl/array_checks.tcl dummy_ring build/idac/$(ARRAY).mag tiars_unit_dummy
 
 .PHONY: all tools layout array views extract signoff checks centroid dummy-ring mc-unit test clean
 
@@ -74,14 +75,14 @@ array: build/idac/$(ARRAY).mag build/idac/$(ARRAY).spice build/idac/segments.map
 # The two checks judge the array as it is built and build nothing, so that a
 # planted fault's copy is judged as its own build left it.
 centroid:
-	$(CHECK) centroid build/idac/$(ARRAY).mag $(SEGMENTS)
+	$(CENTROID)
 
 dummy-ring:
-	$(CHECK) dummy_ring build/idac/$(ARRAY).mag tiars_unit_dummy
+	$(DUMMY_RING)
 
 checks: array
-	$(CHECK) centroid build/idac/$(ARRAY).mag $(SEGMENTS)
-	$(CHECK) dummy_ring build/idac/$(ARRAY).mag tiars_unit_dummy
+	$(CENTROID)
+	$(DUMMY_RING)
 
 # ==============================================================================
 # Sign-off, extraction and Monte Carlo

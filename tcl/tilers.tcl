@@ -66,9 +66,11 @@ proc tiler::cc_array {map expected unit dummy {x 0} {y 0}} {
     if {[llength [cellname list childinst $edit]] > 0} {
         error "tiler: cell $edit already holds instances"
     }
-    lassign [site $unit] width height
-    if {[site $dummy] ne [list $width $height]} {
-        error "tiler: $dummy is [join [site $dummy] x], $unit is ${width}x$height; they must share one site"
+    set size [site $unit]
+    lassign $size width height
+    set dummy_size [site $dummy]
+    if {$dummy_size ne $size} {
+        error "tiler: $dummy is [join $dummy_size x], $unit is [join $size x]; they must share one site"
     }
 
     set row 0

@@ -66,16 +66,21 @@ proc run {args} {
 # Cell generators
 # ==============================================================================
 
-# One generator run in folder, returns {exit_code output}
-proc generate {root cell folder} {
+# One Magic run of script in folder, with NAME=VALUE settings; returns
+# {exit_code output}
+proc run_magic {folder script args} {
     file mkdir $folder
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set here [pwd]
     cd $folder
-    set result [run env TIARS_ROOT=$root TIARS_CELL=$cell \
-        magic -dnull -noconsole -rcfile $rc [file join $root tcl generate.tcl]]
+    set result [run env {*}$args magic -dnull -noconsole -rcfile $rc $script]
     cd $here
     return $result
+}
+
+# One generator run in folder, returns {exit_code output}
+proc generate {root cell folder args} {
+    run_magic $folder [file join $root tcl generate.tcl] TIARS_ROOT=$root TIARS_CELL=$cell {*}$args
 }
 
 # A cell built afresh from the project's generator; returns its .mag text

@@ -10,38 +10,28 @@ set ::array_cases [file join $::root tests cases]
 set ::array_built [file join $::root build idac tiars_idac_array.mag]
 
 # A fresh folder holding the two site cells, as the tilers need them
-proc array_folder {name} {
+proc array_folder {name {cells {tiars_unit_cs tiars_unit_dummy}}} {
     set folder [file join $::root build tests array_$name]
     file delete -force $folder
     file mkdir $folder
-    foreach cell {tiars_unit_cs tiars_unit_dummy} {
+    foreach cell $cells {
         file copy [file join $::root build mag $cell.mag] $folder
     }
     return $folder
 }
 
-proc array_magic {folder script args} {
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set here [pwd]
-    cd $folder
-    set result [run env TIARS_ROOT=$::root {*}$args magic -dnull -noconsole -rcfile $rc $script]
-    cd $here
-    return $result
-}
-
 # Runs tiler calls on an empty cell; returns {exit_code output layout}
-proc array_tile {name body} {
-    set folder [array_folder $name]
-    lassign [array_magic $folder [file join $::root tests tile.tcl] TIARS_BODY=$body] code output
+proc array_tile {name body {cells {tiars_unit_cs tiars_unit_dummy}}} {
+    set folder [array_folder $name $cells]
+    lassign [run_magic $folder [file join $::root tests tile.tcl] TIARS_ROOT=$::root TIARS_BODY=$body] code output
     return [list $code $output [file join $folder tile.mag]]
 }
 
 # The DAC's own array script on a map; returns {exit_code output layout}
 proc array_build {name map} {
     set folder [array_folder $name]
-    lassign [array_magic $folder [file join $::root tcl generate.tcl] \
-        TIARS_CELL=tiars_idac_array TIARS_SCRIPT=blocks/idac/tiars_idac_array.tcl \
-        TIARS_MAP=$map] code output
+    lassign [generate $::root tiars_idac_array $folder \
+        TIARS_SCRIPT=blocks/idac/tiars_idac_array.tcl TIARS_MAP=$map] code output
     return [list $code $output [file join $folder tiars_idac_array.mag]]
 }
 
@@ -165,12 +155,11 @@ foreach {case map pattern} {
 }
 
 test array_tiler_refuses_other_site {
-    lassign [array_tile other_site "tiler::cc_array [file join $::array_cases small.map] {P 3 Q 3} tiars_unit_cs tiars_ntap_seg"] code output layout
+    set body "tiler::cc_array [file join $::array_cases small.map] {P 3 Q 3} tiars_unit_cs tiars_ntap_seg"
+    lassign [array_tile other_site $body] code output layout
     expect {$code != 0 && [string match "*could not be read*" $output]} $output
     expect {![file exists $layout]}
-    file copy [file join $::root build mag tiars_ntap_seg.mag] [file dirname $layout]
-    lassign [array_magic [file dirname $layout] [file join $::root tests tile.tcl] \
-        "TIARS_BODY=tiler::cc_array [file join $::array_cases small.map] {P 3 Q 3} tiars_unit_cs tiars_ntap_seg"] code output
+    lassign [array_tile other_site $body {tiars_unit_cs tiars_ntap_seg}] code output layout
     expect {$code != 0 && [string match "*must share one site*" $output]} $output
     expect {![file exists $layout]}
 }

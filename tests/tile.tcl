@@ -6,7 +6,6 @@
 # empty cell named tile. The cell is saved only when the body succeeds.
 drc off
 source [file join $env(TIARS_ROOT) tcl tilers.tcl]
-set root $env(TIARS_ROOT)
 
 file delete -force tile.mag
 load tile -silent

@@ -6,7 +6,7 @@
 
 ## 1. Design
 
-The DAC's unit array holds 272 sites in 8 rows of 34 columns: the 255 units of the segments S0 to S8, the 10 reference units R and 7 in-array dummies D. A ring of 88 dummy sites borders it, so that every active site is surrounded on all four sides by sites of the same outline and front-end layers. Every site is a tiars_unit_cs or a tiars_unit_dummy of 2.60 um x 22.65 um (Unit current source tiars_unit_cs, section 2), placed in one orientation. The array with its ring is 36 x 10 sites, 93.6 um x 226.5 um, and signoff reports 21,200 um2 for it.
+The DAC's unit array holds 272 sites in 8 rows of 34 columns: the 255 units of the segments S0 to S8, the 10 reference units R and 7 in-array dummies D. A ring of 88 dummy sites borders it, so that every active site is surrounded on all four sides by sites of the same outline and front-end layers. Every site is a tiars_unit_cs or a tiars_unit_dummy of 2.60 um x 22.65 um (Unit current source tiars_unit_cs, section 2), placed in one orientation. The array with its ring is 36 x 10 sites, 93.6 um x 226.5 um, and `make signoff` reports 21,200 um2 for it.
 
 The sites are listed below.
 

@@ -4,9 +4,11 @@
 
 PDK      ?= sky130A
 CELLS    := tiars_unit_cs tiars_unit_dummy \
-            tiars_ntap_seg tiars_ntap_corner tiars_ptap_seg tiars_ptap_corner \
+            $(RINGS) \
             tiars_rxhp_seg tiars_mim_unit tiars_pnp_unit
 ARRAY    := tiars_idac_array
+CORE     := tiars_idac_core
+RINGS    := tiars_ntap_seg tiars_ntap_corner tiars_ptap_seg tiars_ptap_corner
 ARRAY_MAP ?= blocks/idac/segments.map
 SEGMENTS := S0 S1 S2 S3 S4 S5 S6 S7 S8 R
 RUNS     ?= 200
@@ -16,8 +18,9 @@ MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 CENTROID   = tclsh tcl/array_checks.tcl centroid build/idac/$(ARRAY).mag $(SEGMENTS)
 DUMMY_RING = tclsh tcl/array_checks.tcl dummy_ring build/idac/$(ARRAY).mag tiars_unit_dummy
+GUARD_RING = tclsh tcl/array_checks.tcl guard_ring build/idac/$(CORE).mag n p
 
-.PHONY: all tools layout array views extract signoff checks centroid dummy-ring mc-unit test clean
+.PHONY: all tools layout array core views extract signoff checks centroid dummy-ring guard-ring mc-unit test clean
 
 all: checks signoff
 
@@ -41,14 +44,14 @@ build/mag/%.mag: cells/%.tcl $(wildcard tcl/*.tcl) | tools
 	cd build/mag && TIARS_ROOT=$(CURDIR) TIARS_CELL=$* $(MAGIC) $(CURDIR)/tcl/generate.tcl > $*.log 2>&1 \
 	    || { cat $*.log; rm -f $*.mag; exit 1; }
 
-layout: $(CELLS:%=build/mag/%.mag) array
+layout: $(CELLS:%=build/mag/%.mag) array core
 
 # committed views, compared with the rebuilt ones by signoff
 views: layout
 	cp $(CELLS:%=build/mag/%.mag) cells/
 
 # ==============================================================================
-# Unit array and its checks
+# Unit array, core and their checks
 # ==============================================================================
 
 build/idac/segments.map: scripts/segment_map.tcl blocks/idac/segments.tcl tcl/unit_site.tcl tcl/paint.tcl
@@ -72,7 +75,17 @@ build/idac/$(ARRAY).mag: blocks/idac/$(ARRAY).tcl $(ARRAY_MAP) blocks/idac/segme
 
 array: build/idac/$(ARRAY).mag build/idac/$(ARRAY).spice build/idac/segments.map
 
-# The two checks judge the array as it is built and build nothing, so that a
+# The core is built beside the array, and reads the tap cells from build/mag.
+build/idac/$(CORE).mag: blocks/idac/$(CORE).tcl build/idac/$(ARRAY).mag $(RINGS:%=build/mag/%.mag) \
+                        $(wildcard tcl/*.tcl) | tools
+	rm -f $@
+	cd build/idac && TIARS_ROOT=$(CURDIR) TIARS_CELL=$(CORE) TIARS_SCRIPT=blocks/idac/$(CORE).tcl \
+	    $(MAGIC) $(CURDIR)/tcl/generate.tcl > $(CORE).log 2>&1 \
+	    || { cat $(CORE).log; rm -f $(CORE).mag; exit 1; }
+
+core: array build/idac/$(CORE).mag
+
+# The checks judge the layouts as they are built and build nothing, so that a
 # planted fault's copy is judged as its own build left it.
 centroid:
 	$(CENTROID)
@@ -80,9 +93,13 @@ centroid:
 dummy-ring:
 	$(DUMMY_RING)
 
-checks: array
+guard-ring:
+	$(GUARD_RING)
+
+checks: core
 	$(CENTROID)
 	$(DUMMY_RING)
+	$(GUARD_RING)
 
 # ==============================================================================
 # Sign-off, extraction and Monte Carlo

@@ -36,22 +36,6 @@ namespace eval ring_study {
 # Placement
 # ==============================================================================
 
-# Places a cell so that its outline (width x height in its own frame, from the
-# origin) lands with its lower left corner at x y after the orientation.
-proc ring_study::place {cell orientation width height x y} {
-    switch -- $orientation {
-        0       { set origin [list $x $y] }
-        h       { set origin [list [expr {$x + $width}] $y] }
-        v       { set origin [list $x [expr {$y + $height}]] }
-        180     { set origin [list [expr {$x + $width}] [expr {$y + $height}]] }
-        90      { set origin [list $x [expr {$y + $width}]] }
-        default { error "ring_study: orientation $orientation not handled" }
-    }
-    lassign $origin origin_x origin_y
-    getcell $cell $orientation child 0 0 parent \
-        [paint::units $origin_x]i [paint::units $origin_y]i
-}
-
 # One step of a ring: a bottom side and a side up (or down) from its right
 # corner, with a corner at each end of each side. The free arms of the end
 # corners point away from the step, because an arm that faces the other side
@@ -70,19 +54,19 @@ proc ring_study::build {name kind length offsets direction} {
 
     load $name -silent
     if {$direction eq "up"} {
-        place $corner v $band $band 0 0
-        place $corner h $band $band $far 0
-        place $corner v $band $band $far $far
+        ring::place $corner v $band $band 0 0
+        ring::place $corner h $band $band $far 0
+        ring::place $corner v $band $band $far $far
         set rise $band
     } else {
-        place $corner 0   $band $band 0 0
-        place $corner 180 $band $band $far 0
-        place $corner 0   $band $band $far [expr {-$far}]
+        ring::place $corner 0   $band $band 0 0
+        ring::place $corner 180 $band $band $far 0
+        ring::place $corner 0   $band $band $far [expr {-$far}]
         set rise [expr {-$length}]
     }
     foreach offset $offsets {
-        place $segment 0  $pitch $band [expr {$band + $offset}] 0
-        place $segment 90 $pitch $band $far [expr {$rise + $offset}]
+        ring::place $segment 0  $pitch $band [expr {$band + $offset}] 0
+        ring::place $segment 90 $pitch $band $far [expr {$rise + $offset}]
     }
 
     set low  [expr {($band - $::ring::tap) / 2.0}]

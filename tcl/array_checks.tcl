@@ -1,25 +1,33 @@
 # ------------------------------------------------------------------------------
-# array_checks.tcl    centroid and dummy ring checks on a built array
+# array_checks.tcl    centroid, dummy ring and guard ring layout checks
 # ------------------------------------------------------------------------------
 
 namespace eval array_check {
     variable dummy  D
     variable border B
+
+    # tap kind: diffusion layers, tap contact
+    variable taps {
+        n {{nsubdiff nsubdiffcont} nsubdiffcont}
+        p {{psubdiff psubdiffcont} psubdiffcont}
+    }
 }
 
 # ==============================================================================
 # Layout reader
 # ==============================================================================
 
-# The instances of a Magic .mag file, each as {name cell x1 y1 x2 y2} in the
-# file's own units. Any line that is not understood fails the read, so a
-# damaged file can never pass as a smaller array.
-proc array_check::instances {path} {
+# A Magic .mag file as a dict: scale (internal units of 0.005 um per file
+# unit), layers (layer name to a list of {x1 y1 x2 y2}) and uses (one dict per
+# instance: cell, name, path, line, transform, box). Any line that is not
+# understood fails the read, so a damaged file can never pass as a smaller
+# layout.
+proc array_check::read {path} {
     if {![file exists $path]} {
         error "layout $path does not exist"
     }
     set file [open $path r]
-    set text [read $file]
+    set text [::read $file]
     close $file
 
     set lines [split [string trimright $text \n] \n]
@@ -27,19 +35,30 @@ proc array_check::instances {path} {
         error "layout $path is not a Magic file"
     }
 
-    set found {}
+    set scale 2
+    set layers [dict create]
+    set layer ""
+    set uses {}
     set use {}
+    set folders [dict create]
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set words [regexp -inline -all {\S+} $line]
         set key [lindex $words 0]
         if {$key eq "use"} {
-            if {[llength $words] != 3} {
+            if {[llength $words] ni {3 4}} {
                 error "layout $path line $number: a use line needs a cell and an instance name"
             }
-            lappend found {*}[finish $use $path]
-            set use [dict create cell [lindex $words 1] name [lindex $words 2] line $number]
+            lappend uses {*}[finish $use $path]
+            # Magic names a cell's folder on its first use only.
+            lassign [lrange $words 1 3] cell name folder
+            if {$folder ne ""} {
+                dict set folders $cell $folder
+            } elseif {[dict exists $folders $cell]} {
+                set folder [dict get $folders $cell]
+            }
+            set use [dict create cell $cell name $name path $folder line $number]
             continue
         }
         if {$use ne "" && $key in {timestamp transform box}} {
@@ -51,15 +70,28 @@ proc array_check::instances {path} {
             dict set use $key $values
             continue
         }
-        lappend found {*}[finish $use $path]
+        lappend uses {*}[finish $use $path]
         set use {}
-        switch -regexp -- $line {
+        switch -regexp -matchvar match -- $line {
             {^#}                                 {}
             {^tech \S+$}                         {}
-            {^magscale [0-9]+ [0-9]+$}           {}
+            {^magscale ([0-9]+) ([0-9]+)$} {
+                lassign $match -> numerator denominator
+                if {$denominator == 0 || (2 * $numerator) % $denominator} {
+                    error "layout $path line $number: magscale $numerator $denominator is not a whole number of grid units"
+                }
+                set scale [expr {2 * $numerator / $denominator}]
+            }
             {^timestamp -?[0-9]+$}               {}
-            {^<< [a-z0-9_]+ >>$}                 {}
-            {^rect( -?[0-9]+){4}$}               {}
+            {^<< ([a-z0-9_]+) >>$} {
+                set layer [lindex $match 1]
+            }
+            {^rect( -?[0-9]+){4}$} {
+                if {$layer eq ""} {
+                    error "layout $path line $number: a rect before any layer"
+                }
+                dict lappend layers $layer [lrange $words 1 end]
+            }
             {^[rf]label }                        {}
             {^port [0-9]+ [a-z]+$}               {}
             {^string \S+}                        {}
@@ -68,14 +100,14 @@ proc array_check::instances {path} {
             }
         }
     }
-    lappend found {*}[finish $use $path]
+    lappend uses {*}[finish $use $path]
     if {[lindex $lines end] ne "<< end >>"} {
         error "layout $path does not end with << end >>, so it may be cut short"
     }
-    return $found
+    return [dict create scale $scale layers $layers uses $uses]
 }
 
-# One instance from its use block, placed by its transform
+# One use block, checked
 proc array_check::finish {use path} {
     if {$use eq ""} {
         return {}
@@ -85,8 +117,13 @@ proc array_check::finish {use path} {
             error "layout $path line [dict get $use line]: instance [dict get $use name] has no $key"
         }
     }
-    lassign [dict get $use transform] a b c d e f
-    lassign [dict get $use box] x1 y1 x2 y2
+    return [list $use]
+}
+
+# A rectangle {x1 y1 x2 y2} moved by a use's transform, in the same units
+proc array_check::transform {matrix rect} {
+    lassign $matrix a b c d e f
+    lassign $rect x1 y1 x2 y2
     set xs {}
     set ys {}
     foreach {x y} [list $x1 $y1 $x2 $y2] {
@@ -95,8 +132,18 @@ proc array_check::finish {use path} {
     }
     set xs [lsort -integer $xs]
     set ys [lsort -integer $ys]
-    return [list [list [dict get $use name] [dict get $use cell] \
-        [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]]]
+    return [list [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]]
+}
+
+# The instances of a Magic .mag file, each as {name cell x1 y1 x2 y2} in the
+# file's own units
+proc array_check::instances {path} {
+    set found {}
+    foreach use [dict get [read $path] uses] {
+        lappend found [list [dict get $use name] [dict get $use cell] \
+            {*}[transform [dict get $use transform] [dict get $use box]]]
+    }
+    return $found
 }
 
 # The one site size that every instance shares
@@ -260,24 +307,306 @@ proc array_check::dummy_ring {path dummy_cell} {
 }
 
 # ==============================================================================
+# Guard ring
+# ==============================================================================
+
+# Cells of a layout's instances, read once each from the instance's own path,
+# or from the layout's folder where the use line names none
+proc array_check::cell {use folder cache_name} {
+    upvar 1 $cache_name cache
+    set file [file join $folder [dict get $use path] [dict get $use cell].mag]
+    if {![info exists cache($file)]} {
+        if {![file exists $file]} {
+            error "cell [dict get $use cell] of instance [dict get $use name] is not found at $file"
+        }
+        set cache($file) [read $file]
+    }
+    return $cache($file)
+}
+
+# Rectangles of some layers of a cell, placed by a use (internal units)
+proc array_check::placed {cell layers use scale} {
+    lassign [dict get $use transform] a b c d e f
+    set matrix [list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]]
+    set factor [dict get $cell scale]
+    set rects {}
+    foreach layer $layers {
+        if {![dict exists $cell layers $layer]} {
+            continue
+        }
+        foreach rect [dict get $cell layers $layer] {
+            lappend rects [transform $matrix [lmap value $rect {expr {$value * $factor}}]]
+        }
+    }
+    return $rects
+}
+
+proc array_check::overlap {first second} {
+    lassign $first a1 b1 a2 b2
+    lassign $second c1 d1 c2 d2
+    expr {$a1 < $c2 && $c1 < $a2 && $b1 < $d2 && $d1 < $b2}
+}
+
+# Topology of the union of rectangles, row by row between their own edges,
+# in runs of shape and of space. Shapes join only along an edge, so runs of
+# shape in neighbouring rows join where they overlap, and runs of space join
+# where they touch, even at one point. A frame of space one unit wide goes
+# round everything. Returns pieces (shapes), openings (spaces enclosed by the
+# shapes) and outside (indices of boxes that do not lie wholly in one
+# opening).
+proc array_check::topology {rects boxes} {
+    set xs {}
+    set ys {}
+    foreach rect [concat $rects $boxes] {
+        lassign $rect x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set left  [expr {[tcl::mathfunc::min {*}$xs] - 1}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 1}]
+    set ys [lsort -integer -unique $ys]
+    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
+    set rows [expr {[llength $ys] - 1}]
+    set index 0
+    foreach y $ys {
+        set row($y) $index
+        incr index
+    }
+    for {set j 0} {$j < $rows} {incr j} {
+        set spans($j) {}
+    }
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        for {set j $row($y1)} {$j < $row($y2)} {incr j} {
+            lappend spans($j) [list $x1 $x2]
+        }
+    }
+
+    # runs of each row: {kind x1 x2 id}, kind 1 for shape and 0 for space
+    set count 0
+    for {set j 0} {$j < $rows} {incr j} {
+        set merged {}
+        foreach span [lsort -integer -index 0 $spans($j)] {
+            lassign $span x1 x2
+            if {[llength $merged] > 0 && $x1 <= [lindex $merged end 1]} {
+                if {$x2 > [lindex $merged end 1]} {
+                    lset merged end 1 $x2
+                }
+            } else {
+                lappend merged [list $x1 $x2]
+            }
+        }
+        set runs {}
+        set edge $left
+        foreach span $merged {
+            lassign $span x1 x2
+            if {$x1 > $edge} {
+                lappend runs [list 0 $edge $x1 $count]
+                set parent($count) $count
+                incr count
+            }
+            lappend runs [list 1 $x1 $x2 $count]
+            set parent($count) $count
+            incr count
+            set edge $x2
+        }
+        lappend runs [list 0 $edge $right $count]
+        set parent($count) $count
+        incr count
+        set line($j) $runs
+    }
+
+    # join runs of one kind across each pair of neighbouring rows
+    for {set j 1} {$j < $rows} {incr j} {
+        foreach upper $line($j) {
+            lassign $upper kind a1 a2 a
+            foreach lower $line([expr {$j - 1}]) {
+                lassign $lower other b1 b2 b
+                if {$other != $kind} {
+                    continue
+                }
+                if {$kind ? ($a1 < $b2 && $b1 < $a2) : ($a1 <= $b2 && $b1 <= $a2)} {
+                    set parent([root parent $a]) [root parent $b]
+                }
+            }
+        }
+    }
+
+    set shapes {}
+    set spaces {}
+    for {set j 0} {$j < $rows} {incr j} {
+        foreach run $line($j) {
+            lassign $run kind x1 x2 id
+            dict set [expr {$kind ? "shapes" : "spaces"}] [root parent $id] 1
+        }
+    }
+    set outside_space [root parent [lindex $line(0) 0 3]]
+
+    set outside {}
+    set index 0
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        set seen {}
+        for {set j $row($y1)} {$j < $row($y2)} {incr j} {
+            foreach run $line($j) {
+                lassign $run kind a1 a2 id
+                if {$a1 < $x2 && $x1 < $a2} {
+                    dict set seen [expr {$kind ? "shape" : [root parent $id]}] 1
+                }
+            }
+        }
+        set marks [dict keys $seen]
+        if {[llength $marks] != 1 || [lindex $marks 0] in [list shape $outside_space]} {
+            lappend outside $index
+        }
+        incr index
+    }
+    return [dict create pieces [dict size $shapes] openings [expr {[dict size $spaces] - 1}] outside $outside]
+}
+
+# Union-find root, with the path halved on the way
+proc array_check::root {name id} {
+    upvar 1 $name parent
+    while {$parent($id) != $id} {
+        set parent($id) $parent($parent($id))
+        set id $parent($id)
+    }
+    return $id
+}
+
+# Each ring of the given tap kinds (n, p) must be one closed loop of tap
+# diffusion, li and metal 1, around every instance that is not part of a
+# ring, and every piece of it must carry a tap contact under an mcon. A ring
+# piece is an instance whose cell draws that kind of tap diffusion itself.
+# Returns the report; fails with every finding.
+proc array_check::guard_ring {path kinds} {
+    variable taps
+    if {[llength $kinds] == 0} {
+        error "no ring kinds given"
+    }
+    foreach kind $kinds {
+        if {![dict exists $taps $kind] || [llength [lsearch -all -exact $kinds $kind]] > 1} {
+            error "ring kind '$kind' is not n or p, or is given twice"
+        }
+    }
+    set layout [read $path]
+    set folder [file dirname $path]
+    set scale [dict get $layout scale]
+    if {[llength [dict get $layout uses]] == 0} {
+        error "$path holds no instances"
+    }
+
+    set boxes {}
+    set names {}
+    foreach use [dict get $layout uses] {
+        set child [cell $use $folder cache]
+        set kind ""
+        dict for {tap layers} $taps {
+            if {[llength [placed $child [lindex $layers 0] $use $scale]] > 0} {
+                if {$kind ne ""} {
+                    error "instance [dict get $use name] of [dict get $use cell] draws both n and p taps"
+                }
+                set kind $tap
+            }
+        }
+        if {$kind eq ""} {
+            lappend boxes [transform [dict get $use transform] [lmap value [dict get $use box] {expr {$value * $scale}}]]
+            lappend names [dict get $use name]
+            continue
+        }
+        if {[llength [dict get $child uses]] > 0} {
+            error "ring piece [dict get $use name] of [dict get $use cell] holds instances of its own, which are not read"
+        }
+        dict lappend pieces $kind [list $use $child]
+    }
+
+    set report [list [format "%-5s %7s %13s %7s" ring pieces "tap contacts" mcons]]
+    set failures {}
+    foreach kind $kinds {
+        if {![info exists pieces] || ![dict exists $pieces $kind]} {
+            lappend failures "$path holds no $kind ring"
+            continue
+        }
+        lassign [dict get $taps $kind] diffusion contact
+        set groups [dict create \
+            "tap diffusion" $diffusion \
+            li              [list locali viali $contact] \
+            "metal 1"       {metal1 viali via1}]
+        set shapes [dict create]
+        set contacts 0
+        set mcons 0
+        foreach piece [dict get $pieces $kind] {
+            lassign $piece use child
+            set cuts [placed $child $contact $use $scale]
+            set tops [placed $child viali $use $scale]
+            set stacked 0
+            foreach cut $cuts {
+                foreach top $tops {
+                    if {[overlap $cut $top]} {
+                        incr stacked
+                        break
+                    }
+                }
+            }
+            incr contacts [llength $cuts]
+            incr mcons $stacked
+            set name "[dict get $use name] ([dict get $use cell])"
+            if {[llength $cuts] == 0} {
+                lappend failures "$kind ring piece $name carries no tap contact"
+            } elseif {$stacked == 0} {
+                lappend failures "$kind ring piece $name has no mcon on its tap contact"
+            }
+            dict for {group layers} $groups {
+                dict lappend shapes $group {*}[placed $child $layers $use $scale]
+            }
+        }
+        dict for {group rects} $shapes {
+            set found [topology $rects $boxes]
+            set count [dict get $found pieces]
+            set openings [dict get $found openings]
+            if {$count > 1} {
+                lappend failures "the $kind ring's $group falls into $count separate pieces"
+            } elseif {$openings == 0} {
+                lappend failures "the $kind ring's $group encloses nothing, so the ring is open"
+            } elseif {$openings > 1} {
+                lappend failures "the $kind ring's $group encloses $openings separate openings, not one"
+            } else {
+                foreach index [dict get $found outside] {
+                    lappend failures "instance [lindex $names $index] is not inside the $kind ring's $group"
+                }
+            }
+        }
+        lappend report [format "%-5s %7d %13d %7d" $kind [llength [dict get $pieces $kind]] $contacts $mcons]
+    }
+    if {[llength $failures] > 0} {
+        error [join [concat $report [lmap failure $failures {string cat "guard ring check failed: " $failure}]] \n]
+    }
+    lappend report "guard ring: each ring is one closed loop of tap diffusion, li and metal 1 around [llength $boxes] instances, and every piece carries a tap contact under an mcon"
+    return [join $report \n]
+}
+
+# ==============================================================================
 # Command line
 # ==============================================================================
 
 # tclsh tcl/array_checks.tcl centroid LAYOUT SEGMENT ...
 # tclsh tcl/array_checks.tcl dummy_ring LAYOUT DUMMY_CELL
+# tclsh tcl/array_checks.tcl guard_ring LAYOUT KIND ...
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set arguments [lassign $argv check path]
     if {$check eq "centroid" && [llength $arguments] > 0} {
         set code [catch {array_check::centroid $path $arguments} message]
     } elseif {$check eq "dummy_ring" && [llength $arguments] == 1} {
         set code [catch {array_check::dummy_ring $path [lindex $arguments 0]} message]
+    } elseif {$check eq "guard_ring" && [llength $arguments] > 0} {
+        set code [catch {array_check::guard_ring $path $arguments} message]
     } else {
-        puts stderr "usage: tclsh tcl/array_checks.tcl centroid LAYOUT SEGMENT ... | dummy_ring LAYOUT DUMMY_CELL"
+        puts stderr "usage: tclsh tcl/array_checks.tcl centroid LAYOUT SEGMENT ... | dummy_ring LAYOUT DUMMY_CELL | guard_ring LAYOUT KIND ..."
         exit 2
     }
     if {$code} {
         set label "[string map {_ { }} $check] check failed"
-        if {![string match "$label*" $message]} {
+        if {![string match "*$label*" $message]} {
             set message "$label: $message"
         }
         puts $message

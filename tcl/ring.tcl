@@ -29,6 +29,11 @@ namespace eval ring {
 # Placement along a side
 # ==============================================================================
 
+# A plain decimal number, as the tilers take for um
+proc ring::number {value} {
+    regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value
+}
+
 # Start offsets (um) of the segments on a side of length L between two
 # corners, measured from the inner edge of the first corner. The first offset
 # is negative when the first segment laps over that corner.
@@ -37,7 +42,7 @@ proc ring::offsets {length} {
     variable segment
     variable longest
 
-    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $length]} {
+    if {![number $length]} {
         error "ring: side length '$length' is not a number"
     }
     if {$length < 0} {
@@ -142,4 +147,27 @@ proc ring::corner {kind} {
         rect $layer $cut $cut [expr {$cut + $contact}] [expr {$cut + $contact}]
     }
     pin $pin metal1 $low $low $high $high 1
+}
+
+# ==============================================================================
+# Placement in Magic
+# ==============================================================================
+
+# Places a cell so that its outline, width x height um from the origin in its
+# own frame, lands with its lower left corner at x y (um) after the Magic
+# orientation. The outline leaves out the n-well that a tap cell draws past
+# its joined edges, which the cell's bounding box would hold.
+proc ring::place {cell orientation width height x y} {
+    switch -- $orientation {
+        0       { set origin [list $x $y] }
+        h       { set origin [list [expr {$x + $width}] $y] }
+        v       { set origin [list $x [expr {$y + $height}]] }
+        180     { set origin [list [expr {$x + $width}] [expr {$y + $height}]] }
+        90      { set origin [list $x [expr {$y + $width}]] }
+        270     { set origin [list [expr {$x + $height}] $y] }
+        default { error "ring: orientation $orientation not handled" }
+    }
+    lassign $origin origin_x origin_y
+    getcell $cell $orientation child 0 0 parent \
+        [paint::units $origin_x]i [paint::units $origin_y]i
 }

@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
-# tilers.tcl    common-centroid array and dummy border tilers
+# tilers.tcl    common-centroid array, dummy border and guard ring tilers
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] paint.tcl]
 source [file join [file dirname [info script]] segment_map.tcl]
+source [file join [file dirname [info script]] ring.tcl]
 
 namespace eval tiler {}
 
@@ -132,4 +133,86 @@ proc tiler::dummy_border {dummy} {
         place $dummy B_E_$row $right $y
     }
     return [expr {2 * ($columns + 2) + 2 * $rows}]
+}
+
+# ==============================================================================
+# Guard ring
+# ==============================================================================
+
+# Rings the box x1 y1 x2 y2 (um) with tap corners and segments, the box being
+# the ring's outer edge. Each side between two corners takes the segments of
+# ring::offsets, which close it exactly. Corners are named PREFIX_SW,
+# PREFIX_SE, PREFIX_NE and PREFIX_NW, segments PREFIX_S_i and PREFIX_N_i along
+# the bottom and top from the left and PREFIX_W_j and PREFIX_E_j up the sides.
+# Every input is checked before the first instance is placed. Returns the
+# number of instances.
+proc tiler::guard_ring {x1 y1 x2 y2 segment corner prefix} {
+    set box [list $x1 $y1 $x2 $y2]
+    set units {}
+    foreach value $box {
+        if {![ring::number $value]} {
+            error "tiler: guard ring box {$box} holds '$value', which is not a number"
+        }
+        if {[catch {paint::units $value} unit]} {
+            error "tiler: guard ring box {$box} is off the 0.005 um grid at $value"
+        }
+        lappend units $unit
+    }
+    lassign $units left bottom right top
+    set band [paint::units $ring::band]
+    if {$right < $left || $top < $bottom} {
+        error "tiler: guard ring box {$box} is negative, its upper right corner lies below or left of its lower left"
+    }
+    set width  [expr {$right - $left}]
+    set height [expr {$top - $bottom}]
+    if {$width < 2 * $band || $height < 2 * $band} {
+        error [format "tiler: guard ring box {%s} is %.3f x %.3f um, too small to hold two %.2f um corners a side" \
+            $box [expr {$width / 200.0}] [expr {$height / 200.0}] $ring::band]
+    }
+    if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $prefix]} {
+        error "tiler: guard ring prefix '$prefix' is not a plain name"
+    }
+    set edit [cellname list self]
+    if {[lsearch -glob [cellname list childinst $edit] ${prefix}_*] >= 0} {
+        error "tiler: cell $edit already holds instances named ${prefix}_*"
+    }
+    set across [lindex [site $segment] 1]
+    if {$across > $band} {
+        error [format "tiler: tap segment %s is %.3f um across, wider than the %.2f um band" $segment [expr {$across / 200.0}] $ring::band]
+    }
+    site $corner
+    set bottom_offsets [ring::offsets [format %.3f [expr {($width - 2 * $band) / 200.0}]]]
+    set side_offsets   [ring::offsets [format %.3f [expr {($height - 2 * $band) / 200.0}]]]
+
+    # um from here, for ring::place
+    set band  $ring::band
+    set pitch $ring::segment
+    set far_x [expr {$x2 - $band}]
+    set far_y [expr {$y2 - $band}]
+    set placed {}
+    foreach {name orientation x y} [list SW 0 $x1 $y1 SE h $far_x $y1 NE 180 $far_x $far_y NW v $x1 $far_y] {
+        lappend placed ${prefix}_$name [list $corner $orientation $band $band $x $y]
+    }
+    set index 0
+    foreach offset $bottom_offsets {
+        set x [expr {$x1 + $band + $offset}]
+        lappend placed ${prefix}_S_$index [list $segment 0 $pitch $band $x $y1]
+        lappend placed ${prefix}_N_$index [list $segment v $pitch $band $x $far_y]
+        incr index
+    }
+    set index 0
+    foreach offset $side_offsets {
+        set y [expr {$y1 + $band + $offset}]
+        lappend placed ${prefix}_W_$index [list $segment 90 $pitch $band $x1 $y]
+        lappend placed ${prefix}_E_$index [list $segment 270 $pitch $band $far_x $y]
+        incr index
+    }
+
+    select clear
+    foreach {name placement} $placed {
+        ring::place {*}$placement
+        identify $name
+        select clear
+    }
+    return [expr {[llength $placed] / 2}]
 }

@@ -78,6 +78,36 @@ proc run_magic {folder script args} {
     return $result
 }
 
+# One row of a check's report table, the line of four words that starts
+# with key, without the key
+proc report_row {report key} {
+    foreach line [split $report \n] {
+        if {[lindex $line 0] eq $key && [llength $line] == 4} {
+            return [lrange $line 1 end]
+        }
+    }
+    error "no row for $key in: $report"
+}
+
+# A fresh folder in build/tests holding copies of the built leaf cells
+proc tile_folder {name cells} {
+    set folder [file join $::root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach cell $cells {
+        file copy [file join $::root build mag $cell.mag] $folder
+    }
+    return $folder
+}
+
+# Runs tiler calls on an empty cell named tile, in a fresh folder beside
+# copies of cells; returns {exit_code output layout}
+proc tile {name body cells} {
+    set folder [tile_folder $name $cells]
+    lassign [run_magic $folder [file join $::root tests tile.tcl] TIARS_ROOT=$::root TIARS_BODY=$body] code output
+    return [list $code $output [file join $folder tile.mag]]
+}
+
 # One generator run in folder, returns {exit_code output}
 proc generate {root cell folder args} {
     run_magic $folder [file join $root tcl generate.tcl] TIARS_ROOT=$root TIARS_CELL=$cell {*}$args

@@ -9,27 +9,15 @@ source [file join $::root blocks idac segments.tcl]
 set ::array_cases [file join $::root tests cases]
 set ::array_built [file join $::root build idac tiars_idac_array.mag]
 
-# A fresh folder holding the two site cells, as the tilers need them
-proc array_folder {name {cells {tiars_unit_cs tiars_unit_dummy}}} {
-    set folder [file join $::root build tests array_$name]
-    file delete -force $folder
-    file mkdir $folder
-    foreach cell $cells {
-        file copy [file join $::root build mag $cell.mag] $folder
-    }
-    return $folder
-}
-
-# Runs tiler calls on an empty cell; returns {exit_code output layout}
+# Runs tiler calls on an empty cell beside the two site cells; returns
+# {exit_code output layout}
 proc array_tile {name body {cells {tiars_unit_cs tiars_unit_dummy}}} {
-    set folder [array_folder $name $cells]
-    lassign [run_magic $folder [file join $::root tests tile.tcl] TIARS_ROOT=$::root TIARS_BODY=$body] code output
-    return [list $code $output [file join $folder tile.mag]]
+    tile array_$name $body $cells
 }
 
 # The DAC's own array script on a map; returns {exit_code output layout}
 proc array_build {name map} {
-    set folder [array_folder $name]
+    set folder [tile_folder array_$name {tiars_unit_cs tiars_unit_dummy}]
     lassign [generate $::root tiars_idac_array $folder \
         TIARS_SCRIPT=blocks/idac/tiars_idac_array.tcl TIARS_MAP=$map] code output
     return [list $code $output [file join $folder tiars_idac_array.mag]]
@@ -49,16 +37,6 @@ proc array_tiled {name map expected {border 0}} {
 
 proc array_command {args} {
     run tclsh [file join $::root tcl array_checks.tcl] {*}$args
-}
-
-# one row of the centroid report: {units x y}
-proc array_row {report segment} {
-    foreach line [split $report \n] {
-        if {[lindex $line 0] eq $segment && [llength $line] == 4} {
-            return [lrange $line 1 end]
-        }
-    }
-    error "no row for $segment in: $report"
 }
 
 # ==============================================================================
@@ -197,8 +175,8 @@ test array_centroid_dac {
     lassign [array_command centroid $::array_built {*}[dict keys $idac::segments]] code output
     expect {$code == 0} $output
     expect {[string match "*every segment lies within one site pitch*" $output]}
-    expect {[array_row $output S0] eq "1 -0.500 -0.500"}
-    expect {[array_row $output S7] eq "64 0.000 0.000"}
+    expect {[report_row $output S0] eq "1 -0.500 -0.500"}
+    expect {[report_row $output S7] eq "64 0.000 0.000"}
 }
 
 # S8 by hand on the one-sided map: columns sum to 8 x 120 = 960 and rows to
@@ -208,7 +186,7 @@ test array_centroid_k8_by_hand {
     expect {$code == 0} $output
     lassign [array_command centroid $layout {*}[dict keys $idac::segments]] code output
     expect {$code == 1} $output
-    lassign [array_row $output S8] units x y
+    lassign [report_row $output S8] units x y
     expect {$units == 127}
     expect {[near $x [expr {960.0 / 127 - 16.5}] 0.0005]} "S8 x offset $x"
     expect {[near $y [expr {448.0 / 127 - 3.5}] 0.0005]} "S8 y offset $y"
@@ -220,7 +198,7 @@ foreach {case map axis} {x_limit centroid_x_limit x y_limit centroid_y_limit y} 
         set layout [array_tiled $map $map.map {P 8 Q 24} 1]
         lassign [array_command centroid $layout P Q] code output
         expect {$code == 0} $output
-        lassign [array_row $output P] units x y
+        lassign [report_row $output P] units x y
         expect {[set $axis] eq "1.000"} "P offset [set $axis] in $axis"
     }} $map $axis]
 }

@@ -6,7 +6,7 @@
 
 TIARS (Tiled Interface Arrays for Resistive Sensors) is a library of matched layout primitives for SKY130 (sky130A) and the sensor-excitation current DAC that is built from it. The DAC forces a known current of 100 nA x 2^k (k = 0..8) into a chemiresistor of 10 kOhm to 9 MOhm, and the voltage across the sensor is digitised by the sensor node.
 
-Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit and a pnp_05v5 unit, characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map and bordered with dummies (doc/array.md). The design review of the plan is in doc/design_review.rst.
+Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit and a pnp_05v5 unit, characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map and bordered with dummies, and the core tiars_idac_core closes it in an n-well tap ring and a p-tap ring (doc/array.md). The design review of the plan is in doc/design_review.rst.
 
 ## 1. Tools
 
@@ -29,7 +29,7 @@ The sign-off is the machine's `signoff` command, configured in signoff/idac.toml
 Two commands set up and run everything on a fresh machine with the tools above.
 
 ```
-make          # build every layout and netlist from source, run the array checks, then signoff run signoff/idac.toml
+make          # build every layout and netlist from source, run the layout checks, then signoff run signoff/idac.toml
 make test     # the project's own tests, ending with 'N passed, N failed'
 ```
 
@@ -37,10 +37,11 @@ The other targets are listed below.
 
 | Target | Result |
 |---|---|
-| `make layout` | cells/*.tcl generated into build/mag/*.mag, and the unit array |
+| `make layout` | cells/*.tcl generated into build/mag/*.mag, the unit array and the core |
 | `make array` | the unit array in build/idac/: layout, schematic and the segment map written again from its generator |
-| `make checks` | the array, then the centroid and dummy ring checks on it |
-| `make centroid`, `make dummy-ring` | one check on the array as it is built, building nothing |
+| `make core` | the array, then the core in build/idac/: the array inside its two tap rings |
+| `make checks` | the core, then the centroid and dummy ring checks on the array and the guard ring check on the core |
+| `make centroid`, `make dummy-ring`, `make guard-ring` | one check on the layout as it is built, building nothing |
 | `make views` | build/mag/*.mag copied to cells/, to be committed; signoff compares the two |
 | `make extract` | extracted netlists in build/extracted/ |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
@@ -53,8 +54,8 @@ The folders are laid out as below.
 | Folder | Content |
 |---|---|
 | cells/ | leaf cell generators (.tcl), generated layouts (.mag) and schematics (.spice) |
-| tcl/ | shared Magic procedures, tap ring placement, array tilers and array checks |
-| blocks/idac/ | DAC segment sizes, segment map and array build script |
+| tcl/ | shared Magic procedures, tap ring placement, tilers and layout checks |
+| blocks/idac/ | DAC segment sizes, segment map, array and core build scripts, core schematic |
 | benches/ | ngspice decks |
 | scripts/ | Monte Carlo script, bench figure parsing, hand figures of the primitives, segment map and array schematic generators |
 | signoff/ | idac.toml, the locked idac.limits.toml, pending |

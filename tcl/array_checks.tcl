@@ -324,10 +324,16 @@ proc array_check::cell {use folder cache_name} {
     return $cache($file)
 }
 
+# A use's transform with its offsets in internal units, from a parent file of
+# the given scale
+proc array_check::matrix {use scale} {
+    lassign [dict get $use transform] a b c d e f
+    list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]
+}
+
 # Rectangles of some layers of a cell, placed by a use (internal units)
 proc array_check::placed {cell layers use scale} {
-    lassign [dict get $use transform] a b c d e f
-    set matrix [list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]]
+    set matrix [matrix $use $scale]
     set factor [dict get $cell scale]
     set rects {}
     foreach layer $layers {
@@ -510,7 +516,7 @@ proc array_check::guard_ring {path kinds} {
             }
         }
         if {$kind eq ""} {
-            lappend boxes [transform [dict get $use transform] [lmap value [dict get $use box] {expr {$value * $scale}}]]
+            lappend boxes [transform [matrix $use $scale] [lmap value [dict get $use box] {expr {$value * $scale}}]]
             lappend names [dict get $use name]
             continue
         }

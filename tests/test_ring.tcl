@@ -26,9 +26,11 @@ proc ring_build {} {
         append body "tiler::guard_ring $grown tiars_ptap_seg tiars_ptap_corner PT\n"
         append body "save ring_$name\n"
     }
-    foreach {name x} {around 1.0 stray 20.0} {
+    # Sides of whole segments put every coordinate on the 0.01 um grid, so
+    # Magic writes the lambda cells in lambda units.
+    foreach {name size x} {around 14 1.0 stray 14 20.0 lambda 13.68 1.0 lambda_stray 13.68 20.0} {
         append body "load ring_$name -silent\n"
-        append body "tiler::guard_ring 0 0 14 14 tiars_ntap_seg tiars_ntap_corner NT\n"
+        append body "tiler::guard_ring 0 0 $size $size tiars_ntap_seg tiars_ntap_corner NT\n"
         append body "ring::place tiars_mim_unit 0 10.28 10.28 $x 1.0\nidentify M\nselect clear\n"
         append body "save ring_$name\n"
     }
@@ -277,6 +279,14 @@ test ring_encloses_instances {
     expect_error "*instance M is not inside the n ring's tap diffusion*" {
         array_check::guard_ring [ring_path ring_stray] n
     }
+}
+
+test ring_lambda_units {
+    expect {![string match "*magscale*" [ring_text [ring_path ring_lambda]]]} "ring_lambda is not in lambda units"
+    set report [array_check::guard_ring [ring_path ring_lambda] n]
+    expect {[report_row $report n] eq "52 52 52"} $report
+    expect {[string match "*around 1 instances*" $report]} $report
+    expect_error "*instance M is not inside*" {array_check::guard_ring [ring_path ring_lambda_stray] n}
 }
 
 test ring_missing_kind_fails {

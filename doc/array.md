@@ -94,4 +94,4 @@ tiars_idac_array passes DRC (the kit's KLayout deck and Magic's full rules), LVS
 
 The planted fault k8_one_sided builds the array from tests/cases/k8_one_sided.map, which puts the 127 S8 units and one dummy in the 16 left columns. The layout still passes DRC and LVS, and extraction cannot see a gradient. The centroid check reads S8 at -8.941 site pitches in x (by hand, 960 / 127 - 16.5 = -8.941) and fails, which `make signoff` confirms.
 
-The planted fault ring_tap_removed (tests/faults/ring_tap_removed.patch) deletes the segment NT_S_40 from the bottom of the core's n-well ring after the tiler has placed it. The ring's taps stay joined round the rest of the loop, so DRC and LVS still pass. The guard ring check reports that the n ring's tap diffusion, li and metal 1 enclose nothing, and `make signoff` confirms that the fault is caught.
+The planted fault ring_tap_removed (tests/faults/ring_tap_removed.patch) deletes the segment PT_S_40 from the bottom of the core's p-tap ring after the tiler has placed it. The ring's taps stay joined round the rest of the loop, and a scratch `signoff run --only drc,lvs` on the faulty core passed both. The guard ring check reports that the p ring's tap diffusion, li and metal 1 enclose nothing, and `make signoff` confirms that the fault is caught. The same deletion from the n-well ring (NT_S_40) was tried first. It also failed DRC, because the neighbouring segments' wells leave a notch under 1.27 um (nwell.2a), so the p-tap ring is the case that only the guard ring check can see.

@@ -186,13 +186,13 @@ test ring_tiler_prefix_taken {
 # Check
 # ==============================================================================
 
-# A square loop of four bars, 12 x 10 units, with its right bar moved
+# Three bars of a square loop 10 units across, and a fourth bar as given
 proc ring_loop {right} {
     list {0 0 10 2} {0 8 10 10} {0 2 2 8} $right
 }
 
 test ring_topology_edges_and_points {
-    # right bar sharing an edge with both ends, then with a 2 x 2 opening
+    # right bar sharing an edge with the bottom and top bars
     expect {[array_check::topology [ring_loop {10 0 12 10}] {}] eq "pieces 1 openings 1 outside {}"}
     # right bar touching the other bars at one point each
     set found [array_check::topology [ring_loop {10 2 12 8}] {}]
@@ -330,7 +330,8 @@ test ring_command_line {
     set command [list tclsh [file join $::root tcl array_checks.tcl] guard_ring]
     lassign [run {*}$command [ring_path ring_odd] n p] code output
     expect {$code == 0} $output
-    lassign [run {*}$command [ring_path gap_long] n p] code output
+    set gap [ring_edit ring_odd gap_odd {ring_drop NT_W_4}]
+    lassign [run {*}$command $gap n p] code output
     expect {$code == 1 && [string match "*guard ring check failed: the n ring*" $output]} "$code: $output"
     lassign [run {*}$command [ring_path nokit] n] code output
     expect {$code == 1 && [string match "guard ring check failed: layout * does not exist*" $output]} "$code: $output"

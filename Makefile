@@ -76,7 +76,7 @@ build/idac/$(ARRAY).mag: blocks/idac/$(ARRAY).tcl $(ARRAY_MAP) blocks/idac/segme
 array: build/idac/$(ARRAY).mag build/idac/$(ARRAY).spice build/idac/segments.map
 
 # The core is built beside the array, and reads the tap cells from build/mag.
-build/idac/$(CORE).mag: blocks/idac/$(CORE).tcl build/idac/$(ARRAY).mag $(RINGS:%=build/mag/%.mag) \
+build/idac/$(CORE).mag: blocks/idac/$(CORE).tcl blocks/idac/segments.tcl build/idac/$(ARRAY).mag $(RINGS:%=build/mag/%.mag) \
                         $(wildcard tcl/*.tcl) | tools
 	rm -f $@
 	cd build/idac && TIARS_ROOT=$(CURDIR) TIARS_CELL=$(CORE) TIARS_SCRIPT=blocks/idac/$(CORE).tcl \

@@ -69,8 +69,7 @@ proc ring_study::build {name kind length offsets direction} {
         ring::place $segment 90 $pitch $band $far [expr {$rise + $offset}]
     }
 
-    set low  [expr {($band - $::ring::tap) / 2.0}]
-    set high [expr {$low + $::ring::tap}]
+    lassign [ring::tap_span] low high
     paint::rect metal1 $low $low $high $high
     paint::pin $pin metal1 $low $low $high $high 1
     save [file join $folder $name]

@@ -82,6 +82,14 @@ proc ring::offsets {length} {
 # Cells
 # ==============================================================================
 
+# Lower and upper edge (um) of the tap across a band that starts at edge
+proc ring::tap_span {{edge 0}} {
+    variable band
+    variable tap
+    set low [expr {$edge + ($band - $tap) / 2.0}]
+    list $low [expr {$low + $tap}]
+}
+
 proc ring::kind {kind} {
     variable kinds
     if {![dict exists $kinds $kind]} {
@@ -95,12 +103,10 @@ proc ring::segment {kind} {
     variable enclosure
     variable band
     variable segment
-    variable tap
     variable contact
     lassign [ring::kind $kind] tap_layer contact_layer pin well
 
-    set low   [expr {($band - $tap) / 2.0}]
-    set high  [expr {$low + $tap}]
+    lassign [tap_span] low high
     set cut_x [expr {($segment - $contact) / 2.0}]
     set cut_y [expr {($band - $contact) / 2.0}]
 
@@ -125,12 +131,10 @@ proc ring::segment {kind} {
 proc ring::corner {kind} {
     variable enclosure
     variable band
-    variable tap
     variable contact
     lassign [ring::kind $kind] tap_layer contact_layer pin well
 
-    set low   [expr {($band - $tap) / 2.0}]
-    set high  [expr {$low + $tap}]
+    lassign [tap_span] low high
     set cut   [expr {($band - $contact) / 2.0}]
     set reach [expr {$band + $enclosure}]
 

@@ -19,4 +19,8 @@ namespace eval idac {
 
     variable rows    8
     variable columns 34
+
+    # y span (um) of the metal 3 VDD line in the bottom border row, which
+    # the core carries on to the n-well ring
+    variable vdd_line {11.00 11.34}
 }

@@ -22,9 +22,10 @@ tiler::dummy_border tiars_unit_dummy
 set index [lsearch -exact $unit_site::stripes VDD]
 lassign [lrange $unit_site::stripes $index+1 $index+2] x1 x2
 set last [expr {($columns + 1) * $unit_site::width}]
-paint::rect metal3 [expr {$x1 - 0.03}] 11.00 [expr {$last + $x2 + 0.03}] 11.34
+lassign $idac::vdd_line y1 y2
+paint::rect metal3 [expr {$x1 - 0.03}] $y1 [expr {$last + $x2 + 0.03}] $y2
 for {set column 0} {$column < $columns + 2} {incr column} {
     set x [expr {$column * $unit_site::width}]
-    paint::rect via2 [expr {$x + $x1}] 11.03 [expr {$x + $x2}] 11.31
+    paint::rect via2 [expr {$x + $x1}] [expr {$y1 + 0.03}] [expr {$x + $x2}] [expr {$y2 - 0.03}]
 }
-paint::pin VDD metal3 [expr {$x1 - 0.03}] 11.00 [expr {$x2 + 0.03}] 11.34 1
+paint::pin VDD metal3 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2 1

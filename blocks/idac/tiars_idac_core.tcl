@@ -4,7 +4,7 @@
 
 set root $env(TIARS_ROOT)
 source [file join $root tcl tilers.tcl]
-source [file join $root tcl unit_site.tcl]
+source [file join $root blocks idac segments.tcl]
 
 # Built in build/idac beside the array. The tap cells' use lines keep the
 # relative path, so that the layout reads the same from a copy of the project.
@@ -35,20 +35,20 @@ tiler::guard_ring [expr {-$outer}] [expr {-$outer}] [expr {$width + $outer}] [ex
 # The array's metal 3 VDD line runs on to both sides of the n-well ring and
 # drops to its metal 1 there, so that the ring and the array share VDD in
 # metal and not through the well.
-set low  [expr {-$band + ($band - $ring::tap) / 2.0}]
-set high [expr {$low + $ring::tap}]
-paint::rect metal3 $low 11.00 [expr {$width - $low}] 11.34
+lassign $idac::vdd_line y1 y2
+set middle_y [expr {($y1 + $y2) / 2.0}]
+lassign [ring::tap_span [expr {-$band}]] low high
+paint::rect metal3 $low $y1 [expr {$width - $low}] $y2
 foreach x [list $low [expr {$width - $high}]] {
     set middle [expr {$x + $ring::tap / 2.0}]
-    paint::rect metal1 $x 11.00 [expr {$x + $ring::tap}] 11.34
-    paint::rect metal2 $x 11.00 [expr {$x + $ring::tap}] 11.34
-    paint::rect via1 [expr {$middle - 0.13}] 11.04 [expr {$middle + 0.13}] 11.30
-    paint::rect via2 [expr {$middle - 0.14}] 11.03 [expr {$middle + 0.14}] 11.31
+    paint::rect metal1 $x $y1 [expr {$x + $ring::tap}] $y2
+    paint::rect metal2 $x $y1 [expr {$x + $ring::tap}] $y2
+    paint::rect via1 [expr {$middle - 0.13}] [expr {$middle_y - 0.13}] [expr {$middle + 0.13}] [expr {$middle_y + 0.13}]
+    paint::rect via2 [expr {$middle - 0.14}] [expr {$middle_y - 0.14}] [expr {$middle + 0.14}] [expr {$middle_y + 0.14}]
 }
-paint::pin VDD metal1 $low 11.00 $high 11.34 1
+paint::pin VDD metal1 $low $y1 $high $y2 1
 
 # VSS on the p-tap ring's metal 1
-set low  [expr {-$outer + ($band - $ring::tap) / 2.0}]
-set high [expr {$low + $ring::tap}]
-paint::rect metal1 $low 11.00 $high 11.34
-paint::pin VSS metal1 $low 11.00 $high 11.34 2
+lassign [ring::tap_span [expr {-$outer}]] low high
+paint::rect metal1 $low $y1 $high $y2
+paint::pin VSS metal1 $low $y1 $high $y2 2

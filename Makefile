@@ -5,22 +5,27 @@
 PDK      ?= sky130A
 CELLS    := tiars_unit_cs tiars_unit_dummy \
             $(RINGS) \
-            tiars_rxhp_seg tiars_mim_unit tiars_pnp_unit
+            tiars_rxhp_seg tiars_mim_unit tiars_pnp_unit tiars_tiedown
 ARRAY    := tiars_idac_array
 CORE     := tiars_idac_core
 RINGS    := tiars_ntap_seg tiars_ntap_corner tiars_ptap_seg tiars_ptap_corner
 ARRAY_MAP ?= blocks/idac/segments.map
-SEGMENTS := S0 S1 S2 S3 S4 S5 S6 S7 S8 R
+GATES    := S0=G0 S1=G1 S2=G2 S3=G3 S4=G4 S5=G5 S6=G6 S7=G7 S8=G8 R=VSS
 RUNS     ?= 200
 WORKERS  ?= 2
 TOOLS    := magic netgen ngspice klayout signoff tclsh
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
-CENTROID   = tclsh tcl/array_checks.tcl centroid build/idac/$(ARRAY).mag $(SEGMENTS)
+EXTRACTED  = build/idac/extract/$(ARRAY).spice
+CENTROID   = rm -rf build/idac/extract && mkdir -p build/idac/extract && \
+             (cd build/idac/extract && TIARS_LAYOUT=$(CURDIR)/build/idac/$(ARRAY) TIARS_PATH="$(CURDIR)/build/idac $(CURDIR)/build/mag" \
+              TIARS_NETLIST=$(ARRAY).spice $(MAGIC) $(CURDIR)/tcl/extract.tcl > $(ARRAY).log 2>&1 || { cat $(ARRAY).log; exit 1; }) && \
+             tclsh tcl/array_checks.tcl centroid build/idac/$(ARRAY).mag $(EXTRACTED) tiars_unit_cs $(GATES)
 DUMMY_RING = tclsh tcl/array_checks.tcl dummy_ring build/idac/$(ARRAY).mag tiars_unit_dummy
 GUARD_RING = tclsh tcl/array_checks.tcl guard_ring build/idac/$(CORE).mag n p
+ANTENNA    = tclsh tcl/antenna_check.tcl build/idac/$(CORE).mag
 
-.PHONY: all tools layout array core views extract signoff checks centroid dummy-ring guard-ring mc-unit test clean
+.PHONY: all tools layout array core views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit test clean
 
 all: checks signoff
 
@@ -58,35 +63,36 @@ build/idac/segments.map: scripts/segment_map.tcl blocks/idac/segments.tcl tcl/un
 	@mkdir -p build/idac
 	tclsh scripts/segment_map.tcl $@
 
-build/idac/$(ARRAY).spice: scripts/array_schematic.tcl $(ARRAY_MAP) blocks/idac/segments.tcl tcl/segment_map.tcl
+build/idac/$(ARRAY).spice build/idac/$(CORE).spice &: scripts/array_schematic.tcl $(ARRAY_MAP) blocks/idac/segments.tcl \
+                                                    tcl/segment_map.tcl tcl/straps.tcl
 	@mkdir -p build/idac
-	tclsh scripts/array_schematic.tcl $(ARRAY_MAP) $@ || { rm -f $@; exit 1; }
+	tclsh scripts/array_schematic.tcl $(ARRAY_MAP) build/idac/$(ARRAY).spice build/idac/$(CORE).spice \
+	    || { rm -f build/idac/$(ARRAY).spice build/idac/$(CORE).spice; exit 1; }
 
-# Magic builds the array beside its leaf cells, and the array then moves to
-# build/idac, so that build/mag holds only the leaf cells that cells/ commits.
+# The array and the core are built in build/idac and read their leaf cells
+# from build/mag, which their use lines name as ../mag.
 build/idac/$(ARRAY).mag: blocks/idac/$(ARRAY).tcl $(ARRAY_MAP) blocks/idac/segments.tcl $(wildcard tcl/*.tcl) \
                          build/mag/tiars_unit_cs.mag build/mag/tiars_unit_dummy.mag | tools
 	@mkdir -p build/idac
 	rm -f $@
-	cd build/mag && TIARS_ROOT=$(CURDIR) TIARS_CELL=$(ARRAY) TIARS_SCRIPT=blocks/idac/$(ARRAY).tcl \
-	    TIARS_MAP=$(ARRAY_MAP) $(MAGIC) $(CURDIR)/tcl/generate.tcl > ../idac/$(ARRAY).log 2>&1 \
-	    || { cat ../idac/$(ARRAY).log; rm -f $(ARRAY).mag; exit 1; }
-	mv build/mag/$(ARRAY).mag $@
+	cd build/idac && TIARS_ROOT=$(CURDIR) TIARS_CELL=$(ARRAY) TIARS_SCRIPT=blocks/idac/$(ARRAY).tcl \
+	    TIARS_MAP=$(ARRAY_MAP) $(MAGIC) $(CURDIR)/tcl/generate.tcl > $(ARRAY).log 2>&1 \
+	    || { cat $(ARRAY).log; rm -f $(ARRAY).mag; exit 1; }
 
 array: build/idac/$(ARRAY).mag build/idac/$(ARRAY).spice build/idac/segments.map
 
-# The core is built beside the array, and reads the tap cells from build/mag.
 build/idac/$(CORE).mag: blocks/idac/$(CORE).tcl blocks/idac/segments.tcl build/idac/$(ARRAY).mag $(RINGS:%=build/mag/%.mag) \
-                        $(wildcard tcl/*.tcl) | tools
+                        build/mag/tiars_tiedown.mag $(wildcard tcl/*.tcl) | tools
 	rm -f $@
 	cd build/idac && TIARS_ROOT=$(CURDIR) TIARS_CELL=$(CORE) TIARS_SCRIPT=blocks/idac/$(CORE).tcl \
 	    $(MAGIC) $(CURDIR)/tcl/generate.tcl > $(CORE).log 2>&1 \
 	    || { cat $(CORE).log; rm -f $(CORE).mag; exit 1; }
 
-core: array build/idac/$(CORE).mag
+core: array build/idac/$(CORE).mag build/idac/$(CORE).spice
 
 # The checks judge the layouts as they are built and build nothing, so that a
-# planted fault's copy is judged as its own build left it.
+# planted fault's copy is judged as its own build left it. The centroid check
+# reads the array's wiring from a Magic extraction made afresh each time.
 centroid:
 	$(CENTROID)
 
@@ -96,10 +102,14 @@ dummy-ring:
 guard-ring:
 	$(GUARD_RING)
 
+antenna:
+	$(ANTENNA)
+
 checks: core
 	$(CENTROID)
 	$(DUMMY_RING)
 	$(GUARD_RING)
+	$(ANTENNA)
 
 # ==============================================================================
 # Sign-off, extraction and Monte Carlo

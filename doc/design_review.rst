@@ -8,7 +8,8 @@ TIARS design review
 
 The plan of the DAC was reviewed before any design work, by reviewers who
 had only the requirements and the plan, and the plan was then fixed.
-Findings R10 and R11 come from a second round on the revised bias scheme.
+Findings R10 and R11 come from a second round on the revised bias scheme,
+and R12 from a review of the straps, decoder and top cell.
 Each finding is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 
@@ -207,6 +208,48 @@ are one-sided, and the table below lists it in the same form.
      - The centroid check takes the segment of each unit from the extracted
        net on its switch gate, not from its instance name. The strap fault is
        added as a planted case that the centroid check must fail.
-     - Not built yet. The centroid check and the strap tiler come later. The
-       rule and the case stand in their rows of the open-items list
-       (signoff/pending), tiars:check:centroid and tiars:tiler:straps.
+     - Now, the centroid check takes each unit's segment from the net on its
+       G pin in Magic's extraction of the strapped array (``make centroid``),
+       and a test feeds it names and wiring that disagree. The planted fault
+       strap_scan_order wires the S7 and S8 sites in scan order. LVS still
+       matches, and in ``make signoff`` the centroid check catches it with S7
+       at 1.828 and 2.625 site pitches off in x and y.
+
+3. Finding from the review of the straps
+========================================
+
+The straps, decoder and top cell were added to the plan after the unit had
+been signed off, and one reviewer worked cases through them in Magic and
+ngspice. The table below lists the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R12
+     - The G0 line of the row that holds the single S0 unit is a metal 3 line
+       of 93.6 um. While metal 3 is etched it reaches only that one switch
+       gate of 0.21 um2, because the join to the decoder's diffusion is made
+       later in metal 4. Its sidewall is about 159 um2, a ratio of 756
+       against the kit's metal 3 limit of 400, as Magic's antennacheck
+       reported on one strapped site. G1 fails the same way, and G2 to G4 and
+       GR fail in any row where they serve one unit. signoff does not judge
+       antennas, so CI would stay green, and the exposed gate is the switch of
+       S0, the denominator of every ratio.
+     - medium
+     - Every gate line and GR of every row ends in a tie-down beyond the dummy
+       border, the drain of an off pfet_01v8 with its gate and source on VDD
+       (tiars_tiedown), which extracts cleanly with wire resistance. The
+       project runs Magic's antenna check on the core as its own check, with a
+       planted case that removes one tie-down.
+     - Now, ``make antenna`` runs Magic's antenna check on tiars_idac_core
+       and finds no violation. Its tests pass a strapped site with its
+       tie-down and fail the same site without it at a ratio of 756. The
+       planted fault tiedown_removed deletes the tie-down of the G0 line in
+       the row of S0, and in ``make signoff`` the antenna check catches it at
+       a ratio of 764. The check of the top cell comes with the top cell.

@@ -3,8 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval array_check {
-    variable dummy  D
-    variable border B
+    variable gate_pin G
 
     # tap kind: diffusion layers, tap contact
     variable taps {
@@ -179,51 +178,178 @@ proc array_check::offset {value} {
 }
 
 # ==============================================================================
+# Extracted netlist
+# ==============================================================================
+
+# A netlist that Magic's ext2spice wrote, as a dict of subcircuit name to a
+# dict of ports and instances (name to {cell nets}). Continuation lines are
+# joined first, and any line inside a subcircuit that is not understood
+# fails the read.
+proc array_check::netlist {path} {
+    if {![file exists $path]} {
+        error "netlist $path does not exist"
+    }
+    set file [open $path r]
+    set text [::read $file]
+    close $file
+
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "netlist $path line $number continues nothing"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+
+    set subckts [dict create]
+    set name ""
+    foreach entry $lines {
+        lassign $entry number line
+        set words [regexp -inline -all {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$key eq "" || [string index $key 0] eq "*"} {
+            continue
+        }
+        if {$key eq ".subckt"} {
+            if {$name ne ""} {
+                error "netlist $path line $number: subcircuit $name has no .ends"
+            }
+            set name [lindex $words 1]
+            if {$name eq ""} {
+                error "netlist $path line $number: a .subckt line needs a name"
+            }
+            dict set subckts $name [dict create ports [lrange $words 2 end] instances {}]
+            continue
+        }
+        if {$key eq ".ends"} {
+            if {$name eq ""} {
+                error "netlist $path line $number: .ends outside a subcircuit"
+            }
+            set name ""
+            continue
+        }
+        if {$name eq ""} {
+            if {[string index $key 0] eq "."} {
+                continue
+            }
+            error "netlist $path line $number: '$line' lies outside a subcircuit"
+        }
+        switch -glob -- $key {
+            x* {
+                if {[llength $words] < 3} {
+                    error "netlist $path line $number: '$line' is not an instance line"
+                }
+                set instance [string range [lindex $words 0] 1 end]
+                dict set subckts $name instances $instance [list [lindex $words end] [lrange $words 1 end-1]]
+            }
+            c* - r* - d* - m* - q* - v* {}
+            default {
+                error "netlist $path line $number: '$line' is not understood"
+            }
+        }
+    }
+    if {$name ne ""} {
+        error "netlist $path: subcircuit $name has no .ends, so the file may be cut short"
+    }
+    return $subckts
+}
+
+# ==============================================================================
 # Centroid
 # ==============================================================================
 
-# Each segment's centroid must lie within one site pitch of the array
-# centroid in x and in y. A core site is named SEGMENT_rROW_cCOLUMN, with D
-# for an in-array dummy, and a border site B_SIDE_INDEX. The array centroid
-# is the mean of every core site. Sums are kept in whole file units, doubled
-# for the site centres, so that a segment exactly one pitch off passes.
-# Returns the report; fails with it when a segment is off.
-proc array_check::centroid {path segments} {
-    variable dummy
-    variable border
+# Each segment's units, found by the net on their gate pin in the netlist
+# extracted from the layout, must have their centroid within one site pitch
+# of the array centroid in x and in y. Positions come from the layout and
+# are matched to the netlist's instances by name; the segment never comes
+# from the name. The array centroid is the mean of every site, which is that
+# of the core sites while the dummy ring is whole. Sums are kept in whole
+# file units, doubled for the site centres, so that a segment exactly one
+# pitch off passes. groups is a list of SEGMENT=NET. Returns the report;
+# fails with it when a segment is off.
+proc array_check::centroid {path netlist unit groups} {
+    variable gate_pin
 
-    if {[llength $segments] == 0} {
+    if {[llength $groups] == 0} {
         error "no segments given"
     }
+    set segments {}
+    set nets [dict create]
+    set groups_by_segment [dict create]
+    foreach group $groups {
+        if {![regexp {^([^=\s]+)=([^=\s]+)$} $group -> segment net]} {
+            error "'$group' is not SEGMENT=NET"
+        }
+        if {$segment in $segments || [dict exists $nets $net]} {
+            error "'$group' repeats a segment or a net"
+        }
+        lappend segments $segment
+        dict set nets $net $segment
+        dict set groups_by_segment $segment $net
+    }
+
     set instances [instances $path]
     lassign [pitch $instances] width height
+    set top [file rootname [file tail $path]]
+    set subckts [netlist $netlist]
+    foreach cell [list $unit $top] {
+        if {![dict exists $subckts $cell]} {
+            error "netlist $netlist holds no subcircuit $cell"
+        }
+    }
+    set pin [lsearch -exact [dict get $subckts $unit ports] $gate_pin]
+    if {$pin < 0} {
+        error "subcircuit $unit in $netlist has no $gate_pin pin"
+    }
+    set wired [dict get $subckts $top instances]
 
     array set count {"" 0}
     array set sum {,x 0 ,y 0}
+    set failures {}
+    set units {}
     foreach instance $instances {
         lassign $instance name cell x1 y1 x2 y2
-        if {[regexp "^${border}_\[SNWE\]_\[0-9\]+\$" $name]} {
-            continue
+        set groups_of [list ""]
+        if {$cell eq $unit} {
+            lappend units $name
+            if {![dict exists $wired $name]} {
+                error "unit $name of the layout is not in $netlist"
+            }
+            lassign [dict get $wired $name] wired_cell wired_nets
+            if {$wired_cell ne $unit || [llength $wired_nets] != [llength [dict get $subckts $unit ports]]} {
+                error "instance $name in $netlist is not a $unit with its pins"
+            }
+            set net [lindex $wired_nets $pin]
+            if {[dict exists $nets $net]} {
+                lappend groups_of [dict get $nets $net]
+            } else {
+                lappend failures "centroid check failed: unit $name has its gate on $net, which is no segment's gate line"
+            }
         }
-        if {![regexp {^(.+)_r[0-9]+_c[0-9]+$} $name -> segment]} {
-            error "instance $name is neither a core site nor a border site"
-        }
-        if {$segment ne $dummy && $segment ni $segments} {
-            error "instance $name belongs to no expected segment"
-        }
-        foreach group [list "" $segment] {
+        foreach group $groups_of {
             incr count($group)
             incr sum($group,x) [expr {$x1 + $x2}]
             incr sum($group,y) [expr {$y1 + $y2}]
         }
     }
+    dict for {name entry} $wired {
+        if {[lindex $entry 0] eq $unit && $name ni $units} {
+            error "unit $name of $netlist is not in the layout"
+        }
+    }
 
     set report [list [format "%-8s %6s %10s %10s" segment units "x offset" "y offset"]]
-    set failures {}
     set worst {}
     foreach segment $segments {
         if {![info exists count($segment)]} {
-            error "segment $segment has no site in $path"
+            lappend failures "centroid check failed: segment $segment has no unit wired to its gate line [dict get $groups_by_segment $segment]"
+            continue
         }
         set n $count($segment)
         set offsets {}
@@ -242,12 +368,14 @@ proc array_check::centroid {path segments} {
         }
         lappend report [format "%-8s %6d %10s %10s" $segment $n {*}[lmap value $offsets {offset $value}]]
     }
-    lassign $worst segment value axis
-    lappend report "worst: $segment at [offset $value] site pitches in $axis"
+    if {$worst ne ""} {
+        lassign $worst segment value axis
+        lappend report "worst: $segment at [offset $value] site pitches in $axis"
+    }
     if {[llength $failures] > 0} {
         error [join [concat $report $failures] \n]
     }
-    lappend report "centroid: every segment lies within one site pitch of the array centroid"
+    lappend report "centroid: every segment's units, grouped by the net on their gate, lie within one site pitch of the array centroid"
     return [join $report \n]
 }
 
@@ -507,7 +635,14 @@ proc array_check::guard_ring {path kinds} {
     foreach use [dict get $layout uses] {
         set child [cell $use $folder cache]
         set kind ""
+
+        # A cell with a transistor, such as a tie-down with its own tap, is
+        # enclosed by the rings and never a piece of one.
+        set devices [lsearch -all -inline -glob [dict keys [dict get $child layers]] *mos*]
         dict for {tap layers} $taps {
+            if {[llength $devices] > 0} {
+                break
+            }
             if {[llength [placed $child [lindex $layers 0] $use $scale]] > 0} {
                 if {$kind ne ""} {
                     error "instance [dict get $use name] of [dict get $use cell] draws both n and p taps"
@@ -595,19 +730,19 @@ proc array_check::guard_ring {path kinds} {
 # Command line
 # ==============================================================================
 
-# tclsh tcl/array_checks.tcl centroid LAYOUT SEGMENT ...
+# tclsh tcl/array_checks.tcl centroid LAYOUT NETLIST UNIT_CELL SEGMENT=NET ...
 # tclsh tcl/array_checks.tcl dummy_ring LAYOUT DUMMY_CELL
 # tclsh tcl/array_checks.tcl guard_ring LAYOUT KIND ...
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set arguments [lassign $argv check path]
-    if {$check eq "centroid" && [llength $arguments] > 0} {
-        set code [catch {array_check::centroid $path $arguments} message]
+    if {$check eq "centroid" && [llength $arguments] > 2} {
+        set code [catch {array_check::centroid $path {*}[lrange $arguments 0 1] [lrange $arguments 2 end]} message]
     } elseif {$check eq "dummy_ring" && [llength $arguments] == 1} {
         set code [catch {array_check::dummy_ring $path [lindex $arguments 0]} message]
     } elseif {$check eq "guard_ring" && [llength $arguments] > 0} {
         set code [catch {array_check::guard_ring $path $arguments} message]
     } else {
-        puts stderr "usage: tclsh tcl/array_checks.tcl centroid LAYOUT SEGMENT ... | dummy_ring LAYOUT DUMMY_CELL | guard_ring LAYOUT KIND ..."
+        puts stderr "usage: tclsh tcl/array_checks.tcl centroid LAYOUT NETLIST UNIT_CELL SEGMENT=NET ... | dummy_ring LAYOUT DUMMY_CELL | guard_ring LAYOUT KIND ..."
         exit 2
     }
     if {$code} {

@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------
-# tilers.tcl    common-centroid array, dummy border and guard ring tilers
+# tilers.tcl    array, border, strap and guard ring tilers
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] paint.tcl]
 source [file join [file dirname [info script]] segment_map.tcl]
 source [file join [file dirname [info script]] ring.tcl]
+source [file join [file dirname [info script]] straps.tcl]
 
 namespace eval tiler {}
 
@@ -13,12 +14,18 @@ namespace eval tiler {}
 # ==============================================================================
 
 # Width and height (internal units) of a cell, from a trial instance that is
-# deleted again. Magic only prints a message for a cell it cannot read.
+# deleted again. Magic only prints a message for a cell it cannot read, and
+# refuses a copy laid exactly on an instance of the same cell, so the trial
+# goes beyond the edit cell's bounding box.
 proc tiler::site {cell} {
     set edit [cellname list self]
     set before [llength [cellname list childinst $edit]]
+    select top cell
+    lassign [box values] left bottom right top
     select clear
-    box values 0 0 0 0
+    set x [expr {$right + 1000}]
+    set y [expr {$top + 1000}]
+    box values ${x}i ${y}i ${x}i ${y}i
     getcell $cell
     if {[llength [cellname list childinst $edit]] != $before + 1} {
         error "tiler: cell $cell could not be read"
@@ -215,4 +222,306 @@ proc tiler::guard_ring {x1 y1 x2 y2 segment corner prefix} {
         select clear
     }
     return [expr {[llength $placed] / 2}]
+}
+
+# ==============================================================================
+# Straps
+# ==============================================================================
+
+# Checks a strap plan against the expected segments; returns the plan's
+# lines. The plan is a dict of gates (segment to gate net), outputs (segment
+# to the net of its OUT stripe, where that is not OUT), lines (the nets of a
+# row's metal 3 lines from the bottom) and joins (site column to the net of
+# its metal 4 join, VDD where none is given).
+proc tiler::strap_plan {plan expected columns} {
+    foreach key {gates outputs lines joins} {
+        if {![dict exists $plan $key]} {
+            error "tiler: the strap plan has no $key"
+        }
+    }
+    set lines [dict get $plan lines]
+    foreach segment [dict keys $expected] {
+        if {![dict exists [dict get $plan gates] $segment]} {
+            error "tiler: segment $segment has no gate line in the strap plan"
+        }
+    }
+    foreach key {gates outputs} {
+        dict for {segment net} [dict get $plan $key] {
+            if {![dict exists $expected $segment]} {
+                error "tiler: the strap plan's $key name an unknown segment '$segment'"
+            }
+            if {$net ni $lines} {
+                error "tiler: segment $segment's $key net $net has no line"
+            }
+        }
+    }
+    foreach net {VBC VBP OUT VDD} {
+        if {$net ni $lines} {
+            error "tiler: the line order {$lines} has no $net line"
+        }
+    }
+    set last [expr {[llength $lines] - 1}]
+    lassign [straps::line $last] y1 y2
+    if {$y2 > $unit_site::height} {
+        error "tiler: [llength $lines] lines reach [format %.2f $y2] um, past the $unit_site::height um site"
+    }
+
+    # OUT must keep a shield line from both bias nets
+    foreach index [lsearch -all -exact $lines OUT] {
+        foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+            set net [lindex $lines $neighbour]
+            if {$neighbour >= 0 && $net in {VBP VBC}} {
+                error "tiler: the line order {$lines} puts OUT beside $net"
+            }
+        }
+    }
+
+    set joined [dict create]
+    set listed {}
+    foreach {column net} [dict get $plan joins] {
+        if {![regexp {^(0|[1-9][0-9]*)$} $column]} {
+            error "tiler: join column '$column' is not a plain column number"
+        }
+        if {$column >= $columns} {
+            error "tiler: join column '$column' is outside the $columns site columns"
+        }
+        if {$column in $listed} {
+            error "tiler: join column $column is given twice"
+        }
+        if {$net ni $lines} {
+            error "tiler: join column $column carries $net, which has no line"
+        }
+        lappend listed $column
+        dict set joined $net {}
+    }
+    if {[llength $listed] < $columns} {
+        dict set joined VDD {}
+    }
+    foreach net [straps::nets $lines] {
+        if {![dict exists $joined $net]} {
+            error "tiler: no metal 4 join carries $net"
+        }
+    }
+    return $lines
+}
+
+# The placed sites of the edit cell against the map: a dict of row,column
+# (from the bottom left, border included) to the segment of that site, or
+# the dummy name for a dummy. Fails unless every site holds the cell and the
+# name that the map gives it.
+proc tiler::strap_sites {grid unit dummy} {
+    set rows    [dict get $grid rows]
+    set columns [dict get $grid columns]
+    lassign [site $unit] width height
+
+    set placed [instances]
+    set expected [expr {($rows + 2) * ($columns + 2)}]
+    if {[llength $placed] != $expected} {
+        error "tiler: the map does not match the placed array: [llength $placed] instances, $expected sites with the border"
+    }
+    set left   [lindex [lsort -integer -index 2 $placed] 0 2]
+    set bottom [lindex [lsort -integer -index 3 $placed] 0 3]
+
+    foreach instance $placed {
+        lassign $instance name cell x1 y1 x2 y2
+        if {($x1 - $left) % $width || ($y1 - $bottom) % $height
+                || $x2 - $x1 != $width || $y2 - $y1 != $height} {
+            error "tiler: the map does not match the placed array: $name is off the site grid"
+        }
+        set key [expr {($y1 - $bottom) / $height}],[expr {($x1 - $left) / $width}]
+        if {[info exists at($key)]} {
+            error "tiler: the map does not match the placed array: $at($key) and $name share a site"
+        }
+        set at($key) [list $name $cell]
+    }
+
+    set sites [dict create]
+    for {set row 0} {$row < $rows + 2} {incr row} {
+        for {set column 0} {$column < $columns + 2} {incr column} {
+            if {![info exists at($row,$column)]} {
+                error "tiler: the map does not match the placed array: site row $row, column $column is empty"
+            }
+            lassign $at($row,$column) name cell
+            set core [expr {$row > 0 && $row <= $rows && $column > 0 && $column <= $columns}]
+            set segment $segment_map::dummy
+            if {$core} {
+                set segment [lindex [dict get $grid sites] $row-1 $column-1]
+            }
+            set want [expr {$segment eq $segment_map::dummy ? $dummy : $unit}]
+            if {$cell ne $want || ($core && $name ne "${segment}_r[expr {$row - 1}]_c[expr {$column - 1}]")} {
+                error "tiler: the map does not match the placed array: $name, a $cell, sits where the map has $segment"
+            }
+            dict set sites $row,$column $segment
+        }
+    }
+    return [list $sites $left $bottom $width $height]
+}
+
+# Wires a placed array (cc_array and dummy_border) from its segment map.
+# Every row of sites carries the plan's metal 3 lines along its length, and
+# each unit joins its metal 2 stripes to the lines of its own nets, one via2
+# to each line of the net. Dummy sites join only their VDD stripe. Every site
+# column carries one metal 4 join at the same offset, with a via3 onto each
+# line of its net in every row, and each net takes a port label at the foot
+# of its first join. Every input is checked before the first shape is
+# painted. Returns the nets in port order.
+proc tiler::straps {map expected plan unit dummy} {
+    set grid [segment_map::parse $map $expected]
+    set rows    [expr {[dict get $grid rows] + 2}]
+    set columns [expr {[dict get $grid columns] + 2}]
+    lassign [strap_sites $grid $unit $dummy] sites left bottom width height
+    set lines [strap_plan $plan $expected $columns]
+    set gates   [dict get $plan gates]
+    set outputs [dict get $plan outputs]
+
+    # um from here
+    set left   [expr {$left / 200.0}]
+    set bottom [expr {$bottom / 200.0}]
+    set width  [expr {$width / 200.0}]
+    set height [expr {$height / 200.0}]
+    set right  [expr {$left + $columns * $width}]
+    set top    [expr {$bottom + $rows * $height}]
+
+    # row lines
+    for {set row 0} {$row < $rows} {incr row} {
+        set base [expr {$bottom + $row * $height}]
+        for {set index 0} {$index < [llength $lines]} {incr index} {
+            lassign [straps::line $index] y1 y2
+            paint::rect metal3 $left [expr {$base + $y1}] $right [expr {$base + $y2}]
+        }
+    }
+
+    # via2 joins
+    dict for {key segment} $sites {
+        lassign [split $key ,] row column
+        set nets [dict create VDD VDD]
+        if {$segment ne $segment_map::dummy} {
+            set output OUT
+            if {[dict exists $outputs $segment]} {
+                set output [dict get $outputs $segment]
+            }
+            dict set nets VBC VBC
+            dict set nets VBP VBP
+            dict set nets G   [dict get $gates $segment]
+            dict set nets OUT $output
+        }
+        set x [expr {$left + $column * $width}]
+        set y [expr {$bottom + $row * $height}]
+        dict for {stripe net} $nets {
+            lassign [straps::stripe $stripe] x1 x2
+            foreach index [lsearch -all -exact $lines $net] {
+                lassign [straps::line $index] y1 y2
+                straps::via2 [expr {$x + $x1}] [expr {$x + $x2}] [expr {$y + $y1}] [expr {$y + $y2}]
+            }
+        }
+    }
+
+    # metal 4 joins, one per column
+    set joins [dict get $plan joins]
+    set labelled {}
+    lassign $straps::join join_x1 join_x2
+    for {set column 0} {$column < $columns} {incr column} {
+        set net VDD
+        if {[dict exists $joins $column]} {
+            set net [dict get $joins $column]
+        }
+        set x1 [expr {$left + $column * $width + $join_x1}]
+        set x2 [expr {$left + $column * $width + $join_x2}]
+        paint::rect metal4 $x1 $bottom $x2 $top
+        for {set row 0} {$row < $rows} {incr row} {
+            set base [expr {$bottom + $row * $height}]
+            foreach index [lsearch -all -exact $lines $net] {
+                lassign [straps::line $index] y1 y2
+                straps::via3 $x1 $x2 [expr {$base + $y1}] [expr {$base + $y2}]
+            }
+        }
+        if {$net ni $labelled} {
+            lappend labelled $net
+            set port [expr {[lsearch -exact [straps::nets $lines] $net] + 1}]
+            paint::pin $net metal4 $x1 $bottom $x2 [expr {$bottom + $straps::width}] $port
+        }
+    }
+    return [straps::nets $lines]
+}
+
+# ==============================================================================
+# Antenna tie-downs
+# ==============================================================================
+
+# Places a tie-down at the end of every gate line of every row, in a strip
+# of well that starts at x (um) beside an array whose sites are height um
+# high from y, and joins each to its line with a metal 2 stub and a via2.
+# The lower half of the gate lines take cells below the lines, the upper
+# half flipped cells above them, so that the strip is half as wide as one
+# row of cells. The cells' VDD rails run on to rail_end. Cells are named
+# T_rROW_NET. Returns the strip's width (um).
+proc tiler::tiedowns {cell plan x y rows height rail_end} {
+    foreach value [list $x $y $height $rail_end] {
+        if {![ring::number $value]} {
+            error "tiler: tie-down position '$value' is not a number"
+        }
+    }
+    if {![string is integer -strict $rows] || $rows < 1} {
+        error "tiler: tie-downs need a whole number of rows, not '$rows'"
+    }
+    set size [site $cell]
+    set want [list [paint::units $tiedown::width] [paint::units $tiedown::height]]
+    if {$size ne $want} {
+        error "tiler: tie-down cell $cell is [join $size x], not the [join $want x] that tcl/tiedown.tcl describes"
+    }
+    set edit [cellname list self]
+    if {[lsearch -glob [cellname list childinst $edit] T_r*] >= 0} {
+        error "tiler: cell $edit already holds tie-downs"
+    }
+    set lines [dict get $plan lines]
+    set indices [straps::gate_lines $plan]
+    if {[llength $indices] == 0} {
+        error "tiler: the strap plan has no gate line"
+    }
+    set lower [expr {([llength $indices] + 1) / 2}]
+    set strip [expr {$lower * $tiedown::width}]
+    if {$rail_end < $x + $strip} {
+        error "tiler: the tie-down rails end at $rail_end um, inside the $strip um strip"
+    }
+
+    lassign $tiedown::pad pad_x1 pad_y1 pad_x2 pad_y2
+    lassign $tiedown::rail rail_y1 rail_y2
+    set cell_height $tiedown::height
+    paint::rect nwell $x $y [expr {$x + $strip}] [expr {$y + $rows * $height}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set base [expr {$y + $row * $height}]
+        set below [expr {$base + $straps::inset}]
+        set above [expr {$base + $height - $straps::inset - $cell_height}]
+
+        # rails
+        paint::rect metal1 $x [expr {$below + $rail_y1}] $rail_end [expr {$below + $rail_y2}]
+        paint::rect metal1 $x [expr {$above + $cell_height - $rail_y2}] $rail_end [expr {$above + $cell_height - $rail_y1}]
+
+        set position 0
+        foreach index $indices {
+            set net [lindex $lines $index]
+            set slot [expr {$position < $lower ? $position : $position - $lower}]
+            set cell_x [expr {$x + $slot * $tiedown::width}]
+            lassign [straps::line $index] line_y1 line_y2
+            set line_y1 [expr {$base + $line_y1}]
+            set line_y2 [expr {$base + $line_y2}]
+            set stub_x1 [expr {$cell_x + $pad_x1 - 0.01}]
+            set stub_x2 [expr {$cell_x + $pad_x2 + 0.01}]
+            if {$position < $lower} {
+                ring::place $cell 0 $tiedown::width $cell_height $cell_x $below
+                set stub [list [expr {$below + $pad_y1}] [expr {$line_y2 + 0.02}]]
+            } else {
+                ring::place $cell v $tiedown::width $cell_height $cell_x $above
+                set stub [list [expr {$line_y1 - 0.02}] [expr {$above + $cell_height - $pad_y1}]]
+            }
+            identify T_r${row}_$net
+            select clear
+            lassign $stub stub_y1 stub_y2
+            paint::rect metal2 $stub_x1 $stub_y1 $stub_x2 $stub_y2
+            paint::rect metal3 $x $line_y1 [expr {$stub_x2 + 0.05}] $line_y2
+            straps::via2 $stub_x1 $stub_x2 $line_y1 $line_y2
+            incr position
+        }
+    }
+    return $strip
 }

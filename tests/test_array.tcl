@@ -72,12 +72,14 @@ test array_map_bad_inputs {
     expect_error "*no segments are expected" {segment_map::parse $map {}}
 }
 
-test array_map_segments_in_make {
+test array_map_gates_in_make {
     set file [open [file join $::root Makefile] r]
     set text [read $file]
     close $file
-    expect {[regexp {\nSEGMENTS\s*:=\s*([^\n]*)} $text -> names]}
-    expect {$names eq [dict keys $idac::segments]} "Makefile lists '$names'"
+    expect {[regexp {\nGATES\s*:=\s*([^\n]*)} $text -> pairs]}
+    set want [lmap {segment net} $idac::gates {string cat $segment = $net}]
+    expect {$pairs eq [join $want]} "Makefile lists '$pairs'"
+    expect {[lsort [dict keys $idac::gates]] eq [lsort [dict keys $idac::segments]]}
 }
 
 # ==============================================================================
@@ -171,20 +173,87 @@ test array_border_refuses_off_grid {
 # Centroid check
 # ==============================================================================
 
+set ::array_extracted [file join $::root build idac extract tiars_idac_array.spice]
+set ::array_gates [lmap {segment net} $idac::gates {string cat $segment = $net}]
+
+# A netlist in the form that ext2spice writes, for a tiled layout: each unit
+# of the layout gets the gate net G<segment> of the site that map gives at
+# its position, whatever its instance name says.
+proc array_netlist {layout map expected} {
+    set grid [segment_map::parse [file join $::array_cases $map] $expected]
+    set instances [array_check::instances $layout]
+    lassign [array_check::pitch $instances] width height
+    set left   [lindex [lsort -integer -index 2 $instances] 0 2]
+    set bottom [lindex [lsort -integer -index 3 $instances] 0 3]
+    set border [expr {[llength $instances] > [dict get $grid rows] * [dict get $grid columns]}]
+    set lines [list "* test netlist" ".subckt tiars_unit_cs VDD VBP VBC G OUT" ".ends" ".subckt tile VDD"]
+    foreach instance $instances {
+        lassign $instance name cell x1 y1
+        if {$cell ne "tiars_unit_cs"} {
+            lappend lines "X$name VDD tiars_unit_dummy"
+            continue
+        }
+        set row    [expr {($y1 - $bottom) / $height - $border}]
+        set column [expr {($x1 - $left) / $width - $border}]
+        set segment [lindex [dict get $grid sites] $row $column]
+        lappend lines "X$name VDD VBP VBC G$segment OUT tiars_unit_cs"
+    }
+    lappend lines ".ends"
+    set path [file rootname $layout]_[file rootname $map].spice
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
+    return $path
+}
+
+# A layout tiled from map, with a netlist wired from wiring (the same map
+# unless given); returns {layout netlist}
+proc array_wired {name map expected {border 0} {wiring ""}} {
+    set layout [array_tiled $name $map.map $expected $border]
+    if {$wiring eq ""} {
+        set wiring $map
+    }
+    list $layout [array_netlist $layout $wiring.map $expected]
+}
+
+proc array_groups {segments} {
+    lmap segment $segments {string cat $segment = G$segment}
+}
+
+# Magic's own extraction of a layout, as make centroid runs it
+proc array_extract {layout} {
+    set folder [file join [file dirname $layout] extract]
+    file delete -force $folder
+    lassign [run_magic $folder [file join $::root tcl extract.tcl] \
+        TIARS_LAYOUT=[file rootname $layout] \
+        "TIARS_PATH=[file dirname $layout] [file join $::root build mag]" \
+        TIARS_NETLIST=[file rootname [file tail $layout]].spice] code output
+    if {$code != 0} {
+        error "extraction exited $code: $output"
+    }
+    return [file join $folder [file rootname [file tail $layout]].spice]
+}
+
+proc array_centroid {layout netlist groups} {
+    array_command centroid $layout $netlist tiars_unit_cs {*}$groups
+}
+
 test array_centroid_dac {
-    lassign [array_command centroid $::array_built {*}[dict keys $idac::segments]] code output
+    lassign [array_centroid $::array_built $::array_extracted $::array_gates] code output
     expect {$code == 0} $output
-    expect {[string match "*every segment lies within one site pitch*" $output]}
+    expect {[string match "*lie within one site pitch*" $output]}
     expect {[report_row $output S0] eq "1 -0.500 -0.500"}
     expect {[report_row $output S7] eq "64 0.000 0.000"}
+    expect {[report_row $output R] eq "10 0.000 0.000"}
 }
 
 # S8 by hand on the one-sided map: columns sum to 8 x 120 = 960 and rows to
 # 16 x 28 = 448 over 127 units, against a centre at column 16.5, row 3.5.
+# The DAC's own build straps this map, and Magic extracts it.
 test array_centroid_k8_by_hand {
     lassign [array_build k8 tests/cases/k8_one_sided.map] code output layout
     expect {$code == 0} $output
-    lassign [array_command centroid $layout {*}[dict keys $idac::segments]] code output
+    lassign [array_centroid $layout [array_extract $layout] $::array_gates] code output
     expect {$code == 1} $output
     lassign [report_row $output S8] units x y
     expect {$units == 127}
@@ -195,8 +264,8 @@ test array_centroid_k8_by_hand {
 
 foreach {case map axis} {x_limit centroid_x_limit x y_limit centroid_y_limit y} {
     test array_centroid_$case [list apply {{map axis} {
-        set layout [array_tiled $map $map.map {P 8 Q 24} 1]
-        lassign [array_command centroid $layout P Q] code output
+        lassign [array_wired $map $map {P 8 Q 24} 1] layout netlist
+        lassign [array_centroid $layout $netlist [array_groups {P Q}]] code output
         expect {$code == 0} $output
         lassign [report_row $output P] units x y
         expect {[set $axis] eq "1.000"} "P offset [set $axis] in $axis"
@@ -205,8 +274,8 @@ foreach {case map axis} {x_limit centroid_x_limit x y_limit centroid_y_limit y} 
 
 foreach {case map axis} {x_past centroid_x_past x y_past centroid_y_past y} {
     test array_centroid_$case [list apply {{map axis} {
-        set layout [array_tiled $map $map.map {P 8 Q 24} 1]
-        lassign [array_command centroid $layout P Q] code output
+        lassign [array_wired $map $map {P 8 Q 24} 1] layout netlist
+        lassign [array_centroid $layout $netlist [array_groups {P Q}]] code output
         expect {$code == 1} $output
         expect {[string match "*centroid check failed: P lies 1.125 site pitches from the array centroid in $axis (limit 1)*" $output]} $output
         expect {![string match "*failed: Q*" $output]}
@@ -215,13 +284,27 @@ foreach {case map axis} {x_past centroid_x_past x y_past centroid_y_past y} {
 
 test array_centroid_worst_both_orders {
     foreach {map worse better} {centroid_q_worse Q P centroid_p_worse P Q} {
-        set layout [array_tiled $map $map.map {P 2 Q 2 Z 20}]
-        lassign [array_command centroid $layout P Q Z] code output
+        lassign [array_wired $map $map {P 2 Q 2 Z 20}] layout netlist
+        lassign [array_centroid $layout $netlist [array_groups {P Q Z}]] code output
         expect {$code == 1} $output
         expect {[string match "*worst: $worse at 3.000 site pitches in x*" $output]} $output
         expect {[string match "*failed: $better lies 2.000 site pitches*" $output]} $output
         expect {[string match "*failed: $worse lies 3.000 site pitches*" $output]} $output
     }
+}
+
+# Names from one map, wiring from the other: the check must follow the
+# wiring, both ways round.
+test array_centroid_follows_wiring {
+    lassign [array_wired names_past centroid_x_past {P 8 Q 24} 1 centroid_x_limit] layout netlist
+    lassign [array_centroid $layout $netlist [array_groups {P Q}]] code output
+    expect {$code == 0} $output
+    expect {[lindex [report_row $output P] 1] eq "1.000"} $output
+
+    lassign [array_wired names_limit centroid_x_limit {P 8 Q 24} 1 centroid_x_past] layout netlist
+    lassign [array_centroid $layout $netlist [array_groups {P Q}]] code output
+    expect {$code == 1} $output
+    expect {[string match "*centroid check failed: P lies 1.125 site pitches*" $output]} $output
 }
 
 # Damaged copies of the built array: {case path pattern} for each
@@ -251,18 +334,79 @@ proc array_damaged {} {
 
 test array_centroid_bad_layouts {
     foreach {case path pattern} [array_damaged] {
-        lassign [array_command centroid $path {*}[dict keys $idac::segments]] code output
+        lassign [array_centroid $path $::array_extracted $::array_gates] code output
         expect {$code == 1} "$case: exit $code"
         expect {[string match "centroid check failed: *" $output] && [string match $pattern $output]} "$case: $output"
     }
 }
 
+# Damaged copies of the extracted netlist: {case path pattern} for each
+proc array_damaged_netlists {} {
+    set folder [file join $::root build tests array_damaged_netlists]
+    file delete -force $folder
+    file mkdir $folder
+    set file [open $::array_extracted r]
+    set text [read $file]
+    close $file
+    set unit_line [lindex [regexp -inline -line {^XS0_r3_c16 .*$} $text] 0]
+    set cases {}
+    foreach {case pattern content} [list \
+        garbled   "*is not understood*"          [string map [list $unit_line "?$unit_line"] $text] \
+        short     "*not an instance line*"       [string map [list $unit_line "XS0_r3_c16 tiars_unit_cs"] $text] \
+        pins      "*not a tiars_unit_cs with its pins*" [string map [list $unit_line "XS0_r3_c16 VDD G0 tiars_unit_cs"] $text] \
+        cut       "*may be cut short*"           [string range $text 0 [string last ".ends" $text]-1] \
+        no_unit   "*no subcircuit tiars_unit_cs" [regsub {\.subckt tiars_unit_cs .*?\.ends\n} $text {}] \
+        dropped   "*unit S0_r3_c16 of the layout is not in*" [string map [list "$unit_line\n" ""] $text] \
+        extra     "*unit S9_r0_c0 of * is not in the layout" [string map [list $unit_line "$unit_line\nXS9_r0_c0 VDD VBP VBC G0 OUT tiars_unit_cs"] $text] \
+        empty     "*holds no subcircuit*"        "* nothing\n"] {
+        set path [file join $folder $case.spice]
+        set file [open $path w]
+        puts -nonewline $file $content
+        close $file
+        lappend cases $case $path $pattern
+    }
+    lappend cases missing [file join $folder nokit.spice] "*does not exist*"
+    return $cases
+}
+
+test array_centroid_bad_netlists {
+    foreach {case path pattern} [array_damaged_netlists] {
+        lassign [array_centroid $::array_built $path $::array_gates] code output
+        expect {$code == 1} "$case: exit $code"
+        expect {[string match "centroid check failed: *" $output] && [string match $pattern $output]} "$case: $output"
+    }
+}
+
+# A unit whose gate is on a net that no segment names: the reference units
+# when R is left out, and one S0 unit moved to an unknown net
+test array_centroid_unknown_gate {
+    lassign [array_centroid $::array_built $::array_extracted [lrange $::array_gates 0 end-1]] code output
+    expect {$code == 1} $output
+    expect {[llength [regexp -all -inline {unit R_r[0-9]+_c[0-9]+ has its gate on VSS, which is no segment's gate line} $output]] == 10} $output
+
+    set file [open $::array_extracted r]
+    set text [read $file]
+    close $file
+    set path [file join $::root build tests array_damaged_netlists moved.spice]
+    set file [open $path w]
+    puts -nonewline $file [regsub -line {^(XS0_r3_c16 \S+ \S+ \S+) G0 } $text {\1 a_12_34# }]
+    close $file
+    lassign [array_centroid $::array_built $path $::array_gates] code output
+    expect {$code == 1} $output
+    expect {[string match "*unit S0_r3_c16 has its gate on a_12_34#, which is no segment's gate line*" $output]} $output
+    expect {[string match "*segment S0 has no unit wired*" $output]} $output
+}
+
 test array_centroid_bad_segments {
-    lassign [array_command centroid $::array_built S0 S1 S2 S3 S4 S5 S6 S7 S8 R S9] code output
-    expect {$code == 1 && [string match "*segment S9 has no site*" $output]} $output
-    lassign [array_command centroid $::array_built S0 S1 S2 S3 S4 S5 S6 S7 S8] code output
-    expect {$code == 1 && [string match "*R_r*belongs to no expected segment*" $output]} $output
-    lassign [array_command centroid $::array_built] code output
+    lassign [array_centroid $::array_built $::array_extracted [concat $::array_gates S9=G9]] code output
+    expect {$code == 1 && [string match "*segment S9 has no unit wired to its gate line*" $output]} $output
+    lassign [array_centroid $::array_built $::array_extracted [concat $::array_gates S0]] code output
+    expect {$code == 1 && [string match "*'S0' is not SEGMENT=NET*" $output]} $output
+    lassign [array_centroid $::array_built $::array_extracted [concat $::array_gates S9=G0]] code output
+    expect {$code == 1 && [string match "*'S9=G0' repeats a segment or a net*" $output]} $output
+    lassign [array_command centroid $::array_built $::array_extracted tiars_unit_cs] code output
+    expect {$code == 2} $output
+    lassign [array_command centroid $::array_built $::array_extracted] code output
     expect {$code == 2} $output
 }
 
@@ -324,21 +468,48 @@ test array_ring_bad_layouts {
 # Schematic
 # ==============================================================================
 
-test array_schematic_counts {
-    set output [file join $::root build tests array_schematic.spice]
-    lassign [run tclsh [file join $::root scripts array_schematic.tcl] [file join $::root blocks idac segments.map] $output] code text
-    expect {$code == 0} $text
-    set file [open $output r]
+proc array_schematics {map} {
+    set array [file join $::root build tests array_schematic.spice]
+    set core  [file join $::root build tests core_schematic.spice]
+    file delete $array $core
+    lassign [run tclsh [file join $::root scripts array_schematic.tcl] $map $array $core] code output
+    return [list $code $output $array $core]
+}
+
+proc array_text {path} {
+    set file [open $path r]
     set text [read $file]
     close $file
+    return $text
+}
+
+# 265 units, 7 in-array and 88 border dummies; in the core, the array with
+# VBC and VBP on IREF and a tie-down on each of 10 gate lines in 10 rows
+test array_schematic_counts {
+    lassign [array_schematics [file join $::root blocks idac segments.map]] code output array core
+    expect {$code == 0} $output
+    set text [array_text $array]
     expect {[llength [regexp -all -inline -line {tiars_unit_cs$} $text]] == 265}
     expect {[llength [regexp -all -inline -line {tiars_unit_dummy$} $text]] == 7 + 88}
-    expect {[string match "*\n.subckt tiars_idac_array VDD\n*" $text]}
+    expect {[string match "*\n.subckt tiars_idac_array G0 G1 G2 G3 G4 G5 G6 G7 G8 VSS VBC VDD OUT VBP\n*" $text]}
+    expect {[string match "*\nXS0_r3_c16 VDD VBP VBC G0 OUT tiars_unit_cs\n*" $text]}
+    expect {[llength [regexp -all -inline -line {^XR_\S+ VDD VBP VBC VSS VBP tiars_unit_cs$} $text]] == 10}
+    expect {[llength [regexp -all -inline -line {^XS8_\S+ VDD VBP VBC G8 OUT tiars_unit_cs$} $text]] == 127}
 
-    file delete $output
-    lassign [run tclsh [file join $::root scripts array_schematic.tcl] [file join $::array_cases map_counts.map] $output] code text
-    expect {$code == 1 && [string match "*S2 has 3 units*" $text]} $text
-    expect {![file exists $output]}
+    set text [array_text $core]
+    expect {[string match "*\n.subckt tiars_idac_core VDD VSS IREF OUT G0 G1 G2 G3 G4 G5 G6 G7 G8\n*" $text]}
+    expect {[string match "*\nXarray G0 G1 G2 G3 G4 G5 G6 G7 G8 VSS IREF VDD OUT IREF tiars_idac_array\n*" $text]}
+    expect {[llength [regexp -all -inline -line {tiars_tiedown$} $text]] == 100}
+    expect {[string match "*\nXT_r4_G0 G0 VDD tiars_tiedown\n*" $text]}
+    expect {[string match "*\nXT_r9_VSS VSS VDD tiars_tiedown\n*" $text]}
+}
+
+test array_schematic_bad_map {
+    lassign [array_schematics [file join $::array_cases map_counts.map]] code output array core
+    expect {$code == 1 && [string match "*S2 has 3 units*" $output]} $output
+    expect {![file exists $array] && ![file exists $core]}
+    lassign [run tclsh [file join $::root scripts array_schematic.tcl] [file join $::array_cases small.map]] code output
+    expect {$code == 2} $output
 }
 
 # ==============================================================================

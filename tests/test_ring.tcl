@@ -5,7 +5,7 @@
 source [file join $::root tcl array_checks.tcl]
 source [file join $::root tcl ring.tcl]
 
-set ::ring_cells {tiars_ntap_seg tiars_ntap_corner tiars_ptap_seg tiars_ptap_corner tiars_mim_unit}
+set ::ring_cells {tiars_ntap_seg tiars_ntap_corner tiars_ptap_seg tiars_ptap_corner tiars_mim_unit tiars_tiedown}
 
 # n-ring boxes (um); each cell also gets a p ring 0.84 um outside its n ring
 set ::ring_boxes {
@@ -32,6 +32,13 @@ proc ring_build {} {
         append body "load ring_$name -silent\n"
         append body "tiler::guard_ring 0 0 $size $size tiars_ntap_seg tiars_ntap_corner NT\n"
         append body "ring::place tiars_mim_unit 0 10.28 10.28 $x 1.0\nidentify M\nselect clear\n"
+        append body "save ring_$name\n"
+    }
+    # a tie-down, which draws a tap beside its device, inside and outside
+    foreach {name x} {tied 3.0 tied_stray 20.0} {
+        append body "load ring_$name -silent\n"
+        append body "tiler::guard_ring 0 0 14 14 tiars_ntap_seg tiars_ntap_corner NT\n"
+        append body "ring::place tiars_tiedown 0 1.25 2.15 $x 3.0\nidentify T\nselect clear\n"
         append body "save ring_$name\n"
     }
     append body "load tile\n"
@@ -281,6 +288,15 @@ test ring_encloses_instances {
     }
 }
 
+test ring_tiedown_is_enclosed {
+    set report [array_check::guard_ring [ring_path ring_tied] n]
+    expect {[report_row $report n] eq "[ring_pieces 14 14] [ring_pieces 14 14] [ring_pieces 14 14]"} $report
+    expect {[string match "*around 1 instances*" $report]} $report
+    expect_error "*instance T is not inside the n ring's tap diffusion*" {
+        array_check::guard_ring [ring_path ring_tied_stray] n
+    }
+}
+
 test ring_lambda_units {
     expect {![string match "*magscale*" [ring_text [ring_path ring_lambda]]]} "ring_lambda is not in lambda units"
     set report [array_check::guard_ring [ring_path ring_lambda] n]
@@ -316,14 +332,15 @@ test ring_bad_layouts_fail {
 # DAC core
 # ==============================================================================
 
-# 93.6 um x 226.5 um of array inside the n ring, 1.68 um more inside the p ring
+# 93.6 um x 226.5 um of array and a 6.25 um strip of tie-downs inside the
+# n ring, 1.68 um more inside the p ring
 test ring_core_by_hand {
     set report [array_check::guard_ring [file join $::root build idac tiars_idac_core.mag] {n p}]
-    expect {[ring_pieces 95.28 228.18] == 646}
-    expect {[ring_pieces 96.96 229.86] == 654}
-    expect {[report_row $report n] eq "646 646 646"} $report
-    expect {[report_row $report p] eq "654 654 654"} $report
-    expect {[string match "*around 1 instances*" $report]} $report
+    expect {[ring_pieces 101.53 228.18] == 658}
+    expect {[ring_pieces 103.21 229.86] == 666}
+    expect {[report_row $report n] eq "658 658 658"} $report
+    expect {[report_row $report p] eq "666 666 666"} $report
+    expect {[string match "*around 101 instances*" $report]} $report
 }
 
 test ring_command_line {

@@ -20,7 +20,24 @@ namespace eval idac {
     variable rows    8
     variable columns 34
 
-    # y span (um) of the metal 3 VDD line in the bottom border row, which
-    # the core carries on to the n-well ring
-    variable vdd_line {11.00 11.34}
+    # Straps: each segment's gate line, the reference units' OUT stripe on
+    # VBP, a row's metal 3 lines from the bottom, and the nets of the metal 4
+    # joins by site column (border included), every other column on VDD
+    variable gates {
+        S0 G0  S1 G1  S2 G2  S3 G3  S4 G4  S5 G5  S6 G6  S7 G7  S8 G8  R VSS
+    }
+    variable outputs {R VBP}
+    variable lines {G0 G1 G2 G3 G4 G5 G6 G7 G8 VSS VBC VDD OUT VDD VBP}
+    variable joins {
+        11 G0  12 G1  13 G2  14 G3  15 G4  16 G5  17 G6  18 G7  19 G8
+        20 VSS  22 OUT  24 VBC  25 VBP
+    }
+}
+
+proc idac::plan {} {
+    variable gates
+    variable outputs
+    variable lines
+    variable joins
+    dict create gates $gates outputs $outputs lines $lines joins $joins
 }

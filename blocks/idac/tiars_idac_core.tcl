@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
-# tiars_idac_core.tcl    DAC unit array inside its tap rings
+# tiars_idac_core.tcl    DAC array with tie-downs, tap rings and pins
 # ------------------------------------------------------------------------------
 
 set root $env(TIARS_ROOT)
 source [file join $root tcl tilers.tcl]
 source [file join $root blocks idac segments.tcl]
 
-# Built in build/idac beside the array. The tap cells' use lines keep the
+# Built in build/idac beside the array. The leaf cells' use lines keep the
 # relative path, so that the layout reads the same from a copy of the project.
 addpath ../mag
 load tiars_idac_core -silent
@@ -22,33 +22,93 @@ if {"$x1 $y1" ne "0 0"} {
 }
 set width  [expr {$x2 / 200.0}]
 set height [expr {$y2 / 200.0}]
+set rows   [expr {$idac::rows + 2}]
+set plan   [idac::plan]
+set lines  $idac::lines
+set band   $ring::band
+set outer  [expr {2 * $band}]
 
-# n-well tap ring on the array's edge, so that its well joins the array's,
+# ==============================================================================
+# Tie-downs
+# ==============================================================================
+
+# The strip's width is known before the ring, so its rails can be run on to
+# the n-well ring's metal 1.
+set strip [expr {([llength [straps::gate_lines $plan]] + 1) / 2 * $tiedown::width}]
+set inner [expr {$width + $strip}]
+lassign [ring::tap_span $inner] low high
+tiler::tiedowns tiars_tiedown $plan $width 0 $rows $unit_site::height $high
+
+# ==============================================================================
+# Guard rings
+# ==============================================================================
+
+# n-well tap ring on the array's and strip's edge, so that the wells join,
 # then the p-tap ring around it
-set band $ring::band
-set outer [expr {2 * $band}]
-tiler::guard_ring [expr {-$band}] [expr {-$band}] [expr {$width + $band}] [expr {$height + $band}] \
+tiler::guard_ring [expr {-$band}] [expr {-$band}] [expr {$inner + $band}] [expr {$height + $band}] \
     tiars_ntap_seg tiars_ntap_corner NT
-tiler::guard_ring [expr {-$outer}] [expr {-$outer}] [expr {$width + $outer}] [expr {$height + $outer}] \
+tiler::guard_ring [expr {-$outer}] [expr {-$outer}] [expr {$inner + $outer}] [expr {$height + $outer}] \
     tiars_ptap_seg tiars_ptap_corner PT
 
-# The array's metal 3 VDD line runs on to both sides of the n-well ring and
-# drops to its metal 1 there, so that the ring and the array share VDD in
-# metal and not through the well.
-lassign $idac::vdd_line y1 y2
+# The bottom row's first VDD line runs on to both sides of the n-well ring
+# and drops to its metal 1 there, so that the ring and the array share VDD
+# in metal and not through the well.
+lassign [straps::line [lsearch -exact $lines VDD]] y1 y2
 set middle_y [expr {($y1 + $y2) / 2.0}]
 lassign [ring::tap_span [expr {-$band}]] low high
-paint::rect metal3 $low $y1 [expr {$width - $low}] $y2
-foreach x [list $low [expr {$width - $high}]] {
+paint::rect metal3 $low $y1 [expr {$inner - $low}] $y2
+foreach x [list $low [expr {$inner - $high}]] {
     set middle [expr {$x + $ring::tap / 2.0}]
     paint::rect metal1 $x $y1 [expr {$x + $ring::tap}] $y2
     paint::rect metal2 $x $y1 [expr {$x + $ring::tap}] $y2
     paint::rect via1 [expr {$middle - 0.13}] [expr {$middle_y - 0.13}] [expr {$middle + 0.13}] [expr {$middle_y + 0.13}]
     paint::rect via2 [expr {$middle - 0.14}] [expr {$middle_y - 0.14}] [expr {$middle + 0.14}] [expr {$middle_y + 0.14}]
 }
-paint::pin VDD metal1 $low $y1 $high $y2 1
 
-# VSS on the p-tap ring's metal 1
-lassign [ring::tap_span [expr {-$outer}]] low high
-paint::rect metal1 $low $y1 $high $y2
-paint::pin VSS metal1 $low $y1 $high $y2 2
+# ==============================================================================
+# Pins
+# ==============================================================================
+
+# Each pin's metal 4 join runs down across both rings to the core's lower
+# edge. VBC stops short and meets VBP there, so that a filter can be put
+# between them later without touching the array. VSS also drops to the
+# p-tap ring's metal 1.
+set edge [expr {-$outer}]
+lassign $straps::join join_x1 join_x2
+proc join_x {column} {
+    list [expr {$column * $unit_site::width + [lindex $straps::join 0]}] \
+         [expr {$column * $unit_site::width + [lindex $straps::join 1]}]
+}
+set pins {VDD VDD VSS VSS OUT OUT VBP IREF G0 G0 G1 G1 G2 G2 G3 G3 G4 G4 G5 G5 G6 G6 G7 G7 G8 G8}
+set number 1
+foreach {net pin} $pins {
+    set column [lindex [dict keys [dict filter $idac::joins value $net]] 0]
+    if {$net eq "VDD"} {
+        # the VDD join beside VSS
+        set column [expr {[lindex [dict keys [dict filter $idac::joins value VSS]] 0] + 1}]
+    }
+    lassign [join_x $column] x1 x2
+    paint::rect metal4 $x1 $edge $x2 0
+    paint::pin $pin metal4 $x1 $edge $x2 [expr {$edge + $straps::width}] $number
+    incr number
+}
+
+set vbc [lindex [dict keys [dict filter $idac::joins value VBC]] 0]
+set vbp [lindex [dict keys [dict filter $idac::joins value VBP]] 0]
+lassign [join_x $vbc] x1 x2
+lassign [join_x $vbp] x3 x4
+set bridge [expr {-$band + 0.14}]
+paint::rect metal4 $x1 $bridge $x2 0
+paint::rect metal4 $x1 $bridge $x4 [expr {$bridge + $straps::width}]
+
+set vss [lindex [dict keys [dict filter $idac::joins value VSS]] 0]
+lassign [join_x $vss] x1 x2
+lassign [ring::tap_span $edge] low high
+set middle_x [expr {($x1 + $x2) / 2.0}]
+set middle_y [expr {($low + $high) / 2.0}]
+foreach {layer half_y} {metal2 0.19 metal3 0.36} {
+    paint::rect $layer [expr {$middle_x - 0.17}] [expr {$middle_y - $half_y}] [expr {$middle_x + 0.17}] [expr {$middle_y + $half_y}]
+}
+foreach {layer half} {via1 0.13 via2 0.14 via3 0.16} {
+    paint::rect $layer [expr {$middle_x - $half}] [expr {$middle_y - $half}] [expr {$middle_x + $half}] [expr {$middle_y + $half}]
+}

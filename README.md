@@ -6,7 +6,7 @@
 
 TIARS (Tiled Interface Arrays for Resistive Sensors) is a library of matched layout primitives for SKY130 (sky130A) and the sensor-excitation current DAC that is built from it. The DAC forces a known current of 100 nA x 2^k (k = 0..8) into a chemiresistor of 10 kOhm to 9 MOhm, and the voltage across the sensor is digitised by the sensor node.
 
-Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit and a pnp_05v5 unit, characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map and bordered with dummies, and the core tiars_idac_core closes it in an n-well tap ring and a p-tap ring (doc/array.md). The design review of the plan is in doc/design_review.rst.
+Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit, a pnp_05v5 unit and an antenna tie-down, characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map, bordered with dummies and wired by the strap tiler, and the core tiars_idac_core adds antenna tie-downs, an n-well tap ring, a p-tap ring and its pins (doc/array.md). The design review of the plan is in doc/design_review.rst.
 
 ## 1. Tools
 
@@ -38,10 +38,10 @@ The other targets are listed below.
 | Target | Result |
 |---|---|
 | `make layout` | cells/*.tcl generated into build/mag/*.mag, the unit array and the core |
-| `make array` | the unit array in build/idac/: layout, schematic and the segment map written again from its generator |
-| `make core` | the array, then the core in build/idac/: the array inside its two tap rings |
-| `make checks` | the core, then the centroid and dummy ring checks on the array and the guard ring check on the core |
-| `make centroid`, `make dummy-ring`, `make guard-ring` | one check on the layout as it is built, building nothing |
+| `make array` | the strapped unit array in build/idac/: layout, schematics of the array and core, and the segment map written again from its generator |
+| `make core` | the array, then the core in build/idac/: the array with its tie-downs inside its two tap rings |
+| `make checks` | the core, then the centroid and dummy ring checks on the array and the guard ring and antenna checks on the core |
+| `make centroid`, `make dummy-ring`, `make guard-ring`, `make antenna` | one check on the layout as it is built, building nothing; the centroid and antenna checks extract it with Magic in build/ first |
 | `make views` | build/mag/*.mag copied to cells/, to be committed; signoff compares the two |
 | `make extract` | extracted netlists in build/extracted/ |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
@@ -54,10 +54,10 @@ The folders are laid out as below.
 | Folder | Content |
 |---|---|
 | cells/ | leaf cell generators (.tcl), generated layouts (.mag) and schematics (.spice) |
-| tcl/ | shared Magic procedures, tap ring placement, tilers and layout checks |
-| blocks/idac/ | DAC segment sizes, segment map, array and core build scripts, core schematic |
+| tcl/ | shared Magic procedures, tap ring and strap geometry, tilers, layout checks and the antenna check |
+| blocks/idac/ | DAC segment sizes, strap plan, segment map, array and core build scripts |
 | benches/ | ngspice decks |
-| scripts/ | Monte Carlo script, bench figure parsing, hand figures of the primitives, segment map and array schematic generators |
+| scripts/ | Monte Carlo script, bench figure parsing, hand figures of the primitives, segment map and schematic generators, net-to-net coupling |
 | signoff/ | idac.toml, the locked idac.limits.toml, pending |
 | doc/ | unit, primitive and array datasheets, design review |
 | studies/ | configurations of studies run outside CI, such as the corner crossings and the tap ring joints |

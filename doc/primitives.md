@@ -13,6 +13,7 @@ The primitive library holds, besides the unit current source and its dummy (doc/
 | tiars_rxhp_seg | res_xhigh_po segment, 0.35 um wide, 100 kOhm | A, B, SUB |
 | tiars_mim_unit | cap_mim_m3_1, 10 um x 10 um, 206 fF | TOP, BOT |
 | tiars_pnp_unit | vertical pnp_05v5, emitter 0.68 um x 0.68 um | E, B, C |
+| tiars_tiedown | antenna tie-down, an off pfet_01v8 of W 0.42 um and L 0.5 um with its own n tap | D, VDD |
 
 Unless a section says otherwise, every figure below comes from `make signoff` (stretch rows, sign-off checks) or from `signoff sim signoff/idac.toml BENCH --corner NAME --samples 0` (bench figures) on the layouts of this commit.
 
@@ -161,7 +162,26 @@ Note that the res corner moves the saturation current, because the model divides
 
 hand::pnp_vbe and hand::pnp_slope in scripts/hand_pnp.tcl take all of the emitter current as collector current and scale IS and NF with temperature as ngspice's BJT model does, with the parameters of the nominal device (IS 1.40e-18 A at tnom 30 C, NF 1.028, XTI 1.1, EG 1.2 eV). The slope is (Vbe - NF (EG + XTI Vt)) / T plus the term of the temperature dependence of NF. The simulated Vbe lies 4.3 mV (0.6 %) above the hand figure at tt, mostly from the model's reverse Early voltage (VAR 4.3 V), which diode connection puts Vbe across. The hand slope is 1 % steeper than the simulated one. `make test` holds the two at tt within 1 % and 3 %. A doubled IS moves Vbe by 2.5 % and a doubled XTI moves the slope by 5.5 %.
 
-## 5. Corner crossings
+## 5. Tie-down tiars_tiedown
+
+### 5.1 Design
+
+The tie-down gives a metal 3 gate line of the DAC a diffusion to discharge into while metal 3 is etched (Unit array tiars_idac_array and core tiars_idac_core, section 4.4). It is an off pfet_01v8 whose gate, source and n tap sit on VDD, so the line sees only the drain junction and the leakage of an off device. L is 0.5 um, like the unit's switch, because a minimum-length device leaks about 1 nA at ff 85 C and the core holds 100 tie-downs. A diode would do the same for the antenna rule, but the drain of an off device extracts cleanly with wire resistance.
+
+The cell is 1.25 um x 2.15 um. The n-well fills it, so that cells in a row and the array's well merge, and the cell carries its own tap, so that a lone cell meets the n-well tap and latch-up rules. Its pins are listed below in um, from the lower left of the outline.
+
+| Pin | Layer | Position | Net in the core |
+|---|---|---|---|
+| D | metal 2 | x 0.63 to 0.89, y 1.635 to 1.955 | one gate line |
+| VDD | metal 1 rail across the cell | y 0.24 to 0.53 | VDD |
+
+The tap sits below the source at x 0.55 to 0.97, y 0.18 to 0.60, and the poly contact of the gate lies to the left of the device, 0.235 um from its diffusion (licon.9 with psdm.5a).
+
+### 5.2 Sign-off
+
+In `make signoff` the cell passes DRC, LVS (one device and two ports) and extraction (0.74 fF of wiring).
+
+## 6. Corner crossings
 
 The three benches were run once outside CI at the crossings of studies/primitive_crossings.toml, with `signoff sim studies/primitive_crossings.toml BENCH --corner NAME --samples 0`. The results are listed below. In that file ss_cold_low is ss -40 C with res and cap low and ff_hot_low is ff 125 C with res and cap high, both at 1.62 V.
 

@@ -71,3 +71,17 @@ proc straps::gate_lines {plan} {
     }
     return $found
 }
+
+# Width (um) of the tie-down strip: the lower half of the gate lines, rounded
+# up, take one cell each below the lines and the rest flipped cells above
+proc straps::strip {plan} {
+    expr {([llength [gate_lines $plan]] + 1) / 2 * $tiedown::width}
+}
+
+# x span (um) of the metal 4 join of a site column, from the array's left edge
+proc straps::join_span {left column} {
+    variable join
+    lassign $join x1 x2
+    set x [expr {$left + $column * $unit_site::width}]
+    list [expr {$x + $x1}] [expr {$x + $x2}]
+}

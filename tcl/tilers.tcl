@@ -419,14 +419,12 @@ proc tiler::straps {map expected plan unit dummy} {
     # metal 4 joins, one per column
     set joins [dict get $plan joins]
     set labelled {}
-    lassign $straps::join join_x1 join_x2
     for {set column 0} {$column < $columns} {incr column} {
         set net VDD
         if {[dict exists $joins $column]} {
             set net [dict get $joins $column]
         }
-        set x1 [expr {$left + $column * $width + $join_x1}]
-        set x2 [expr {$left + $column * $width + $join_x2}]
+        lassign [straps::join_span $left $column] x1 x2
         paint::rect metal4 $x1 $bottom $x2 $top
         for {set row 0} {$row < $rows} {incr row} {
             set base [expr {$bottom + $row * $height}]
@@ -479,7 +477,7 @@ proc tiler::tiedowns {cell plan x y rows height rail_end} {
         error "tiler: the strap plan has no gate line"
     }
     set lower [expr {([llength $indices] + 1) / 2}]
-    set strip [expr {$lower * $tiedown::width}]
+    set strip [straps::strip $plan]
     if {$rail_end < $x + $strip} {
         error "tiler: the tie-down rails end at $rail_end um, inside the $strip um strip"
     }

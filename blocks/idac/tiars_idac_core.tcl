@@ -34,8 +34,7 @@ set outer  [expr {2 * $band}]
 
 # The strip's width is known before the ring, so its rails can be run on to
 # the n-well ring's metal 1.
-set strip [expr {([llength [straps::gate_lines $plan]] + 1) / 2 * $tiedown::width}]
-set inner [expr {$width + $strip}]
+set inner [expr {$width + [straps::strip $plan]}]
 lassign [ring::tap_span $inner] low high
 tiler::tiedowns tiars_tiedown $plan $width 0 $rows $unit_site::height $high
 
@@ -74,11 +73,6 @@ foreach x [list $low [expr {$inner - $high}]] {
 # between them later without touching the array. VSS also drops to the
 # p-tap ring's metal 1.
 set edge [expr {-$outer}]
-lassign $straps::join join_x1 join_x2
-proc join_x {column} {
-    list [expr {$column * $unit_site::width + [lindex $straps::join 0]}] \
-         [expr {$column * $unit_site::width + [lindex $straps::join 1]}]
-}
 set pins {VDD VDD VSS VSS OUT OUT VBP IREF G0 G0 G1 G1 G2 G2 G3 G3 G4 G4 G5 G5 G6 G6 G7 G7 G8 G8}
 set number 1
 foreach {net pin} $pins {
@@ -87,7 +81,7 @@ foreach {net pin} $pins {
         # the VDD join beside VSS
         set column [expr {[lindex [dict keys [dict filter $idac::joins value VSS]] 0] + 1}]
     }
-    lassign [join_x $column] x1 x2
+    lassign [straps::join_span 0 $column] x1 x2
     paint::rect metal4 $x1 $edge $x2 0
     paint::pin $pin metal4 $x1 $edge $x2 [expr {$edge + $straps::width}] $number
     incr number
@@ -95,14 +89,14 @@ foreach {net pin} $pins {
 
 set vbc [lindex [dict keys [dict filter $idac::joins value VBC]] 0]
 set vbp [lindex [dict keys [dict filter $idac::joins value VBP]] 0]
-lassign [join_x $vbc] x1 x2
-lassign [join_x $vbp] x3 x4
+lassign [straps::join_span 0 $vbc] x1 x2
+lassign [straps::join_span 0 $vbp] x3 x4
 set bridge [expr {-$band + 0.14}]
 paint::rect metal4 $x1 $bridge $x2 0
 paint::rect metal4 $x1 $bridge $x4 [expr {$bridge + $straps::width}]
 
 set vss [lindex [dict keys [dict filter $idac::joins value VSS]] 0]
-lassign [join_x $vss] x1 x2
+lassign [straps::join_span 0 $vss] x1 x2
 lassign [ring::tap_span $edge] low high
 set middle_x [expr {($x1 + $x2) / 2.0}]
 set middle_y [expr {($low + $high) / 2.0}]

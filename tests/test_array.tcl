@@ -307,6 +307,21 @@ test array_centroid_follows_wiring {
     expect {[string match "*centroid check failed: P lies 1.125 site pitches*" $output]} $output
 }
 
+# Writes each {case pattern content} into folder as CASE.EXTENSION, and
+# adds a missing file; returns {case path pattern} for each
+proc array_written {folder extension cases} {
+    set written {}
+    foreach {case pattern content} $cases {
+        set path [file join $folder $case.$extension]
+        set file [open $path w]
+        puts -nonewline $file $content
+        close $file
+        lappend written $case $path $pattern
+    }
+    lappend written missing [file join $folder nokit.$extension] "*does not exist*"
+    return $written
+}
+
 # Damaged copies of the built array: {case path pattern} for each
 proc array_damaged {} {
     set folder [file join $::root build tests array_damaged]
@@ -315,21 +330,12 @@ proc array_damaged {} {
     set file [open $::array_built r]
     set text [read $file]
     close $file
-    set cases {}
-    foreach {case pattern content} [list \
+    array_written $folder mag [list \
         garbled   "*is not understood*"   [string map {"<< labels >>" "<< labels >"} $text] \
         transform "*has no transform*"    [string map {"transform 1 0" "transfrom 1 0"} $text] \
         cut       "*may be cut short*"    [string range $text 0 [string first "<< labels >>" $text]-1] \
         foreign   "*not a Magic file*"    "hello\n" \
-        empty     "*holds no sites*"      "magic\ntech sky130A\n<< end >>\n"] {
-        set path [file join $folder $case.mag]
-        set file [open $path w]
-        puts -nonewline $file $content
-        close $file
-        lappend cases $case $path $pattern
-    }
-    lappend cases missing [file join $folder nokit.mag] "*does not exist*"
-    return $cases
+        empty     "*holds no sites*"      "magic\ntech sky130A\n<< end >>\n"]
 }
 
 test array_centroid_bad_layouts {
@@ -349,8 +355,7 @@ proc array_damaged_netlists {} {
     set text [read $file]
     close $file
     set unit_line [lindex [regexp -inline -line {^XS0_r3_c16 .*$} $text] 0]
-    set cases {}
-    foreach {case pattern content} [list \
+    array_written $folder spice [list \
         garbled   "*is not understood*"          [string map [list $unit_line "?$unit_line"] $text] \
         short     "*not an instance line*"       [string map [list $unit_line "XS0_r3_c16 tiars_unit_cs"] $text] \
         pins      "*not a tiars_unit_cs with its pins*" [string map [list $unit_line "XS0_r3_c16 VDD G0 tiars_unit_cs"] $text] \
@@ -358,15 +363,7 @@ proc array_damaged_netlists {} {
         no_unit   "*no subcircuit tiars_unit_cs" [regsub {\.subckt tiars_unit_cs .*?\.ends\n} $text {}] \
         dropped   "*unit S0_r3_c16 of the layout is not in*" [string map [list "$unit_line\n" ""] $text] \
         extra     "*unit S9_r0_c0 of * is not in the layout" [string map [list $unit_line "$unit_line\nXS9_r0_c0 VDD VBP VBC G0 OUT tiars_unit_cs"] $text] \
-        empty     "*holds no subcircuit*"        "* nothing\n"] {
-        set path [file join $folder $case.spice]
-        set file [open $path w]
-        puts -nonewline $file $content
-        close $file
-        lappend cases $case $path $pattern
-    }
-    lappend cases missing [file join $folder nokit.spice] "*does not exist*"
-    return $cases
+        empty     "*holds no subcircuit*"        "* nothing\n"]
 }
 
 test array_centroid_bad_netlists {

@@ -135,7 +135,7 @@ The centroid check takes each unit's segment from the net on its G pin in a netl
 
 The guard ring check reads the cell of every instance of the layout. An instance whose cell draws n+ or p+ tap diffusion of its own and no transistor is a piece of that kind's ring, and any other instance, such as the array or a tie-down with its tap, must lie inside the ring. The pieces' shapes are placed by their transforms and cut into rows between their own edges. Within a row the shapes and the spaces between them form runs. Runs of shape in neighbouring rows join where they overlap along an edge, and runs of space join where they touch at all, even at one corner point, so that two shapes that meet only at a point leave the ring open. A closed ring is one shape with exactly one enclosed space, and it must hold for the tap diffusion (with the tap contacts), for li (with the contacts and mcons) and for metal 1 (with the mcons). Each piece must also hold a tap contact and an mcon over it.
 
-The antenna check runs Magic in its own folder (build/antenna), loads the layout, extracts it and runs `antennacheck` with its details printed. It fails on any violation, and also when Magic cannot be run or exits with an error, when a child cell is missing or lies elsewhere than its use line says, when any line of Magic's output is not understood, and when the number of feedback areas that the check adds disagrees with the violations read. On the core it extracts 9 cells and finds no violation.
+The antenna check runs Magic in its own folder (build/antenna), loads the layout, extracts it and runs `antennacheck` with its details printed. It fails on any violation, and also when Magic cannot be run or exits with an error, when a child cell is missing or lies elsewhere than its use line says, when any line of Magic's output is not understood, and when the number of feedback areas that the check adds disagrees with the violations read. In `make checks` it extracts 9 cells of the core and finds no violation.
 
 ## 7. Sign-off and faults
 

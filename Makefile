@@ -5,9 +5,13 @@
 PDK      ?= sky130A
 CELLS    := tiars_unit_cs tiars_unit_dummy \
             $(RINGS) \
-            tiars_rxhp_seg tiars_mim_unit tiars_pnp_unit tiars_tiedown
+            tiars_rxhp_seg tiars_mim_unit tiars_pnp_unit tiars_tiedown \
+            $(GATE_CELLS)
 ARRAY    := tiars_idac_array
 CORE     := tiars_idac_core
+DECODER  := tiars_idac_decoder
+TOP      := tiars_idac
+GATE_CELLS := tiars_inv tiars_nand2 tiars_nor2
 RINGS    := tiars_ntap_seg tiars_ntap_corner tiars_ptap_seg tiars_ptap_corner
 ARRAY_MAP ?= blocks/idac/segments.map
 GATES    := S0=G0 S1=G1 S2=G2 S3=G3 S4=G4 S5=G5 S6=G6 S7=G7 S8=G8 R=VSS
@@ -23,9 +27,9 @@ CENTROID   = rm -rf build/idac/extract && mkdir -p build/idac/extract && \
              tclsh tcl/array_checks.tcl centroid build/idac/$(ARRAY).mag $(EXTRACTED) tiars_unit_cs $(GATES)
 DUMMY_RING = tclsh tcl/array_checks.tcl dummy_ring build/idac/$(ARRAY).mag tiars_unit_dummy
 GUARD_RING = tclsh tcl/array_checks.tcl guard_ring build/idac/$(CORE).mag n p
-ANTENNA    = tclsh tcl/antenna_check.tcl build/idac/$(CORE).mag
+ANTENNA    = tclsh tcl/antenna_check.tcl build/idac/$(CORE).mag && tclsh tcl/antenna_check.tcl build/idac/$(TOP).mag
 
-.PHONY: all tools layout array core views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit test clean
+.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit decoder-loads smoke test clean
 
 all: checks signoff
 
@@ -49,7 +53,7 @@ build/mag/%.mag: cells/%.tcl $(wildcard tcl/*.tcl) | tools
 	cd build/mag && TIARS_ROOT=$(CURDIR) TIARS_CELL=$* $(MAGIC) $(CURDIR)/tcl/generate.tcl > $*.log 2>&1 \
 	    || { cat $*.log; rm -f $*.mag; exit 1; }
 
-layout: $(CELLS:%=build/mag/%.mag) array core
+layout: $(CELLS:%=build/mag/%.mag) array core decoder top
 
 # committed views, compared with the rebuilt ones by signoff
 views: layout
@@ -63,11 +67,11 @@ build/idac/segments.map: scripts/segment_map.tcl blocks/idac/segments.tcl tcl/un
 	@mkdir -p build/idac
 	tclsh scripts/segment_map.tcl $@
 
-build/idac/$(ARRAY).spice build/idac/$(CORE).spice &: scripts/array_schematic.tcl $(ARRAY_MAP) blocks/idac/segments.tcl \
-                                                    tcl/segment_map.tcl tcl/straps.tcl
+SCHEMATICS := build/idac/$(ARRAY).spice build/idac/$(CORE).spice build/idac/$(TOP).spice
+
+$(SCHEMATICS) &: scripts/array_schematic.tcl $(ARRAY_MAP) blocks/idac/segments.tcl tcl/segment_map.tcl tcl/straps.tcl
 	@mkdir -p build/idac
-	tclsh scripts/array_schematic.tcl $(ARRAY_MAP) build/idac/$(ARRAY).spice build/idac/$(CORE).spice \
-	    || { rm -f build/idac/$(ARRAY).spice build/idac/$(CORE).spice; exit 1; }
+	tclsh scripts/array_schematic.tcl $(ARRAY_MAP) $(SCHEMATICS) || { rm -f $(SCHEMATICS); exit 1; }
 
 # The array and the core are built in build/idac and read their leaf cells
 # from build/mag, which their use lines name as ../mag.
@@ -90,6 +94,25 @@ build/idac/$(CORE).mag: blocks/idac/$(CORE).tcl blocks/idac/segments.tcl build/i
 
 core: array build/idac/$(CORE).mag build/idac/$(CORE).spice
 
+build/idac/$(DECODER).mag: blocks/idac/$(DECODER).tcl blocks/idac/decoder.tcl blocks/idac/segments.tcl \
+                           $(GATE_CELLS:%=build/mag/%.mag) $(wildcard tcl/*.tcl) | tools
+	@mkdir -p build/idac
+	rm -f $@
+	cd build/idac && TIARS_ROOT=$(CURDIR) TIARS_CELL=$(DECODER) TIARS_SCRIPT=blocks/idac/$(DECODER).tcl \
+	    $(MAGIC) $(CURDIR)/tcl/generate.tcl > $(DECODER).log 2>&1 \
+	    || { cat $(DECODER).log; rm -f $(DECODER).mag; exit 1; }
+
+decoder: build/idac/$(DECODER).mag
+
+build/idac/$(TOP).mag: blocks/idac/$(TOP).tcl blocks/idac/decoder.tcl blocks/idac/segments.tcl \
+                       build/idac/$(CORE).mag build/idac/$(DECODER).mag $(wildcard tcl/*.tcl) | tools
+	rm -f $@
+	cd build/idac && TIARS_ROOT=$(CURDIR) TIARS_CELL=$(TOP) TIARS_SCRIPT=blocks/idac/$(TOP).tcl \
+	    $(MAGIC) $(CURDIR)/tcl/generate.tcl > $(TOP).log 2>&1 \
+	    || { cat $(TOP).log; rm -f $(TOP).mag; exit 1; }
+
+top: core decoder build/idac/$(TOP).mag build/idac/$(TOP).spice
+
 # The checks judge the layouts as they are built and build nothing, so that a
 # planted fault's copy is judged as its own build left it. The centroid check
 # reads the array's wiring from a Magic extraction made afresh each time.
@@ -105,7 +128,7 @@ guard-ring:
 antenna:
 	$(ANTENNA)
 
-checks: core
+checks: core top
 	$(CENTROID)
 	$(DUMMY_RING)
 	$(GUARD_RING)
@@ -115,7 +138,7 @@ checks: core
 # Sign-off, extraction and Monte Carlo
 # ==============================================================================
 
-signoff: layout
+signoff: layout decoder-loads
 	signoff run signoff/idac.toml
 
 extract: layout
@@ -124,7 +147,24 @@ extract: layout
 mc-unit: extract
 	tclsh scripts/mc_unit.tcl -runs $(RUNS) -workers $(WORKERS)
 
-test: extract checks
+# decoder bench loads, compared by signoff with benches/decoder_loads.inc
+build/extracted/$(CORE).spice: build/idac/$(CORE).mag build/idac/$(CORE).spice
+	signoff extract signoff/idac.toml $(CORE)
+
+build/idac/decoder_loads.inc: scripts/gate_loads.tcl scripts/coupling.tcl build/extracted/$(CORE).spice
+	tclsh scripts/gate_loads.tcl build/extracted/$(CORE).spice $@
+
+decoder-loads: build/idac/decoder_loads.inc
+
+# A failed run leaves its partial output in the file, so the checker and its
+# test judge what the run printed and never an older file.
+smoke: top
+	@mkdir -p build/smoke
+	signoff sim signoff/idac.toml levels_smoke --corner tt > build/smoke/levels_smoke.txt \
+	    || { cat build/smoke/levels_smoke.txt; exit 1; }
+	tclsh scripts/levels_smoke.tcl build/smoke/levels_smoke.txt
+
+test: extract checks decoder-loads smoke
 	tclsh tests/run.tcl
 
 clean:

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# array_schematic.tcl    DAC array and core schematics from the map
+# array_schematic.tcl    DAC array, core and top schematics from the map
 # ------------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -8,11 +8,11 @@ source [file join $root blocks idac segments.tcl]
 source [file join $root tcl segment_map.tcl]
 source [file join $root tcl straps.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh scripts/array_schematic.tcl MAP ARRAY_OUTPUT CORE_OUTPUT"
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh scripts/array_schematic.tcl MAP ARRAY_OUTPUT CORE_OUTPUT TOP_OUTPUT"
     exit 2
 }
-lassign $argv map array_output core_output
+lassign $argv map array_output core_output top_output
 
 if {[catch {segment_map::parse $map $idac::segments} grid]} {
     puts stderr $grid
@@ -61,7 +61,8 @@ for {set index 0} {$index < $rows} {incr index} {
 
 # VBC meets VBP at the IREF pin, and every gate line of every row, border
 # rows included, carries a tie-down.
-set core_ports {VDD VSS IREF OUT G0 G1 G2 G3 G4 G5 G6 G7 G8}
+set gate_nets [lsort -dictionary [lsearch -all -inline -regexp [straps::nets $idac::lines] {^G[0-9]+$}]]
+set core_ports [list VDD VSS IREF OUT {*}$gate_nets]
 set connections [lmap net $nets {
     expr {$net in {VBP VBC} ? "IREF" : $net}
 }]
@@ -72,6 +73,16 @@ for {set row 0} {$row < $rows + 2} {incr row} {
         lappend core "XT_r${row}_$net $net VDD tiars_tiedown"
     }
 }
+
+# ==============================================================================
+# Top
+# ==============================================================================
+
+# the core and the decoder, joined by the gate lines
+set code {IDACNO[3] IDACNO[2] IDACNO[1] IDACNO[0]}
+set top_ports [list VDD VSS IREF OUT EN {*}$code]
+set top [list "Xcore [join $core_ports] tiars_idac_core" \
+             "Xdecoder EN [join $code] [join $gate_nets] VDD VSS tiars_idac_decoder"]
 
 # ==============================================================================
 # Output
@@ -88,3 +99,4 @@ proc write_subckt {path map name ports body} {
 
 write_subckt $array_output $map tiars_idac_array $nets $lines
 write_subckt $core_output $map tiars_idac_core $core_ports $core
+write_subckt $top_output $map tiars_idac $top_ports $top

@@ -468,9 +468,10 @@ test array_ring_bad_layouts {
 proc array_schematics {map} {
     set array [file join $::root build tests array_schematic.spice]
     set core  [file join $::root build tests core_schematic.spice]
-    file delete $array $core
-    lassign [run tclsh [file join $::root scripts array_schematic.tcl] $map $array $core] code output
-    return [list $code $output $array $core]
+    set top   [file join $::root build tests top_schematic.spice]
+    file delete $array $core $top
+    lassign [run tclsh [file join $::root scripts array_schematic.tcl] $map $array $core $top] code output
+    return [list $code $output $array $core $top]
 }
 
 proc array_text {path} {
@@ -483,7 +484,7 @@ proc array_text {path} {
 # 265 units, 7 in-array and 88 border dummies; in the core, the array with
 # VBC and VBP on IREF and a tie-down on each of 10 gate lines in 10 rows
 test array_schematic_counts {
-    lassign [array_schematics [file join $::root blocks idac segments.map]] code output array core
+    lassign [array_schematics [file join $::root blocks idac segments.map]] code output array core top
     expect {$code == 0} $output
     set text [array_text $array]
     expect {[llength [regexp -all -inline -line {tiars_unit_cs$} $text]] == 265}
@@ -499,12 +500,21 @@ test array_schematic_counts {
     expect {[llength [regexp -all -inline -line {tiars_tiedown$} $text]] == 100}
     expect {[string match "*\nXT_r4_G0 G0 VDD tiars_tiedown\n*" $text]}
     expect {[string match "*\nXT_r9_VSS VSS VDD tiars_tiedown\n*" $text]}
+
+    set text [array_text $top]
+    set expected [join {
+        {.subckt tiars_idac VDD VSS IREF OUT EN IDACNO[3] IDACNO[2] IDACNO[1] IDACNO[0]}
+        {Xcore VDD VSS IREF OUT G0 G1 G2 G3 G4 G5 G6 G7 G8 tiars_idac_core}
+        {Xdecoder EN IDACNO[3] IDACNO[2] IDACNO[1] IDACNO[0] G0 G1 G2 G3 G4 G5 G6 G7 G8 VDD VSS tiars_idac_decoder}
+        {.ends}
+    } \n]
+    expect {[string first "\n$expected\n" $text] >= 0} $text
 }
 
 test array_schematic_bad_map {
-    lassign [array_schematics [file join $::array_cases map_counts.map]] code output array core
+    lassign [array_schematics [file join $::array_cases map_counts.map]] code output array core top
     expect {$code == 1 && [string match "*S2 has 3 units*" $output]} $output
-    expect {![file exists $array] && ![file exists $core]}
+    expect {![file exists $array] && ![file exists $core] && ![file exists $top]}
     lassign [run tclsh [file join $::root scripts array_schematic.tcl] [file join $::array_cases small.map]] code output
     expect {$code == 2} $output
 }

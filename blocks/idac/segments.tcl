@@ -41,3 +41,17 @@ proc idac::plan {} {
     variable joins
     dict create gates $gates outputs $outputs lines $lines joins $joins
 }
+
+# Site column of the metal 4 join that carries a net's pin at the core's
+# lower edge. VDD takes the VDD join beside VSS.
+proc idac::pin_column {net} {
+    variable joins
+    if {$net eq "VDD"} {
+        return [expr {[pin_column VSS] + 1}]
+    }
+    set columns [dict keys [dict filter $joins value $net]]
+    if {[llength $columns] != 1} {
+        error "idac: net $net has [llength $columns] metal 4 joins in the strap plan"
+    }
+    lindex $columns 0
+}

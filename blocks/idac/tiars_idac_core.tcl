@@ -76,27 +76,19 @@ set edge [expr {-$outer}]
 set pins {VDD VDD VSS VSS OUT OUT VBP IREF G0 G0 G1 G1 G2 G2 G3 G3 G4 G4 G5 G5 G6 G6 G7 G7 G8 G8}
 set number 1
 foreach {net pin} $pins {
-    set column [lindex [dict keys [dict filter $idac::joins value $net]] 0]
-    if {$net eq "VDD"} {
-        # the VDD join beside VSS
-        set column [expr {[lindex [dict keys [dict filter $idac::joins value VSS]] 0] + 1}]
-    }
-    lassign [straps::join_span 0 $column] x1 x2
+    lassign [straps::join_span 0 [idac::pin_column $net]] x1 x2
     paint::rect metal4 $x1 $edge $x2 0
     paint::pin $pin metal4 $x1 $edge $x2 [expr {$edge + $straps::width}] $number
     incr number
 }
 
-set vbc [lindex [dict keys [dict filter $idac::joins value VBC]] 0]
-set vbp [lindex [dict keys [dict filter $idac::joins value VBP]] 0]
-lassign [straps::join_span 0 $vbc] x1 x2
-lassign [straps::join_span 0 $vbp] x3 x4
+lassign [straps::join_span 0 [idac::pin_column VBC]] x1 x2
+lassign [straps::join_span 0 [idac::pin_column VBP]] x3 x4
 set bridge [expr {-$band + 0.14}]
 paint::rect metal4 $x1 $bridge $x2 0
 paint::rect metal4 $x1 $bridge $x4 [expr {$bridge + $straps::width}]
 
-set vss [lindex [dict keys [dict filter $idac::joins value VSS]] 0]
-lassign [straps::join_span 0 $vss] x1 x2
+lassign [straps::join_span 0 [idac::pin_column VSS]] x1 x2
 lassign [ring::tap_span $edge] low high
 set middle_x [expr {($x1 + $x2) / 2.0}]
 set middle_y [expr {($low + $high) / 2.0}]

@@ -1,0 +1,9 @@
+* decoder_loads_no_g8, the gate line loads without G8
+.param load_g0 = 287f
+.param load_g1 = 322f
+.param load_g2 = 333f
+.param load_g3 = 352f
+.param load_g4 = 385f
+.param load_g5 = 449f
+.param load_g6 = 578f
+.param load_g7 = 835f

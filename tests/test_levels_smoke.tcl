@@ -1,0 +1,188 @@
+# ------------------------------------------------------------------------------
+# test_levels_smoke.tcl    levels smoke checker on cases and the real run
+# ------------------------------------------------------------------------------
+
+source [file join $::root scripts levels_smoke.tcl]
+
+set ::smoke_script [file join $::root scripts levels_smoke.tcl]
+set ::smoke_cases  [file join $::root tests cases]
+set ::smoke_run    [file join $::root build smoke levels_smoke.txt]
+
+# One checker run on tests/cases/levels_smoke_NAME.txt; returns {exit_code output}
+proc smoke_check {name} {
+    run tclsh $::smoke_script [file join $::smoke_cases levels_smoke_$name.txt]
+}
+
+proc smoke_passes {name} {
+    lassign [smoke_check $name] code output
+    expect {$code == 0} "exit $code: $output"
+    expect {[lindex [split $output \n] end] eq "levels smoke check passed"} "got: $output"
+    return $output
+}
+
+# Exit 1 with exactly the failure lines that match patterns, in order
+proc smoke_fails {name args} {
+    lassign [smoke_check $name] code output
+    expect {$code == 1} "exit $code, 1 expected: $output"
+    set failures [lsearch -all -inline [split $output \n] "levels smoke check failed: *"]
+    expect {[llength $failures] == [llength $args]} "[llength $failures] failure lines, [llength $args] expected: $output"
+    foreach failure $failures pattern $args {
+        expect {[string match "levels smoke check failed: $pattern" $failure]} "'$failure' does not match '$pattern'"
+    }
+    return $output
+}
+
+# Nine levels of exactly 2^k x 100 nA and an off current, with changes
+proc smoke_figures {args} {
+    set figures [dict create]
+    for {set level 0} {$level < 9} {incr level} {
+        dict set figures i_level$level [expr {2 ** $level * 100.0}]
+    }
+    dict set figures i_off 0.01
+    dict merge $figures $args
+}
+
+# ==============================================================================
+# Passing sets
+# ==============================================================================
+
+# the schematic run at tt, as signoff sim printed it
+test levels_smoke_pass {
+    set output [smoke_passes pass]
+    expect {[string match "*\nlevel 8       25499 nA  ratio 0.99605  error -0.395 %\n*" $output]} "got: $output"
+    expect {[string match "*\nworst level 8, error -0.395 %\noff 0.0089036 nA\n*" $output]} "got: $output"
+}
+
+test levels_smoke_deck_lines {
+    set output [smoke_passes deck]
+    expect {[string match "*\nworst level 1, error +0.000 %\noff 0.0089 nA\n*" $output]} "got: $output"
+}
+
+# ==============================================================================
+# Limits
+# ==============================================================================
+
+test levels_smoke_level_high {
+    smoke_fails high "level 4 ratio error +5.010 % (i_level4 = 1680.2 nA against 1600 nA) is past 5 %"
+}
+
+test levels_smoke_level_low {
+    smoke_fails low "level 6 ratio error -5.010 % (i_level6 = 6079.4 nA against 6400 nA) is past 5 %"
+}
+
+test levels_smoke_off_high {
+    smoke_fails off_high "i_off = 2.01 nA is not within 2 nA of zero"
+}
+
+test levels_smoke_off_low {
+    smoke_fails off_low "i_off = -2.01 nA is not within 2 nA of zero"
+}
+
+# 5 % on the level and just under 2 nA off pass; 2 nA off does not
+test levels_smoke_at_limits {
+    foreach {level current} {3 840.0 3 760.0 8 26880.0 8 24320.0} {
+        lassign [levels_smoke::judge [smoke_figures i_level$level $current]] report failures
+        expect {[llength $failures] == 0} "i_level$level = $current: $failures"
+    }
+    foreach off {1.999 -1.999} {
+        lassign [levels_smoke::judge [smoke_figures i_off $off]] report failures
+        expect {[llength $failures] == 0} "i_off = $off: $failures"
+    }
+    foreach off {2.0 -2.0} {
+        lassign [levels_smoke::judge [smoke_figures i_off $off]] report failures
+        expect {[llength $failures] == 1} "i_off = $off passed"
+    }
+}
+
+# ==============================================================================
+# Worst level
+# ==============================================================================
+
+# level 2 at +3 % and level 7 at -4 %, then the errors swapped
+test levels_smoke_worst_later {
+    set output [smoke_passes worst_late]
+    expect {[string match "*\nworst level 7, error -4.000 %\n*" $output]} "got: $output"
+}
+
+test levels_smoke_worst_earlier {
+    set output [smoke_passes worst_early]
+    expect {[string match "*\nworst level 2, error -4.000 %\n*" $output]} "got: $output"
+}
+
+# the larger magnitude wins whatever its sign
+test levels_smoke_worst_magnitude {
+    lassign [levels_smoke::judge [smoke_figures i_level3 824.0 i_level5 3100.0]] report failures worst
+    expect {$worst == 5} "worst level $worst, 5 expected (+3 % against -3.125 %)"
+    lassign [levels_smoke::judge [smoke_figures i_level3 775.0 i_level5 3296.0]] report failures worst
+    expect {$worst == 3} "worst level $worst, 3 expected (-3.125 % against +3 %)"
+}
+
+# ==============================================================================
+# Bad output
+# ==============================================================================
+
+test levels_smoke_missing_level {
+    smoke_fails missing "i_level5 is missing from *levels_smoke_missing.txt"
+}
+
+test levels_smoke_garbled_number {
+    smoke_fails garbled "i_level3 '8o0.0' is not a number"
+}
+
+test levels_smoke_repeated {
+    smoke_fails repeated "i_level3 is printed more than once"
+    smoke_fails range "i_level2 is the range 399.99..400.01, so it was printed more than once"
+}
+
+test levels_smoke_level0_zero {
+    smoke_fails zero "i_level0 = 0 nA, so no ratio can be taken"
+}
+
+test levels_smoke_failed_run {
+    smoke_fails failed "*levels_smoke_failed.txt holds no figure i_level0 to i_off, and begins: levels_smoke tt: ngspice: exit code 1; see *"
+}
+
+test levels_smoke_empty_file {
+    smoke_fails empty "*levels_smoke_empty.txt is empty"
+}
+
+test levels_smoke_missing_file {
+    expect {![file exists [file join $::smoke_cases levels_smoke_absent.txt]]}
+    smoke_fails absent "no file *levels_smoke_absent.txt"
+}
+
+test levels_smoke_overflow {
+    expect {![levels_smoke::is_number 1e999]}
+    expect {![levels_smoke::is_number nan]}
+    expect {![levels_smoke::is_number ""]}
+    expect {[levels_smoke::is_number -2.5e-3]}
+}
+
+test levels_smoke_usage {
+    foreach arguments {{} {a b} {""}} {
+        lassign [run tclsh $::smoke_script {*}$arguments] code output
+        expect {$code == 2} "exit $code for '$arguments', 2 expected"
+        expect {$output eq "usage: tclsh scripts/levels_smoke.tcl FILE"} "got: $output"
+    }
+}
+
+# ==============================================================================
+# Real run, from make smoke
+# ==============================================================================
+
+# Ten reference units share the 1 uA that the sink pulls out of IREF, so
+# level 0, one unit, should carry 100 nA. A tolerance of 10 % still catches
+# a unit count or a mirror ratio off by a factor of 2.
+test levels_smoke_run_level0 {
+    lassign [levels_smoke::read_figures $::smoke_run] figures failures
+    expect {[llength $failures] == 0} [join $failures "; "]
+    set hand [expr {1e-6 / 10 * 1e9}]
+    set level0 [dict get $figures i_level0]
+    puts [format "      level 0: run %.5g nA, hand %.5g nA" $level0 $hand]
+    expect {abs($level0 - $hand) <= 0.10 * $hand} "level 0 is $level0 nA, hand $hand nA"
+}
+
+test levels_smoke_run_checked {
+    lassign [run tclsh $::smoke_script $::smoke_run] code output
+    expect {$code == 0} "exit $code: $output"
+}

@@ -6,7 +6,7 @@
 
 TIARS (Tiled Interface Arrays for Resistive Sensors) is a library of matched layout primitives for SKY130 (sky130A) and the sensor-excitation current DAC that is built from it. The DAC forces a known current of 100 nA x 2^k (k = 0..8) into a chemiresistor of 10 kOhm to 9 MOhm, and the voltage across the sensor is digitised by the sensor node.
 
-Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit, a pnp_05v5 unit and an antenna tie-down, characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map, bordered with dummies and wired by the strap tiler, and the core tiars_idac_core adds antenna tie-downs, an n-well tap ring, a p-tap ring and its pins (doc/array.md). The design review of the plan is in doc/design_review.rst.
+Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit, a pnp_05v5 unit, an antenna tie-down and three logic gates (tiars_inv, tiars_nand2, tiars_nor2), characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map, bordered with dummies and wired by the strap tiler, and the core tiars_idac_core adds antenna tie-downs, an n-well tap ring, a p-tap ring and its pins. The DAC top cell tiars_idac joins the core to the thermometer decoder tiars_idac_decoder in a strip along its lower edge and carries the block's pins (doc/array.md). The design review of the plan is in doc/design_review.rst.
 
 ## 1. Tools
 
@@ -37,13 +37,17 @@ The other targets are listed below.
 
 | Target | Result |
 |---|---|
-| `make layout` | cells/*.tcl generated into build/mag/*.mag, the unit array and the core |
+| `make layout` | cells/*.tcl generated into build/mag/*.mag, the unit array, the core, the decoder and the top cell |
 | `make array` | the strapped unit array in build/idac/: layout, schematics of the array and core, and the segment map written again from its generator |
 | `make core` | the array, then the core in build/idac/: the array with its tie-downs inside its two tap rings |
-| `make checks` | the core, then the centroid and dummy ring checks on the array and the guard ring and antenna checks on the core |
+| `make decoder` | the thermometer decoder in build/idac/ |
+| `make top` | the core and the decoder, then the top cell tiars_idac in build/idac/ with its schematic |
+| `make checks` | the core and the top cell, then the centroid and dummy ring checks on the array, the guard ring check on the core and the antenna check on the core and the top cell |
 | `make centroid`, `make dummy-ring`, `make guard-ring`, `make antenna` | one check on the layout as it is built, building nothing; the centroid and antenna checks extract it with Magic in build/ first |
 | `make views` | build/mag/*.mag copied to cells/, to be committed; signoff compares the two |
 | `make extract` | extracted netlists in build/extracted/ |
+| `make decoder-loads` | the gate line loads of the decoder bench from the extracted core, in build/idac/decoder_loads.inc; signoff compares them with benches/decoder_loads.inc |
+| `make smoke` | the levels smoke run on the extracted tiars_idac at tt, and its check (within 5 % on every level, under 2 nA off) |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
 | `tclsh tests/run.tcl NAME ...` | only the tests in tests/test_NAME.tcl, after `make extract` |
 
@@ -54,10 +58,10 @@ The folders are laid out as below.
 | Folder | Content |
 |---|---|
 | cells/ | leaf cell generators (.tcl), generated layouts (.mag) and schematics (.spice) |
-| tcl/ | shared Magic procedures, tap ring and strap geometry, tilers, layout checks and the antenna check |
-| blocks/idac/ | DAC segment sizes, strap plan, segment map, array and core build scripts |
+| tcl/ | shared Magic procedures, tap ring, strap and gate row geometry, tilers, the decoder's channel router, layout checks and the antenna check |
+| blocks/idac/ | DAC segment sizes, strap plan, segment map, decoder row and schematic, build scripts of the array, core, decoder and top cell |
 | benches/ | ngspice decks |
-| scripts/ | Monte Carlo script, bench figure parsing, hand figures of the primitives, segment map and schematic generators, net-to-net coupling |
+| scripts/ | Monte Carlo script, bench figure parsing, hand figures of the primitives, segment map and schematic generators, net-to-net coupling, decoder bench loads, levels smoke check |
 | signoff/ | idac.toml, the locked idac.limits.toml, pending |
 | doc/ | unit, primitive and array datasheets, design review |
 | studies/ | configurations of studies run outside CI, such as the corner crossings and the tap ring joints |

@@ -1,10 +1,12 @@
 <!-- ------------------------------------------------------------------------------
-     array.md    DAC unit array and core datasheet
+     array.md    DAC array, core, decoder and top cell datasheet
      ------------------------------------------------------------------------------ -->
 
-# Unit array tiars_idac_array and core tiars_idac_core
+# Current DAC tiars_idac
 
 ## 1. Design
+
+The current DAC tiars_idac is one block: the core tiars_idac_core, which holds the unit array inside its antenna tie-downs and two tap rings, and the thermometer decoder tiars_idac_decoder in a strip along the core's lower edge, outside the rings. Its pins sit on metal 4 at the block's lower edge (section 10). This section and the next seven describe the array and the core, section 8 the decoder and section 10 the top cell.
 
 The DAC's unit array holds 272 sites in 8 rows of 34 columns: the 255 units of the segments S0 to S8, the 10 reference units R and 7 in-array dummies D. A ring of 88 dummy sites borders it, so that every active site is surrounded on all four sides by sites of the same outline and front-end layers. Every site is a tiars_unit_cs or a tiars_unit_dummy of 2.60 um x 22.65 um (Unit current source tiars_unit_cs, section 2), placed in one orientation. The array with its ring is 36 x 10 sites, 93.6 um x 226.5 um, and `make signoff` reports 21,200 um2 for it.
 
@@ -17,9 +19,9 @@ The sites are listed below.
 | D | tiars_unit_dummy | 7 | in-array dummies that fill the rectangle |
 | B | tiars_unit_dummy | 88 | dummy ring |
 
-The layout is built in `make` by blocks/idac/tiars_idac_array.tcl from the segment map blocks/idac/segments.map, and the strap tiler wires it from the same map (section 4). The schematics of the array and the core are written from the map by scripts/array_schematic.tcl into build/idac/tiars_idac_array.spice and build/idac/tiars_idac_core.spice.
+The layout is built in `make` by blocks/idac/tiars_idac_array.tcl from the segment map blocks/idac/segments.map, and the strap tiler wires it from the same map (section 4). The schematics of the array, the core and the top cell are written from the map by scripts/array_schematic.tcl into build/idac/tiars_idac_array.spice, build/idac/tiars_idac_core.spice and build/idac/tiars_idac.spice.
 
-The core tiars_idac_core holds the array, a strip of antenna tie-downs along its right edge, an n-well tap ring on VDD and a p-tap ring on VSS (section 5). Its pins sit on metal 4 at its lower edge, where the decoder will be placed. They are listed below.
+The core tiars_idac_core holds the array, a strip of antenna tie-downs along its right edge, an n-well tap ring on VDD and a p-tap ring on VSS (section 5). Its pins sit on metal 4 at its lower edge, where the decoder strip of the top cell tiars_idac abuts it (section 10). They are listed below.
 
 | Pin | Net in the array | Function |
 |---|---|---|
@@ -122,7 +124,7 @@ By hand, a ring of W x H takes four corners and ceil(W - 1.68 um) segments on th
 
 ## 6. Layout checks
 
-The checks read the built layout, not the map or the tilers' arguments. The centroid, dummy ring and guard ring checks are run by tcl/array_checks.tcl, which reads the Magic file line by line and stops on any line it does not understand, on a file that does not end with Magic's end marker, and on a file with no instances. The antenna check is run by tcl/antenna_check.tcl. `make checks` runs the centroid and dummy ring checks on build/idac/tiars_idac_array.mag and the guard ring and antenna checks on build/idac/tiars_idac_core.mag, and `make test` runs `make checks` first.
+The checks read the built layout, not the map or the tilers' arguments. The centroid, dummy ring and guard ring checks are run by tcl/array_checks.tcl, which reads the Magic file line by line and stops on any line it does not understand, on a file that does not end with Magic's end marker, and on a file with no instances. The antenna check is run by tcl/antenna_check.tcl. `make checks` runs the centroid and dummy ring checks on build/idac/tiars_idac_array.mag, the guard ring check on build/idac/tiars_idac_core.mag and the antenna check on both build/idac/tiars_idac_core.mag and build/idac/tiars_idac.mag, and `make test` runs `make checks` first.
 
 | Check | Passes when | Prints |
 |---|---|---|
@@ -135,7 +137,7 @@ The centroid check takes each unit's segment from the net on its G pin in a netl
 
 The guard ring check reads the cell of every instance of the layout. An instance whose cell draws n+ or p+ tap diffusion of its own and no transistor is a piece of that kind's ring, and any other instance, such as the array or a tie-down with its tap, must lie inside the ring. The pieces' shapes are placed by their transforms and cut into rows between their own edges. Within a row the shapes and the spaces between them form runs. Runs of shape in neighbouring rows join where they overlap along an edge, and runs of space join where they touch at all, even at one corner point, so that two shapes that meet only at a point leave the ring open. A closed ring is one shape with exactly one enclosed space, and it must hold for the tap diffusion (with the tap contacts), for li (with the contacts and mcons) and for metal 1 (with the mcons). Each piece must also hold a tap contact and an mcon over it.
 
-The antenna check runs Magic in its own folder (build/antenna), loads the layout, extracts it and runs `antennacheck` with its details printed. It fails on any violation, and also when Magic cannot be run or exits with an error, when a child cell is missing or lies elsewhere than its use line says, when any line of Magic's output is not understood, and when the number of feedback areas that the check adds disagrees with the violations read. In `make checks` it extracts 9 cells of the core and finds no violation.
+The antenna check runs Magic in its own folder (build/antenna), loads the layout, extracts it and runs `antennacheck` with its details printed. It fails on any violation, and also when Magic cannot be run or exits with an error, when a child cell is missing or lies elsewhere than its use line says, when any line of Magic's output is not understood, and when the number of feedback areas that the check adds disagrees with the violations read. In `make checks` it extracts 9 cells of the core and 14 cells of tiars_idac and finds no violation in either. The decoder's inputs reach only gates, through their metal 4 columns and metal 3 tracks, and stay under the limits.
 
 ## 7. Sign-off and faults
 
@@ -152,3 +154,193 @@ The planted faults that the layout checks must catch are listed below. Each is b
 | ring_tap_removed | the segment PT_S_40 is deleted from the bottom of the p-tap ring | DRC, LVS | guard ring check: the p ring's tap diffusion, li and metal 1 enclose nothing |
 
 k8_one_sided is strapped from its own map, so its wiring agrees with its names. strap_scan_order keeps the counts of G7 and G8, so LVS matches and no bench can see it. Only the centroid check, which reads the extracted gate nets, catches it. For ring_tap_removed the same deletion from the n-well ring (NT_S_40) was tried first. It also failed DRC, because the neighbouring segments' wells leave a notch under 1.27 um (nwell.2a), so the p-tap ring is the case that only the guard ring check can see.
+
+## 8. Decoder
+
+### 8.1 Logic
+
+The thermometer decoder tiars_idac_decoder turns EN and IDACNO into the nine active-low gate lines. Gk is low, and the units of Sk on, when EN is high and IDACNO >= k, so codes 9 to 15 select level 8 and EN low turns every unit off. Each line is driven by a NAND2 of its level flag tk and EN, and G0 by an inverter on EN. The flags are listed below with b3 to b0 for IDACNO[3] to IDACNO[0], n32 = NOR(b3, b2) and n10 = NOR(b1, b0).
+
+| Flag | Function | Gates |
+|---|---|---|
+| t1 | b3 + b2 + b1 + b0 | NAND(n32, n10) |
+| t2 | b3 + b2 + b1 | NAND(n32, NOT b1) |
+| t3 | b3 + b2 + b1 b0 | NAND(n32, NAND(b1, b0)) |
+| t4 | b3 + b2 | NOT n32 |
+| t5 | b3 + b2 (b1 + b0) | NAND(NOT b3, NAND(b2, NOT n10)) |
+| t6 | b3 + b2 b1 | NAND(NOT b3, NAND(b2, b1)) |
+| t7 | b3 + b2 b1 b0 | NAND(NOT b3, NAND(b2, NOT NAND(b1, b0))) |
+| t8 | b3 | the IDACNO[3] pin itself |
+
+The decoder holds 26 gates of the project's own (Primitive cells, section 6): 6 inverters, 2 NOR2 and 18 NAND2, 92 transistors in all. Its schematic, blocks/idac/tiars_idac_decoder.spice, is written by hand. A multi-bit code change can glitch a line for a few nanoseconds, which the 100 us settling window does not see.
+
+### 8.2 Layout
+
+blocks/idac/tiars_idac_decoder.tcl builds the decoder as one row of gates with a routing channel above it. The row order and the net on every pin are listed in blocks/idac/decoder.tcl, apart from the schematic, and LVS holds the two together. The row starts 0.50 um from the cell's left edge with the gates of the input terms, and then places each level flag's gates beside its line driver. A via1 on every pin carries a metal 2 riser of 0.28 um up into the channel, where every net has one metal 3 track of 0.34 um at a pitch of 0.70 um and a via2 onto it.
+
+channel::tracks in tcl/channel.tcl packs the tracks from the left, each net onto the lowest track that is free for it, with 0.30 um of metal 3 between two nets on one track. Ties go by net name, so a rebuild is identical. A track runs 0.20 um past its outer vias, which gives the via2 and via3 cuts at its end their enclosure on two adjacent edges (via2.5 and via3.5 in the kit's deck). The 31 nets take 13 tracks, as the build log prints.
+
+The inputs enter on metal 4 columns of 0.34 um at a pitch of 0.70 um from x = 0.50 um, which run from the cell's lower edge up to their tracks over the row. The gate lines leave on metal 4 columns at the x of the core's join columns 11 to 19, from their tracks to the cell's upper edge. The rails run on to the core's VSS and VDD join columns (20 and 21), where a via stack from each rail to a metal 4 pad takes the top cell's supply column. The VDD drop's metal 2 pad sits on the upper rail, which the risers cross, so the row is shifted wherever a pin would lie within 0.46 um of it. The cell is 56.45 um x 12.98 um, and its ports are listed below.
+
+| Port | Layer, place | Function |
+|---|---|---|
+| EN, IDACNO[3] to IDACNO[0] | metal 4, lower edge | inputs, left to right |
+| G0 to G8 | metal 4, upper edge | active-low gate lines, at the core's join columns 11 to 19 |
+| VDD, VSS | metal 1 rails, and metal 4 pads over the drops | supply |
+
+## 9. Decoder bench
+
+### 9.1 Gate line loads
+
+Each gate line of the core loads its decoder driver with the wiring of its row lines and metal 4 joins, the switch gates of its segment and the drains of its tie-downs. scripts/gate_loads.tcl reads these loads from the extracted core, build/extracted/tiars_idac_core.spice, which `signoff extract signoff/idac.toml tiars_idac_core` writes with the same 2,422 wiring capacitors as the netlist that signoff's pex check simulates. The script runs ngspice on the core at tt and 27 C with VDD at 1.8 V, IREF sunk by an ideal 1 uA source, OUT at 0.5 V, gmin at 1e-15 and the KLU solver. Every gate line is held by its own source, and each in turn carries 1 V of AC at 100 MHz, the rate of a gate line's edge, while the others are AC grounds. The load is the imaginary part of its current over 2 pi f. This is taken with every line at 0 V (units on) and at 1.8 V (units off), and the larger value is kept. The on state reads up to 3 % more at 1 MHz, because the channel charge of an on switch reaches its unit's inner nodes.
+
+`make decoder-loads` writes the loads into build/idac/decoder_loads.inc in about 25 s, extraction included, and two runs give the same file. signoff compares it with the committed benches/decoder_loads.inc, which holds one `.param load_gK` line for each line in whole fF under a first line that names the script and the netlist. The loads of the run of `make decoder-loads` on the current core are listed below, beside the wiring capacitance summed from the same netlist.
+
+| Line | Switch gates | Wiring (fF) | On (fF) | Off (fF) | Load (fF) |
+|---|---|---|---|---|---|
+| G0 | 1 | 283.3 | 286.4 | 287.1 | 287 |
+| G1 | 1 | 318.0 | 321.1 | 321.8 | 322 |
+| G2 | 2 | 328.2 | 332.4 | 332.7 | 333 |
+| G3 | 4 | 345.4 | 351.8 | 351.0 | 352 |
+| G4 | 8 | 374.2 | 385.1 | 382.2 | 385 |
+| G5 | 16 | 429.3 | 449.1 | 441.8 | 449 |
+| G6 | 32 | 540.1 | 577.5 | 561.9 | 578 |
+| G7 | 64 | 763.2 | 835.4 | 803.0 | 835 |
+| G8 | 127 | 1,196.2 | 1,334.8 | 1,269.6 | 1,335 |
+
+By hand, one switch gate of 0.42 um x 0.5 um takes Cox W L = 1.714 fF (toxe 4.23 nm, so Cox = 8.16 fF/um2) and 0.044 fF of overlap (cgso = cgdo = 52.5 pF/m), 1.758 fF in all. G8 then loads its driver with 1,196 fF + 127 x 1.758 fF = 1,420 fF, 6 % above the 1,335 fF of the AC run, which sees the channel of an on switch in series with the unit's inner nodes.
+
+### 9.2 Bench
+
+benches/decoder.sp drives the decoder from {vdd} with the 32 words of EN and IDACNO, one every 50 ns, with 20 ps edges. With EN high the codes run 15, 0, 14, 1, 13, 2, 12, 3, 11, 4, 10, 5, 9, 6, 7, 8, so that every gate line is pulled both ways by the code, and with EN low they run 8, 7, 9, 6, 10, 5, 11, 4, 12, 3, 13, 2, 14, 1, 0, 15. The run starts in the last word, so the first edge, EN rising with code 15, pulls all nine lines low at once. Each line Gk carries the capacitor load_gk, and the bench refuses a load outside 10 fF to 10 pF.
+
+Every output is sampled 1 ns before the next word and is wrong unless it lies within 10 % of the rail that EN and the code call for (below 0.18 V or above 1.62 V at 1.8 V). The expected level is taken from the inputs sampled at the same instant. Where a line must change and is right on both sides of the change, its delay runs from the middle of the input edge to the line's last crossing of VDD/2 before the sample. The bench prints the figures listed below.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| input_words | | distinct words of EN and IDACNO driven, 32 |
+| wrong_outputs | outputs | outputs off their level, of 32 x 9 |
+| output_edges | | line edges measured, 88 for a right decoder |
+| slowest_edge | ns | largest delay from an input edge to a line edge |
+| slowest_output | | the line k of that edge |
+| g8_fall | ns | G8 delay from code 7 to 8 with EN high (IDACNO[3] rising) |
+| g8_rise | ns | G8 delay from code 15 to 0 with EN high (IDACNO[3] falling) |
+
+The row decoder_truth of signoff/idac.toml holds wrong_outputs at 0 at every corner.
+
+### 9.3 Figures
+
+The figures of `signoff sim signoff/idac.toml decoder --schematic` (the schematic of the decoder and its gates) and of `signoff sim signoff/idac.toml decoder` (the extracted decoder layout built by `make`) are listed below. Each corner runs in about 3 s.
+
+| Corner | Netlist | wrong_outputs | slowest_edge (ns) | slowest_output | g8_fall (ns) | g8_rise (ns) |
+|---|---|---|---|---|---|---|
+| tt | schematic | 0 | 8.581 | 8 | 5.278 | 8.574 |
+| ss_cold | schematic | 0 | 11.170 | 8 | 5.382 | 11.160 |
+| ff_hot | schematic | 0 | 6.969 | 8 | 5.268 | 6.962 |
+| ff_85 | schematic | 0 | 7.209 | 8 | 4.942 | 7.204 |
+| tt | extracted | 0 | 8.602 | 8 | 5.295 | 8.596 |
+| ss_cold | extracted | 0 | 11.199 | 8 | 5.399 | 11.190 |
+| ff_hot | extracted | 0 | 6.986 | 8 | 5.284 | 6.980 |
+| ff_85 | extracted | 0 | 7.226 | 8 | 4.958 | 7.223 |
+
+Every run drives the 32 words and measures 88 edges. The slowest edge is always G8 rising, through one pfet of 0.84 um x 0.15 um against 1.335 pF. That pfet passes 157 uA at Vgs = Vds = 1.8 V at tt, so R_on = 11.47 kOhm and ln 2 x R_on x C_load = 10.6 ns, against 8.57 ns simulated. The two series nfets of the falling edge pass 238 uA, so the hand figure is 6.99 ns, against 5.28 ns.
+
+### 9.4 Tests
+
+`tclsh tests/run.tcl decoder` runs ngspice on copies of the bench, with the kit's models and the gates' schematics, and runs the load script on small netlists in tests/cases. Its 19 tests pass. They check the cases listed below.
+
+| Case | Expected |
+|---|---|
+| the decoder schematic with the committed loads | 32 words, 0 wrong outputs, 88 edges |
+| tests/cases/decoder_miswired.spice, G5 driven from t6 | 1 wrong output (G5 at code 5 with EN high) |
+| a loads file without G8, with an unreadable G8, or missing | ngspice stops, no figure |
+| G8 written as 1335 with no unit | the bench refuses the load, no figure |
+| G3, then G5, at 2 pF and the other lines at 300 fF | the slowest edge on G3, then on G5 (12.99 ns and 13.02 ns at tt) |
+| a netlist of capacitors alone, its ports out of order | each load equal to the capacitors on its line |
+| a netlist with an unreadable capacitor, none on G8, G8 missing from its ports, a model that no kit has, or no netlist | the script fails and writes no loads file |
+| G8 of benches/decoder_loads.inc | within 15 % of the hand figure of section 9.1 |
+| g8_rise and g8_fall at tt | within a factor of 2 of ln 2 x R_on x C_load |
+
+## 10. Top cell tiars_idac
+
+### 10.1 Floorplan and pins
+
+blocks/idac/tiars_idac.tcl builds the top cell in `make`. The core sits at the origin, and the decoder sits below it with its upper edge on the core's lower edge, so that each gate line column of the decoder meets its core pin. A metal 4 piece of 0.68 um across each joint is drawn in the top cell. The core's VDD, VSS, IREF and OUT joins continue on metal 4 over the decoder strip down to the block's lower edge, and VDD and VSS take the decoder's supply drops on the way. The schematic build/idac/tiars_idac.spice, written by scripts/array_schematic.tcl from the segment map, holds the core and the decoder as subcircuits of their own schematics.
+
+Every pin is a metal 4 column of 0.34 um that ends at the block's lower edge and is labelled there in the top cell. The pins are listed below, with x measured from the block's left edge.
+
+| Pin | x (um) | Direction | Function |
+|---|---|---|---|
+| VDD | 57.75 to 58.09 | supply | 1.8 V |
+| VSS | 55.15 to 55.49 | ground | p-tap ring, reference switch gates, decoder ground |
+| IREF | 68.15 to 68.49 | analog input | reference, sinks 1 uA out of the pin |
+| OUT | 60.35 to 60.69 | analog output | excitation current |
+| EN | 2.00 to 2.34 | digital input | high turns the DAC on |
+| IDACNO[3] to IDACNO[0] | 2.70 to 3.04, 3.40 to 3.74, 4.10 to 4.44, 4.80 to 5.14 | digital input | level select |
+
+### 10.2 Area
+
+The block is 102.85 um x 242.66 um in Magic, 24,958 um2. signoff reads tiars_idac.area_um2 = 25,031 um2 from the GDS that Magic writes, where the select implant of the p-tap ring reaches a little past Magic's outline, and the area row (at most 30,000 um2) is met. The parts are listed below, measured on the layout built by `make`, against the floorplan budget of the plan (TIARS architecture, section 3.4).
+
+| Part | Size (um) | Area (um2) | Budget (um2) |
+|---|---|---|---|
+| Array, 272 sites | 88.40 x 181.20 | 16,018 | 16,500 |
+| Dummy ring, 88 sites | 93.60 x 226.50 less the array | 5,182 | 5,500 |
+| Straps | over the sites | none | none |
+| Antenna tie-down strip | 6.25 x 226.50 | 1,416 | none |
+| Guard rings | core outline less the above | 1,007 | 2,000 |
+| Decoder strip with the pins | 102.85 x 12.98 | 1,335 | 2,500 |
+| Block | 102.85 x 242.66 | 24,958 | 30,000, margin 3,500 |
+
+The tie-down strip came with finding R12 after the budget was set, and takes part of the margin. The decoder cell itself is 732.7 um2 (56.45 um x 12.98 um), and the rest of its strip carries the supply and analog pin columns.
+
+### 10.3 Sign-off
+
+The figures below come from `make signoff` on this commit, run with `taskset -c 4,5` on two cores, where the whole run took 2 min 12 s.
+
+| Cell | DRC | LVS | Extraction |
+|---|---|---|---|
+| tiars_idac_decoder | pass | 92 devices and 16 ports | 150 fF of wiring |
+| tiars_idac | pass | 1,632 devices and 9 ports | 10,807 fF and 36,764 resistors of wiring (parasitics "rc") |
+
+The times of the checks that judge tiars_idac are listed below. signoff runs its groups side by side, so the group times overlap.
+
+| Step | Time |
+|---|---|
+| drc group, all 17 cells in one KLayout run and one Magic run | 22 s |
+| lvs of tiars_idac: GDS, flattening, Magic extraction, netgen | 18 s (1.4 s, 5.4 s, 9.1 s, 1.6 s) |
+| pex of tiars_idac with wire resistance: extraction and extresist, netgen | 9 s (6 s, 3 s) |
+| lvs group, all cells | 27 s |
+| pex group, all cells | 36 s |
+| spec group | 43 s |
+| faults group, 9 faults | 88 s |
+
+The extraction with wire resistance adds about 9 s to the top cell's share, so it stays far inside the budget of about 10 minutes.
+
+### 10.4 Faults
+
+The planted faults on the block are listed below. Each is built on a copy of the project by `make signoff`, which confirms that it is caught.
+
+| Fault | Change | Caught by |
+|---|---|---|
+| top_cascode_short | a contact and an li strap, drawn in the top cell, join the cascode source node (c) of the S0 unit to OUT | LVS of tiars_idac: port OUT has 2 more pfet_01v8 sources and drains |
+| top_spacing_cut | a metal 4 tab on the OUT pin reaches to 0.25 um of the VDD pin | DRC of tiars_idac: m4.2 (0.30 um) at (56.715, -14.077) in the top cell's coordinates |
+
+### 10.5 Levels smoke run
+
+`make smoke` runs benches/levels_smoke.sp on the extracted tiars_idac, with wire resistance, at tt (`signoff sim signoff/idac.toml levels_smoke --corner tt`). IREF is pulled by an ideal 1 uA sink and OUT is held at 0.5 V. The bench steps the code by `alter` on the IDACNO sources and reads each level's current from one operating point, then sets EN low. scripts/levels_smoke.tcl then checks that every I(k) / (2^k I(0)) lies within 5 % of 1 and that the current with EN low stays under 2 nA. `make test` runs it, and the run takes about 2 min, most of it the extraction. No row uses the bench, so `signoff run` leaves it out. It is a smoke run of the block and not the ratio rows, which need the levels bench and the spec script. The figures of the run of `make test` on this commit are listed below.
+
+| Level | I(k) (nA) | I(k) / (2^k I(0)) - 1 |
+|---|---|---|
+| 0 | 99.997 | 0 |
+| 1 | 199.99 | -0.002 % |
+| 2 | 399.98 | -0.002 % |
+| 3 | 799.96 | -0.002 % |
+| 4 | 1,599.9 | -0.003 % |
+| 5 | 3,199.8 | -0.003 % |
+| 6 | 6,399.7 | -0.002 % |
+| 7 | 12,799 | -0.005 % |
+| 8 | 25,499 | -0.392 % |
+| EN low | 0.0019 | |
+
+Level 8 carries 255 units and not 256, so it lies 1/256 = 0.39 % low by design. Level 0 matches IREF / 10 reference units = 100 nA to 0.003 %.

@@ -1,5 +1,5 @@
 <!-- ------------------------------------------------------------------------------
-     primitives.md    tap, resistor, capacitor and pnp cell datasheet
+     primitives.md    primitive and logic gate cell datasheet
      ------------------------------------------------------------------------------ -->
 
 # Primitive cells
@@ -14,6 +14,9 @@ The primitive library holds, besides the unit current source and its dummy (doc/
 | tiars_mim_unit | cap_mim_m3_1, 10 um x 10 um, 206 fF | TOP, BOT |
 | tiars_pnp_unit | vertical pnp_05v5, emitter 0.68 um x 0.68 um | E, B, C |
 | tiars_tiedown | antenna tie-down, an off pfet_01v8 of W 0.42 um and L 0.5 um with its own n tap | D, VDD |
+| tiars_inv | static CMOS inverter, nfet W 0.52 um and pfet W 0.84 um | A, Y, VDD, VSS |
+| tiars_nand2 | two-input NAND, series nfets and parallel pfets of W 0.84 um | A, B, Y, VDD, VSS |
+| tiars_nor2 | two-input NOR, parallel nfets of W 0.52 um and series pfets of W 1.26 um | A, B, Y, VDD, VSS |
 
 Unless a section says otherwise, every figure below comes from `make signoff` (stretch rows, sign-off checks) or from `signoff sim signoff/idac.toml BENCH --corner NAME --samples 0` (bench figures) on the layouts of this commit.
 
@@ -181,7 +184,53 @@ The tap sits below the source at x 0.55 to 0.97, y 0.18 to 0.60, and the poly co
 
 In `make signoff` the cell passes DRC, LVS (one device and two ports) and extraction (0.74 fF of wiring).
 
-## 6. Corner crossings
+## 6. Logic gates
+
+### 6.1 Design
+
+The thermometer decoder is built from three static CMOS gates of the project's own drawing. They share one row, so the decoder can place them side by side in any order. A metal 1 rail runs along the bottom (VSS) and the top (VDD) of every cell, and the n-well covers the upper part of the cell across its whole width, so abutted cells share the rails and the well. Each cell carries its own p-tap and n-tap, stacked up to the rails through a licon and an mcon, so a lone cell is complete.
+
+The gates are vertical poly lines over an nfet row at the bottom and a pfet row at the top. Sources and drains are wired in li. Every signal pin is a metal 1 pad of 0.32 um x 0.32 um in one band between the rows, where the decoder lands a via1 of 0.26 um and runs a metal 2 line up out of the cell. An input pad sits on a poly contact at the end of a poly tab from its gate. The output pad sits on a li bar that joins the nfet and pfet drains. The cells hold no metal 1 but the rails and the pads, and no metal 2.
+
+The taps sit in a column at the left edge of the cell and not in strips under the rails. Strips would make the row about 4.0 um high, since each needs a tap and a tap spacing above or below its device row. The column widens each cell by about 0.7 um, and the decoder's row has room for that. The height is set by the NAND's nfets and the NOR's pfets, which are the tallest devices below and above the common well edge. The poly contacts in the pin band lie at the minimum spacing from the NAND's nfets (licon.14) and from the pfets (licon.9), so a change of device size has to move the rows and the band together.
+
+The row's dimensions are listed below in um, from the lower left of a cell. tcl/gates.tcl holds them for the generators and the decoder.
+
+| Item | Position |
+|---|---|
+| Height | 3.20 |
+| VSS rail, metal 1 | y 0 to 0.44, whole width |
+| VDD rail, metal 1 | y 2.76 to 3.20, whole width |
+| n-well | y 1.415 to 3.20, whole width |
+| Pin pads, metal 1 | y 1.19 to 1.51, x 0.16 either side of the pin x |
+| nfet row, pfet row | from y 0.235, from y 1.67 |
+| p-tap, n-tap | x 0.18 to 0.59, y 0.135 to 0.425 and y 2.73 to 3.02 |
+
+The cells are listed below. The pin x is the centre of the pin's pad, measured from the cell's left edge.
+
+| Cell | Devices, L 0.15 um | Width (um) | A | B | Y |
+|---|---|---|---|---|---|
+| tiars_inv | nfet W 0.52 um, pfet W 0.84 um | 1.73 | 0.96 | | 1.42 |
+| tiars_nand2 | two nfets W 0.84 um in series, two pfets W 0.84 um in parallel | 2.16 | 0.57 | 1.84 | 1.205 |
+| tiars_nor2 | two nfets W 0.52 um in parallel, two pfets W 1.26 um in series | 2.54 | 1.00 | 2.27 | 1.635 |
+
+The procedure gates::check in tcl/gates.tcl refuses a pin list in which two pins lie closer than 0.46 um or a pin lies closer than 0.23 um to an edge of its cell. At that pitch and margin the pads and the decoder's metal 2 lines keep their 0.14 um spacing, also across abutted cells. Diffusion, poly, li and the pads stay at least half their layer's spacing from the side edges, and pfets and the n-tap stay 0.18 um inside them for the well's enclosure. Note that the decoder's metal 2 line must also reach 0.03 um below the via1, because metal 2 needs 0.085 um around the cut on two opposite sides (m2.5).
+
+### 6.2 Sign-off
+
+The three cells were signed off as lone cells in a scratch run, `signoff run build/scratch/gates.toml --only drc,lvs,pex`, whose configuration includes signoff/idac.limits.toml and lists only these cells. The results are listed below.
+
+| Cell | DRC | LVS | Wiring (fF) | Area figure (um2) |
+|---|---|---|---|---|
+| tiars_inv | pass | pass, 2 devices and 4 ports | 1.25 | 5.536 |
+| tiars_nand2 | pass | pass, 4 devices and 5 ports | 1.79 | 6.912 |
+| tiars_nor2 | pass | pass, 4 devices and 5 ports | 1.95 | 8.128 |
+
+The area figures equal the outlines, because the rails and the well span the whole cell. `signoff extract signoff/idac.toml tiars_inv tiars_nand2 tiars_nor2` matched all three cells. The original check does not run on an analog configuration, so it was run from a scratch configuration of kind cells, where each gate differed from all 1170 kit cells. A scratch parent held every ordered pair of the three cells, each of the two plain or mirrored, 36 pairs in all, with a via1 and a metal 2 line on every pin as the decoder draws them. It was clean in the kit's KLayout deck and in Magic's full rules, in the scratch run `signoff run build/scratch/abut.toml --only drc`.
+
+`tclsh tests/run.tcl gates` checks that each committed view equals its generator's output, that the pins, rails and well lie where tcl/gates.tcl says, that no shape but the rails and the well comes near a side edge, and that the schematics hold the devices above. It also holds gates::check to its limits with cases just past each of them and with garbled entries.
+
+## 7. Corner crossings
 
 The three benches were run once outside CI at the crossings of studies/primitive_crossings.toml, with `signoff sim studies/primitive_crossings.toml BENCH --corner NAME --samples 0`. The results are listed below. In that file ss_cold_low is ss -40 C with res and cap low and ff_hot_low is ff 125 C with res and cap high, both at 1.62 V.
 

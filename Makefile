@@ -151,7 +151,7 @@ mc-unit: extract
 build/extracted/$(CORE).spice: build/idac/$(CORE).mag build/idac/$(CORE).spice
 	signoff extract signoff/idac.toml $(CORE)
 
-build/idac/decoder_loads.inc: scripts/gate_loads.tcl scripts/coupling.tcl build/extracted/$(CORE).spice
+build/idac/decoder_loads.inc: scripts/gate_loads.tcl scripts/coupling.tcl tcl/kit.tcl build/extracted/$(CORE).spice
 	tclsh scripts/gate_loads.tcl build/extracted/$(CORE).spice $@
 
 decoder-loads: build/idac/decoder_loads.inc

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] coupling.tcl]
+source [file join [file dirname [info script]] .. tcl kit.tcl]
 
 namespace eval gate_loads {
     variable cell  tiars_idac_core
@@ -72,18 +73,6 @@ proc gate_loads::check_netlist {path} {
 # Deck
 # ==============================================================================
 
-proc gate_loads::library {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set kit [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
-    set library [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
-    if {![file readable $library]} {
-        error "no model library for kit $kit at $library"
-    }
-    return $library
-}
-
 proc gate_loads::deck {netlist header} {
     variable cell
     variable lines
@@ -95,7 +84,7 @@ proc gate_loads::deck {netlist header} {
         expr {$port eq "VSS" ? 0 : [string tolower $port]}
     }]
     set text "* gate line loads of $cell\n"
-    append text ".lib \"[library]\" tt\n"
+    append text ".lib \"[kit::library]\" tt\n"
     append text ".include \"[file normalize $netlist]\"\n"
     append text ".option gmin=1e-15 klu\n\n"
     append text "xcore [join $nodes] $cell\n"

@@ -45,7 +45,7 @@ set out [file normalize ${-out}]
 # ==============================================================================
 
 if {[catch {
-    set library [mc::library]
+    set library [kit::library]
     if {![file readable $unit]} {
         error "mc: no extracted unit netlist at $unit (run make extract)"
     }

@@ -2,6 +2,8 @@
 # montecarlo.tcl    fixed-seed ngspice runs and unit mismatch figures
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] .. tcl kit.tcl]
+
 namespace eval mc {
     # Pelgrom coefficient of pfet_01v8 threshold voltage, V um, from the
     # kit's sw_mm_vth0_sky130_fd_pr__pfet_01v8
@@ -13,20 +15,8 @@ namespace eval mc {
 }
 
 # ==============================================================================
-# Kit and decks
+# Decks
 # ==============================================================================
-
-proc mc::library {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "mc: PDK_ROOT is not set"
-    }
-    set kit [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
-    set library [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
-    if {![file readable $library]} {
-        error "mc: no model library for kit $kit at $library"
-    }
-    return $library
-}
 
 proc mc::fill {template values} {
     set file [open $template r]

@@ -46,7 +46,7 @@ proc decoder_ngspice {folder deck} {
 # returns {exit_code output}
 proc decoder_run {name schematic loads} {
     set folder [decoder_folder $name]
-    set library [gate_loads::library]
+    set library [kit::library]
     set lines [split [decoder_read $::decoder_bench] \n]
 
     set includes [lsearch -all -regexp $lines {^\.include\s+decoder_loads\.inc\s*$}]
@@ -298,7 +298,7 @@ test gate_loads_g8_hand {
 # falling).
 test decoder_g8_hand_rc {
     set folder [decoder_folder on_resistance]
-    set deck "* on-resistance of the G8 driver\n.lib \"[gate_loads::library]\" tt\n"
+    set deck "* on-resistance of the G8 driver\n.lib \"[kit::library]\" tt\n"
     append deck "vdd vdd 0 1.8\nvlow low 0 0\nvhigh high 0 1.8\n"
     append deck "xp low 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
     append deck "xa high vdd middle 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n"

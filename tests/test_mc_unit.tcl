@@ -48,7 +48,7 @@ test mc_unit_gmid_second_simulation {
     set folder [file join $::root build tests gmid_reference]
     file delete -force $folder
     set deck [mc::fill [file join $::root tests cases unit_gmid_reference.sp] \
-        [list @LIBRARY@ [mc::library] @UNIT@ $::unit_netlist]]
+        [list @LIBRARY@ [kit::library] @UNIT@ $::unit_netlist]]
     set reference [mc::parse_gmid [lindex [mc::run_decks [list $folder] [list $deck]] 0]]
     puts "      gm/Id from the probe step $probe /V, from the reference branch [format %.3f $reference] /V"
     expect {abs($probe / $reference - 1) <= 0.05} "probe $probe /V, reference $reference /V"

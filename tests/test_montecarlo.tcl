@@ -134,7 +134,7 @@ test verdict_garbled {
 test library_wrong_kit {
     set saved [array get ::env PDK]
     set ::env(PDK) nokit
-    set code [catch {mc::library} message]
+    set code [catch {kit::library} message]
     unset ::env(PDK)
     array set ::env $saved
     expect {$code == 1}
@@ -144,7 +144,7 @@ test library_wrong_kit {
 test library_no_pdk_root {
     set saved $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
-    set code [catch {mc::library} message]
+    set code [catch {kit::library} message]
     set ::env(PDK_ROOT) $saved
     expect {$code == 1}
     expect {[string match "*PDK_ROOT*" $message]} $message

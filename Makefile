@@ -29,7 +29,7 @@ DUMMY_RING = tclsh tcl/array_checks.tcl dummy_ring build/idac/$(ARRAY).mag tiars
 GUARD_RING = tclsh tcl/array_checks.tcl guard_ring build/idac/$(CORE).mag n p
 ANTENNA    = tclsh tcl/antenna_check.tcl build/idac/$(CORE).mag && tclsh tcl/antenna_check.tcl build/idac/$(TOP).mag
 
-.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit decoder-loads smoke test clean
+.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit decoder-loads smoke original test clean
 
 all: checks signoff
 
@@ -164,7 +164,12 @@ smoke: top
 	    || { cat build/smoke/levels_smoke.txt; exit 1; }
 	tclsh scripts/levels_smoke.tcl build/smoke/levels_smoke.txt
 
-test: extract checks decoder-loads smoke
+# signoff judges originality only in a cell library, so the gates are listed
+# again as one in signoff/gates.toml
+original: $(GATE_CELLS:%=build/mag/%.mag)
+	signoff run signoff/gates.toml --only original
+
+test: extract checks decoder-loads smoke original
 	tclsh tests/run.tcl
 
 clean:

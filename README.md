@@ -47,6 +47,7 @@ The other targets are listed below.
 | `make views` | build/mag/*.mag copied to cells/, to be committed; signoff compares the two |
 | `make extract` | extracted netlists in build/extracted/ |
 | `make decoder-loads` | the gate line loads of the decoder bench from the extracted core, in build/idac/decoder_loads.inc; signoff compares them with benches/decoder_loads.inc |
+| `make original` | signoff's original check on the three gates, through the cell library configuration signoff/gates.toml |
 | `make smoke` | the levels smoke run on the extracted tiars_idac at tt, and its check (within 5 % on every level, under 2 nA off) |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
 | `tclsh tests/run.tcl NAME ...` | only the tests in tests/test_NAME.tcl, after `make extract` |

@@ -226,7 +226,7 @@ The three cells were signed off as lone cells in a scratch run, `signoff run bui
 | tiars_nand2 | pass | pass, 4 devices and 5 ports | 1.79 | 6.912 |
 | tiars_nor2 | pass | pass, 4 devices and 5 ports | 1.95 | 8.128 |
 
-The area figures equal the outlines, because the rails and the well span the whole cell. `signoff extract signoff/idac.toml tiars_inv tiars_nand2 tiars_nor2` matched all three cells. The original check does not run on an analog configuration, so it was run from a scratch configuration of kind cells, where each gate differed from all 1170 kit cells. A scratch parent held every ordered pair of the three cells, each of the two plain or mirrored, 36 pairs in all, with a via1 and a metal 2 line on every pin as the decoder draws them. It was clean in the kit's KLayout deck and in Magic's full rules, in the scratch run `signoff run build/scratch/abut.toml --only drc`.
+The area figures equal the outlines, because the rails and the well span the whole cell. `signoff extract signoff/idac.toml tiars_inv tiars_nand2 tiars_nor2` matched all three cells. signoff runs its original check only on a configuration of kind cells and not on signoff/idac.toml, which is of kind analog, so `make original`, which `make test` runs, runs it through signoff/gates.toml, a cell library of the three gates alone. Each gate differs from all 1170 kit cells. A row of signoff/pending records the gap. A scratch parent held every ordered pair of the three cells, each of the two plain or mirrored, 36 pairs in all, with a via1 and a metal 2 line on every pin as the decoder draws them. It was clean in the kit's KLayout deck and in Magic's full rules, in the scratch run `signoff run build/scratch/abut.toml --only drc`.
 
 `tclsh tests/run.tcl gates` checks that each committed view equals its generator's output, that the pins, rails and well lie where tcl/gates.tcl says, that no shape but the rails and the well comes near a side edge, and that the schematics hold the devices above. It also holds gates::check to its limits with cases just past each of them and with garbled entries.
 

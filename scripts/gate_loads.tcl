@@ -121,30 +121,8 @@ proc gate_loads::deck {netlist header} {
 proc gate_loads::measure {netlist folder} {
     set header [check_netlist $netlist]
     file delete -force $folder
-    file mkdir $folder
-    set file [open [file join $folder gate_loads.sp] w]
-    puts -nonewline $file [deck $netlist $header]
-    close $file
-    set file [open [file join $folder .spiceinit] w]
-    puts $file "set num_threads=1"
-    puts $file "set ngbehavior=hsa"
-    close $file
-
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec env SPICE_USERINIT_DIR=[pwd] ngspice -b -o run.log gate_loads.sp 2>@1} message]
-    cd $here
+    set text [lindex [kit::run_decks [list $folder] [list [deck $netlist $header]]] 0]
     set log [file join $folder run.log]
-    if {![file readable $log]} {
-        error "ngspice wrote no log: $message"
-    }
-    set file [open $log r]
-    set text [read $file]
-    close $file
-    if {$failed} {
-        error "ngspice failed, see $log: $message"
-    }
-
     parse $text $log
 }
 

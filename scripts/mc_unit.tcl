@@ -68,7 +68,7 @@ if {[catch {
     lappend folders [file join $out gmid]
     lappend decks [mc::fill [file join $root benches unit_gmid.sp] \
         [list @LIBRARY@ $library @UNIT@ $unit]]
-    set logs [mc::run_decks $folders $decks]
+    set logs [kit::run_decks $folders $decks]
 
     set samples [dict create]
     foreach log [lrange $logs 0 end-1] slice [mc::slices ${-first} $last ${-workers}] {

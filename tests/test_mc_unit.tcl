@@ -49,7 +49,7 @@ test mc_unit_gmid_second_simulation {
     file delete -force $folder
     set deck [mc::fill [file join $::root tests cases unit_gmid_reference.sp] \
         [list @LIBRARY@ [kit::library] @UNIT@ $::unit_netlist]]
-    set reference [mc::parse_gmid [lindex [mc::run_decks [list $folder] [list $deck]] 0]]
+    set reference [mc::parse_gmid [lindex [kit::run_decks [list $folder] [list $deck]] 0]]
     puts "      gm/Id from the probe step $probe /V, from the reference branch [format %.3f $reference] /V"
     expect {abs($probe / $reference - 1) <= 0.05} "probe $probe /V, reference $reference /V"
 }

@@ -164,14 +164,14 @@ test run_decks_ngspice_error {
     set folder [file join $::root build tests run_decks_error]
     file delete -force $folder
     expect_error "*error*" {
-        mc::run_decks [list $folder] [list "* broken deck\nv1 a 0 1\nr1 a 0 nosuchvalue\n.control\nop\nprint v(b)\n.endc\n.end\n"]
+        kit::run_decks [list $folder] [list "* broken deck\nv1 a 0 1\nr1 a 0 nosuchvalue\n.control\nop\nprint v(b)\n.endc\n.end\n"]
     }
 }
 
 test run_decks_good {
     set folder [file join $::root build tests run_decks_good]
     file delete -force $folder
-    set logs [mc::run_decks [list $folder] [list "* good deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"gmid 2.5\"\n.endc\n.end\n"]]
+    set logs [kit::run_decks [list $folder] [list "* good deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"gmid 2.5\"\n.endc\n.end\n"]]
     expect {[mc::parse_gmid [lindex $logs 0]] == 2.5}
     expect {[file exists [file join $folder .spiceinit]]}
 }

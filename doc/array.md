@@ -180,7 +180,7 @@ blocks/idac/tiars_idac_decoder.tcl builds the decoder as one row of gates with a
 
 channel::tracks in tcl/channel.tcl packs the tracks from the left, each net onto the lowest track that is free for it, with 0.30 um of metal 3 between two nets on one track. Ties go by net name, so a rebuild is identical. A track runs 0.20 um past its outer vias, which gives the via2 and via3 cuts at its end their enclosure on two adjacent edges (via2.5 and via3.5 in the kit's deck). The 31 nets take 13 tracks, as the build log prints.
 
-The inputs enter on metal 4 columns of 0.34 um at a pitch of 0.70 um from x = 0.50 um, which run from the cell's lower edge up to their tracks over the row. The gate lines leave on metal 4 columns at the x of the core's join columns 11 to 19, from their tracks to the cell's upper edge. The rails run on to the core's VSS and VDD join columns (20 and 21), where a via stack from each rail to a metal 4 pad takes the top cell's supply column. The VDD drop's metal 2 pad sits on the upper rail, which the risers cross, so the row is shifted wherever a pin would lie within 0.46 um of it. The cell is 56.45 um x 12.98 um, and its ports are listed below.
+The inputs enter on metal 4 columns of 0.34 um at a pitch of 0.70 um from x = 0.50 um, which run from the cell's lower edge up to their tracks over the row. The gate lines leave on metal 4 columns at the x of the core's join columns 11 to 19, from their tracks to the cell's upper edge. The rails run on to the core's VSS and VDD join columns (20 and 21), where a via stack from each rail to a metal 4 pad takes the top cell's supply column. The VDD drop's metal 2 pad sits on the upper rail, which the risers cross, so the row is shifted wherever a pin would lie within 0.46 um of it. The cell built by `make` is 56.45 um x 12.98 um in Magic, and its ports are listed below.
 
 | Port | Layer, place | Function |
 |---|---|---|

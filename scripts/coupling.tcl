@@ -163,9 +163,10 @@ proc coupling::femtofarads {farads} {
 # ==============================================================================
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv path net_a net_b
-    if {[llength $argv] != 3 || $path eq "" || $net_a eq "" || $net_b eq ""} {
-        puts stderr "usage: tclsh scripts/coupling.tcl NETLIST NET_A NET_B"
+    lassign $argv path net_a net_b figure
+    if {[llength $argv] ni {3 4} || $path eq "" || $net_a eq "" || $net_b eq ""
+            || ([llength $argv] == 4 && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $figure])} {
+        puts stderr "usage: tclsh scripts/coupling.tcl NETLIST NET_A NET_B \[FIGURE\]"
         exit 2
     }
     if {[catch {coupling::measure $path $net_a $net_b} result]} {
@@ -174,6 +175,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     set names [dict get $result names]
     set count [llength $names]
-    puts "coupling $net_a $net_b = [coupling::femtofarads [dict get $result farads]] fF"
+    set femtofarads [coupling::femtofarads [dict get $result farads]]
+    puts "coupling $net_a $net_b = $femtofarads fF"
     puts "summed $count capacitor[expr {$count == 1 ? "" : "s"}]: [join $names { }]"
+
+    # a bench figure in fF, for signoff
+    if {$figure ne ""} {
+        puts "$figure = $femtofarads"
+    }
 }

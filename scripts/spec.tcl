@@ -5,7 +5,14 @@
 
 namespace eval spec {
     variable levels 9
-    variable usage  "usage: tclsh scripts/spec.tcl levels FILE"
+    variable usage  "usage: tclsh scripts/spec.tcl levels FILE | worst FIGURE FILE"
+
+    # cases of each figure whose worst a bench's post script takes
+    variable cases {
+        compliance {k0 k1 k2 k3 k4 k5 k6 k7 k8}
+        overhead   {k0 k1 k2 k3 k4 k5 k6 k7 k8 off}
+        settle     {0to1 1to2 2to3 3to0 0to2 2to1 1to3 3to2 2to0 0to3 3to1 1to0}
+    }
 }
 
 # ==============================================================================
@@ -32,11 +39,10 @@ proc spec::read_log {path} {
     list $text {}
 }
 
-# Raw level currents from the lines "i_K = VALUE" of a bench log, in A.
-# Returns {currents failures}, currents a dict from level to current.
-proc spec::read_currents {path} {
-    variable levels
-
+# Values of the lines "PREFIX_CASE = VALUE" of a bench log, one for each
+# case, in the order of cases. noun and owner name a case in the failures.
+# Returns {values failures}, values a dict from case to value.
+proc spec::read_figures {path prefix cases noun owner} {
     lassign [read_log $path] text failure
     if {$failure ne ""} {
         return [list {} [list $failure]]
@@ -44,8 +50,8 @@ proc spec::read_currents {path} {
 
     # When Newton, gmin and source stepping all fail, ngspice takes its
     # operating point from a short transient and says only a note. At
-    # ss -40 C that point was seen 6 times too high, so it voids the level.
-    set currents [dict create]
+    # ss -40 C that point was seen 6 times too high, so it voids the case.
+    set found [dict create]
     set seen {}
     set failures {}
     set fallback 0
@@ -54,34 +60,49 @@ proc spec::read_currents {path} {
             set fallback 1
             continue
         }
-        if {![regexp {^\s*i_(\S*)\s*=\s*(.*?)\s*$} $line -> level value]} {
+        if {![regexp "^\\s*${prefix}_(\\S*)\\s*=\\s*(.*?)\\s*\$" $line -> case value]} {
             continue
         }
         if {$fallback} {
-            lappend failures "i_$level comes from ngspice's transient fallback, not from a converged operating point"
+            lappend failures "${prefix}_$case comes from ngspice's transient fallback, not from a converged operating point"
             set fallback 0
         }
-        if {![regexp {^(0|[1-9][0-9]*)$} $level] || $level >= $levels} {
-            lappend failures "i_$level is no level of the DAC"
+        if {$case ni $cases} {
+            lappend failures "${prefix}_$case is no $noun $owner"
             continue
         }
-        if {$level in $seen} {
-            lappend failures "i_$level is printed more than once"
+        if {$case in $seen} {
+            lappend failures "${prefix}_$case is printed more than once"
         } elseif {![is_number $value]} {
-            lappend failures "i_$level '$value' is not a number"
+            lappend failures "${prefix}_$case '$value' is not a number"
         } else {
-            dict set currents $level [expr {double($value)}]
+            dict set found $case [expr {double($value)}]
         }
-        lappend seen $level
+        lappend seen $case
     }
     if {$fallback} {
-        lappend failures "ngspice's transient fallback follows the last level in $path"
+        lappend failures "ngspice's transient fallback follows the last $noun in $path"
     }
-    for {set level 0} {$level < $levels} {incr level} {
-        if {$level ni $seen} {
-            lappend failures "i_$level is missing from $path"
+    set values [dict create]
+    foreach case $cases {
+        if {$case ni $seen} {
+            lappend failures "${prefix}_$case is missing from $path"
+        } elseif {[dict exists $found $case]} {
+            dict set values $case [dict get $found $case]
         }
     }
+    list $values $failures
+}
+
+# Raw level currents from the lines "i_K = VALUE" of a bench log, in A.
+# Returns {currents failures}, currents a dict from level to current.
+proc spec::read_currents {path} {
+    variable levels
+    set cases {}
+    for {set level 0} {$level < $levels} {incr level} {
+        lappend cases $level
+    }
+    lassign [read_figures $path i $cases level "of the DAC"] currents failures
     if {[llength $failures] == 0 && [dict get $currents 0] <= 0} {
         lappend failures [format "i_0 = %g A, so no ratio can be taken" [dict get $currents 0]]
     }
@@ -104,7 +125,8 @@ proc spec::ratio_errors {currents} {
     return $errors
 }
 
-# The level of largest error magnitude; a tie goes to the lower level
+# The key of largest magnitude; a tie goes to the earlier key, which for
+# levels is the lower level
 proc spec::worst {errors} {
     set worst {}
     dict for {level error} $errors {
@@ -138,16 +160,41 @@ proc spec::levels {path} {
     list 0 [join $lines \n]
 }
 
+# The worst case of a figure, or the failures; returns {exit_code text}
+proc spec::worst_case {figure path} {
+    variable cases
+    if {![dict exists $cases $figure]} {
+        return [list 1 "$figure spec failed: no figure $figure, only [join [dict keys $cases] {, }]"]
+    }
+    lassign [read_figures $path $figure [dict get $cases $figure] case "of $figure"] values failures
+    if {[llength $failures] > 0} {
+        set lines {}
+        foreach failure $failures {
+            lappend lines "$figure spec failed: $failure"
+        }
+        return [list 1 [join $lines \n]]
+    }
+
+    set worst [worst $values]
+    set lines [list [format "%s_worst = %.6g" $figure [dict get $values $worst]]]
+    lappend lines "$figure worst at $worst"
+    list 0 [join $lines \n]
+}
+
 # ==============================================================================
 # Command line
 # ==============================================================================
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2 || [lindex $argv 0] ne "levels" || [lindex $argv 1] eq ""} {
+    lassign $argv command
+    if {$command eq "levels" && [llength $argv] == 2 && [lindex $argv 1] ne ""} {
+        lassign [spec::levels [lindex $argv 1]] code text
+    } elseif {$command eq "worst" && [llength $argv] == 3 && [lindex $argv 2] ne ""} {
+        lassign [spec::worst_case [lindex $argv 1] [lindex $argv 2]] code text
+    } else {
         puts stderr $spec::usage
         exit 2
     }
-    lassign [spec::levels [lindex $argv 1]] code text
     puts $text
     exit $code
 }

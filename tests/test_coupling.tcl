@@ -43,6 +43,17 @@ test coupling_continued_line {
     expect {$output eq "coupling C B = 0.300 fF\nsummed 1 capacitor: Cw6"} "got: $output"
 }
 
+# the bench figure line, and a figure name that is not one
+test coupling_bench_figure {
+    lassign [coupling_run coupling_pair.spice A B pair_ff] code output
+    expect {$code == 0} "exit $code: $output"
+    expect {$output eq "coupling A B = 1.801 fF\nsummed 2 capacitors: Cw0 Cw2\npair_ff = 1.801"} "got: $output"
+    lassign [coupling_run coupling_pair.spice A B 2pair] code output
+    expect {$code == 2} "exit $code: $output"
+    lassign [coupling_run coupling_pair.spice A B pair_ff extra] code output
+    expect {$code == 2} "exit $code: $output"
+}
+
 test coupling_figure_digits {
     expect {[coupling::femtofarads 2.10911e-15] eq "2.109"}
     expect {[coupling::femtofarads 2.582e-17] eq "0.0258"}
@@ -123,10 +134,10 @@ test coupling_no_capacitor {
 }
 
 test coupling_usage {
-    foreach arguments {{} {coupling_pair.spice} {coupling_pair.spice A} {coupling_pair.spice A B C}} {
+    foreach arguments {{} {coupling_pair.spice} {coupling_pair.spice A} {coupling_pair.spice A B C D}} {
         lassign [run tclsh $::coupling_script {*}$arguments] code output
         expect {$code == 2} "exit $code for '$arguments', 2 expected"
-        expect {[string match "usage: tclsh scripts/coupling.tcl NETLIST NET_A NET_B" $output]} "got: $output"
+        expect {[string match "usage: tclsh scripts/coupling.tcl NETLIST NET_A NET_B \\\[FIGURE\\\]" $output]} "got: $output"
     }
     lassign [coupling_run coupling_pair.spice A ""] code output
     expect {$code == 2} "exit $code for an empty net, 2 expected"

@@ -196,3 +196,115 @@ test spec_usage {
     lassign [run tclsh $::spec_script compliance [file join $::spec_cases spec_ideal.txt]] code output
     expect {$code == 2} "exit $code"
 }
+
+# ==============================================================================
+# Worst case of a bench figure
+# ==============================================================================
+
+# One worst run on tests/cases/worst_NAME.txt; returns {exit_code output}
+proc worst_run {figure name} {
+    run tclsh $::spec_script worst $figure [file join $::spec_cases worst_$name.txt]
+}
+
+# The worst value and its case from a passing run
+proc worst_passes {figure name} {
+    lassign [worst_run $figure $name] code output
+    expect {$code == 0} "exit $code: $output"
+    set lines [split $output \n]
+    expect {[llength $lines] == 2} "output: $output"
+    expect {[regexp "^${figure}_worst = (\\S+)\$" [lindex $lines 0] -> value]} "first line '[lindex $lines 0]'"
+    expect {[regexp "^$figure worst at (\\S+)\$" [lindex $lines 1] -> case]} "second line '[lindex $lines 1]'"
+    list $value $case
+}
+
+proc worst_fails {figure name args} {
+    lassign [worst_run $figure $name] code output
+    expect {$code == 1} "exit $code, 1 expected: $output"
+    expect {![regexp -line {^\w+ = } $output]} "a figure was printed: $output"
+    set failures [split $output \n]
+    expect {[llength $failures] == [llength $args]} "[llength $failures] failure lines, [llength $args] expected: $output"
+    foreach failure $failures pattern $args {
+        expect {[string match "$figure spec failed: $pattern" $failure]} "'$failure' does not match '$pattern'"
+    }
+}
+
+# 0.95 % at level 2 and 0.40 % at level 6, then the reverse
+test worst_compliance_early {
+    lassign [worst_passes compliance early] value case
+    expect {$value == 0.95 && $case eq "k2"} "$value at $case"
+}
+
+test worst_compliance_late {
+    lassign [worst_passes compliance late] value case
+    expect {$value == 0.95 && $case eq "k6"} "$value at $case"
+}
+
+test worst_compliance_tie {
+    lassign [worst_passes compliance tie] value case
+    expect {$value == 0.5 && $case eq "k3"} "$value at $case"
+}
+
+# the slower step first in the step order, then last
+test worst_settle_orders {
+    lassign [worst_passes settle settle_early] value case
+    expect {$value == 90 && $case eq "0to3"} "$value at $case"
+    lassign [worst_passes settle settle_late] value case
+    expect {$value == 90 && $case eq "3to0"} "$value at $case"
+}
+
+# off at 3.001 uA and 2.999 uA, either side of the 3 uA row
+test worst_overhead_limit {
+    lassign [worst_passes overhead overhead_past] value case
+    expect {$value eq "3.001" && $case eq "off"} "$value at $case"
+    lassign [worst_passes overhead overhead_inside] value case
+    expect {$value eq "2.999" && $case eq "off"} "$value at $case"
+}
+
+test worst_missing_case {
+    worst_fails compliance missing "compliance_k4 is missing from *worst_missing.txt"
+}
+
+test worst_duplicate_case {
+    worst_fails compliance duplicate "compliance_k3 is printed more than once"
+}
+
+test worst_garbled_value {
+    worst_fails compliance garbled "compliance_k5 '9.1.0e-02' is not a number"
+}
+
+test worst_unknown_case {
+    worst_fails compliance unknown "compliance_k9 is no case of compliance"
+}
+
+test worst_transient_fallback {
+    worst_fails compliance fallback "compliance_k3 comes from ngspice's transient fallback, not from a converged operating point"
+}
+
+test worst_empty_log {
+    set missing {}
+    foreach case {k0 k1 k2 k3 k4 k5 k6 k7 k8} {
+        lappend missing "compliance_$case is missing from *worst_empty.txt"
+    }
+    worst_fails compliance empty {*}$missing
+}
+
+test worst_absent_log {
+    worst_fails compliance absent "no file *worst_absent.txt"
+}
+
+# a figure of no bench, and a log of another bench's figure
+test worst_unknown_figure {
+    worst_fails gain early "no figure gain, only compliance, overhead, settle"
+    worst_fails overhead early "overhead_k0 is missing from *" "overhead_k1 is missing from *" "overhead_k2 is missing from *" \
+        "overhead_k3 is missing from *" "overhead_k4 is missing from *" "overhead_k5 is missing from *" \
+        "overhead_k6 is missing from *" "overhead_k7 is missing from *" "overhead_k8 is missing from *" \
+        "overhead_off is missing from *"
+}
+
+test worst_usage {
+    lassign [run tclsh $::spec_script worst compliance] code output
+    expect {$code == 2} "exit $code"
+    expect {[string match "usage: *" $output]} "got: $output"
+    lassign [run tclsh $::spec_script worst compliance [file join $::spec_cases worst_early.txt] extra] code output
+    expect {$code == 2} "exit $code"
+}

@@ -45,10 +45,13 @@ The table below lists the eleven findings of the review.
        cascode is saturated at Vout 0.9 V at all three corners, and sigma_u is
        0.564 % over 200 seeds (the architecture, section 2.4).
      - Now, benches/unit.sp prints the margin of the drain-side mirror device
-       over vdsat and the cascode margin at Vout 0.9 V for one unit. The
-       compliance and bias benches of the DAC, which print each device's margin
-       at each corner, are not run yet and come with the DAC schematic and
-       layout.
+       over vdsat and the cascode margin at Vout 0.9 V for one unit, and
+       benches/bias.sp prints both for the S0 unit of the extracted DAC at
+       level 8 and Vout 0.9 V at every corner. The rows dac_mirror_margin
+       (at least 0.05 V) and dac_cascode_margin (at least 0 V) hold them, and
+       in the CI run of commit f29f693 the least margins are 0.086 V for the mirror at
+       ss -40 C and 0.097 V for the cascode at ff 125 C (doc/benches.md).
+       The crossing study of the DAC is not run yet.
    * - R2
      - A res_xhigh_po of 0.35 um x 68 um at 1 uA reads 501 kOhm at -40 C,
        27 C and 125 C, whereas the model's stated tc1 and tc2 give 586 kOhm
@@ -72,9 +75,10 @@ The table below lists the eleven findings of the review.
      - The switch is placed between the mirror stack and the cascode, where it
        runs in deep triode with about 5 mV across it.
      - Now, benches/unit.sp prints the compliance of one unit over Vout 0.1 V
-       to 0.9 V and the cascode margin at Vout 0.9 V. The compliance bench of
-       the DAC at ss -40 C and the cascode margin from its bias bench are not
-       run yet and come with the DAC benches.
+       to 0.9 V and the cascode margin at Vout 0.9 V, and
+       benches/compliance.sp runs every level of the extracted DAC at tt,
+       ss -40 C and ff 125 C. In the CI run of commit f29f693 the worst is 0.091 % at
+       ss -40 C, and the cascode margin of the bias bench is 0.365 V there.
    * - R4
      - At tt with R of 500 kOhm, a single reference cascode of W 10 um falls
        in another model bin and sets the reference mirror drain 44 mV above
@@ -95,8 +99,10 @@ The table below lists the eleven findings of the review.
      - The IREF floor in the datasheet is taken from the worst crossing of the
        bias bench. The R1 fix lifts V(IREF) to 0.326 V at ss -40 C, and to
        0.146 V at 1.62 V supply, which the crossing study records.
-     - Not run yet. The bias bench, which prints V(IREF) at each corner and
-       crossing, comes with the DAC benches, and the crossing study follows it.
+     - Now, benches/bias.sp prints V(IREF) at every corner for the stretch
+       row iref_voltage, and in the CI run of commit f29f693 it is 0.326 V at ss -40 C,
+       the lowest of the binding corners. The crossing study, which gives the
+       floor at 1.62 V supply, is not run yet.
    * - R6
      - The direct measurement uses one 10 pF capacitor and a fixed window.
        Level 8 may ramp only 0.8 V, so level 0 ramps 3.1 mV, and 0.2 % of
@@ -117,9 +123,10 @@ The table below lists the eleven findings of the review.
        -0.72 %.
      - medium
      - Each bench sets gmin to 1e-15 S or lower.
-     - Now, gmin is 1e-15 S in every bench that exists (benches/unit.sp). A
-       leakage case showing that the reading does not move when gmin is
-       lowered further is not run yet and comes with the leakage bench.
+     - Now, gmin is 1e-15 S in every bench. benches/leakage.sp reads the
+       off-state leakage again with gmin at 1e-16 S, and the row leakage_gmin
+       holds the change within 1 %. In the CI run of commit f29f693 the leakage is
+       0.228 nA at ff 85 C and moves by -0.27 %.
    * - R8
      - With sigma_u of 0.75 % the expected level-8 figure is 2.64 % with a
        standard error of 0.28 %, so about one fixed-seed draw in ten misses
@@ -160,9 +167,11 @@ The table below lists the eleven findings of the review.
      - Now, the unit carries a metal 1 VDD shield between the mirror gates and
        the metal 2 stripes above them, and its extracted wiring puts 9 aF
        between OUT and VBP (pex of tiars_unit_cs in ``make signoff``). The
-       agreement test at each level and the extracted
-       OUT-to-VBP capacitance printed by the bias bench are not run yet and
-       come with the levels_direct and bias benches and the DAC layout.
+       agreement test at each level is not run yet and comes with the
+       levels_direct bench. The bench ``wiring`` prints the extracted wiring
+       capacitance between OUT and IREF of tiars_idac for the stretch row
+       out_iref_wiring, 56.14 fF in the CI run of commit f29f693, and the settling bench
+       reads 40.9 us for the slowest step (3 to 0 at tt).
    * - R11
      - At level 0 and ff 125 C, the 254 off units keep their cascodes on, so
        the junction leakage of each switch drain and cascode source (18.8 pA)
@@ -324,4 +333,5 @@ below lists the three findings.
 At ff 125 C and Vout 0.9 V the reviewer also read an overhead I(VDD) -
 I(OUT) of 2.72 uA to 3.76 uA on both extractions, against 1.004 uA at tt.
 It does not depend on the change, and the bias row is judged at tt only.
+The stretch row bias_overhead_hot prints it (doc/benches.md, section 3).
 

@@ -137,15 +137,20 @@ proc spec::worst {errors} {
     return $worst
 }
 
+# Exit code 1 and one line for each failure, each led by the name of the run
+proc spec::failed {name failures} {
+    set lines {}
+    foreach failure $failures {
+        lappend lines "$name spec failed: $failure"
+    }
+    list 1 [join $lines \n]
+}
+
 # Figure lines, or the failures; returns {exit_code text}
 proc spec::levels {path} {
     lassign [read_currents $path] currents failures
     if {[llength $failures] > 0} {
-        set lines {}
-        foreach failure $failures {
-            lappend lines "levels spec failed: $failure"
-        }
-        return [list 1 [join $lines \n]]
+        return [failed levels $failures]
     }
 
     set errors [ratio_errors $currents]
@@ -164,15 +169,11 @@ proc spec::levels {path} {
 proc spec::worst_case {figure path} {
     variable cases
     if {![dict exists $cases $figure]} {
-        return [list 1 "$figure spec failed: no figure $figure, only [join [dict keys $cases] {, }]"]
+        return [failed $figure [list "no figure $figure, only [join [dict keys $cases] {, }]"]]
     }
     lassign [read_figures $path $figure [dict get $cases $figure] case "of $figure"] values failures
     if {[llength $failures] > 0} {
-        set lines {}
-        foreach failure $failures {
-            lappend lines "$figure spec failed: $failure"
-        }
-        return [list 1 [join $lines \n]]
+        return [failed $figure $failures]
     }
 
     set worst [worst $values]

@@ -30,16 +30,21 @@ proc spec_figures {name} {
     return $figures
 }
 
-# Exit 1, no figure, and exactly the failure lines that match patterns
-proc spec_fails {name args} {
-    lassign [spec_run $name] code output
+# Exit 1, no figure, and exactly the failure lines of the run named label
+# that match patterns
+proc expect_failures {label result patterns} {
+    lassign $result code output
     expect {$code == 1} "exit $code, 1 expected: $output"
     expect {![regexp -line {^\w+ = } $output]} "a figure was printed: $output"
     set failures [split $output \n]
-    expect {[llength $failures] == [llength $args]} "[llength $failures] failure lines, [llength $args] expected: $output"
-    foreach failure $failures pattern $args {
-        expect {[string match "levels spec failed: $pattern" $failure]} "'$failure' does not match '$pattern'"
+    expect {[llength $failures] == [llength $patterns]} "[llength $failures] failure lines, [llength $patterns] expected: $output"
+    foreach failure $failures pattern $patterns {
+        expect {[string match "$label spec failed: $pattern" $failure]} "'$failure' does not match '$pattern'"
     }
+}
+
+proc spec_fails {name args} {
+    expect_failures levels [spec_run $name] $args
 }
 
 # ==============================================================================
@@ -217,47 +222,38 @@ proc worst_passes {figure name} {
     list $value $case
 }
 
+proc expect_worst {figure name value case} {
+    lassign [worst_passes $figure $name] got_value got_case
+    expect {$got_value == $value && $got_case eq $case} "$got_value at $got_case, $value at $case expected"
+}
+
 proc worst_fails {figure name args} {
-    lassign [worst_run $figure $name] code output
-    expect {$code == 1} "exit $code, 1 expected: $output"
-    expect {![regexp -line {^\w+ = } $output]} "a figure was printed: $output"
-    set failures [split $output \n]
-    expect {[llength $failures] == [llength $args]} "[llength $failures] failure lines, [llength $args] expected: $output"
-    foreach failure $failures pattern $args {
-        expect {[string match "$figure spec failed: $pattern" $failure]} "'$failure' does not match '$pattern'"
-    }
+    expect_failures $figure [worst_run $figure $name] $args
 }
 
 # 0.95 % at level 2 and 0.40 % at level 6, then the reverse
 test worst_compliance_early {
-    lassign [worst_passes compliance early] value case
-    expect {$value == 0.95 && $case eq "k2"} "$value at $case"
+    expect_worst compliance early 0.95 k2
 }
 
 test worst_compliance_late {
-    lassign [worst_passes compliance late] value case
-    expect {$value == 0.95 && $case eq "k6"} "$value at $case"
+    expect_worst compliance late 0.95 k6
 }
 
 test worst_compliance_tie {
-    lassign [worst_passes compliance tie] value case
-    expect {$value == 0.5 && $case eq "k3"} "$value at $case"
+    expect_worst compliance tie 0.5 k3
 }
 
 # the slower step first in the step order, then last
 test worst_settle_orders {
-    lassign [worst_passes settle settle_early] value case
-    expect {$value == 90 && $case eq "0to3"} "$value at $case"
-    lassign [worst_passes settle settle_late] value case
-    expect {$value == 90 && $case eq "3to0"} "$value at $case"
+    expect_worst settle settle_early 90 0to3
+    expect_worst settle settle_late 90 3to0
 }
 
 # off at 3.001 uA and 2.999 uA, either side of the 3 uA row
 test worst_overhead_limit {
-    lassign [worst_passes overhead overhead_past] value case
-    expect {$value eq "3.001" && $case eq "off"} "$value at $case"
-    lassign [worst_passes overhead overhead_inside] value case
-    expect {$value eq "2.999" && $case eq "off"} "$value at $case"
+    expect_worst overhead overhead_past 3.001 off
+    expect_worst overhead overhead_inside 2.999 off
 }
 
 test worst_missing_case {

@@ -63,6 +63,7 @@ end
 alter vb1 dc = 0
 alter vb0 dc = 0
 
+* the run and windows below follow the parameters first and window above
 tran 0.1u 1.45m 0 0.5u
 
 * Last time outside the band in each window. A window that ends outside

@@ -24,7 +24,7 @@ The corners are those of the locked specification: tt at 27 C, ss at -40 C with 
 
 ## 2. Compliance
 
-benches/compliance.sp sweeps OUT from 0.1 V to 0.9 V in steps of 50 mV at each of the nine levels and prints compliance_k0 to compliance_k8, the change (I max - I min) / I(0.5 V) in percent. The current falls steadily as Vout rises at every level and corner, so the extremes lie at the ends of the sweep, and an earlier run of the bench in 20 mV steps gave the same figures to the digits shown.
+benches/compliance.sp sweeps OUT from 0.1 V to 0.9 V in steps of 50 mV at each of the nine levels and prints compliance_k0 to compliance_k8, the change (I max - I min) / I(0.5 V) in percent. The current falls steadily as Vout rises at every level and corner, so the extremes lie at the ends of the sweep, and `make signoff` on the working tree just before commit f29f693, with the sweep in 20 mV steps, gave the same figures to the digits shown.
 
 The table below lists the change at each level.
 
@@ -37,7 +37,7 @@ The table below lists the change at each level.
 | 8 | 0.0371 | 0.0910 | 0.0233 |
 | Worst | 0.0380 (level 0) | 0.0913 (level 0) | 0.0309 (level 0) |
 
-The worst is 0.091 % at ss -40 C, a tenth of the limit, and the unit bench reads the same for one unit at each corner (Unit current source tiars_unit_cs). At ff 125 C level 0 reads 0.031 % against 0.023 % at level 8. The junction leakage of the 254 off OUT drains, which grows with the reverse voltage across them, would give that trend, but no run has separated it.
+The worst is 0.091 % at ss -40 C, a tenth of the limit. In the run of section 8 the unit bench reads 0.037 %, 0.091 % and 0.023 % for one unit at the three corners (Unit current source tiars_unit_cs). At ff 125 C level 0 reads 0.031 % against 0.023 % at level 8. The junction leakage of the 254 off OUT drains, which grows with the reverse voltage across them, would give that trend, but no run has separated it.
 
 ## 3. Bias
 
@@ -54,7 +54,7 @@ The figures at each corner are listed below.
 | V(IREF) (V) | 0.386 | 0.326 | 0.499 | 0.463 |
 | dI(0) / dIREF | 0.09998 | 0.09995 | 0.10000 | 0.09999 |
 
-The bias row is met at tt with 1.006 uA, and the margins hold at every corner with the least, 0.086 V, at the mirror at ss -40 C. They agree with the unit bench's margins to the digits shown. The external sink must work with its pin at 0.326 V, the lowest V(IREF) of the binding corners. At 1.62 V supply the plan's probe put it at 0.146 V at ss -40 C, and the crossing study of the DAC, which would state the floor there, is still open in signoff/pending.
+The bias row is met at tt with 1.006 uA, and the margins hold at every corner with the least, 0.086 V, at the mirror at ss -40 C. They agree with the unit bench's margins of the run of section 8 to the digits shown. The external sink must work with its pin at 0.326 V, the lowest V(IREF) of the binding corners. At 1.62 V supply the plan's probe put it at 0.146 V at ss -40 C, and the crossing study of the DAC, which would state the floor there, is still open in signoff/pending.
 
 At ff 125 C the overhead rises from 2.72 uA at level 0 to 3.76 uA at level 7, falls to 3.23 uA at level 8, and is 1.41 uA with EN low. This is over the 3 uA that the specification sets at tt only. Its source has not been traced. The stretch row bias_overhead_hot prints it, and signoff reports it as a missed stretch row.
 

@@ -29,7 +29,7 @@ DUMMY_RING = tclsh tcl/array_checks.tcl dummy_ring build/idac/$(ARRAY).mag tiars
 GUARD_RING = tclsh tcl/array_checks.tcl guard_ring build/idac/$(CORE).mag n p
 ANTENNA    = tclsh tcl/antenna_check.tcl build/idac/$(CORE).mag && tclsh tcl/antenna_check.tcl build/idac/$(TOP).mag
 
-.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit decoder-loads smoke original test clean
+.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit decoder-loads smoke coupling original test clean
 
 all: checks signoff
 
@@ -171,12 +171,24 @@ smoke: top
 	tclsh scripts/levels_smoke.tcl compare $(call SMOKE_RUN,rc)/run.log $(call SMOKE_RUN,rc)/cells.spice \
 	    $(call SMOKE_RUN,c)/run.log $(call SMOKE_RUN,c)/cells.spice
 
+# The OUT-to-IREF coupling bench at tt on the extracted DAC and on its
+# schematic; the difference is the wiring, held to the netlist's capacitors.
+COUPLING_RUN = build/coupling/$(1)/spec/coupling/tt/run.log
+
+coupling: top
+	rm -rf build/coupling && mkdir -p build/coupling
+	signoff sim signoff/idac.toml coupling --corner tt --out build/coupling/c > build/coupling/c.txt \
+	    || { cat build/coupling/c.txt; exit 1; }
+	signoff sim signoff/idac.toml coupling --corner tt --schematic --out build/coupling/schematic > build/coupling/schematic.txt \
+	    || { cat build/coupling/schematic.txt; exit 1; }
+	tclsh scripts/coupling_ac.tcl $(call COUPLING_RUN,c) $(call COUPLING_RUN,schematic) build/coupling/c/netlists/tiars_idac.spice
+
 # signoff judges originality only in a cell library, so the gates are listed
 # again as one in signoff/gates.toml
 original: $(GATE_CELLS:%=build/mag/%.mag)
 	signoff run signoff/gates.toml --only original
 
-test: extract checks decoder-loads smoke original
+test: extract checks decoder-loads smoke coupling original
 	tclsh tests/run.tcl
 
 clean:

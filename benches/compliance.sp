@@ -12,36 +12,22 @@ vout  out 0 0.5
 
 * enable and code
 ven   en 0 {vdd}
-vb3   b3 0 0
-vb2   b2 0 0
-vb1   b1 0 0
-vb0   b0 0 0
+.include code.inc
 
 xdac  vdd 0 iref out en b3 b2 b1 b0 tiars_idac
 
+* One unit on and one off, biased from IREF with their outputs following
+* OUT, for the hand figure of level 0: the on unit's own change and the
+* junction leakage of the 254 off units' OUT drains.
+xon   vdd iref iref 0 onout tiars_unit_cs
+eon   onout 0 out 0 1
+xoff  vdd iref iref vdd offout tiars_unit_cs
+eoff  offout 0 out 0 1
+
 .control
 set numdgt = 10
-let supply = @vdd[dc]
-set high = "$&supply"
-
 foreach level 0 1 2 3 4 5 6 7 8
-  * code to IDACNO bits
-  let rest = $level
-  let bit3 = rest ge 8
-  let rest = rest - 8 * bit3
-  let bit2 = rest ge 4
-  let rest = rest - 4 * bit2
-  let bit1 = rest ge 2
-  let bit0 = rest - 2 * bit1
-
-  let volts3 = bit3 * $high
-  let volts2 = bit2 * $high
-  let volts1 = bit1 * $high
-  let volts0 = bit0 * $high
-  alter vb3 dc = $&volts3
-  alter vb2 dc = $&volts2
-  alter vb1 dc = $&volts1
-  alter vb0 dc = $&volts0
+  alter vcode dc = $level
 
   * Change over the range, against the current at 0.5 V. The current falls
   * steadily with Vout, so steps of 50 mV find the same extremes as 20 mV.
@@ -52,6 +38,19 @@ foreach level 0 1 2 3 4 5 6 7 8
   meas dc i_mid find iout at=0.5
   let compliance_k$level = (i_max - i_min) / i_mid * 100
   print compliance_k$level
+
+  if $level eq 0
+    meas dc on_low find i(eon) at=0.1
+    meas dc on_high find i(eon) at=0.9
+    meas dc off_low find i(eoff) at=0.1
+    meas dc off_high find i(eoff) at=0.9
+    let on_change  = (on_low - on_high) / i_mid * 100
+    let off_change = 254 * (off_low - off_high) / i_mid * 100
+    let level0_hand = on_change + off_change
+    let level0_hand_error = (compliance_k0 / level0_hand - 1) * 100
+    let off_unit_pa = off_low * 1e12
+    print on_change off_change off_unit_pa level0_hand level0_hand_error
+  end
 end
 .endc
 .end

@@ -14,10 +14,7 @@ vout  out 0 0.5
 
 * enable and code
 ven   en 0 {vdd}
-vb3   b3 0 0
-vb2   b2 0 0
-vb1   b1 0 0
-vb0   b0 0 0
+.include code.inc
 
 xdac  vdd 0 iref out en b3 b2 b1 b0 tiars_idac
 
@@ -25,28 +22,9 @@ xdac  vdd 0 iref out en b3 b2 b1 b0 tiars_idac
 set numdgt = 10
 
 * Each setup of the DAC's instances costs far more than an analysis, so
-* the code steps by alter on the bit sources and never by reset.
-let supply = @vdd[dc]
-set high = "$&supply"
-
+* the code steps by alter on the code source and never by reset.
 foreach level 0 1 2 3 4 5 6 7 8
-  * code to IDACNO bits
-  let rest = $level
-  let bit3 = rest ge 8
-  let rest = rest - 8 * bit3
-  let bit2 = rest ge 4
-  let rest = rest - 4 * bit2
-  let bit1 = rest ge 2
-  let bit0 = rest - 2 * bit1
-
-  let volts3 = bit3 * $high
-  let volts2 = bit2 * $high
-  let volts1 = bit1 * $high
-  let volts0 = bit0 * $high
-  alter vb3 dc = $&volts3
-  alter vb2 dc = $&volts2
-  alter vb1 dc = $&volts1
-  alter vb0 dc = $&volts0
+  alter vcode dc = $level
   op
 
   let i_level$level = i(vout) * 1e9

@@ -1,14 +1,9 @@
-* TIARS settling bench: output settling after every code step among levels 0 to 3
+* TIARS settling bench: output settling after code steps among levels 0 to 4
 * ------------------------------------------------------------------------------
 * settling.sp    DAC code steps into 1 MOhm parallel with 2 pF
 * ------------------------------------------------------------------------------
 
 .option klu gmin=1e-15 reltol=1e-5 abstol=1e-15
-
-* 12 steps, one for each ordered pair of levels 0 to 3, a window apart
-.param window = 120u
-.param edge   = 1n
-.param first  = 10u
 
 * supply, reference sink and load
 vdd    vdd 0 {vdd}
@@ -16,78 +11,73 @@ iref   iref 0 1u
 rload  out 0 1meg
 cload  out 0 2p
 
-* Levels 0 1 2 3 0 2 1 3 2 0 3 1 0, so IDACNO[1] and IDACNO[0] alone move.
+* enable and code
 ven    en 0 {vdd}
-vb3    b3 0 0
-vb2    b2 0 0
-vb1    b1 0 dc 0 pwl(0 0
-+ {first+1*window} 0 {first+1*window+edge} {vdd}
-+ {first+3*window} {vdd} {first+3*window+edge} 0
-+ {first+4*window} 0 {first+4*window+edge} {vdd}
-+ {first+5*window} {vdd} {first+5*window+edge} 0
-+ {first+6*window} 0 {first+6*window+edge} {vdd}
-+ {first+8*window} {vdd} {first+8*window+edge} 0
-+ {first+9*window} 0 {first+9*window+edge} {vdd}
-+ {first+10*window} {vdd} {first+10*window+edge} 0)
-vb0    b0 0 dc 0 pwl(0 0
-+ {first} 0 {first+edge} {vdd}
-+ {first+1*window} {vdd} {first+1*window+edge} 0
-+ {first+2*window} 0 {first+2*window+edge} {vdd}
-+ {first+3*window} {vdd} {first+3*window+edge} 0
-+ {first+5*window} 0 {first+5*window+edge} {vdd}
-+ {first+7*window} {vdd} {first+7*window+edge} 0
-+ {first+9*window} 0 {first+9*window+edge} {vdd}
-+ {first+11*window} {vdd} {first+11*window+edge} 0)
+.include code.inc
 
 xdac   vdd 0 iref out en b3 b2 b1 b0 tiars_idac
 
+* Ideal 700 nA step into the same load at the first code step, so that the
+* measurement below is held to R C ln(dV / band).
+iideal 0 ideal dc 0 pwl(0 0 10u 0 10.001u 700n)
+rideal ideal 0 1meg
+cideal ideal 0 2p
+
 .control
 set numdgt = 10
-let supply = @vdd[dc]
-set high = "$&supply"
-
-* Settled output of each level, from its operating point. The values are
-* kept in a list variable, since vectors stay behind in each analysis' plot.
-set finals = ( )
-foreach level 0 1 2 3
-  let bit1 = $level ge 2
-  let bit0 = $level - 2 * bit1
-  let volts1 = bit1 * $high
-  let volts0 = bit0 * $high
-  alter vb1 dc = $&volts1
-  alter vb0 dc = $&volts0
-  op
-  let settled = v(out)
-  set finals = ( $finals $&settled )
-end
-alter vb1 dc = 0
-alter vb0 dc = 0
-
-* the run and windows below follow the parameters first and window above
-tran 0.1u 1.45m 0 0.5u
-
-* Last time outside the band in each window. A window that ends outside
-* the band has no last crossing to find, and reads as the whole window.
+let first  = 10e-6
 let window = 120e-6
+let tail   = 10e-6
 let band   = 1e-3
-let start  = 10e-6
-set from = 0
-foreach to 1 2 3 0 2 1 3 2 0 3 1 0
+
+* Every ordered pair of levels 0 to 3 once, then 4 to 3 from an output
+* clipped above compliance, one step every window from the first. The code
+* moves in 1 ps and the bits follow through the code include's 1 ns low pass.
+set steps = ( 1 2 3 0 2 1 3 2 0 3 1 0 4 3 )
+alter @vcode[pwl] = [ 0 0 10u 0 10.000001u 1 130u 1 130.000001u 2 250u 2 250.000001u 3 370u 3 370.000001u 0 490u 0 490.000001u 2 610u 2 610.000001u 1 730u 1 730.000001u 3 850u 3 850.000001u 2 970u 2 970.000001u 0 1090u 0 1090.000001u 3 1210u 3 1210.000001u 1 1330u 1 1330.000001u 0 1450u 0 1450.000001u 4 1570u 4 1570.000001u 3 ]
+let stop = first + 14 * window
+tran 0.1u $&stop 0 0.5u
+
+* In each window the final value is the mean of its last 10 us, and the
+* settling time runs from the step to the last exit from the 0.1 % band.
+* An output that still moves by a tenth of the band over those 10 us has
+* no final value, so the step prints no figure and the worst case fails.
+let start = first
+set from  = 0
+foreach to $steps
   let end = start + window
-  let index = $to + 1
-  let final = $finals[$&index]
+  let begin = end - tail
+  meas tran final_{$from}to{$to} avg v(out) from=$&begin to=$&end
+  meas tran top_{$from}to{$to} max v(out) from=$&begin to=$&end
+  meas tran bottom_{$from}to{$to} min v(out) from=$&begin to=$&end
+  let final = final_{$from}to{$to}
+  let drift = (top_{$from}to{$to} - bottom_{$from}to{$to}) / abs(final)
   let error = abs(v(out) / final - 1)
-  meas tran tail_{$from}to{$to} find error at=$&end
-  let tail = tail_{$from}to{$to}
-  if tail ge band
-    let settle_{$from}to{$to} = window * 1e6
+  if $to eq 4
+    echo "step $from to $to drives the output above compliance and has no figure"
   else
-    meas tran last_{$from}to{$to} when error=$&band cross=last from=$&start to=$&end
-    let settle_{$from}to{$to} = (last_{$from}to{$to} - start) * 1e6
+    if drift gt band / 10
+      let moving = drift * 100
+      echo "step $from to $to still moves by $&moving % over its last 10 us and has no figure"
+    else
+      meas tran last_{$from}to{$to} when error=$&band cross=last from=$&start to=$&end
+      let settle_{$from}to{$to} = (last_{$from}to{$to} - start) * 1e6
+      print settle_{$from}to{$to}
+    end
   end
-  print settle_{$from}to{$to}
   set from = $to
   let start = end
 end
+
+* the ideal step, measured as above
+let end   = first + window
+let begin = end - tail
+meas tran ideal_final avg v(ideal) from=$&begin to=$&end
+let error = abs(v(ideal) / ideal_final - 1)
+meas tran ideal_last when error=$&band cross=last from=$&first to=$&end
+let ideal_settle = (ideal_last - first) * 1e6
+let ideal_hand   = 1meg * 2p * ln(1 / band) * 1e6
+let ideal_error  = (ideal_settle / ideal_hand - 1) * 100
+print ideal_settle ideal_hand ideal_error
 .endc
 .end

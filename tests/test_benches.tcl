@@ -23,6 +23,9 @@ proc ideal_deck {bench model} {
     }
     set text $renamed$text
 
+    set code [file join $::root benches code.inc]
+    regsub -all -line {^\.include code\.inc$} $text ".include \"$code\"" text
+
     set lines [split $text \n]
     set header [list ".param vdd=1.8" ".lib \"[kit::library]\" tt" \
         ".include \"[file join $::root tests cases $model.spice]\""]
@@ -53,6 +56,7 @@ set ::bench_runs {
     settling   ideal_idac
     settling   ideal_idac_slow
     settling   ideal_idac_ringing
+    settling   ideal_idac_late
 }
 set ::bench_logs [dict create]
 set ::bench_error ""
@@ -61,7 +65,7 @@ set decks {}
 foreach {bench model} $::bench_runs {
     lappend folders [file join $::bench_folder ${bench}_$model]
     set deck [ideal_deck $bench $model]
-    if {$model eq "ideal_idac_ringing"} {
+    if {$model in {ideal_idac_ringing ideal_idac_late}} {
         set wave [file join $::bench_folder ${bench}_$model wave.txt]
         set deck [string map [list "\n.endc" "\nwrdata $wave v(out)\n.endc"] $deck]
     }
@@ -91,55 +95,96 @@ proc bench_worst {bench model figure} {
 }
 
 # ==============================================================================
+# Behavioural DAC by hand
+# ==============================================================================
+
+# Units on at a level: 2^k, and all 255 at level 8
+proc units_on {level} {
+    expr {$level == 8 ? 255 : 1 << $level}
+}
+
+# OUT current of the behavioural DAC at a level and Vout: the units on, less
+# 1 % per volt above 0.5 V, and the leak of the units off from 1.8 V
+proc dac_current {level volts} {
+    set units [units_on $level]
+    expr {$units * 100e-9 * (1 - 0.01 * ($volts - 0.5)) + (255 - $units) / 255.0 * 1e-9 * (1.8 - $volts)}
+}
+
+# ==============================================================================
 # Compliance
 # ==============================================================================
 
-# 1 % per volt over 0.8 V, at every level
 test bench_compliance_by_hand {
     set figures [log_figures [bench_log compliance ideal_idac]]
+    set hands {}
     for {set level 0} {$level <= 8} {incr level} {
+        set hand [expr {([dac_current $level 0.1] - [dac_current $level 0.9]) / [dac_current $level 0.5] * 100}]
+        lappend hands $hand
         set value [figure $figures compliance_k$level]
-        expect {[near $value 0.8 0.0001]} "level $level reads $value %, 0.8 % by hand"
+        expect {[near $value $hand 1e-3]} "level $level reads $value %, $hand % by hand"
     }
     set worst [bench_worst compliance ideal_idac compliance]
-    expect {[near [figure $worst compliance_worst] 0.8 0.0001]}
+    expect {[near [figure $worst compliance_worst] [lindex $hands 0] 1e-3]} "worst [figure $worst compliance_worst]"
+}
+
+# The lone on unit moves by 0.8 nA over the range and each off unit by
+# 0.8 nA / 255, so the two parts make up level 0 exactly.
+test bench_compliance_parts_by_hand {
+    set figures [log_figures [bench_log compliance ideal_idac]]
+    set middle [dac_current 0 0.5]
+    set on [expr {0.8e-9 / $middle * 100}]
+    set off [expr {254 * 0.8e-9 / 255 / $middle * 100}]
+    expect {[near [figure $figures on_change] $on 1e-3]} "on_change [figure $figures on_change] %, $on % by hand"
+    expect {[near [figure $figures off_change] $off 1e-3]} "off_change [figure $figures off_change] %, $off % by hand"
+    expect {[near [figure $figures level0_hand_error] 0 0.01]} "level0_hand_error [figure $figures level0_hand_error] %"
 }
 
 # ==============================================================================
 # Bias
 # ==============================================================================
 
-# 1 uA of reference, 0.5 uA and 10 nA a code step; off adds the leak of
-# 1 nS at Vout 0.5 V, at code 8
+# 1 uA of reference, the decoder's 0.5 uA and 10 nA a code step, and 1 pA
+# for each of the ten tie-downs on VSS and on each line that is on
 test bench_bias_by_hand {
     set figures [log_figures [bench_log bias ideal_idac]]
     for {set level 0} {$level <= 8} {incr level} {
-        set hand [expr {1.5 + 0.01 * $level}]
+        set hand [expr {1.5 + 0.01 * $level + 1e-5 * ($level + 2)}]
         set value [figure $figures overhead_k$level]
-        expect {[near $value $hand 1e-6]} "level $level reads $value uA, $hand uA by hand"
+        expect {[near $value $hand 1e-7]} "level $level reads $value uA, $hand uA by hand"
+        expect {[near [figure $figures decoder_k$level] [expr {0.5 + 0.01 * $level}] 1e-7]} "decoder at level $level"
+        expect {[near [figure $figures parts_error_k$level] 0 1e-4]} "parts at level $level, [figure $figures parts_error_k$level] %"
     }
-    expect {[near [figure $figures overhead_off] 1.5805 1e-6]} "off reads [figure $figures overhead_off] uA"
+    expect {[near [figure $figures overhead_off] 1.58001 1e-7]} "off reads [figure $figures overhead_off] uA"
+    expect {[near [figure $figures tiedown_pa] 1 1e-6]} "tie-down [figure $figures tiedown_pa] pA"
     expect {[near [figure $figures vref] 0.4 1e-6]} "vref [figure $figures vref]"
-    expect {[near [figure $figures iref_slope] 0.1 1e-6]} "iref_slope [figure $figures iref_slope]"
+    expect {[near [figure $figures iref_slope] 0.1 1e-4]} "iref_slope [figure $figures iref_slope]"
 
-    # m and b are held 0.4 V apart and c 0.1 V above OUT, so each margin
-    # is that less a positive vdsat
-    set mirror [figure $figures mirror_margin]
-    set cascode [figure $figures cascode_margin]
-    expect {$mirror > 0 && $mirror < 0.4} "mirror margin $mirror"
-    expect {$cascode < 0.1} "cascode margin $cascode"
+    # m and b are held 0.4 V apart in S0 and 0.3 V apart in S8, and c is
+    # 0.1 V above OUT in both, so each margin is that less a positive vdsat
+    foreach {name span} {mirror_margin 0.4 mirror_margin_s8 0.3 cascode_margin 0.1 cascode_margin_s8 0.1} {
+        set margin [figure $figures $name]
+        expect {$margin > 0 && $margin < $span} "$name $margin"
+    }
+    expect {[figure $figures mirror_margin] - [figure $figures mirror_margin_s8] > 0.05} "S0 and S8 margins alike"
 
     set worst [bench_worst bias ideal_idac overhead]
-    expect {[near [figure $worst overhead_worst] 1.5805 1e-6]} "worst [figure $worst overhead_worst]"
+    expect {[near [figure $worst overhead_worst] 1.5801 1e-7]} "worst [figure $worst overhead_worst]"
+    set worst [bench_worst bias ideal_idac parts_error]
+    expect {[near [figure $worst parts_error_worst] 0 1e-4]} "worst [figure $worst parts_error_worst]"
 }
 
 # ==============================================================================
 # Leakage
 # ==============================================================================
 
+# 1 nS from 1.8 V to 0.9 V, and 255 times the lone off unit's 1/255 nS
 test bench_leakage_by_hand {
     set figures [log_figures [bench_log leakage ideal_idac]]
-    expect {[near [figure $figures off_leakage] 0.9 1e-6]} "off_leakage [figure $figures off_leakage] nA, 0.9 nA by hand"
+    foreach name {off_leakage_k0 off_leakage_k8 off_leakage leakage_hand} {
+        expect {[near [figure $figures $name] 0.9 1e-6]} "$name [figure $figures $name] nA, 0.9 nA by hand"
+    }
+    expect {[near [figure $figures off_unit_pa] [expr {900.0 / 255}] 1e-4]} "off_unit_pa [figure $figures off_unit_pa]"
+    expect {abs([figure $figures leakage_hand_error]) < 0.001} "leakage_hand_error [figure $figures leakage_hand_error] %"
     expect {abs([figure $figures gmin_change]) < 0.001} "gmin_change [figure $figures gmin_change] %"
 }
 
@@ -147,13 +192,17 @@ test bench_leakage_by_hand {
 # Settling
 # ==============================================================================
 
-# The behavioural output is a Norton source, I0 (1.005 - 0.01 Vout), so
-# each level settles on a single pole with its own G and final value.
+# windows of the settling bench in order; the step into level 4 has no figure
+set ::settle_windows {0to1 1to2 2to3 3to0 0to2 2to1 1to3 3to2 2to0 0to3 3to1 1to0 0to4 4to3}
+
+# The behavioural output is a Norton source, so each level settles on a
+# single pole with its own G and final value.
 proc settle_hand {from to} {
     foreach level [list $from $to] {
-        set current [expr {100e-9 * 2 ** $level}]
-        set conductance($level) [expr {1e-6 + 0.01 * $current}]
-        set final($level) [expr {$current * 1.005 / $conductance($level)}]
+        set units [units_on $level]
+        set leak [expr {(255 - $units) / 255.0 * 1e-9}]
+        set conductance($level) [expr {1e-6 + $units * 1e-9 + $leak}]
+        set final($level) [expr {($units * 100e-9 * 1.005 + $leak * 1.8) / $conductance($level)}]
     }
     set tau [expr {2e-12 / $conductance($to)}]
     expr {$tau * log(abs($final($from) - $final($to)) / (1e-3 * $final($to))) * 1e6}
@@ -167,26 +216,40 @@ test bench_settling_by_hand {
         set value [figure $figures settle_$step]
         expect {abs($value / $hand - 1) < 0.02} "step $step reads $value us, $hand us by hand"
     }
+    expect {![dict exists $figures settle_0to4]} "the clipped step into level 4 has a figure"
     set worst [bench_worst settling ideal_idac settle]
     expect {[near [figure $worst settle_worst] [settle_hand 3 0] 0.4]} "worst [figure $worst settle_worst]"
 }
 
-# A step that is still outside the band at the end of its window reads as
-# the whole 120 us window, past the 100 us limit.
-test bench_settling_unsettled {
-    set figures [log_figures [bench_log settling ideal_idac_slow]]
-    foreach step [dict get $spec::cases settle] {
-        set value [figure $figures settle_$step]
-        expect {$value == 120} "step $step reads $value us"
+# 700 nA into 1 MOhm and 2 pF, 2 us x ln(1000) by hand, in every run
+test bench_settling_ideal_step {
+    set hand [expr {2.0 * log(1000)}]
+    foreach model {ideal_idac ideal_idac_slow} {
+        set figures [log_figures [bench_log settling $model]]
+        expect {[near [figure $figures ideal_hand] $hand 1e-6]} "ideal_hand [figure $figures ideal_hand] us"
+        expect {abs([figure $figures ideal_settle] / $hand - 1) < 0.02} "ideal_settle [figure $figures ideal_settle] us, $hand us by hand"
+        expect {abs([figure $figures ideal_error]) < 2} "ideal_error [figure $figures ideal_error] %"
     }
-    set worst [bench_worst settling ideal_idac_slow settle]
-    expect {[figure $worst settle_worst] == 120}
 }
 
-# The last crossing of a ringing output, read again from its waveform.
-# Each window's final value is its last sample, where the ring has decayed
-# by e^-19. Returns a dict from step to {first last} crossing times in us.
-proc waveform_crossings {path steps} {
+# A DAC with a 200 us lag never enters the band and still moves at the end
+# of every window, so no step has a figure and the worst case fails.
+test bench_settling_unsettled {
+    set log [bench_log settling ideal_idac_slow]
+    set figures [log_figures $log]
+    foreach step [dict get $spec::cases settle] {
+        expect {![dict exists $figures settle_$step]} "step $step reads [expr {[dict exists $figures settle_$step] ? [dict get $figures settle_$step] : {}}] us"
+        regexp {^([0-9])to([0-9])$} $step -> from to
+        expect {[string match "*step $from to $to still moves by * over its last 10 us and has no figure*" $log]} "no message for step $step"
+    }
+    set path [file join $::bench_folder settling_ideal_idac_slow run.log]
+    lassign [spec::worst_case settle $path] code text
+    expect {$code == 1 && [string match "*settle_0to1 is missing*" $text]} "exit $code: $text"
+}
+
+# First and last band crossing of each window of a waveform, in us from
+# the step. Each window's final value is its last sample.
+proc waveform_crossings {path} {
     set file [open $path r]
     set samples {}
     foreach line [split [read $file] \n] {
@@ -198,7 +261,7 @@ proc waveform_crossings {path steps} {
 
     set crossings [dict create]
     set start 10e-6
-    foreach step $steps {
+    foreach step $::settle_windows {
         set end [expr {$start + 120e-6}]
         set window {}
         foreach {time volts} $samples {
@@ -230,14 +293,27 @@ proc waveform_crossings {path steps} {
     return $crossings
 }
 
+# A ringing output crosses the band several times; the last crossing counts.
 test bench_settling_ringing {
     set figures [log_figures [bench_log settling ideal_idac_ringing]]
-    set steps [dict get $spec::cases settle]
-    set crossings [waveform_crossings [file join $::bench_folder settling_ideal_idac_ringing wave.txt] $steps]
-    foreach step $steps {
+    set crossings [waveform_crossings [file join $::bench_folder settling_ideal_idac_ringing wave.txt]]
+    foreach step [dict get $spec::cases settle] {
         lassign [dict get $crossings $step] first last
         set value [figure $figures settle_$step]
         expect {$last - $first > 5} "step $step crosses the band only from $first us to $last us"
         expect {abs($value - $last) < 0.1} "step $step reads $value us, its waveform $last us"
+    }
+}
+
+# An output that has stayed in the band for tens of us and leaves it once
+# at 60 us settles only after that late exit.
+test bench_settling_late_exit {
+    set figures [log_figures [bench_log settling ideal_idac_late]]
+    set crossings [waveform_crossings [file join $::bench_folder settling_ideal_idac_late wave.txt]]
+    foreach step [dict get $spec::cases settle] {
+        lassign [dict get $crossings $step] first last
+        set value [figure $figures settle_$step]
+        expect {$first < 40 && $last > 60} "step $step crosses the band from $first us to $last us"
+        expect {$value > 60 && abs($value - $last) < 0.1} "step $step reads $value us, its waveform $last us"
     }
 }

@@ -244,3 +244,75 @@ test coupling_magic_metal3 {
     puts [format "      metal 3 pair: extracted %s fF, hand %.3f fF (style %s%s, cap %s aF, offset %s um)" $extracted $hand $style $variant $cap $offset]
     expect {abs($extracted - $hand) <= 0.10 * $hand} "extracted $extracted fF, hand $hand fF"
 }
+
+# ==============================================================================
+# AC runs against the netlist
+# ==============================================================================
+
+set ::coupling_ac_script [file join $::root scripts coupling_ac.tcl]
+
+# One comparison of tests/cases/coupling_ac_EXTRACTED.txt and _SCHEMATIC.txt
+# with the 50 fF of coupling_ac_netlist.spice; returns {exit_code output}
+proc coupling_ac_run {extracted schematic {netlist coupling_ac_netlist.spice}} {
+    run tclsh $::coupling_ac_script [file join $::coupling_cases coupling_ac_$extracted.txt] \
+        [file join $::coupling_cases coupling_ac_$schematic.txt] [file join $::coupling_cases $netlist]
+}
+
+proc coupling_ac_passes {extracted schematic error} {
+    lassign [coupling_ac_run $extracted $schematic] code output
+    expect {$code == 0} "exit $code: $output"
+    expect {[string match "*\nwiring_error = $error" $output]} "got: $output"
+}
+
+proc coupling_ac_fails {extracted schematic pattern} {
+    lassign [coupling_ac_run $extracted $schematic] code output
+    expect {$code == 1} "exit $code, 1 expected: $output"
+    expect {[string match $pattern $output]} "reason '$output' does not match '$pattern'"
+}
+
+# 80 fF less 30 fF against 50 fF
+test coupling_ac_by_hand {
+    lassign [coupling_ac_run extracted schematic] code output
+    expect {$code == 0} "exit $code: $output"
+    expect {$output eq "out_iref_extracted = 80.000\nout_iref_schematic = 30.000\nwiring_share = 50.000\nwiring_netlist = 50.000\nwiring_error = 0.000"} "got: $output"
+}
+
+# a share 15.02 % and 14.98 % from the netlist, on each side
+test coupling_ac_limits {
+    coupling_ac_fails past_high schematic "*wiring_error = 15.020\ncoupling failed: *by 15.020 %, more than 15 %"
+    coupling_ac_passes inside_high schematic 14.980
+    coupling_ac_fails past_low schematic "*wiring_error = -15.020\ncoupling failed: *by -15.020 %, more than 15 %"
+    coupling_ac_passes inside_low schematic -14.980
+}
+
+# the runs given in the wrong order leave no positive share
+test coupling_ac_swapped_runs {
+    coupling_ac_fails schematic extracted "*coupling failed: the extracted run reads 30.0 fF, no more than the schematic's 80.0 fF"
+}
+
+test coupling_ac_bad_runs {
+    coupling_ac_fails garbled schematic "coupling spec failed: out_iref_ac '8.0.1e1' is not a number"
+    coupling_ac_fails extracted missing "coupling spec failed: out_iref_ac is missing from *coupling_ac_missing.txt"
+    coupling_ac_fails twice schematic "coupling spec failed: out_iref_ac is printed more than once"
+    coupling_ac_fails negative schematic "coupling spec failed: out_iref_ac = -5.0 fF in *, where a capacitance must be positive"
+    coupling_ac_fails absent schematic "coupling spec failed: no file *coupling_ac_absent.txt"
+}
+
+test coupling_ac_no_netlist {
+    lassign [coupling_ac_run extracted schematic coupling_no_subckt.spice] code output
+    expect {$code == 1} "exit $code: $output"
+    expect {[string match "coupling spec failed: *has no .subckt line" $output]} "got: $output"
+}
+
+test coupling_ac_usage {
+    lassign [run tclsh $::coupling_ac_script] code output
+    expect {$code == 2 && [string match "usage: *" $output]} "exit $code: $output"
+}
+
+# the run of make coupling, at tt
+test coupling_ac_run_of_make {
+    set folder [file join $::root build coupling]
+    lassign [run tclsh $::coupling_ac_script [file join $folder c spec coupling tt run.log] \
+        [file join $folder schematic spec coupling tt run.log] [file join $folder c netlists tiars_idac.spice]] code output
+    expect {$code == 0} "exit $code: $output"
+}

@@ -244,10 +244,32 @@ test worst_compliance_tie {
     expect_worst compliance tie 0.5 k3
 }
 
-# the slower step first in the step order, then last
+# the slower step early in the step order, then last
 test worst_settle_orders {
     expect_worst settle settle_early 90 0to3
-    expect_worst settle settle_late 90 3to0
+    expect_worst settle settle_late 90 4to3
+}
+
+# 100.001 us and 99.999 us, either side of the 100 us row
+test worst_settle_limit {
+    expect_worst settle settle_past 100.001 4to3
+    expect_worst settle settle_inside 99.999 4to3
+}
+
+# a step that still moved at the end of its window has no figure
+test worst_settle_moving {
+    worst_fails settle settle_moving "settle_3to0 is missing from *worst_settle_moving.txt"
+}
+
+# the larger magnitude is negative at level 0, then at off
+test worst_parts_orders {
+    expect_worst parts_error parts_early -5.2 k0
+    expect_worst parts_error parts_late -5.2 off
+}
+
+# ngspice refuses the division by a zero current at 0.5 V and prints no figure
+test worst_compliance_zero_current {
+    worst_fails compliance compliance_zero "compliance_k0 is missing from *worst_compliance_zero.txt"
 }
 
 # off at 3.001 uA and 2.999 uA, either side of the 3 uA row
@@ -290,7 +312,7 @@ test worst_absent_log {
 
 # a figure of no bench, and a log of another bench's figure
 test worst_unknown_figure {
-    worst_fails gain early "no figure gain, only compliance, overhead, settle"
+    worst_fails gain early "no figure gain, only compliance, overhead, parts_error, settle"
     worst_fails overhead early "overhead_k0 is missing from *" "overhead_k1 is missing from *" "overhead_k2 is missing from *" \
         "overhead_k3 is missing from *" "overhead_k4 is missing from *" "overhead_k5 is missing from *" \
         "overhead_k6 is missing from *" "overhead_k7 is missing from *" "overhead_k8 is missing from *" \

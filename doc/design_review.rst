@@ -46,12 +46,14 @@ The table below lists the eleven findings of the review.
        0.564 % over 200 seeds (the architecture, section 2.4).
      - Now, benches/unit.sp prints the margin of the drain-side mirror device
        over vdsat and the cascode margin at Vout 0.9 V for one unit, and
-       benches/bias.sp prints both for the S0 unit of the extracted DAC at
-       level 8 and Vout 0.9 V at every corner. The rows dac_mirror_margin
-       (at least 0.05 V) and dac_cascode_margin (at least 0 V) hold them, and
-       in the CI run of commit f29f693 the least margins are 0.086 V for the mirror at
-       ss -40 C and 0.097 V for the cascode at ff 125 C (doc/benches.md).
-       The crossing study of the DAC is not run yet.
+       benches/bias.sp prints both for the S0 unit and for an S8 unit of the
+       extracted DAC at level 8 and Vout 0.9 V at every corner. The rows
+       dac_mirror_margin and dac_mirror_margin_s8 (at least 0.05 V) and
+       dac_cascode_margin and dac_cascode_margin_s8 (at least 0 V) hold them,
+       and in ``make signoff`` on commit 1dc849c the least margins are
+       0.086 V for the mirror at ss -40 C and 0.097 V for the cascode at
+       ff 125 C (Compliance, bias, leakage and settling of the current DAC,
+       section 3). The crossing study of the DAC is not run yet.
    * - R2
      - A res_xhigh_po of 0.35 um x 68 um at 1 uA reads 501 kOhm at -40 C,
        27 C and 125 C, whereas the model's stated tc1 and tc2 give 586 kOhm
@@ -77,8 +79,9 @@ The table below lists the eleven findings of the review.
      - Now, benches/unit.sp prints the compliance of one unit over Vout 0.1 V
        to 0.9 V and the cascode margin at Vout 0.9 V, and
        benches/compliance.sp runs every level of the extracted DAC at tt,
-       ss -40 C and ff 125 C. In the CI run of commit f29f693 the worst is 0.091 % at
-       ss -40 C, and the cascode margin of the bias bench is 0.365 V there.
+       ss -40 C and ff 125 C. In ``make signoff`` on commit 1dc849c the
+       worst is 0.091 % at ss -40 C, and the cascode margin of the bias bench
+       is 0.365 V there.
    * - R4
      - At tt with R of 500 kOhm, a single reference cascode of W 10 um falls
        in another model bin and sets the reference mirror drain 44 mV above
@@ -100,7 +103,8 @@ The table below lists the eleven findings of the review.
        bias bench. The R1 fix lifts V(IREF) to 0.326 V at ss -40 C, and to
        0.146 V at 1.62 V supply, which the crossing study records.
      - Now, benches/bias.sp prints V(IREF) at every corner for the stretch
-       row iref_voltage, and in the CI run of commit f29f693 it is 0.326 V at ss -40 C,
+       row iref_voltage, and in ``make signoff`` on commit 1dc849c it is
+       0.326 V at ss -40 C,
        the lowest of the binding corners. The crossing study, which gives the
        floor at 1.62 V supply, is not run yet.
    * - R6
@@ -125,8 +129,10 @@ The table below lists the eleven findings of the review.
      - Each bench sets gmin to 1e-15 S or lower.
      - Now, gmin is 1e-15 S in every bench. benches/leakage.sp reads the
        off-state leakage again with gmin at 1e-16 S, and the row leakage_gmin
-       holds the change within 1 %. In the CI run of commit f29f693 the leakage is
-       0.228 nA at ff 85 C and moves by -0.27 %.
+       holds the change within 1 %. In ``make signoff`` on commit 1dc849c
+       the leakage is 0.228 nA at ff 85 C and moves by -0.27 %, and it is
+       within 0.001 % of 255 times one extracted off unit's current (row
+       leakage_hand).
    * - R8
      - With sigma_u of 0.75 % the expected level-8 figure is 2.64 % with a
        standard error of 0.28 %, so about one fixed-seed draw in ten misses
@@ -170,8 +176,11 @@ The table below lists the eleven findings of the review.
        agreement test at each level is not run yet and comes with the
        levels_direct bench. The bench ``wiring`` prints the extracted wiring
        capacitance between OUT and IREF of tiars_idac for the stretch row
-       out_iref_wiring, 56.14 fF in the CI run of commit f29f693, and the settling bench
-       reads 40.9 us for the slowest step (3 to 0 at tt).
+       out_iref_wiring, 56.14 fF in ``make signoff`` on commit 1dc849c.
+       ``make coupling`` reads the same capacitance from an AC run at 1 MHz
+       on the extraction (85.14 fF) and on the schematic (28.76 fF), and the
+       difference of 56.38 fF agrees with the netlist within 0.43 %. The
+       settling bench reads 37.2 us for the slowest step (3 to 0 at tt).
    * - R11
      - At level 0 and ff 125 C, the 254 off units keep their cascodes on, so
        the junction leakage of each switch drain and cascode source (18.8 pA)
@@ -188,7 +197,12 @@ The table below lists the eleven findings of the review.
        as a later option.
      - Now, the unit layout merges the switch drain and cascode source into one
        uncontacted diffusion and keeps the OUT junction at 1 um x 0.265 um. The
-       hot stretch row is not run yet and comes with the hot bench of the DAC.
+       stretch rows hot_level0 and hot_ratio_worst print level 0 and the worst
+       ratio at ff 125 C (105.98 nA and -6.01 % in ``make signoff`` on commit
+       1dc849c). One extracted off unit leaks 23.5 pA into OUT there, and the
+       compliance bench holds the level-0 change at ff 125 C, 0.0309 %,
+       within 0.32 % of the on unit's change plus 254 off units' (row
+       compliance_hand).
 
 2. Finding from a later reading
 ===============================
@@ -333,5 +347,9 @@ below lists the three findings.
 At ff 125 C and Vout 0.9 V the reviewer also read an overhead I(VDD) -
 I(OUT) of 2.72 uA to 3.76 uA on both extractions, against 1.004 uA at tt.
 It does not depend on the change, and the bias row is judged at tt only.
-The stretch row bias_overhead_hot prints it (doc/benches.md, section 3).
+The bias bench traced it to the leakage of the decoder's L 0.15 um pfets,
+about 107 nA for each that is off with 1.8 V across it, and the row
+overhead_parts holds the overhead to 1 uA plus the decoder and the
+tie-downs run alone within 5 % (Compliance, bias, leakage and settling of
+the current DAC, section 3.1). The stretch row bias_overhead_hot prints it.
 

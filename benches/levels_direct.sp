@@ -1,0 +1,73 @@
+* TIARS direct levels bench: each level timed on a capacitor ramp
+* ------------------------------------------------------------------------------
+* levels_direct.sp    DAC output current from C dV / dt, no operating point
+* ------------------------------------------------------------------------------
+
+.option klu gmin=1e-15 reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+* supply and reference sink
+vdd    vdd 0 {vdd}
+iref   iref 0 1u
+
+* enable and code
+ven    en 0 {vdd}
+.include code.inc
+
+xdac   vdd 0 iref out en b3 b2 b1 b0 tiars_idac
+
+* The ramp capacitor scales with the level, 40 pF x 2^k, so that every
+* level takes about 200 us from 0.25 V to 0.75 V. OUT is held at 0.15 V
+* until 5 us, and for the AC run at 0.5 V.
+cramp  out 0 40p
+vrsto  reseto 0 dc 0.15 ac 1
+sout   out reseto hold 0 reset
+vhold  hold 0 pwl(0 1 5u 1 5.001u 0)
+.model reset sw vt=0.5 vh=0.1 ron=1m roff=1e18
+
+* an ideal source timed the same way
+iideal 0 ideal 100n
+cideal ideal 0 40p
+vrsti  reseti 0 0.15
+sideal ideal reseti hold 0 reset
+
+.control
+set numdgt = 10
+
+* Each analysis makes a plot of its own, so values that cross from one
+* analysis to the next are carried in variables.
+set weights = ( 1 2 4 8 16 32 64 128 256 )
+foreach level 0 1 2 3 4 5 6 7 8
+  alter vcode dc = $level
+  let index = $level + 1
+  set weight = $weights[$&index]
+
+  * OUT capacitance of the DAC at this level, at 1 MHz with the ramp
+  * capacitor taken out
+  alter cramp = 1e-18
+  alter vrsto dc = 0.5
+  ac lin 1 1meg 1meg
+  let c_out = imag(-i(vrsto)) / (2 * pi * 1meg)
+  set c_out = "$&c_out"
+
+  * the ramp
+  let ramp = 40p * $weight
+  set ramp = "$&ramp"
+  let source = 100n * $weight
+  alter cramp = $ramp
+  alter cideal = $ramp
+  alter iideal dc = $&source
+  alter vrsto dc = 0.15
+  tran 0.1u 260u 0 1u
+  meas tran rise_low when v(out)=0.25 cross=1
+  meas tran rise_high when v(out)=0.75 cross=1
+  meas tran ideal_low when v(ideal)=0.25 cross=1
+  meas tran ideal_high when v(ideal)=0.75 cross=1
+
+  let c_out_ff_k$level = $c_out * 1e15
+  let direct_i_$level = ($ramp + $c_out) * 0.5 / (rise_high - rise_low)
+  let source_i = $ramp * 0.5 / (ideal_high - ideal_low)
+  let ideal_error_k$level = (source_i / (100n * $weight) - 1) * 100
+  print c_out_ff_k$level direct_i_$level ideal_error_k$level
+end
+.endc
+.end

@@ -49,6 +49,7 @@ The other targets are listed below.
 | `make decoder-loads` | the gate line loads of the decoder bench from the extracted core, in build/idac/decoder_loads.inc; signoff compares them with benches/decoder_loads.inc |
 | `make original` | signoff's original check on the three gates, through the cell library configuration signoff/gates.toml |
 | `make smoke` | the levels smoke run at tt on the capacitance and the RC extraction of tiars_idac, each checked (within 5 % on every level, under 2 nA off) and the two compared (0.01 % on every level, 1 pA off) |
+| `make coupling` | the OUT-to-IREF coupling bench at tt on the extracted tiars_idac and on its schematic, and the difference held to the extracted wiring capacitance within 15 % (doc/benches.md, section 3.2) |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
 | `tclsh tests/run.tcl NAME ...` | only the tests in tests/test_NAME.tcl, after `make extract` |
 
@@ -61,8 +62,8 @@ The folders are laid out as below.
 | cells/ | leaf cell generators (.tcl), generated layouts (.mag) and schematics (.spice) |
 | tcl/ | shared Magic procedures, tap ring, strap and gate row geometry, tilers, the decoder's channel router, layout checks and the antenna check |
 | blocks/idac/ | DAC segment sizes, strap plan, segment map, decoder row and schematic, build scripts of the array, core, decoder and top cell |
-| benches/ | ngspice decks |
-| scripts/ | spec script (ratio errors of the levels and the worst case of a bench figure), Monte Carlo script, bench figure parsing, hand figures of the primitives, segment map and schematic generators, net-to-net coupling, decoder bench loads, levels smoke check |
+| benches/ | ngspice decks, and code.inc, the code source that every DAC bench includes |
+| scripts/ | spec script (ratio errors of the levels and the worst case of a bench figure), Monte Carlo script, bench figure parsing, hand figures of the primitives, segment map and schematic generators, net-to-net coupling and its check against the AC coupling runs, decoder bench loads, levels smoke check |
 | signoff/ | idac.toml, the locked idac.limits.toml, pending |
 | doc/ | unit, primitive, array and levels datasheets, design review |
 | studies/ | configurations of studies run outside CI, such as the corner crossings and the tap ring joints |

@@ -6,9 +6,9 @@
 
 ## 1. Design
 
-The benches in this datasheet run the capacitance extraction of tiars_idac, as the levels bench does (Levels of the current DAC tiars_idac, section 3). Each loads the netlist once and steps the code by `alter` on the four IDACNO sources, never by `reset`, and each sets `.option klu`, gmin 1e-15 S, reltol 1e-5 and abstol 1e-15 A. IREF is an ideal sink of 1 uA and VDD is 1.8 V at every corner. Where a bench prints one figure for each case, `tclsh scripts/spec.tcl worst FIGURE LOG` runs as its post script and prints the case of largest magnitude as FIGURE_worst, which the row judges.
+The benches in this datasheet run the capacitance extraction of tiars_idac, as the levels bench does (Levels of the current DAC tiars_idac, section 3). Each loads the netlist once, sets `.option klu`, gmin 1e-15 S, reltol 1e-5 and abstol 1e-15 A, and steps the code by `alter` and never by `reset`. The code comes from the shared include benches/code.inc, which every DAC bench uses: one source `vcode` carries the level (0 to 15), four behavioural sources turn it into IDACNO[3] to IDACNO[0] at 0 V or VDD, and each bit passes a 1 kOhm, 1 pF low pass, so that a code step in a transient reaches the decoder with all bits moving together on 1 ns edges. A bench sets a level with `alter vcode dc = K`. IREF is an ideal sink of 1 uA and VDD is 1.8 V at every corner. Where a bench prints one figure for each case, `tclsh scripts/spec.tcl worst FIGURE LOG` runs as its post script and prints the case of largest magnitude as FIGURE_worst, which the row judges.
 
-The rows are listed below. The first four are the specification's and the other three are the project's own, all binding.
+The rows are listed below. The first four are the specification's and the others are the project's own. The off-state leakage at ff 125 C is a stretch row that is printed with no limit.
 
 | Row | Figure | Limit | Corners |
 |---|---|---|---|
@@ -16,15 +16,21 @@ The rows are listed below. The first four are the specification's and the other 
 | bias_overhead | bias.overhead_worst | at most 3 uA | tt |
 | off_leakage | leakage.off_leakage | at most 2 nA | ff_85 |
 | settling | settling.settle_worst | at most 100 us | all four |
-| dac_mirror_margin | bias.mirror_margin | at least 0.05 V | all four |
-| dac_cascode_margin | bias.cascode_margin | at least 0 V | all four |
+| compliance_hand | compliance.level0_hand_error | within 20 % | tt, ss_cold, ff_hot |
+| dac_mirror_margin, dac_mirror_margin_s8 | bias.mirror_margin, bias.mirror_margin_s8 | at least 0.05 V | all four |
+| dac_cascode_margin, dac_cascode_margin_s8 | bias.cascode_margin, bias.cascode_margin_s8 | at least 0 V | all four |
+| overhead_parts | bias.parts_error_worst | within 5 % | all four |
+| leakage_hand | leakage.leakage_hand_error | within 20 % | ff_85, ff_hot |
 | leakage_gmin | leakage.gmin_change | within 1 % | ff_85 |
+| settling_method | settling.ideal_error | within 2 % | all four |
+| off_leakage_hot (stretch) | leakage.off_leakage | printed | ff_hot |
+| bias_overhead_hot (stretch) | bias.overhead_worst | at most 3 uA | ff_hot |
 
 The corners are those of the locked specification: tt at 27 C, ss at -40 C with res and cap high, ff at 125 C with res and cap low, and ff at 85 C.
 
 ## 2. Compliance
 
-benches/compliance.sp sweeps OUT from 0.1 V to 0.9 V in steps of 50 mV at each of the nine levels and prints compliance_k0 to compliance_k8, the change (I max - I min) / I(0.5 V) in percent. The current falls steadily as Vout rises at every level and corner, so the extremes lie at the ends of the sweep, and `make signoff` on the working tree just before commit f29f693, with the sweep in 20 mV steps, gave the same figures to the digits shown.
+benches/compliance.sp sweeps OUT from 0.1 V to 0.9 V in steps of 50 mV at each of the nine levels and prints compliance_k0 to compliance_k8, the change (I max - I min) / I(0.5 V) in percent. The current falls steadily as Vout rises at every level and corner, so the extremes lie at the ends of the sweep, and a run of the sweep in 20 mV steps before commit f29f693 gave the same figures to the digits shown. The sweep is a dc analysis of the OUT source, so each point is an operating point that starts from the one before.
 
 The table below lists the change at each level.
 
@@ -33,15 +39,29 @@ The table below lists the change at each level.
 | 0 | 0.0380 | 0.0913 | 0.0309 |
 | 1 | 0.0376 | 0.0912 | 0.0271 |
 | 2 | 0.0374 | 0.0911 | 0.0252 |
+| 3 | 0.0372 | 0.0910 | 0.0243 |
 | 4 | 0.0372 | 0.0910 | 0.0238 |
+| 5 | 0.0372 | 0.0910 | 0.0235 |
+| 6 | 0.0371 | 0.0910 | 0.0234 |
+| 7 | 0.0371 | 0.0910 | 0.0234 |
 | 8 | 0.0371 | 0.0910 | 0.0233 |
 | Worst | 0.0380 (level 0) | 0.0913 (level 0) | 0.0309 (level 0) |
 
-The worst is 0.091 % at ss -40 C, a tenth of the limit. In the run of section 8 the unit bench reads 0.037 %, 0.091 % and 0.023 % for one unit at the three corners (Unit current source tiars_unit_cs). At ff 125 C level 0 reads 0.031 % against 0.023 % at level 8. The junction leakage of the 254 off OUT drains, which grows with the reverse voltage across them, would give that trend, but no run has separated it.
+The worst is 0.091 % at ss -40 C, a tenth of the limit.
+
+At level 0 the one unit that is on sees the junction leakage of the 254 off units' OUT drains beside it, and that leakage falls as Vout rises, since the reverse voltage VDD - Vout across each junction falls. The bench therefore also runs one extracted unit on and one off, biased from IREF with their outputs following OUT through a voltage-controlled source, and predicts the level-0 change as the on unit's change plus 254 times the off unit's change, both over I(0.5 V). The comparison is listed below.
+
+| Corner | Off unit at 0.1 V (pA) | On unit (%) | 254 off units (%) | Predicted (%) | Bench (%) | Difference |
+|---|---|---|---|---|---|---|
+| tt | 0.0082 | 0.0371 | 0.0009 | 0.0380 | 0.0380 | +0.02 % |
+| ss, -40 C | 0.0040 | 0.0910 | 0.0003 | 0.0913 | 0.0913 | -0.03 % |
+| ff, 125 C | 23.55 | 0.0220 | 0.0088 | 0.0308 | 0.0309 | +0.32 % |
+
+At ff 125 C the leakage adds 0.0088 % to the on unit's 0.0220 %, and the sum is within 0.32 % of the bench. The row compliance_hand holds the difference within 20 % at the three corners.
 
 ## 3. Bias
 
-benches/bias.sp prints the overhead I(VDD) - I(OUT) in uA at each level (overhead_k0 to overhead_k8) and with EN low (overhead_off), all at Vout 0.5 V. The overhead holds the 1 uA of the reference, which flows from VDD through the ten reference units into the IREF sink, and every leakage from VDD to VSS. With the code at level 8 and Vout at 0.9 V, where the stack has least headroom, the bench also prints the margin of the S0 unit's drain-side mirror device and of its cascode, each its Vsd less its vdsat. Two replica devices copy the unit's node voltages through ideal buffers so that the model reports vdsat at the unit's bias, because the extracted devices are renumbered and cannot be probed by name. It prints V(IREF) at level 0 and the change of I(0) over a 5 % step of the sink.
+benches/bias.sp prints the overhead I(VDD) - I(OUT) in uA at each level (overhead_k0 to overhead_k8) and with EN low (overhead_off), all at Vout 0.9 V. The overhead holds the 1 uA of the reference, which flows from VDD through the ten reference units into the IREF sink, and every current from VDD to VSS. With the code at level 8 and Vout at 0.9 V, where the stack has least headroom, the bench also prints the margin of the drain-side mirror device and of the cascode of the S0 unit and of the S8 unit at row 3, column 28, each its Vsd less its vdsat. Replica devices copy each unit's node voltages through ideal buffers so that the model reports vdsat at the unit's bias, because the extracted devices are renumbered and cannot be probed by name. The S8 unit's inner nets carry Magic's position names (net_75_99_90_78, net_75_99_111_105 and net_75_99_112_105), which change if the unit moves, and ngspice then stops on an unknown node. The bench prints V(IREF) at level 0 and the change of I(0) over a 5 % step of the sink at Vout 0.5 V. It sets itl1 to 1000, because at ss -40 C and level 7 Newton needs more than the default 100 iterations and the transient fallback that followed read a negative decoder current.
 
 The figures at each corner are listed below.
 
@@ -49,26 +69,55 @@ The figures at each corner are listed below.
 |---|---|---|---|---|
 | Overhead, worst (uA) | 1.006 (level 7) | 1.000 (level 7) | 3.763 (level 7) | 1.690 (level 7) |
 | Overhead, EN low (uA) | 1.001 | 1.000 | 1.411 | 1.101 |
-| Drain-side mirror margin (V) | 0.162 | 0.086 | 0.233 | 0.218 |
-| Cascode margin (V) | 0.244 | 0.365 | 0.097 | 0.150 |
+| Drain-side mirror margin, S0 and S8 (V) | 0.162 | 0.086 | 0.233 | 0.218 |
+| Cascode margin, S0 and S8 (V) | 0.244 | 0.365 | 0.097 | 0.150 |
 | V(IREF) (V) | 0.386 | 0.326 | 0.499 | 0.463 |
 | dI(0) / dIREF | 0.09998 | 0.09995 | 0.10000 | 0.09999 |
 
-The bias row is met at tt with 1.006 uA, and the margins hold at every corner with the least, 0.086 V, at the mirror at ss -40 C. They agree with the unit bench's margins of the run of section 8 to the digits shown. The external sink must work with its pin at 0.326 V, the lowest V(IREF) of the binding corners. At 1.62 V supply the plan's probe put it at 0.146 V at ss -40 C, and the crossing study of the DAC, which would state the floor there, is still open in signoff/pending.
+The bias row is met at tt with 1.006 uA, and the margins hold at every corner with the least, 0.086 V, at the mirror at ss -40 C. The S0 and S8 units read the same margins to 0.01 mV, because the capacitance extraction has no wire resistance and every unit that is on sees the same node voltages. The external sink must work with its pin at 0.326 V, the lowest V(IREF) of the binding corners. At 1.62 V supply the plan's probe put it at 0.146 V at ss -40 C, and the crossing study of the DAC, which would state the floor there, is still open in signoff/pending.
 
-At ff 125 C the overhead rises from 2.72 uA at level 0 to 3.76 uA at level 7, falls to 3.23 uA at level 8, and is 1.41 uA with EN low. This is over the 3 uA that the specification sets at tt only. Its source has not been traced. The stretch row bias_overhead_hot prints it, and signoff reports it as a missed stretch row.
+### 3.1 Where the overhead goes
 
-The bench `wiring` reads the extracted wiring capacitance between OUT and IREF from the netlist that signoff simulates (`tclsh scripts/coupling.tcl $SIGNOFF_NETLIST OUT IREF out_iref_ff`), 56.14 fF. The device capacitance of the 255 cascodes adds to it (design review, finding R10).
+The same deck runs the extracted decoder tiars_idac_decoder alone on its own supply, driven by the same code and EN, and one antenna tie-down alone with its drain at 0 V, as on a gate line that is on. The core holds ten tie-downs on each gate line and ten on VSS, so at level k the parts add up to 1 uA, the decoder's current, and 10 (k + 2) tie-downs (ten with EN low). The bench prints the sum as parts_k0 to parts_off and the overhead against it as parts_error_k0 to parts_error_off, whose worst the row overhead_parts holds within 5 %. The decoder's share is listed below.
+
+| Corner | Decoder, level 0 (uA) | Decoder, level 7 (uA) | Decoder, EN low (uA) | Tie-down, drain low (pA) | Overhead against the parts |
+|---|---|---|---|---|---|
+| tt | 0.0038 | 0.0061 | 0.0009 | 0.41 | -0.0010 % |
+| ss, -40 C | 0.00002 | 0.00003 | 0.000003 | 0.54 | -0.0010 % |
+| ff, 125 C | 1.718 | 2.762 | 0.411 | 8.44 | -0.0005 % |
+| ff, 85 C | 0.429 | 0.690 | 0.101 | 0.63 | -0.0004 % |
+
+At tt the overhead at level 7 is 1 uA, 6.11 nA of decoder and 0.04 nA of tie-downs, 1.00614 uA against the bench's 1.00613 uA. The dummies draw nothing in the model, because every terminal of a dummy sits on VDD and the extraction holds no well diode.
+
+At ff 125 C the overhead rises from 2.72 uA at level 0 to 3.76 uA at level 7, falls to 3.23 uA at level 8, and is 1.41 uA with EN low. All of the excess over 1 uA is the decoder's, within 0.001 %. Its gates are built from devices of L 0.15 um, and a lone pfet_01v8 of W 0.84 um and L 0.15 um leaks 107 nA at ff 125 C with 1.8 V across it and its gate at its source, against 0.19 nA for an nfet_01v8 of W 0.84 um and one of W 0.52 um together (ngspice on the kit's models, outside signoff). The current therefore follows the number of gate outputs that are low, each with its pfets off and 1.8 V across them: two for a NAND2 and one for an inverter. At level 0 sixteen such pfets give 16 x 107 nA = 1.72 uA against the decoder's 1.718 uA. At level 7 twenty-four give 2.58 uA, and two NOR2 outputs that are low, with their two pfets in series, add the rest of the 2.762 uA. This is over the 3 uA that the specification sets at tt only, and the stretch row bias_overhead_hot prints it. Gates of longer channel or of high threshold would cut it, and the change is not made, because the row is met at tt and the decoder's delays were sized on the present gates.
+
+### 3.2 OUT-to-IREF coupling
+
+The bench `wiring` reads the extracted wiring capacitance between OUT and IREF from the netlist that signoff simulates (`tclsh scripts/coupling.tcl $SIGNOFF_NETLIST OUT IREF out_iref_ff`), 56.14 fF. The device capacitance of the 255 cascodes, whose gates sit on IREF, adds to it (design review, finding R10). `make coupling` holds that figure to a second simulation: benches/coupling.sp drives OUT with 1 V at 1 MHz at level 8, holds IREF at its DC value through a 1 F capacitor, and reads the capacitance from the imaginary part of the current into IREF. It runs at tt on the extraction and on the schematic (`signoff sim --schematic`), and scripts/coupling_ac.tcl holds the difference, which is the wiring's share, within 15 % of the netlist's capacitors. In the run of `make test` on commit 1dc849c the extraction read 85.14 fF and the schematic 28.76 fF, and the share of 56.38 fF is 0.43 % above the netlist's 56.14 fF.
 
 ## 4. Off-state leakage
 
-benches/leakage.sp holds EN low with the code at level 8 and OUT at 0.9 V and prints the magnitude of the OUT current in nA as off_leakage. It then lowers gmin tenfold to 1e-16 S and prints the change of the reading as gmin_change, which the row leakage_gmin holds within 1 %, so that the figure is junction leakage and not simulator conductance (design review, finding R7).
+benches/leakage.sp holds EN low with OUT at 0.9 V and prints the magnitude of the OUT current in nA at code 0 and code 8 (off_leakage_k0, off_leakage_k8), and the larger as off_leakage. It then lowers gmin tenfold to 1e-16 S and prints the change of the larger reading as gmin_change, which the row leakage_gmin holds within 1 %, so that the figure is junction leakage and not simulator conductance (design review, finding R7). One extracted off unit, biased from IREF with its output following OUT, gives the hand figure: 255 times its OUT current, which the row leakage_hand holds within 20 % of the bench.
 
-At ff 85 C the leakage is 0.228 nA, against the 2 nA limit, and it moves by -0.27 % when gmin is lowered. The design review read about 1.2 pA per switch with its drain junction on the schematic, 0.31 nA for all 255.
+The figures are listed below.
+
+| Figure | ff, 85 C | ff, 125 C |
+|---|---|---|
+| off_leakage, code 0 and code 8 (nA) | 0.2279 | 5.997 |
+| One off unit (pA) | 0.894 | 23.52 |
+| 255 off units (nA) | 0.2279 | 5.997 |
+| Bench against 255 units | +0.0006 % | +0.0001 % |
+| gmin_change | -0.27 % | -0.01 % |
+
+At ff 85 C the leakage is 0.228 nA against the 2 nA limit. The code makes no difference with EN low, since every gate line is then high. At ff 125 C it is 6.0 nA, three times the limit that the specification sets at 85 C, and the stretch row off_leakage_hot prints it. At tt the reading of 1.2 pA moves by -53 % when gmin is lowered, so it is simulator conductance there, and no row reads it.
 
 ## 5. Settling
 
-benches/settling.sp loads OUT with 1 MOhm parallel with 2 pF and steps the code through levels 0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0, which holds every ordered pair of levels 0 to 3 once. Only IDACNO[1] and IDACNO[0] move, with 1 ns edges, and each level is held for a window of 120 us. The final value of each level comes from its operating point, taken before the transient. In each window the bench finds the last time that |V(OUT) / V_final - 1| crosses 0.1 % and prints it from the step as settle_FROMtoTO in us. A window that still ends outside the band has no last crossing and reads as the whole 120 us, above the limit. The levels above 3 would drive 1 MOhm past the 0.9 V compliance limit.
+benches/settling.sp loads OUT with 1 MOhm parallel with 2 pF and steps the code through levels 0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0, 4, 3 in one transient, one step every 120 us from 10 us. This holds every ordered pair of levels 0 to 3 once and then the step from 4 to 3, which starts from an output clipped above compliance, because level 4 asks for 1.6 V from 1 MOhm. The step into level 4 has no figure. The code source moves in 1 ps and the bits follow through the include's 1 ns low pass.
+
+In each window the final value is the mean of the output over the last 10 us. If the output still moves by more than a tenth of the 0.1 % band over those 10 us, the step prints a line that says so and no figure, and the worst case then fails on the missing step. Otherwise the bench finds the last time that |V(OUT) / V_final - 1| crosses 0.1 % and prints it from the step as settle_FROMtoTO in us.
+
+An ideal source steps from 0 to 700 nA into its own copy of the load at 10 us in the same transient and is measured the same way. By hand it settles in R C ln(dV / band) = 2 us x ln(1000) = 13.82 us, and the bench prints the difference as ideal_error, which the row settling_method holds within 2 %.
 
 The settling times at each corner are listed below.
 
@@ -76,36 +125,41 @@ The settling times at each corner are listed below.
 |---|---|---|---|---|
 | 0 to 1 | 23.1 | 23.3 | 22.8 | 23.0 |
 | 1 to 2 | 22.4 | 22.6 | 22.0 | 22.2 |
-| 2 to 3 | 27.2 | 21.6 | 22.0 | 22.5 |
-| 3 to 0 | 40.9 | 33.6 | 32.4 | 37.2 |
-| 0 to 2 | 22.6 | 23.0 | 22.2 | 22.5 |
-| 2 to 1 | 26.4 | 26.4 | 25.7 | 26.1 |
+| 2 to 3 | 27.2 | 21.6 | 22.1 | 22.5 |
+| 3 to 0 | 37.2 | 33.5 | 32.4 | 36.7 |
+| 0 to 2 | 22.6 | 23.0 | 22.3 | 22.5 |
+| 2 to 1 | 26.2 | 26.4 | 25.7 | 26.0 |
 | 1 to 3 | 25.0 | 21.8 | 22.0 | 22.5 |
-| 3 to 2 | 26.9 | 25.5 | 25.0 | 26.7 |
-| 2 to 0 | 31.2 | 30.7 | 29.7 | 30.5 |
-| 0 to 3 | 24.0 | 29.9 | 37.0 | 34.0 |
-| 3 to 1 | 32.3 | 29.8 | 28.9 | 31.4 |
-| 1 to 0 | 27.7 | 26.9 | 26.3 | 26.8 |
-| Worst | 40.9 (3 to 0) | 33.6 (3 to 0) | 37.0 (0 to 3) | 37.2 (3 to 0) |
+| 3 to 2 | 26.5 | 25.5 | 25.0 | 26.6 |
+| 2 to 0 | 30.6 | 30.6 | 29.7 | 30.5 |
+| 0 to 3 | 24.1 | 30.4 | 37.0 | 34.0 |
+| 3 to 1 | 31.5 | 29.8 | 28.9 | 31.3 |
+| 1 to 0 | 27.1 | 26.9 | 26.3 | 26.8 |
+| 4 to 3 | 30.1 | 29.4 | 30.7 | 30.7 |
+| Worst | 37.2 (3 to 0) | 33.5 (3 to 0) | 37.0 (0 to 3) | 36.7 (3 to 0) |
+| Ideal step | 13.77 (-0.35 %) | 13.76 (-0.40 %) | 13.75 (-0.44 %) | 13.76 (-0.41 %) |
 
-The worst step settles in 40.9 us, 59 us inside the limit. The load alone has a time constant of 2 us, so an ideal source settles from 3 to 0 in 2 us x ln(0.7 / 0.0001) = 17.7 us. The design review traced the time beyond the load's own to the kick that a step couples into VBP (TIARS design review, finding R10), and these runs did not separate it.
+The worst step settles in 37.2 us, 63 us inside the limit. The step from the clipped output takes 29.4 us to 30.7 us, no longer than the steps among levels 0 to 3. The load alone has a time constant of 2 us, so an ideal source settles from 3 to 0 in 2 us x ln(0.7 / 0.0001) = 17.7 us. The design review traced the time beyond the load's own to the kick that a step couples into VBP (TIARS design review, finding R10), and these runs did not separate it.
 
 ## 6. Tests
 
-tests/test_benches.tcl runs the four decks on a behavioural DAC in place of the extracted one (tests/cases/ideal_idac.spice), with its inner nodes renamed as signoff renames them, and holds each figure to a hand calculation. The behavioural DAC carries 100 nA x 2^k, falls by 1 % per volt of OUT above 0.5 V, draws 0.5 uA plus 10 nA for each code step from the supply and leaks 1 nS from OUT with EN low. The cases are listed below.
+tests/test_benches.tcl runs the decks on a behavioural DAC in place of the extracted one (tests/cases/ideal_idac.spice), with its inner nodes renamed as signoff renames them, and holds each figure to a hand calculation. The behavioural DAC carries 100 nA x 2^k, falls by 1 % per volt of OUT above 0.5 V, and each off unit leaks 1/255 nS from VDD into OUT. Its supply carries a decoder of 0.5 uA plus 10 nA for each code step, and 1 pA for each of the ten tie-downs on VSS and on each line that is on. The same file gives a behavioural unit, decoder and tie-down with the same currents. The cases are listed below.
 
 | Test | Hand figure |
 |---|---|
-| bench_compliance_by_hand | 0.8 % at every level |
-| bench_bias_by_hand | 1.5 uA + 10 nA x k at level k, 1.5805 uA with EN low, V(IREF) 0.4 V, dI(0) / dIREF 0.1 |
-| bench_leakage_by_hand | 0.9 nA, and no change with gmin |
-| bench_settling_by_hand | tau ln(dV / (0.001 V_final)) on each level's own Norton pole, within 2 % at every step |
-| bench_settling_unsettled | 120 us at every step of a DAC with a 200 us lag |
+| bench_compliance_by_hand | (I(0.1 V) - I(0.9 V)) / I(0.5 V) of the behavioural current at every level |
+| bench_compliance_parts_by_hand | the on unit's 0.8 nA and 254 off units' 0.8 nA / 255 over I(0.5 V), and level 0 equal to their sum |
+| bench_bias_by_hand | 1.5 uA + 10 nA x k + 10 (k + 2) pA at level k, 1.58001 uA with EN low, the decoder alone, the parts equal to the overhead, V(IREF) 0.4 V, dI(0) / dIREF 0.1, and margins of the S0 and S8 nodes, which are held 0.1 V apart |
+| bench_leakage_by_hand | 0.9 nA at both codes, 255 times 3.53 pA, and no change with gmin |
+| bench_settling_by_hand | tau ln(dV / (0.001 V_final)) on each level's own Norton pole, within 2 % at every step, and no figure for the step into level 4 |
+| bench_settling_ideal_step | 2 us x ln(1000) within 2 % |
+| bench_settling_unsettled | no figure and a message at every step of a DAC with a 200 us lag, and the worst case fails |
 | bench_settling_ringing | the last of several band crossings of a ringing output, read again from its waveform, within 0.1 us |
+| bench_settling_late_exit | the late exit of an output that has stayed in the band and is kicked at 60 us, read again from its waveform, within 0.1 us |
 
-The ringing case catches a bench that takes the first crossing in place of the last. With `cross=1` in the deck, tried once outside CI, it read 7.6 us against 32.0 us for the step from 0 to 1. With a slope of 2 % per volt in the behavioural DAC, also tried once, the compliance case failed at 1.6 %.
+The ringing case catches a bench that takes the first crossing in place of the last. With `cross=1` in the deck, tried once outside CI on commit f29f693, it read 7.6 us against 32.0 us for the step from 0 to 1. With a slope of 2 % per volt in the behavioural DAC, also tried once then, the compliance case failed.
 
-The tests of the worst case in tests/test_spec.tcl put the larger compliance at level 2 and then at level 6, the slower settling step first and then last in the step order, a tie, and an overhead of 3.001 uA and 2.999 uA with EN low. They also feed a missing, repeated, garbled and unknown case, a case after ngspice's transient fallback, an empty and an absent log, and a figure of no bench, each of which must fail.
+The tests of the worst case in tests/test_spec.tcl put the larger compliance at level 2 and then at level 6, the slower settling step early and then last in the step order, a tie, the step from 4 to 3 at 100.001 us and 99.999 us, an overhead of 3.001 uA and 2.999 uA with EN low, and the larger parts difference at level 0 and then with EN low. They also feed a missing, repeated, garbled and unknown case, a step that still moves and so has no figure, a compliance log in which ngspice refused to divide by a zero current at 0.5 V, a case after ngspice's transient fallback, an empty and an absent log, and a figure of no bench, each of which must fail. tests/test_coupling.tcl holds scripts/coupling_ac.tcl to 80 fF less 30 fF against 50 fF, passes a share 14.98 % off on either side and fails 15.02 %, and fails runs given in the wrong order, a garbled, missing, repeated or negative figure, an absent log and a netlist with no subcircuit.
 
 ## 7. Planted faults
 
@@ -113,18 +167,20 @@ The two planted faults below change the layout and the schematic alike, so that 
 
 | Fault | Change | Caught by |
 |---|---|---|
-| short_switch | the unit's switch drawn 0.15 um long in place of 0.5 um, in the unit and the dummy | off_leakage, 313 nA at ff 85 C |
-| tiedown_on | every antenna tie-down with its gate on its drain in place of VDD | bias_overhead, 1,298 uA at tt |
+| short_switch | the unit's switch drawn 0.15 um long in place of 0.5 um, in the unit and the dummy | off_leakage |
+| tiedown_on | every antenna tie-down with its gate on its drain in place of VDD | bias_overhead |
 
-The figures in the table come from the faults group of the CI run named in section 8. Outside CI, on patched copies, short_switch passed DRC of every cell that `make top` builds and the match of `signoff extract` on the unit and the dummy, and tiedown_on passed DRC and LVS of every cell that `make top` builds. The compliance and settling rows have no planted fault yet. A cascode removed from the unit or a switch exchanged with its cascode in both views was simulated on the unit schematic outside CI, and neither moves compliance past 0.03 %, because the 40 um mirror alone holds the current.
+Outside CI, on patched copies of commit f29f693, short_switch passed DRC of every cell that `make top` builds and the match of `signoff extract` on the unit and the dummy, and tiedown_on passed DRC and LVS of every cell that `make top` builds. In the CI run of that commit short_switch read 313 nA at ff 85 C and tiedown_on 1,298 uA at tt. The compliance and settling rows have no planted fault yet. A cascode removed from the unit or a switch exchanged with its cascode in both views was simulated on the unit schematic outside CI, and neither moves compliance past 0.03 %, because the 40 um mirror alone holds the current.
 
 ## 8. Runs
 
-The figures in sections 2 to 5 and 7 come from `.ci/run` on a clean clone of commit f29f693, which brought these benches, run with an empty HOME on two cores (`taskset -c 0,1`). The hand figures of section 6 come from `make test` in the same run. The whole `.ci/run` took 19 min 17 s, and each bench run took the times below.
+The figures in sections 2 to 5 come from `make signoff` on commit 1dc849c, run on eight cores. The CI run of that commit, `.ci/run` on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), gave the same table and took the times below for one run of each bench.
 
-| Bench | One run |
-|---|---|
-| compliance | 26 s at tt, 80 s at ss -40 C, 32 s at ff 125 C |
-| bias | 7 s to 11 s |
-| leakage | 5 s |
-| settling | 60 s to 83 s |
+| Bench | tt | ss, -40 C | ff, 125 C | ff, 85 C |
+|---|---|---|---|---|
+| compliance | 34 s | 152 s | 34 s | |
+| bias | 8 s | 24 s | 8 s | 9 s |
+| leakage | | | 4 s | 5 s |
+| settling | 112 s | 116 s | 81 s | 82 s |
+
+The whole `.ci/run` took 19 min 23 s, of which the spec group of the sign-off took 517 s and the planted faults 339 s. `make signoff` on eight cores gave the figures of sections 2 to 5 to every digit shown, and `make test` in the CI run passed 346 tests and failed none.

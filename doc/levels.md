@@ -26,7 +26,7 @@ benches/levels.sp runs the extracted tiars_idac under the conditions below.
 | Codes | IDACNO = 0 to 8, one operating point each |
 | Options | klu, gmin 1e-15 S, reltol 1e-5, abstol 1e-15 A |
 
-The netlist is set up once, and the code steps by `alter` on the four IDACNO sources, never by `reset` or `alterparam`, which would set every model instance up again. gmin stays at 1e-15 S because at the default 1e-12 S the 254 off units add 0.33 nA to level 0 at ff 85 C (TIARS design review, finding R7). The bench prints the raw current of each level as i_0 to i_8 in A, and the gain from IREF to I(0) as iref_gain.
+The netlist is set up once, and the code steps by `alter vcode dc = K` on the code source of the shared include benches/code.inc, which four behavioural sources turn into the IDACNO bits, never by `reset` or `alterparam`, which would set every model instance up again. Moving the bench from four bit sources to the include left every figure of the ratio rows and of `make smoke` unchanged in the runs of commit 1dc849c. gmin stays at 1e-15 S because at the default 1e-12 S the 254 off units add 0.33 nA to level 0 at ff 85 C (TIARS design review, finding R7). The bench prints the raw current of each level as i_0 to i_8 in A, and the gain from IREF to I(0) as iref_gain.
 
 scripts/spec.tcl runs as the bench's post script (`tclsh scripts/spec.tcl levels $SIGNOFF_DIR/run.log`), so signoff judges the figures it prints. It reads the raw currents from the run's log and prints the figures below.
 

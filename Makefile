@@ -29,7 +29,7 @@ DUMMY_RING = tclsh tcl/array_checks.tcl dummy_ring build/idac/$(ARRAY).mag tiars
 GUARD_RING = tclsh tcl/array_checks.tcl guard_ring build/idac/$(CORE).mag n p
 ANTENNA    = tclsh tcl/antenna_check.tcl build/idac/$(CORE).mag && tclsh tcl/antenna_check.tcl build/idac/$(TOP).mag
 
-.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit decoder-loads smoke coupling original test clean
+.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit mc venv decoder-loads smoke coupling direct original test clean
 
 all: checks signoff
 
@@ -147,6 +147,23 @@ extract: layout
 mc-unit: extract
 	tclsh scripts/mc_unit.tcl -runs $(RUNS) -workers $(WORKERS)
 
+# The arguments are checked before the extraction and any run.
+mc: venv
+	tclsh scripts/mc_levels.tcl -runs "$(RUNS)" -workers "$(WORKERS)" -check yes
+	$(MAKE) build/extracted/$(TOP).spice
+	tclsh scripts/mc_levels.tcl -runs "$(RUNS)" -workers "$(WORKERS)"
+
+build/extracted/$(TOP).spice: top
+	signoff extract signoff/idac.toml $(TOP)
+
+# numpy and matplotlib, pinned, for the Monte Carlo histogram
+venv: build/venv/bin/python
+
+build/venv/bin/python: scripts/requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r scripts/requirements.txt
+	touch $@
+
 # decoder bench loads, compared by signoff with benches/decoder_loads.inc
 build/extracted/$(CORE).spice: build/idac/$(CORE).mag build/idac/$(CORE).spice
 	signoff extract signoff/idac.toml $(CORE)
@@ -171,6 +188,16 @@ smoke: top
 	tclsh scripts/levels_smoke.tcl compare $(call SMOKE_RUN,rc)/run.log $(call SMOKE_RUN,rc)/cells.spice \
 	    $(call SMOKE_RUN,c)/run.log $(call SMOKE_RUN,c)/cells.spice
 
+# The levels bench and the direct measurement at tt on the extracted DAC,
+# each level of the one held to the other
+DIRECT_RUN = build/direct/spec/$(1)/tt/run.log
+
+direct: top
+	rm -rf build/direct && mkdir -p build/direct
+	signoff sim signoff/idac.toml levels levels_direct --corner tt --samples 0 -j 2 --out build/direct > build/direct.txt \
+	    || { cat build/direct.txt; exit 1; }
+	tclsh scripts/direct.tcl $(call DIRECT_RUN,levels) $(call DIRECT_RUN,levels_direct)
+
 # The OUT-to-IREF coupling bench at tt on the extracted DAC and on its
 # schematic; the difference is the wiring, held to the netlist's capacitors.
 COUPLING_RUN = build/coupling/$(1)/spec/coupling/tt/run.log
@@ -188,7 +215,7 @@ coupling: top
 original: $(GATE_CELLS:%=build/mag/%.mag)
 	signoff run signoff/gates.toml --only original
 
-test: extract checks decoder-loads smoke coupling original
+test: extract checks decoder-loads smoke coupling direct original venv build/extracted/$(TOP).spice
 	tclsh tests/run.tcl
 
 clean:

@@ -3,7 +3,7 @@
 * levels_direct.sp    DAC output current from C dV / dt, no operating point
 * ------------------------------------------------------------------------------
 
-.option klu gmin=1e-15 reltol=1e-6 vntol=1e-9 abstol=1e-15
+.option klu gmin=1e-15 reltol=1e-5 abstol=1e-15
 
 * supply and reference sink
 vdd    vdd 0 {vdd}
@@ -16,19 +16,19 @@ ven    en 0 {vdd}
 xdac   vdd 0 iref out en b3 b2 b1 b0 tiars_idac
 
 * The ramp capacitor scales with the level, 40 pF x 2^k, so that every
-* level takes about 200 us from 0.25 V to 0.75 V. OUT is held at 0.15 V
-* until 5 us, and for the AC run at 0.5 V.
+* level takes about 200 us from 0.25 V to 0.75 V. Each transient starts
+* from OUT held at 0.15 V by .ic. For the AC run the link resistor ties
+* OUT to 0.5 V, and in the transient it is all but open.
 cramp  out 0 40p
-vrsto  reseto 0 dc 0.15 ac 1
-sout   out reseto hold 0 reset
-vhold  hold 0 pwl(0 1 5u 1 5.001u 0)
-.model reset sw vt=0.5 vh=0.1 ron=1m roff=1e18
+rlink  out hold 1e18
+vhold  hold 0 dc 0.5 ac 1
 
 * an ideal source timed the same way
 iideal 0 ideal 100n
 cideal ideal 0 40p
-vrsti  reseti 0 0.15
-sideal ideal reseti hold 0 reset
+rideal ideal 0 1e18
+
+.ic v(out)=0.15 v(ideal)=0.15
 
 .control
 set numdgt = 10
@@ -41,12 +41,13 @@ foreach level 0 1 2 3 4 5 6 7 8
   let index = $level + 1
   set weight = $weights[$&index]
 
-  * OUT capacitance of the DAC at this level, at 1 MHz with the ramp
-  * capacitor taken out
+  * OUT capacitance of the DAC at this level, at 1 MHz with OUT held at
+  * 0.5 V and the ramp capacitor and the ideal source taken out
   alter cramp = 1e-18
-  alter vrsto dc = 0.5
+  alter rlink = 1m
+  alter iideal dc = 0
   ac lin 1 1meg 1meg
-  let c_out = imag(-i(vrsto)) / (2 * pi * 1meg)
+  let c_out = imag(-i(vhold)) / (2 * pi * 1meg)
   set c_out = "$&c_out"
 
   * the ramp
@@ -56,7 +57,7 @@ foreach level 0 1 2 3 4 5 6 7 8
   alter cramp = $ramp
   alter cideal = $ramp
   alter iideal dc = $&source
-  alter vrsto dc = 0.15
+  alter rlink = 1e18
   tran 0.1u 260u 0 1u
   meas tran rise_low when v(out)=0.25 cross=1
   meas tran rise_high when v(out)=0.75 cross=1

@@ -117,9 +117,13 @@ The table below lists the eleven findings of the review.
        or more or with C_OUT from an AC run added, with tight reltol and vntol
        and a first check against an ideal source. The capacitor was later
        scaled with the level (finding R10).
-     - Not run yet. The test of the spec script against the direct measurement
-       at each level, within 0.2 %, comes with the levels and levels_direct
-       benches and the spec script.
+     - Now, benches/levels_direct.sp times each level on a ramp of
+       40 pF x 2^k from 0.25 V to 0.75 V with C_OUT from an AC run at
+       1 MHz, an ideal source timed the same way reads within 0.02 % (row
+       direct_method), and ``make direct`` holds every level within 0.2 % of
+       the levels bench. On the working tree of the commit that brought it
+       the largest gap is -0.061 % at level 0 (Levels of the current DAC
+       tiars_idac, section 9).
    * - R7
      - At ff 85 C with EN low and Vout 0.9 V, one off switch reads 0.95 pA
        with gmin 1e-12 S, against 53 fA with 1e-15 S. The 254 off units add
@@ -142,10 +146,11 @@ The table below lists the eleven findings of the review.
      - sigma_u is bounded at 0.63 % and is estimated with 200 seeds or more.
        W 0.5 um with L 2 x 20 um gives 0.61 % over 200 seeds.
      - Now, ``make mc-unit RUNS=200`` estimates sigma_u of the extracted unit
-       against the 0.63 % bound (doc/unit.md). ``make mc RUNS=200`` on the
-       extracted DAC, reported in the datasheet, and a repeat of the ratio rows
-       with a new seed are not run yet and come with the DAC layout and the
-       Monte Carlo bench.
+       against the 0.63 % bound (doc/unit.md), and ``make mc RUNS=200`` on
+       the extracted DAC reads 2.105 % for level 8 (magnitude of the mean plus
+       3 sigma) with a sigma of 0.575 %, 5 % above sigma_u x sqrt(254/255)
+       (Levels of the current DAC tiars_idac, section 6). A repeat of the
+       ratio rows with a new seed is not run.
    * - R9
      - A straight stack of 42.9 um at 1.4 um pitch, placed in 3 rows of 91,
        needs 192 ring sites (11,520 um2) and a box of 31,400 um2, which is
@@ -173,8 +178,8 @@ The table below lists the eleven findings of the review.
      - Now, the unit carries a metal 1 VDD shield between the mirror gates and
        the metal 2 stripes above them, and its extracted wiring puts 9 aF
        between OUT and VBP (pex of tiars_unit_cs in ``make signoff``). The
-       agreement test at each level is not run yet and comes with the
-       levels_direct bench. The bench ``wiring`` prints the extracted wiring
+       direct measurement scales its capacitor with the level, and every
+       level agrees with the levels bench within 0.062 % (``make direct``). The bench ``wiring`` prints the extracted wiring
        capacitance between OUT and IREF of tiars_idac for the stretch row
        out_iref_wiring, 56.14 fF in ``make signoff`` on commit 1dc849c.
        ``make coupling`` reads the same capacitance from an AC run at 1 MHz

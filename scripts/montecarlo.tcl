@@ -1,18 +1,10 @@
 # ------------------------------------------------------------------------------
-# montecarlo.tcl    fixed-seed ngspice runs and unit mismatch figures
+# montecarlo.tcl    fixed-seed ngspice runs in seed slices
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] .. tcl kit.tcl]
 
-namespace eval mc {
-    # Pelgrom coefficient of pfet_01v8 threshold voltage, V um, from the
-    # kit's sw_mm_vth0_sky130_fd_pr__pfet_01v8
-    variable avt_pfet 5.856e-3
-
-    variable mirror_width  0.5
-    variable mirror_length 20.0
-    variable sigma_bound   0.63
-}
+namespace eval mc {}
 
 # ==============================================================================
 # Decks
@@ -53,30 +45,33 @@ proc mc::slices {first last workers} {
 # Parsing
 # ==============================================================================
 
-# Lines "sample SEED I1 I2"; every seed from first to last exactly once
-proc mc::parse_samples {text first last} {
+# Lines "sample SEED I1 .. In" with count currents; every seed from first to
+# last exactly once. Returns a dict from seed to the list of currents.
+proc mc::parse_samples {text first last {count 2}} {
     set samples [dict create]
     foreach line [split $text \n] {
         if {![regexp {^sample\M} $line]} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
+        if {[llength $fields] != $count + 2} {
             error "mc: unparsed sample line '$line'"
         }
-        lassign $fields word seed first_current second_current
+        set seed [lindex $fields 1]
         if {![string is integer -strict $seed]} {
             error "mc: unparsed sample line '$line'"
         }
-        foreach current [list $first_current $second_current] {
+        set currents {}
+        foreach current [lrange $fields 2 end] {
             if {![string is double -strict $current] || !($current > 0)} {
                 error "mc: bad current in sample line '$line'"
             }
+            lappend currents [expr {double($current)}]
         }
         if {[dict exists $samples $seed]} {
             error "mc: seed $seed appears twice"
         }
-        dict set samples $seed [list [expr {double($first_current)}] [expr {double($second_current)}]]
+        dict set samples $seed $currents
     }
     for {set seed $first} {$seed <= $last} {incr seed} {
         if {![dict exists $samples $seed]} {
@@ -87,24 +82,6 @@ proc mc::parse_samples {text first last} {
         error "mc: samples outside seeds $first to $last"
     }
     return $samples
-}
-
-proc mc::parse_gmid {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^gmid\M} $line]} {
-            set fields [regexp -all -inline {\S+} $line]
-            set value [lindex $fields 1]
-            if {[llength $fields] != 2 || ![string is double -strict $value] || !($value > 0)} {
-                error "mc: unparsed gm/Id line '$line'"
-            }
-            lappend found [expr {double($value)}]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "mc: expected one gm/Id line, found [llength $found]"
-    }
-    return [lindex $found 0]
 }
 
 # ==============================================================================
@@ -128,36 +105,31 @@ proc mc::mean_sigma {values} {
     return [list $mean [expr {sqrt($squares / ($count - 1))}]]
 }
 
-# sigma_u in %: the ratio of two units spreads by sqrt(2) sigma_u
-proc mc::sigma_u {samples} {
-    set ratios {}
-    dict for {seed currents} $samples {
-        lassign $currents first second
-        lappend ratios [expr {$first / $second}]
-    }
-    lassign [mean_sigma $ratios] mean sigma
-    return [expr {100.0 * $sigma / $mean / sqrt(2.0)}]
-}
+# ==============================================================================
+# Runs
+# ==============================================================================
 
-# Hand figure in %: gm/Id times the stack's threshold spread. Each device of
-# the series pair carries half the gate drive, so the stack sees the mean of
-# the two thresholds.
-proc mc::hand_sigma {gmid} {
-    variable avt_pfet
-    variable mirror_width
-    variable mirror_length
-    if {!($gmid > 0)} {
-        error "mc: gm/Id must be positive, not '$gmid'"
+# Seeds first..last of a template, one deck and one folder a worker, each
+# filled with values and its slice as @FIRST@ and @LAST@. Each log must
+# hold a sample line of count currents for every seed of its slice.
+# Returns a dict from seed to the list of currents.
+proc mc::run {template values first last workers out count {init {}}} {
+    set folders {}
+    set decks {}
+    set slices [slices $first $last $workers]
+    set worker 0
+    foreach slice $slices {
+        lassign $slice from to
+        lappend folders [file join $out worker_$worker]
+        lappend decks [fill $template [list {*}$values @FIRST@ $from @LAST@ $to]]
+        incr worker
     }
-    set device [expr {$avt_pfet / sqrt($mirror_width * $mirror_length)}]
-    set stack [expr {sqrt(2.0 * $device ** 2) / 2.0}]
-    return [expr {100.0 * $gmid * $stack}]
-}
+    set logs [kit::run_decks $folders $decks $init]
 
-proc mc::verdict {sigma} {
-    variable sigma_bound
-    if {![string is double -strict $sigma] || $sigma < 0} {
-        error "mc: bad sigma '$sigma'"
+    set samples [dict create]
+    foreach log $logs slice $slices {
+        lassign $slice from to
+        set samples [dict merge $samples [parse_samples $log $from $to $count]]
     }
-    expr {$sigma <= $sigma_bound ? "met" : "missed"}
+    return $samples
 }

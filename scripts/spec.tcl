@@ -10,6 +10,7 @@ namespace eval spec {
     # cases of each figure whose worst a bench's post script takes
     variable cases {
         compliance  {k0 k1 k2 k3 k4 k5 k6 k7 k8}
+        ideal_error {k0 k1 k2 k3 k4 k5 k6 k7 k8}
         overhead    {k0 k1 k2 k3 k4 k5 k6 k7 k8 off}
         parts_error {k0 k1 k2 k3 k4 k5 k6 k7 k8 off}
         settle      {0to1 1to2 2to3 3to0 0to2 2to1 1to3 3to2 2to0 0to3 3to1 1to0 4to3}

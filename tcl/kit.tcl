@@ -17,13 +17,17 @@ proc kit::library {} {
 }
 
 # One ngspice run for each deck, all at once, each in its own folder with
-# one thread. Returns the logs in deck order.
-proc kit::run_decks {folders decks} {
+# one thread and the lines of init in its .spiceinit. Returns the logs in
+# deck order.
+proc kit::run_decks {folders decks {init {}}} {
     set channels {}
     foreach folder $folders deck $decks {
         file mkdir $folder
         set spiceinit [open [file join $folder .spiceinit] w]
         puts $spiceinit "set num_threads=1"
+        foreach line $init {
+            puts $spiceinit $line
+        }
         close $spiceinit
         set file [open [file join $folder run.sp] w]
         puts -nonewline $file $deck

@@ -2,7 +2,7 @@
 # test_mc_unit.tcl    unit Monte Carlo against hand and second simulation
 # ------------------------------------------------------------------------------
 
-source [file join $::root scripts montecarlo.tcl]
+source [file join $::root scripts mc_unit.tcl]
 
 set ::unit_netlist [file join $::root build extracted tiars_unit_cs.spice]
 
@@ -11,6 +11,55 @@ proc summary_value {text name} {
         error "summary has no $name"
     }
     return $value
+}
+
+# ==============================================================================
+# Unit figures
+# ==============================================================================
+
+test parse_gmid {
+    expect {[mc_unit::parse_gmid "x\ngmid 3.98\n"] == 3.98}
+    expect_error "*unparsed*" {mc_unit::parse_gmid "gmid "}
+    expect_error "*found 0*" {mc_unit::parse_gmid "nothing here"}
+    expect_error "*found 2*" {mc_unit::parse_gmid "gmid 4\ngmid 4"}
+    expect_error "*unparsed*" {mc_unit::parse_gmid "gmid -4"}
+}
+
+# ratios 1.01 and 0.99: sigma 0.0141421, over sqrt 2 gives exactly 1 %
+test sigma_u_known {
+    set samples [dict create 1 {1.01 1.0} 2 {0.99 1.0}]
+    expect {[near [mc_unit::sigma_u $samples] 1.0 1e-9]}
+}
+
+# the same spread in the other unit gives the same figure
+test sigma_u_either_unit {
+    set first [mc_unit::sigma_u [dict create 1 {1.02 1.0} 2 {1.0 1.0}]]
+    set second [mc_unit::sigma_u [dict create 1 {1.0 1.0} 2 {1.0 1.02}]]
+    expect {[near $first $second 0.01]}
+}
+
+# by hand: 5.856 mV um / sqrt(0.5 um x 20 um) = 1.8518 mV a device,
+# 1.3094 mV for the stack, times 5 /V = 0.6547 %
+test hand_sigma_by_hand {
+    expect {[near [mc_unit::hand_sigma 5.0] 0.6547 0.0001]}
+    expect {[near [mc_unit::hand_sigma 2.5] 0.32736 0.0001]}
+}
+
+test hand_sigma_bad_gmid {
+    expect_error "*positive*" {mc_unit::hand_sigma 0}
+    expect_error "*positive*" {mc_unit::hand_sigma -3}
+}
+
+test verdict_at_and_past_bound {
+    expect {[mc_unit::verdict 0.63] eq "met"}
+    expect {[mc_unit::verdict 0.62] eq "met"}
+    expect {[mc_unit::verdict 0.631] eq "missed"}
+    expect {[mc_unit::verdict 0.7] eq "missed"}
+}
+
+test verdict_garbled {
+    expect_error "*bad sigma*" {mc_unit::verdict abc}
+    expect_error "*bad sigma*" {mc_unit::verdict -0.1}
 }
 
 # ==============================================================================
@@ -49,7 +98,7 @@ test mc_unit_gmid_second_simulation {
     file delete -force $folder
     set deck [mc::fill [file join $::root tests cases unit_gmid_reference.sp] \
         [list @LIBRARY@ [kit::library] @UNIT@ $::unit_netlist]]
-    set reference [mc::parse_gmid [lindex [kit::run_decks [list $folder] [list $deck]] 0]]
+    set reference [mc_unit::parse_gmid [lindex [kit::run_decks [list $folder] [list $deck]] 0]]
     puts "      gm/Id from the probe step $probe /V, from the reference branch [format %.3f $reference] /V"
     expect {abs($probe / $reference - 1) <= 0.05} "probe $probe /V, reference $reference /V"
 }

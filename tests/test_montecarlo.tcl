@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_montecarlo.tcl    Monte Carlo library: parsing, figures, failures
+# test_montecarlo.tcl    seed slices, sample parsing, statistics and runs
 # ------------------------------------------------------------------------------
 
 source [file join $::root scripts montecarlo.tcl]
@@ -68,14 +68,6 @@ test parse_empty_log {
     expect_error "*no sample*" {mc::parse_samples "" 1 1}
 }
 
-test parse_gmid {
-    expect {[mc::parse_gmid "x\ngmid 3.98\n"] == 3.98}
-    expect_error "*unparsed*" {mc::parse_gmid "gmid "}
-    expect_error "*found 0*" {mc::parse_gmid "nothing here"}
-    expect_error "*found 2*" {mc::parse_gmid "gmid 4\ngmid 4"}
-    expect_error "*unparsed*" {mc::parse_gmid "gmid -4"}
-}
-
 # ==============================================================================
 # Figures
 # ==============================================================================
@@ -88,43 +80,6 @@ test mean_sigma_known {
 
 test mean_sigma_one_value {
     expect_error "*two values*" {mc::mean_sigma {1.0}}
-}
-
-# ratios 1.01 and 0.99: sigma 0.0141421, over sqrt 2 gives exactly 1 %
-test sigma_u_known {
-    set samples [dict create 1 {1.01 1.0} 2 {0.99 1.0}]
-    expect {[near [mc::sigma_u $samples] 1.0 1e-9]}
-}
-
-# the same spread in the other unit gives the same figure
-test sigma_u_either_unit {
-    set first [mc::sigma_u [dict create 1 {1.02 1.0} 2 {1.0 1.0}]]
-    set second [mc::sigma_u [dict create 1 {1.0 1.0} 2 {1.0 1.02}]]
-    expect {[near $first $second 0.01]}
-}
-
-# by hand: 5.856 mV um / sqrt(0.5 um x 20 um) = 1.8518 mV a device,
-# 1.3094 mV for the stack, times 5 /V = 0.6547 %
-test hand_sigma_by_hand {
-    expect {[near [mc::hand_sigma 5.0] 0.6547 0.0001]}
-    expect {[near [mc::hand_sigma 2.5] 0.32736 0.0001]}
-}
-
-test hand_sigma_bad_gmid {
-    expect_error "*positive*" {mc::hand_sigma 0}
-    expect_error "*positive*" {mc::hand_sigma -3}
-}
-
-test verdict_at_and_past_bound {
-    expect {[mc::verdict 0.63] eq "met"}
-    expect {[mc::verdict 0.62] eq "met"}
-    expect {[mc::verdict 0.631] eq "missed"}
-    expect {[mc::verdict 0.7] eq "missed"}
-}
-
-test verdict_garbled {
-    expect_error "*bad sigma*" {mc::verdict abc}
-    expect_error "*bad sigma*" {mc::verdict -0.1}
 }
 
 # ==============================================================================
@@ -150,6 +105,40 @@ test library_no_pdk_root {
     expect {[string match "*PDK_ROOT*" $message]} $message
 }
 
+# nine currents, as the DAC's samples have, and a line of eight
+test parse_nine_currents {
+    set line "sample 4 1e-7 2e-7 4e-7 8e-7 1.6e-6 3.2e-6 6.4e-6 1.28e-5 2.55e-5"
+    set samples [mc::parse_samples $line 4 4 9]
+    expect {[llength [dict get $samples 4]] == 9 && [lindex [dict get $samples 4] 8] == 2.55e-5}
+    expect_error "*unparsed*" {mc::parse_samples "sample 4 1e-7 2e-7 4e-7 8e-7 1.6e-6 3.2e-6 6.4e-6 1.28e-5" 4 4 9}
+}
+
+# .spiceinit lines beyond the thread count
+test run_decks_init {
+    set folder [file join $::root build tests run_decks_init]
+    file delete -force $folder
+    kit::run_decks [list $folder] [list "* good deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"] [list "set ngbehavior=hsa"]
+    set file [open [file join $folder .spiceinit] r]
+    set text [read $file]
+    close $file
+    expect {$text eq "set num_threads=1\nset ngbehavior=hsa\n"} $text
+}
+
+# two slices of a deck that echoes each seed of its slice
+test run_slices {
+    set folder [file join $::root build tests mc_run]
+    file delete -force $folder
+    file mkdir $folder
+    set template [file join $folder template.sp]
+    set file [open $template w]
+    puts $file "* slice deck\nv1 a 0 @VOLTS@\nr1 a 0 1k\n.control\nlet seed = @FIRST@\nwhile seed <= @LAST@\n  op\n  echo \"sample \$&seed \$&i(v1) \$&seed\"\n  let seed = seed + 1\nend\n.endc\n.end"
+    close $file
+    set samples [mc::run $template [list @VOLTS@ -1] 3 7 2 $folder 2]
+    expect {[dict keys $samples] eq {3 4 5 6 7}} [dict keys $samples]
+    expect {[near [lindex [dict get $samples 6] 0] 1e-3 1e-12] && [lindex [dict get $samples 6] 1] == 6}
+    expect {[file isdirectory [file join $folder worker_1]] && ![file exists [file join $folder worker_2]]}
+}
+
 test fill_unfilled_token {
     expect_error "*@UNIT@ unfilled*" {
         mc::fill [file join $::root benches unit_gmid.sp] [list @LIBRARY@ lib]
@@ -171,7 +160,8 @@ test run_decks_ngspice_error {
 test run_decks_good {
     set folder [file join $::root build tests run_decks_good]
     file delete -force $folder
-    set logs [kit::run_decks [list $folder] [list "* good deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"gmid 2.5\"\n.endc\n.end\n"]]
-    expect {[mc::parse_gmid [lindex $logs 0]] == 2.5}
+    set logs [kit::run_decks [list $folder] [list "* good deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"sample 1 2.5e-07 2.5e-07\"\n.endc\n.end\n"]]
+    set currents [dict get [mc::parse_samples [lindex $logs 0] 1 1] 1]
+    expect {[llength $currents] == 2 && [lindex $currents 0] == 2.5e-7 && [lindex $currents 1] == 2.5e-7} $currents
     expect {[file exists [file join $folder .spiceinit]]}
 }

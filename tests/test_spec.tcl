@@ -312,7 +312,7 @@ test worst_absent_log {
 
 # a figure of no bench, and a log of another bench's figure
 test worst_unknown_figure {
-    worst_fails gain early "no figure gain, only compliance, overhead, parts_error, settle"
+    worst_fails gain early "no figure gain, only compliance, ideal_error, overhead, parts_error, settle"
     worst_fails overhead early "overhead_k0 is missing from *" "overhead_k1 is missing from *" "overhead_k2 is missing from *" \
         "overhead_k3 is missing from *" "overhead_k4 is missing from *" "overhead_k5 is missing from *" \
         "overhead_k6 is missing from *" "overhead_k7 is missing from *" "overhead_k8 is missing from *" \

@@ -1,0 +1,73 @@
+# ------------------------------------------------------------------------------
+# test_direct.tcl    direct level measurement against the levels bench
+# ------------------------------------------------------------------------------
+
+set ::direct_script [file join $::root scripts direct.tcl]
+set ::direct_cases  [file join $::root tests cases]
+
+# One comparison of tests/cases/spec_ideal.txt with direct_NAME.txt;
+# returns {exit_code output}
+proc direct_run {name {levels spec_ideal.txt}} {
+    run tclsh $::direct_script [file join $::direct_cases $levels] [file join $::direct_cases direct_$name.txt]
+}
+
+proc direct_passes {name} {
+    lassign [direct_run $name] code output
+    expect {$code == 0} "exit $code: $output"
+    return $output
+}
+
+proc direct_fails {name pattern} {
+    lassign [direct_run $name] code output
+    expect {$code == 1} "exit $code, 1 expected: $output"
+    expect {[string match $pattern $output]} "reason '$output' does not match '$pattern'"
+}
+
+# every level 0.1 % above the ideal currents of the levels log
+test direct_by_hand {
+    set output [direct_passes pass]
+    for {set level 0} {$level <= 8} {incr level} {
+        expect {[string match "*direct_gap_k$level = 0.1000\n*" $output]} "level $level: $output"
+    }
+    expect {[string match "*\ndirect agreement passed" $output]} $output
+}
+
+# 0.201 % and 0.199 % from the levels bench, above and below
+test direct_limits {
+    direct_fails past_high "*direct failed: level 5 reads 0.2010 % from the levels bench, more than 0.2 %*"
+    direct_passes inside_high
+    direct_fails past_low "*direct failed: level 2 reads -0.2010 % from the levels bench, more than 0.2 %*"
+    direct_passes inside_low
+}
+
+# the ideal source at 0.021 % and -0.019 %, either side of 0.02 %
+test direct_method_limit {
+    direct_fails method_past "*direct failed: the ideal source at level 3 reads 0.0210 % off, more than 0.02 %*"
+    direct_passes method_inside
+}
+
+test direct_bad_logs {
+    direct_fails missing "direct spec failed: direct_i_6 is missing from *direct_missing.txt*"
+    direct_fails garbled "direct spec failed: direct_i_4 '2.5.1e-07' is not a number*"
+    direct_fails twice "direct spec failed: direct_i_7 is printed more than once*"
+    direct_fails negative "*direct failed: direct_i_0 = * A, where a current must be positive*"
+    direct_fails absent "direct spec failed: no file *direct_absent.txt*"
+}
+
+# the levels log given in place of the direct log, and the reverse
+test direct_swapped_logs {
+    lassign [run tclsh $::direct_script [file join $::direct_cases direct_pass.txt] [file join $::direct_cases spec_ideal.txt]] code output
+    expect {$code == 1 && [string match "direct spec failed: i_0 is missing from *" $output]} "exit $code: $output"
+}
+
+test direct_usage {
+    lassign [run tclsh $::direct_script [file join $::direct_cases spec_ideal.txt]] code output
+    expect {$code == 2 && [string match "usage: *" $output]} "exit $code: $output"
+}
+
+# the run of make direct on the extracted DAC at tt
+test direct_run_of_make {
+    set folder [file join $::root build direct spec]
+    lassign [run tclsh $::direct_script [file join $folder levels tt run.log] [file join $folder levels_direct tt run.log]] code output
+    expect {$code == 0} "exit $code: $output"
+}

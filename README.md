@@ -17,6 +17,7 @@ The project needs the tools below on PATH and the sky130A kit under PDK_ROOT. `m
 | Magic | 8.3 | layout generators, extraction |
 | netgen | 1.5 | LVS, through signoff |
 | ngspice | 45 | benches and Monte Carlo |
+| Python | 3.11 | the Monte Carlo histogram, in a venv that `make venv` fills from PyPI |
 | KLayout | 0.30 | DRC, through signoff |
 | signoff | 1.6 | the project's sign-off |
 | tclsh | 8.6 | scripts and tests |
@@ -50,6 +51,9 @@ The other targets are listed below.
 | `make original` | signoff's original check on the three gates, through the cell library configuration signoff/gates.toml |
 | `make smoke` | the levels smoke run at tt on the capacitance and the RC extraction of tiars_idac, each checked (within 5 % on every level, under 2 nA off) and the two compared (0.01 % on every level, 1 pA off) |
 | `make coupling` | the OUT-to-IREF coupling bench at tt on the extracted tiars_idac and on its schematic, and the difference held to the extracted wiring capacitance within 15 % (doc/benches.md, section 3.2) |
+| `make direct` | the levels bench and the direct measurement at tt on the extracted tiars_idac, every level of the one held to the other within 0.2 % (doc/levels.md, section 9) |
+| `make mc RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the levels on the extracted tiars_idac in build/mc/: each level's mean, sigma and |mean| + 3 sigma, and a histogram of the worst level (build/mc/worst_level.png) |
+| `make venv` | a Python environment in build/venv with the pinned numpy and matplotlib of scripts/requirements.txt, for the histogram |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
 | `tclsh tests/run.tcl NAME ...` | only the tests in tests/test_NAME.tcl, after `make extract` |
 
@@ -63,7 +67,7 @@ The folders are laid out as below.
 | tcl/ | shared Magic procedures, tap ring, strap and gate row geometry, tilers, the decoder's channel router, layout checks and the antenna check |
 | blocks/idac/ | DAC segment sizes, strap plan, segment map, decoder row and schematic, build scripts of the array, core, decoder and top cell |
 | benches/ | ngspice decks, and code.inc, the code source that every DAC bench includes |
-| scripts/ | spec script (ratio errors of the levels and the worst case of a bench figure), Monte Carlo script, bench figure parsing, hand figures of the primitives, segment map and schematic generators, net-to-net coupling and its check against the AC coupling runs, decoder bench loads, levels smoke check |
+| scripts/ | spec script (ratio errors of the levels and the worst case of a bench figure), Monte Carlo run machinery with the unit's and the levels' figures and the histogram, direct measurement check, bench figure parsing, hand figures of the primitives, segment map and schematic generators, net-to-net coupling and its check against the AC coupling runs, decoder bench loads, levels smoke check |
 | signoff/ | idac.toml, the locked idac.limits.toml, pending |
 | doc/ | unit, primitive, array and levels datasheets, design review |
 | studies/ | configurations of studies run outside CI, such as the corner crossings and the tap ring joints |

@@ -91,17 +91,22 @@ The worst row is level 8 at -2.17 %, which leaves 0.83 % to the limit. Its mean 
 
 ## 6. Mismatch against the unit
 
-The unit's Monte Carlo (Unit current source tiars_unit_cs, section 5) gives sigma_u = 0.549 % over 200 seeds (`make mc-unit RUNS=200`). The predicted sigma of each level is listed below beside the 40 samples of section 5.
+The unit's Monte Carlo (Unit current source tiars_unit_cs, section 5) gives sigma_u = 0.549 % over 200 seeds (`make mc-unit RUNS=200`). `make mc RUNS=200 WORKERS=6` runs the levels on the extracted tiars_idac over seeds 1 to 200 (scripts/mc_levels.tcl with benches/levels_mc.sp), one ngspice a worker with one thread, each worker taking a slice of the seeds with one `reset` for each seed and the levels stepped by `alter` on the code source. The 200 seeds took 6 min 16 s on six cores of this machine on the working tree just before the commit that brought the target. The figures of each level are listed below beside the 40 samples of section 5 and the prediction from sigma_u.
 
-| Level | Predicted, sigma_u x sqrt(1 - 2^-k) (%) | 40 samples (%) | Samples / predicted |
-|---|---|---|---|
-| 1 | 0.388 | 0.439 | 1.13 |
-| 2 | 0.475 | 0.474 | 1.00 |
-| 4 | 0.532 | 0.546 | 1.03 |
-| 7 | 0.547 | 0.580 | 1.06 |
-| 8 | 0.548 (sqrt(254/255)) | 0.580 | 1.06 |
+| Level | Mean, 200 seeds (%) | Sigma, 200 seeds (%) | Mean + 3 sigma magnitude, 200 seeds (%) | Sigma, 40 samples (%) | Predicted, sigma_u x sqrt(1 - 2^-k) (%) |
+|---|---|---|---|---|---|
+| 1 | -0.018 | 0.398 | 1.212 | 0.439 | 0.388 |
+| 2 | -0.021 | 0.483 | 1.470 | 0.474 | 0.475 |
+| 3 | 0.005 | 0.532 | 1.602 | 0.521 | 0.514 |
+| 4 | 0.003 | 0.544 | 1.634 | 0.546 | 0.532 |
+| 5 | 0.010 | 0.555 | 1.674 | 0.553 | 0.540 |
+| 6 | 0.007 | 0.559 | 1.684 | 0.577 | 0.545 |
+| 7 | 0.014 | 0.566 | 1.712 | 0.580 | 0.547 |
+| 8 | -0.379 | 0.575 | 2.105 | 0.580 | 0.548 (sqrt(254/255)) |
 
-At level 8 the samples read 6 % above the prediction. A sigma from 40 samples has a standard error of about 1 / sqrt(78) = 11 %, so the two agree within one standard error. The same 40 seeds gave sigma_u = 0.536 % for the unit's own stretch row, which predicts 0.535 % at level 8.
+The worst level over 200 seeds is level 8 at 2.105 %, against 2.170 % from the 40 samples of the ratio row, and 0.9 % inside the 3 % limit. Its sigma of 0.575 % lies 5.0 % above sigma_u x sqrt(254/255) = 0.548 %, within the 15 % that a sigma from 200 seeds and the unit's estimate allow between them (each about 5 % standard error). The mean of -0.38 % lies at the designed -0.39 % of 255/256 - 1. The same 40 seeds of the ratio rows gave sigma_u = 0.536 % for the unit's own stretch row, which predicts 0.535 % at level 8.
+
+The target writes build/mc/samples.csv, build/mc/summary.txt with the table above, and a histogram of the worst level's errors drawn with matplotlib into build/mc/worst_level.png. It refuses RUNS that is zero or not a whole number and WORKERS beyond the cores of the machine before it extracts or runs anything.
 
 ## 7. Level 0 at 125 C
 
@@ -110,3 +115,25 @@ An off unit keeps its cascode on, so the junction leakage of its OUT drain still
 ## 8. Planted fault
 
 The planted fault k7_widened widens the 64 units of S7 by 10 %, in the layout and in the schematic alike, so DRC and LVS still pass. tests/faults/k7_widened.patch gives the S7 sites a variant unit cell whose two mirror devices are 0.55 um wide in place of 0.5 um. At tt the kit's model gives each S7 unit 105.9 nA, 6 % more and not 10 %, so the levels smoke run of a patched copy moves level 7 by +2.93 % and level 8 by +1.47 % (run once outside CI, with wire resistance). In `make signoff` on this commit the fault's 40 samples give ratio_error_k7 a mean of 3.04 % and a sigma of 0.55 %, so the row reads 4.69 % against its 3 % limit and the fault is caught. Its DRC and LVS were run once on the patched copy outside CI, and both pass.
+
+## 9. Direct measurement
+
+benches/levels_direct.sp measures each level without an operating point of the DAC. The level charges a capacitor of 40 pF x 2^k from 0.15 V, where .ic holds OUT when the transient starts, and the bench times the ramp from 0.25 V to 0.75 V, about 200 us at every level. The current is (C + C_OUT) x 0.5 V / dt. C_OUT comes from an AC run at 1 MHz at the same level, with OUT tied to 0.5 V through a 1 mOhm link that is set to 1e18 Ohm for the transient, and the ramp capacitor taken out. An ideal source of 100 nA x 2^k is timed the same way on its own capacitor in the same transient, and the row direct_method holds it within 0.02 % of its set current at tt. `make direct` runs the levels bench and the direct bench at tt, and scripts/direct.tcl holds every level of the one within 0.2 % of the other, after checking the ideal source.
+
+The figures are listed below. They come from `make direct` on the working tree just before the commit that brought the bench, and `make test` in CI runs it again and holds it to the same 0.2 %.
+
+| Level | C_OUT at 1 MHz (pF) | Direct (nA) | Operating point (nA) | Direct against the operating point | Ideal source |
+|---|---|---|---|---|---|
+| 0 | 2.134 | 99.936 | 99.997 | -0.061 % | 0.000 % |
+| 1 | 2.134 | 199.911 | 199.992 | -0.040 % | 0.000 % |
+| 2 | 2.134 | 399.863 | 399.982 | -0.030 % | 0.000 % |
+| 3 | 2.135 | 799.765 | 799.962 | -0.025 % | 0.000 % |
+| 4 | 2.135 | 1,599.569 | 1,599.922 | -0.022 % | 0.000 % |
+| 5 | 2.137 | 3,199.172 | 3,199.841 | -0.021 % | 0.000 % |
+| 6 | 2.139 | 6,398.367 | 6,399.680 | -0.021 % | 0.000 % |
+| 7 | 2.143 | 12,796.705 | 12,799.359 | -0.021 % | 0.000 % |
+| 8 | 2.146 | 25,493.211 | 25,498.721 | -0.022 % | 0.000 % |
+
+Every level agrees within 0.062 %, a third of the 0.2 % that the specification allows. The direct reading lies about 0.02 % low at the upper levels. An AC sweep of OUT at level 8, run once outside CI, reads 4.34 pF at 100 Hz against 2.15 pF at 1 MHz, because current coupled from OUT into IREF moves the bias of every unit that is on (TIARS design review, finding R10). The ramp is slow enough to see the low-frequency value, and the 2.2 pF left out is 0.021 % of the 10.24 nF ramp capacitor of level 8. The rest of the gap at the lower levels, 0.04 % at level 0 or 17 fF of its 42 pF, is not traced. The junction capacitance of the OUT drains, which falls as the ramp raises OUT, would give that sign. Runs of the bench with reltol 1e-6 in place of 1e-5 read C_OUT anywhere from 2.19 pF to 2.74 pF at level 0 from one variant of the deck to the next, because the operating point of the off units' floating inner nodes then settled elsewhere, so the bench keeps reltol at 1e-5, where C_OUT reads 2.134 pF in the AC run, in a sweep from 100 Hz to 10 MHz and in the ramp alike.
+
+tests/test_direct.tcl feeds the comparison a direct log 0.1 % above ideal currents at every level and holds each gap to 0.1000 %. It passes a level 0.199 % off and fails 0.201 % on either side, fails the ideal source at 0.021 % and passes it at -0.019 %, and fails a missing, garbled, repeated or negative current, an absent log and the two logs given in the wrong order. The case logs are written by tests/cases/direct_cases.tcl.

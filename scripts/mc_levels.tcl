@@ -97,7 +97,7 @@ proc mc_levels::main {argv} {
     variable levels
     variable init
     set root [file normalize [file join [file dirname [info script]] ..]]
-    set options [dict create \
+    set defaults [dict create \
         -runs    {} \
         -workers {} \
         -first   1 \
@@ -105,14 +105,8 @@ proc mc_levels::main {argv} {
         -out     [file join $root build mc] \
         -python  [file join $root build venv bin python] \
         -check   no]
-    if {[llength $argv] % 2} {
+    if {[catch {mc::options $defaults $argv} options]} {
         usage
-    }
-    foreach {key value} $argv {
-        if {![dict exists $options $key]} {
-            usage
-        }
-        dict set options $key $value
     }
     dict with options {}
     if {[catch {cores} cores]} {

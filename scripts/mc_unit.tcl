@@ -83,20 +83,14 @@ proc mc_unit::usage {} {
 proc mc_unit::main {argv} {
     variable sigma_bound
     set root [file normalize [file join [file dirname [info script]] ..]]
-    set options [dict create \
+    set defaults [dict create \
         -runs    200 \
         -workers 2 \
         -first   1 \
         -unit    [file join $root build extracted tiars_unit_cs.spice] \
         -out     [file join $root build mc-unit]]
-    if {[llength $argv] % 2} {
+    if {[catch {mc::options $defaults $argv} options]} {
         usage
-    }
-    foreach {key value} $argv {
-        if {![dict exists $options $key]} {
-            usage
-        }
-        dict set options $key $value
     }
     dict with options {}
     foreach {name value} [list runs ${-runs} first ${-first}] {

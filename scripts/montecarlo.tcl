@@ -21,6 +21,22 @@ proc mc::fill {template values} {
     return $text
 }
 
+# Options "-key value" of a command line over their defaults; an odd count
+# or an unknown key is an error
+proc mc::options {defaults argv} {
+    if {[llength $argv] % 2} {
+        error "mc: an option lacks its value"
+    }
+    set options $defaults
+    foreach {key value} $argv {
+        if {![dict exists $options $key]} {
+            error "mc: unknown option $key"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
 # Seeds first..last split into one contiguous slice for each worker
 proc mc::slices {first last workers} {
     if {![string is integer -strict $workers] || $workers < 1} {

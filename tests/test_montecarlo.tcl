@@ -165,3 +165,14 @@ test run_decks_good {
     expect {[llength $currents] == 2 && [lindex $currents 0] == 2.5e-7 && [lindex $currents 1] == 2.5e-7} $currents
     expect {[file exists [file join $folder .spiceinit]]}
 }
+
+# ==============================================================================
+# Options
+# ==============================================================================
+
+test options_over_defaults {
+    expect {[mc::options {-runs 200 -first 1} {-runs 4}] eq {-runs 4 -first 1}}
+    expect {[mc::options {-runs 200 -first 1} {}] eq {-runs 200 -first 1}}
+    expect_error "*lacks its value*" {mc::options {-runs 200} {-runs}}
+    expect_error "*unknown option -seeds*" {mc::options {-runs 200} {-seeds 4}}
+}

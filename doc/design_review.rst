@@ -53,7 +53,12 @@ The table below lists the eleven findings of the review.
        and in ``make signoff`` on commit 1dc849c the least margins are
        0.086 V for the mirror at ss -40 C and 0.097 V for the cascode at
        ff 125 C (Compliance, bias, leakage and settling of the current DAC,
-       section 3). The crossing study of the DAC is not run yet.
+       section 3). The crossing study of the DAC (Corner crossings of the
+       current DAC tiars_idac) ran once outside CI on the working tree of
+       commit 67a8759: the least mirror margin is 0.086 V at ss -40 C with
+       res and cap low, and the cascode margin is -0.046 V at ff 125 C and
+       1.62 V, the unit's known stretch miss, where the compliance is
+       0.066 %. That case is listed in signoff/pending.
    * - R2
      - A res_xhigh_po of 0.35 um x 68 um at 1 uA reads 501 kOhm at -40 C,
        27 C and 125 C, whereas the model's stated tc1 and tc2 give 586 kOhm
@@ -105,8 +110,10 @@ The table below lists the eleven findings of the review.
      - Now, benches/bias.sp prints V(IREF) at every corner for the stretch
        row iref_voltage, and in ``make signoff`` on commit 1dc849c it is
        0.326 V at ss -40 C,
-       the lowest of the binding corners. The crossing study, which gives the
-       floor at 1.62 V supply, is not run yet.
+       the lowest of the binding corners. In the crossing study, run once
+       outside CI on the working tree of commit 67a8759, the lowest is
+       0.206 V at tt and 1.62 V (Corner crossings of the current DAC
+       tiars_idac, section 2). ss at 1.62 V was not among its crossings.
    * - R6
      - The direct measurement uses one 10 pF capacitor and a fixed window.
        Level 8 may ramp only 0.8 V, so level 0 ramps 3.1 mV, and 0.2 % of
@@ -207,7 +214,14 @@ The table below lists the eleven findings of the review.
        1dc849c). One extracted off unit leaks 23.5 pA into OUT there, and the
        compliance bench holds the level-0 change at ff 125 C, 0.0309 %,
        within 0.32 % of the on unit's change plus 254 off units' (row
-       compliance_hand).
+       compliance_hand). benches/drift.sp runs every level at tt from -40 C
+       to 125 C in one run, and the stretch row ratio_drift reads level 8's
+       -5.59 % at 125 C, against less than 0.09 % at every level from -40 C
+       to 75 C. The row drift_hand holds level 0's change from 27 C to
+       125 C, 5.926 nA, within 20 % of the on unit's change plus 254 off
+       units' (within 0.00003 % in ``make signoff`` on the working tree of
+       the commit that brought the bench; Levels of the current DAC
+       tiars_idac, section 10).
 
 2. Finding from a later reading
 ===============================

@@ -4,9 +4,11 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] montecarlo.tcl]
+source [file join [file dirname [info script]] spec.tcl]
 
 namespace eval mc_levels {
-    variable levels 9
+    # the DAC's levels, as the spec script counts them
+    variable levels $spec::levels
 
     # the setup of the extracted DAC takes ten times as long without the
     # compatibility mode that signoff runs ngspice in
@@ -17,8 +19,8 @@ namespace eval mc_levels {
 # Figures
 # ==============================================================================
 
-# Ratio errors in % of levels 1 to 8 of every sample, I(k) / (2^k I(0)) - 1,
-# as a dict from level to the list of errors in seed order
+# Ratio errors in % of levels 1 to 8 of every sample, as the spec script
+# takes them, as a dict from level to the list of errors in seed order
 proc mc_levels::errors {samples} {
     variable levels
     set errors [dict create]
@@ -27,10 +29,12 @@ proc mc_levels::errors {samples} {
         if {[llength $currents] != $levels} {
             error "mc: seed $seed has [llength $currents] currents, $levels expected"
         }
-        set unit [lindex $currents 0]
-        for {set level 1} {$level < $levels} {incr level} {
-            set ideal [expr {2.0 ** $level * $unit}]
-            dict lappend errors $level [expr {([lindex $currents $level] - $ideal) / $ideal * 100.0}]
+        set by_level [dict create]
+        for {set level 0} {$level < $levels} {incr level} {
+            dict set by_level $level [lindex $currents $level]
+        }
+        dict for {level error} [spec::ratio_errors $by_level] {
+            dict lappend errors $level $error
         }
     }
     return $errors

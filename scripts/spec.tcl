@@ -5,7 +5,15 @@
 
 namespace eval spec {
     variable levels 9
-    variable usage  "usage: tclsh scripts/spec.tcl levels FILE | worst FIGURE FILE"
+    variable usage  "usage: tclsh scripts/spec.tcl levels FILE | worst FIGURE FILE | drift FILE | converged FILE"
+
+    # temperatures of the drift bench in C, in the order it runs them, and
+    # the one its ratios are held against
+    variable drift_temps {-40 -20 0 27 50 75 100 125}
+    variable drift_room  27
+
+    # off units of level 0, whose leakage change the hand figure counts
+    variable off_units 254
 
     # cases of each figure whose worst a bench's post script takes
     variable cases {
@@ -43,8 +51,11 @@ proc spec::read_log {path} {
 
 # Values of the lines "PREFIX_CASE = VALUE" of a bench log, one for each
 # case, in the order of cases. noun and owner name a case in the failures.
+# Lines that no operating point printed, such as a bench's echo of its own
+# settings, are read with operating 0, and a transient fallback before them
+# is left to the reading of the figures that follow it.
 # Returns {values failures}, values a dict from case to value.
-proc spec::read_figures {path prefix cases noun owner} {
+proc spec::read_figures {path prefix cases noun owner {operating 1}} {
     lassign [read_log $path] text failure
     if {$failure ne ""} {
         return [list {} [list $failure]]
@@ -59,7 +70,7 @@ proc spec::read_figures {path prefix cases noun owner} {
     set fallback 0
     foreach line [split $text \n] {
         if {[string match "*Transient op started*" $line]} {
-            set fallback 1
+            set fallback $operating
             continue
         }
         if {![regexp "^\\s*${prefix}_(\\S*)\\s*=\\s*(.*?)\\s*\$" $line -> case value]} {
@@ -185,6 +196,173 @@ proc spec::worst_case {figure path} {
 }
 
 # ==============================================================================
+# Drift over temperature
+# ==============================================================================
+
+# The bench log's lines "temp_tN = T" and "i_K_tN = VALUE" (level K at
+# point N), and "i_on_tN", "i_off_tN" of the lone on and off units.
+# Returns {temps currents failures}: temps a list in C, currents a dict
+# from K, on or off to a list of currents in A, one for each point.
+proc spec::read_drift {path} {
+    variable levels
+    variable drift_temps
+    lassign [read_log $path] text failure
+    if {$failure ne ""} {
+        return [list {} {} [list $failure]]
+    }
+    set points {}
+    for {set point 1} {$point <= [llength $drift_temps]} {incr point} {
+        lappend points t$point
+    }
+    lassign [read_figures $path temp $points "temperature point" "of the drift bench" 0] temps failures
+
+    set parts {}
+    for {set level 0} {$level < $levels} {incr level} {
+        lappend parts $level
+    }
+    lappend parts on off
+    set cases {}
+    foreach part $parts {
+        foreach point $points {
+            lappend cases ${part}_$point
+        }
+    }
+    lassign [read_figures $path i $cases reading "of the drift bench"] values more
+    lappend failures {*}$more
+    if {[llength $failures] > 0} {
+        return [list {} {} $failures]
+    }
+
+    set list {}
+    foreach point $points expected $drift_temps {
+        set temp [dict get $temps $point]
+        if {$temp != $expected} {
+            lappend failures "temp_$point = $temp C, $expected C expected"
+        }
+        lappend list $temp
+        if {[dict get $values 0_$point] <= 0} {
+            lappend failures [format "i_0_%s = %g A, so no ratio can be taken" $point [dict get $values 0_$point]]
+        }
+    }
+    set currents [dict create]
+    foreach part $parts {
+        foreach point $points {
+            dict lappend currents $part [dict get $values ${part}_$point]
+        }
+    }
+    list $list $currents $failures
+}
+
+# Each level's ratio I(k) / I(0) at every point against its value at the
+# room temperature, in percent: a dict from k to a dict from temperature
+# to change, for k = 1 to 8
+proc spec::drift_changes {temps currents} {
+    variable levels
+    variable drift_room
+    set room [lsearch -exact -real $temps $drift_room]
+    set units [dict get $currents 0]
+    set changes [dict create]
+    for {set level 1} {$level < $levels} {incr level} {
+        set ratios {}
+        foreach current [dict get $currents $level] unit $units {
+            lappend ratios [expr {$current / $unit}]
+        }
+        set base [lindex $ratios $room]
+        set change [dict create]
+        foreach temp $temps ratio $ratios {
+            dict set change $temp [expr {($ratio / $base - 1.0) * 100.0}]
+        }
+        dict set changes $level $change
+    }
+    return $changes
+}
+
+# Figure lines, or the failures; returns {exit_code text}
+proc spec::drift {path} {
+    variable drift_room
+    variable off_units
+    lassign [read_drift $path] temps currents failures
+    if {[llength $failures] > 0} {
+        return [failed drift $failures]
+    }
+
+    set lines {}
+    set drifts [dict create]
+    set at [dict create]
+    dict for {level change} [drift_changes $temps $currents] {
+        set temp [worst $change]
+        dict set drifts $level [dict get $change $temp]
+        dict set at $level $temp
+        lappend lines [format "drift_k%d = %.6f" $level [dict get $change $temp]]
+    }
+    set level [worst $drifts]
+    lappend lines [format "drift_worst = %.6f" [dict get $drifts $level]]
+    lappend lines [format "drift worst at level %d, %g C" $level [dict get $at $level]]
+
+    # level 0 at the ends and the room, in nA
+    set cold [lsearch -exact -real $temps -40]
+    set room [lsearch -exact -real $temps $drift_room]
+    set hot  [lsearch -exact -real $temps 125]
+    foreach name {cold room hot} point [list $cold $room $hot] {
+        lappend lines [format "level0_%s_na = %.6f" $name [expr {[lindex [dict get $currents 0] $point] * 1e9}]]
+    }
+
+    # Level 0's change at 125 C against one on unit's change and 254 off
+    # units' leakage change, each unit run alone
+    set change [expr {([lindex [dict get $currents 0] $hot] - [lindex [dict get $currents 0] $room]) * 1e9}]
+    set on  [expr {([lindex [dict get $currents on] $hot] - [lindex [dict get $currents on] $room]) * 1e9}]
+    set off [expr {$off_units * ([lindex [dict get $currents off] $hot] - [lindex [dict get $currents off] $room]) * 1e9}]
+    set hand [expr {$on + $off}]
+    if {$hand <= 0} {
+        return [failed drift [list [format "the units' change at 125 C is %g nA, so no hand figure can be taken" $hand]]]
+    }
+    lappend lines [format "level0_change_na = %.6f" $change]
+    lappend lines [format "on_change_na = %.6f" $on]
+    lappend lines [format "off_change_na = %.6f" $off]
+    lappend lines [format "level0_hand_error = %.6f" [expr {($change / $hand - 1.0) * 100.0}]]
+    list 0 [join $lines \n]
+}
+
+# ==============================================================================
+# Converged operating points
+# ==============================================================================
+
+# Passes when every analysis of a bench log converged, and fails on each
+# transient fallback, naming the first figure printed after it (ngspice
+# may print its notes ahead of the analysis they belong to). A bench whose
+# figures signoff reads straight from its log takes this as its post
+# script. Returns {exit_code text}.
+proc spec::converged {path} {
+    lassign [read_log $path] text failure
+    if {$failure ne ""} {
+        return [failed converged [list $failure]]
+    }
+    set points 0
+    set failures {}
+    set fallback 0
+    foreach line [split $text \n] {
+        if {[string match "Doing analysis at TEMP*" $line]} {
+            incr points
+        } elseif {[string match "*Transient op started*" $line]} {
+            set fallback 1
+        } elseif {$fallback && [regexp {^\s*(\w+)\s*=} $line -> figure]} {
+            lappend failures "ngspice's transient fallback comes before $figure, so an operating point did not converge"
+            set fallback 0
+        }
+    }
+    if {$fallback} {
+        lappend failures "ngspice's transient fallback follows the last figure in $path"
+    }
+    if {$points == 0} {
+        lappend failures "no analysis in $path"
+    }
+    if {[llength $failures] > 0} {
+        return [failed converged $failures]
+    }
+    list 0 "$points analyses, none from the transient fallback"
+}
+
+# ==============================================================================
 # Command line
 # ==============================================================================
 
@@ -192,6 +370,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv command
     if {$command eq "levels" && [llength $argv] == 2 && [lindex $argv 1] ne ""} {
         lassign [spec::levels [lindex $argv 1]] code text
+    } elseif {$command eq "converged" && [llength $argv] == 2 && [lindex $argv 1] ne ""} {
+        lassign [spec::converged [lindex $argv 1]] code text
+    } elseif {$command eq "drift" && [llength $argv] == 2 && [lindex $argv 1] ne ""} {
+        lassign [spec::drift [lindex $argv 1]] code text
     } elseif {$command eq "worst" && [llength $argv] == 3 && [lindex $argv 2] ne ""} {
         lassign [spec::worst_case [lindex $argv 1] [lindex $argv 2]] code text
     } else {

@@ -326,3 +326,190 @@ test worst_usage {
     lassign [run tclsh $::spec_script worst compliance [file join $::spec_cases worst_early.txt] extra] code output
     expect {$code == 2} "exit $code"
 }
+
+# ==============================================================================
+# Drift over temperature
+# ==============================================================================
+
+# One drift run on tests/cases/drift_NAME.txt; returns {exit_code output}
+proc drift_run {name} {
+    run tclsh $::spec_script drift [file join $::spec_cases drift_$name.txt]
+}
+
+# Printed figures of a passing run, as a dict, with the worst line's level
+# and temperature under the keys at_level and at_temp
+proc drift_figures {name} {
+    lassign [drift_run $name] code output
+    expect {$code == 0} "exit $code: $output"
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^drift worst at level (\d), (\S+) C$} $line -> level temp]} {
+            dict set figures at_level $level
+            dict set figures at_temp $temp
+            continue
+        }
+        expect {[regexp {^(\w+) = (\S+)$} $line -> figure value]} "unparsed line '$line'"
+        dict set figures $figure $value
+    }
+    set names {}
+    for {set level 1} {$level <= 8} {incr level} {
+        lappend names drift_k$level
+    }
+    lappend names drift_worst at_level at_temp level0_cold_na level0_room_na level0_hot_na \
+        level0_change_na on_change_na off_change_na level0_hand_error
+    expect {[dict keys $figures] eq $names} "figures [dict keys $figures]"
+    return $figures
+}
+
+proc drift_fails {name args} {
+    expect_failures drift [drift_run $name] $args
+}
+
+# Level 0 rises to 105.92 nA at 125 C and no other level moves, so every
+# ratio falls by 1 / 1.0592 - 1 there; the hand figure is the on unit's
+# 0.01 nA and 254 off units at 23.268 pA less their 1 fA at 27 C.
+test drift_hot_by_hand {
+    set figures [drift_figures hot]
+    set hand [expr {(1.0 / 1.0592 - 1.0) * 100.0}]
+    expect {[near $hand -5.589124 0.000001]} "hand figure $hand"
+    for {set level 1} {$level <= 8} {incr level} {
+        expect {[near [dict get $figures drift_k$level] $hand 0.000001]} "k$level [dict get $figures drift_k$level] against $hand"
+    }
+    expect {[dict get $figures at_level] == 1 && [dict get $figures at_temp] == 125} "worst at [dict get $figures at_level], [dict get $figures at_temp] C"
+    expect {[dict get $figures level0_cold_na] == 100.0 && [dict get $figures level0_room_na] == 100.0}
+    expect {[near [dict get $figures level0_hot_na] 105.92 0.000001]}
+    set units [expr {0.01 + 254 * (23.268e-12 - 1e-15) * 1e9}]
+    expect {[near [dict get $figures off_change_na] 5.909818 0.000001]} "off [dict get $figures off_change_na]"
+    expect {[near [dict get $figures level0_hand_error] [expr {(5.92 / $units - 1.0) * 100.0}] 0.000001]} "hand error [dict get $figures level0_hand_error]"
+}
+
+# +2 % at level 2 against -1 % at level 6, then -1 % against -2 %
+test drift_worst_level_orders {
+    set figures [drift_figures levels_early]
+    expect {[near [dict get $figures drift_worst] 2.0 0.000001] && [dict get $figures at_level] == 2 && [dict get $figures at_temp] == 125} "early: $figures"
+    expect {[near [dict get $figures drift_k6] -1.0 0.000001]}
+    set figures [drift_figures levels_late]
+    expect {[near [dict get $figures drift_worst] -2.0 0.000001] && [dict get $figures at_level] == 6 && [dict get $figures at_temp] == -40} "late: $figures"
+    expect {[near [dict get $figures drift_k2] -1.0 0.000001]}
+}
+
+# level 4 at -0.5 % and +0.8 %, at -20 C and 100 C, then the reverse
+test drift_worst_temperature_orders {
+    set figures [drift_figures temps_early]
+    expect {[near [dict get $figures drift_k4] 0.8 0.000001] && [dict get $figures at_temp] == 100} "early: $figures"
+    set figures [drift_figures temps_late]
+    expect {[near [dict get $figures drift_k4] 0.8 0.000001] && [dict get $figures at_temp] == -20} "late: $figures"
+}
+
+# the ratios are held against 27 C, not the first point
+test drift_room_base {
+    set figures [drift_figures room]
+    set hand [expr {(1.0 / (1.0592 * 1.01) - 1.0) * 100.0}]
+    expect {[near [dict get $figures drift_k5] $hand 0.000001]} "k5 [dict get $figures drift_k5] against $hand"
+    expect {[dict get $figures at_level] == 5}
+}
+
+test drift_missing_point {
+    drift_fails missing_point "temp_t6 is missing from *drift_missing_point.txt"
+}
+
+test drift_garbled_point {
+    drift_fails garbled_point "temp_t2 '-2.0.0e1' is not a number"
+}
+
+test drift_moved_point {
+    drift_fails moved_point "temp_t4 = 25.0 C, 27 C expected"
+}
+
+test drift_missing_level {
+    drift_fails missing_level "i_3_t5 is missing from *drift_missing_level.txt"
+}
+
+test drift_garbled_level {
+    drift_fails garbled_level "i_7_t8 '1.2.3e-05' is not a number"
+}
+
+test drift_duplicate_level {
+    drift_fails twice "i_2_t4 is printed more than once"
+}
+
+test drift_transient_fallback {
+    drift_fails fallback "i_0_t1 comes from ngspice's transient fallback, not from a converged operating point"
+}
+
+test drift_zero_unit {
+    drift_fails zero_unit "i_0_t3 = 0 A, so no ratio can be taken"
+}
+
+test drift_no_unit_change {
+    drift_fails no_units "the units' change at 125 C is 0 nA, so no hand figure can be taken"
+}
+
+test drift_absent_log {
+    drift_fails absent "no file *drift_absent.txt"
+}
+
+test drift_usage {
+    lassign [run tclsh $::spec_script drift] code output
+    expect {$code == 2} "exit $code"
+    expect {[string match "usage: *" $output]} "got: $output"
+}
+
+# ==============================================================================
+# Converged operating points
+# ==============================================================================
+
+proc converged_run {name} {
+    run tclsh $::spec_script converged [file join $::spec_cases converged_$name.txt]
+}
+
+test converged_pass {
+    lassign [converged_run pass] code output
+    expect {$code == 0} "exit $code: $output"
+    expect {$output eq "2 analyses, none from the transient fallback"} "got: $output"
+    expect {![regexp -line {^\w+ = } $output]} "a figure was printed: $output"
+}
+
+# the crossing study's leakage point at sf -40 C, 908.6 nA from the fallback
+test converged_fallback {
+    expect_failures converged [converged_run fallback] \
+        [list "ngspice's transient fallback comes before off_leakage_k0, so an operating point did not converge"]
+}
+
+test converged_fallback_last {
+    expect_failures converged [converged_run fallback_last] \
+        [list "ngspice's transient fallback follows the last figure in *converged_fallback_last.txt"]
+}
+
+test converged_no_analysis {
+    expect_failures converged [converged_run no_analysis] [list "no analysis in *converged_no_analysis.txt"]
+}
+
+test converged_absent_log {
+    expect_failures converged [converged_run absent] [list "no file *converged_absent.txt"]
+}
+
+# ==============================================================================
+# Drift bench log
+# ==============================================================================
+
+# tests/cases/drift_run.txt is the run.log of the drift bench at tt from
+# `make signoff` on the working tree of the commit that brought the bench.
+# Level 8's drift at 125 C by hand from its lines i_0 and i_8 at t4 (27 C)
+# and t8 (125 C):
+#   (25.499694957 / (256 x 0.10593098609))
+#     / (25.498720920 / (256 x 0.10000503788)) - 1 = -5.590553 %
+# and level 0's change from 105.93098609 - 100.00503788 = 5.925948 nA
+# against the on unit's 99.998809343 - 99.994984053 = 0.003825 nA and 254 off
+# units at 23.355024945 pA less 0.039586607 pA, 5.922121 nA.
+test drift_bench_log_by_hand {
+    set figures [drift_figures run]
+    expect {[near [dict get $figures drift_k8] -5.590553 0.000001]} "k8 [dict get $figures drift_k8]"
+    expect {[near [dict get $figures drift_worst] -5.590553 0.000001]} "worst [dict get $figures drift_worst]"
+    expect {[dict get $figures at_level] == 8 && [dict get $figures at_temp] == 125} "worst at [dict get $figures at_level], [dict get $figures at_temp] C"
+    expect {[near [dict get $figures level0_change_na] 5.925948 0.000001]} "level 0 change [dict get $figures level0_change_na]"
+    expect {[near [dict get $figures on_change_na] 0.003825 0.000001]} "on change [dict get $figures on_change_na]"
+    expect {[near [dict get $figures off_change_na] 5.922121 0.000001]} "off change [dict get $figures off_change_na]"
+    set hand [expr {(5.925948 / (0.003825 + 5.922121) - 1.0) * 100.0}]
+    expect {[near [dict get $figures level0_hand_error] $hand 0.00001]} "hand error [dict get $figures level0_hand_error] against $hand"
+}

@@ -97,7 +97,7 @@ The bench `wiring` reads the extracted wiring capacitance between OUT and IREF f
 
 ## 4. Off-state leakage
 
-benches/leakage.sp holds EN low with OUT at 0.9 V and prints the magnitude of the OUT current in nA at code 0 and code 8 (off_leakage_k0, off_leakage_k8), and the larger as off_leakage. It then lowers gmin tenfold to 1e-16 S and prints the change of the larger reading as gmin_change, which the row leakage_gmin holds within 1 %, so that the figure is junction leakage and not simulator conductance (design review, finding R7). One extracted off unit, biased from IREF with its output following OUT, gives the hand figure: 255 times its OUT current, which the row leakage_hand holds within 20 % of the bench.
+benches/leakage.sp holds EN low with OUT at 0.9 V and prints the magnitude of the OUT current in nA at code 0 and code 8 (off_leakage_k0, off_leakage_k8), and the larger as off_leakage. It then lowers gmin tenfold to 1e-16 S and prints the change of the larger reading as gmin_change, which the row leakage_gmin holds within 1 %, so that the figure is junction leakage and not simulator conductance (design review, finding R7). One extracted off unit, biased from IREF with its output following OUT, gives the hand figure: 255 times its OUT current, which the row leakage_hand holds within 20 % of the bench. signoff reads these figures straight from the log, so the bench's post script, `tclsh scripts/spec.tcl converged`, only checks that no operating point of the run came from ngspice's transient fallback, and fails the bench at that corner if one did. It was added after the crossing study found two such points in this bench (Corner crossings of the current DAC tiars_idac, section 3); its tests in tests/test_spec.tcl feed it a run with no fallback, a fallback before a figure and after the last one, and a log with no analysis or no file, and only the first passes.
 
 The figures are listed below.
 

@@ -53,5 +53,23 @@ The cases below fail, and none is mended yet. They stand in the reason of the ro
 | ff_hot_1v62 | cascode margin below zero at Vout 0.9 V, the unit's known stretch miss | -0.046 V; the compliance there is 0.066 %, well inside 1 % |
 | ff_hot_1v62 | overhead over the 3 uA that the specification sets at tt only, the decoder's leakage (Compliance, bias, leakage and settling of the current DAC, section 3.1) | 3.047 uA |
 | sf_cold | no converged operating point at level 7 in the compliance and bias benches, and at code 0 with EN low in the leakage bench; ngspice's transient fallback read 95.9 % compliance, a negative overhead and 908.6 nA, and the spec script refused the first two | no figure |
+| ss_cold_rclow, fs_cold, sf_cold | the leakage bench's second reading at gmin 1e-16 S came from the transient fallback, so the bench gives no figure | no figure |
 
-The levels bench converged at every crossing, sf_cold included, so the DAC itself holds its levels there at Vout 0.5 V. The leakage bench has no check of the transient fallback, and at ss_cold_rclow and fs_cold two of its operating points came from it. Its readings at those crossings are therefore not trusted, and the off-state leakage row at ff 85 C would not notice such a point either.
+The levels bench converged at every crossing, sf_cold included, so the DAC itself holds its levels there at Vout 0.5 V.
+
+In the first run the leakage bench had no check of the transient fallback. It now runs `tclsh scripts/spec.tcl converged` as its post script, which fails the bench at a corner where any operating point came from the fallback, so that signoff takes none of its figures there. The leakage bench was run again alone at the four crossings below, on the working tree of the commit that brought the check, outside CI:
+
+```
+signoff sim studies/dac_crossings.toml leakage \
+    --corner ss_cold_rclow,fs_cold,sf_cold,fs_hot \
+    --samples 0 -j 4 --out build/crossings_leak
+```
+
+| Crossing | off_leakage (nA) | Readings at gmin 1e-15 S | Reading at gmin 1e-16 S | Result |
+|---|---|---|---|---|
+| ss_cold_rclow | 0.00069 | converged | transient fallback | fails |
+| fs_cold | 0.00069 | converged | transient fallback | fails |
+| sf_cold | 908.6 at code 0 | code 0 from the transient fallback, code 8 converged | transient fallback | fails |
+| fs_hot | 6.6616 | converged | converged, gmin_change -0.0093 % | passes, 255 off units within 0.0001 % |
+
+At the cold crossings the 0.7 pA of the converged readings lies at the simulator's floor, not at junction leakage, as at tt (Compliance, bias, leakage and settling of the current DAC, section 4), and the rows of the specification read the leakage at ff 85 C and ff 125 C only, where every operating point converged in `make signoff`.

@@ -137,3 +137,40 @@ The figures are listed below. They come from `make direct` on the working tree j
 Every level agrees within 0.062 %, a third of the 0.2 % that the specification allows. The direct reading lies about 0.02 % low at the upper levels. An AC sweep of OUT at level 8, run once outside CI, reads 4.34 pF at 100 Hz against 2.15 pF at 1 MHz, because current coupled from OUT into IREF moves the bias of every unit that is on (TIARS design review, finding R10). The ramp is slow enough to see the low-frequency value, and the 2.2 pF left out is 0.021 % of the 10.24 nF ramp capacitor of level 8. The rest of the gap at the lower levels, 0.04 % at level 0 or 17 fF of its 42 pF, is not traced. The junction capacitance of the OUT drains, which falls as the ramp raises OUT, would give that sign. Runs of the bench with reltol 1e-6 in place of 1e-5 read C_OUT anywhere from 2.19 pF to 2.74 pF at level 0 from one variant of the deck to the next, because the operating point of the off units' floating inner nodes then settled elsewhere, so the bench keeps reltol at 1e-5, where C_OUT reads 2.134 pF in the AC run, in a sweep from 100 Hz to 10 MHz and in the ramp alike.
 
 tests/test_direct.tcl feeds the comparison a direct log 0.1 % above ideal currents at every level and holds each gap to 0.1000 %. It passes a level 0.199 % off and fails 0.201 % on either side, fails the ideal source at 0.021 % and passes it at -0.019 %, and fails a missing, garbled, repeated or negative current, an absent log and the two logs given in the wrong order. The case logs are written by tests/cases/direct_cases.tcl.
+
+## 10. Ratio drift over temperature
+
+benches/drift.sp runs the extracted tiars_idac at tt, VDD 1.8 V and Vout 0.5 V, with the ideal 1 uA sink on IREF at every temperature, so that the figures are the DAC's own and not its reference's. It sets the temperature by option to -40, -20, 0, 27, 50, 75, 100 and 125 C in turn, and at each one steps the code through levels 0 to 8 by `alter` on the shared code source, one operating point a level, 72 in all, in one run. A dc sweep of temp was tried first: ngspice set the junctions up again at each point and fell back to a transient operating point at -40 C. The bench runs at gmin 1e-14 S and not at the 1e-15 S of the levels bench, because at 1e-15 S no operating point converges at tt and -40 C, and the transient fallback read level 0 there at 817 nA. At 1e-14 S the 254 off units' gmin adds 0.008 nA to level 0 at every temperature alike: level 0 reads 100.005 nA at 27 C against 99.997 nA in the levels bench (section 4). A run at 1e-15 S of the two points 27 C and 125 C, outside CI, read level 8's drift as -5.590831 % against -5.590553 % here, a difference of 0.0003 %.
+
+scripts/spec.tcl drift reads the bench's log as its post script. For each level k from 1 to 8 it takes the ratio I(k) / I(0) at every temperature, and its change against the ratio at 27 C,
+
+    drift_k = (I(k, T) / I(0, T)) / (I(k, 27 C) / I(0, 27 C)) - 1,
+
+and prints as drift_k the change of largest magnitude over the eight temperatures, with its sign. drift_worst is the drift_k of largest magnitude, and the locked stretch row ratio_drift prints it. The script fails, and prints no figure, when a temperature point is missing, garbled, out of order or printed twice, when a level is missing, garbled or printed twice, when I(0) is zero or negative, and when a point came from the transient fallback. The tests in tests/test_spec.tcl put the larger drift at level 2 and then at level 6, and at -20 C and then at 100 C, hold the ratios against 27 C and not the first point, feed each of those failures, and recompute level 8's drift at 125 C by hand from the lines of a real run of the bench (tests/cases/drift_run.txt).
+
+The drift of each level against 27 C is listed below. The figures come from `make signoff` on the working tree of the commit that brought the bench, whose log is tests/cases/drift_run.txt; the drift_k column is the printed figure and the other columns are the same log's ratios.
+
+| Level | -40 C (%) | 0 C (%) | 50 C (%) | 75 C (%) | 100 C (%) | 125 C (%) | drift_k (%) |
+|---|---|---|---|---|---|---|---|
+| 1 | +0.0007 | +0.0005 | -0.0034 | -0.0443 | -0.4091 | -2.8061 | -2.806141 |
+| 2 | +0.0011 | +0.0007 | -0.0051 | -0.0664 | -0.6137 | -4.2093 | -4.209318 |
+| 3 | +0.0013 | +0.0008 | -0.0060 | -0.0775 | -0.7160 | -4.9109 | -4.910933 |
+| 4 | +0.0014 | +0.0008 | -0.0064 | -0.0831 | -0.7671 | -5.2617 | -5.261747 |
+| 5 | +0.0014 | +0.0009 | -0.0066 | -0.0858 | -0.7927 | -5.4372 | -5.437156 |
+| 6 | +0.0014 | +0.0009 | -0.0068 | -0.0872 | -0.8055 | -5.5249 | -5.524860 |
+| 7 | +0.0014 | +0.0009 | -0.0068 | -0.0879 | -0.8119 | -5.5687 | -5.568713 |
+| 8 | +0.0015 | +0.0009 | -0.0068 | -0.0883 | -0.8151 | -5.5906 | -5.590553 |
+
+drift_worst is -5.590553 %, at level 8 and 125 C. From -40 C to 75 C no ratio moves by more than 0.09 %. Above 75 C the junction leakage of the off units' OUT drains lifts level 0 and the ratios all fall, the more the more units a level holds, as in section 7. Level 8 itself moves only from 25,497.303 nA at -40 C to 25,499.695 nA at 125 C, 0.009 %.
+
+Level 0 reads 99.998 nA at -40 C, 100.005 nA at 27 C and 105.931 nA at 125 C. The bench also runs one extracted unit on and one off, biased from IREF with their outputs following OUT, and the hand figure of level 0's change from 27 C to 125 C is the on unit's change plus 254 times the off unit's change. The row drift_hand holds the bench within 20 % of it.
+
+| Part | 27 C | 125 C | Change (nA) |
+|---|---|---|---|
+| Level 0, bench (nA) | 100.005038 | 105.930986 | 5.925948 |
+| One on unit (nA) | 99.994984 | 99.998809 | 0.003825 |
+| One off unit (pA) | 0.0396 | 23.355 | 5.922121 for 254 units |
+| Hand figure, on unit plus 254 off units (nA) | | | 5.925946 |
+| Bench against the hand figure | | | +0.000027 % |
+
+The off units give all but 0.004 nA of the change, and the sum agrees with the bench to 0.000027 %. The 23.4 pA of one off unit at tt 125 C lies beside the 23.5 pA at ff 125 C of the leakage bench (Compliance, bias, leakage and settling of the current DAC, section 4), since the leakage is junction leakage, which the process corner moves little. In that `make signoff`, run on eight cores, the drift bench took 4 min 12 s of ngspice on one thread, all 72 operating points converged, and the post script found no transient fallback.

@@ -29,7 +29,7 @@ DUMMY_RING = tclsh tcl/array_checks.tcl dummy_ring build/idac/$(ARRAY).mag tiars
 GUARD_RING = tclsh tcl/array_checks.tcl guard_ring build/idac/$(CORE).mag n p
 ANTENNA    = tclsh tcl/antenna_check.tcl build/idac/$(CORE).mag && tclsh tcl/antenna_check.tcl build/idac/$(TOP).mag
 
-.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit mc venv decoder-loads smoke coupling direct original test clean
+.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit mc venv decoder-loads smoke coupling direct gradient original test clean
 
 all: checks signoff
 
@@ -210,12 +210,27 @@ coupling: top
 	    || { cat build/coupling/schematic.txt; exit 1; }
 	tclsh scripts/coupling_ac.tcl $(call COUPLING_RUN,c) $(call COUPLING_RUN,schematic) build/coupling/c/netlists/tiars_idac.spice
 
+# The levels at tt under threshold gradients, on a hierarchical extraction
+# of the DAC whose units keep their places, each level's change held to what
+# the segment map predicts
+GRADIENT_RUN = build/gradient/run/run.log
+
+gradient: top
+	rm -rf build/gradient && mkdir -p build/gradient/extract
+	cd build/gradient/extract && TIARS_LAYOUT=$(CURDIR)/build/idac/$(TOP) TIARS_PATH="$(CURDIR)/build/idac $(CURDIR)/build/mag" \
+	    TIARS_NETLIST=$(TOP).spice $(MAGIC) $(CURDIR)/tcl/extract.tcl > $(TOP).log 2>&1 || { cat $(TOP).log; exit 1; }
+	tclsh scripts/gradient.tcl netlist build/gradient/extract/$(TOP).spice build/idac/$(ARRAY).mag build/gradient/$(TOP).spice
+	tclsh scripts/gradient.tcl run build/gradient/$(TOP).spice build/gradient/run
+	tclsh scripts/gradient.tcl compare $(ARRAY_MAP) $(GRADIENT_RUN) > build/gradient/summary.txt \
+	    || { cat build/gradient/summary.txt; exit 1; }
+	cat build/gradient/summary.txt
+
 # signoff judges originality only in a cell library, so the gates are listed
 # again as one in signoff/gates.toml
 original: $(GATE_CELLS:%=build/mag/%.mag)
 	signoff run signoff/gates.toml --only original
 
-test: extract checks decoder-loads smoke coupling direct original venv build/extracted/$(TOP).spice
+test: extract checks decoder-loads smoke coupling direct gradient original venv build/extracted/$(TOP).spice
 	tclsh tests/run.tcl
 
 clean:

@@ -372,3 +372,44 @@ overhead_parts holds the overhead to 1 uA plus the decoder and the
 tie-downs run alone within 5 % (Compliance, bias, leakage and settling of
 the current DAC, section 3.1). The stretch row bias_overhead_hot prints it.
 
+
+5. Findings from the review of the top cell and the levels bench
+================================================================
+
+Probes were run against the built block, each in its own copy, with the
+layouts built by ``make``. The table below lists the two findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - X4
+     - The centroid check judges each segment alone, within one site pitch
+       on each axis, and the pitch in y is 22.65 um. Three exchanges of
+       strap wiring that keep every segment's count, so that LVS still
+       matches, move S2, S3 and S4 up by 0.5, 0.75 and 0.875 pitch. No
+       segment passes the limit, yet the lever of level 4 against level 0
+       grows from 11.3 um to 26.9 um, 2.4 times the design's. A single
+       exchange that moves S4 by 0.875 pitch in y passes the same way.
+     - low
+     - None to the rule, because the linear gradient that the design's
+       lever can carry before level 8 reaches 3 % is far above any expected
+       on a die of this size. The array datasheet states the largest lever
+       that the rule admits and its cost at a simulated gradient (Current
+       DAC tiars_idac, section 6.1).
+     - Now, tests/cases/centroid_s4_lift.map and centroid_lever.map hold
+       both cases, and the tests array_centroid_s4_lift and
+       array_centroid_lever show that the check passes them, with level 4's
+       lever of 0.9375 and 1.1875 pitch in y (array_lever_level4).
+       ``make gradient``, which ``make test`` runs, applies linear and bowl
+       threshold gradients to the units of a hierarchical extraction and
+       holds every level's change within 2 % of the map's prediction, and
+       each level's lever within 2 % of the map's. On the working tree of
+       the commit that brought it the largest gap was 0.044 %, and a
+       gradient of 182 uV/um along y would use up level 8's margin
+       (Current DAC tiars_idac, section 2).

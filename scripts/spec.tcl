@@ -49,6 +49,57 @@ proc spec::read_log {path} {
     list $text {}
 }
 
+# Lines "NAME = VALUE" of a log text whose NAME matches pattern, a regular
+# expression whose one group is the case. Returns {figures trailing}:
+# figures a list of {name case value fallback}, fallback 1 when a note of
+# ngspice's transient fallback came since the previous such line, and
+# trailing 1 when one follows the last.
+proc spec::scan_figures {text pattern} {
+    set figures {}
+    set fallback 0
+    foreach line [split $text \n] {
+        if {[string match "*Transient op started*" $line]} {
+            set fallback 1
+            continue
+        }
+        if {![regexp "^\\s*(${pattern})\\s*=\\s*(.*?)\\s*\$" $line -> name case value]} {
+            continue
+        }
+        lappend figures [list $name $case $value $fallback]
+        set fallback 0
+    }
+    list $figures $fallback
+}
+
+# Values of scanned figures, each of cases once and a number, and with
+# operating 1 none after a transient fallback. noun and owner name a case
+# in the failures. Returns {found seen failures}: found a dict from case to
+# value, seen the cases in the order printed.
+proc spec::take_figures {figures cases noun owner operating} {
+    set found [dict create]
+    set seen {}
+    set failures {}
+    foreach figure $figures {
+        lassign $figure name case value fallback
+        if {$fallback && $operating} {
+            lappend failures "$name comes from ngspice's transient fallback, not from a converged operating point"
+        }
+        if {$case ni $cases} {
+            lappend failures "$name is no $noun $owner"
+            continue
+        }
+        if {$case in $seen} {
+            lappend failures "$name is printed more than once"
+        } elseif {![is_number $value]} {
+            lappend failures "$name '$value' is not a number"
+        } else {
+            dict set found $case [expr {double($value)}]
+        }
+        lappend seen $case
+    }
+    list $found $seen $failures
+}
+
 # Values of the lines "PREFIX_CASE = VALUE" of a bench log, one for each
 # case, in the order of cases. noun and owner name a case in the failures.
 # Lines that no operating point printed, such as a bench's echo of its own
@@ -64,36 +115,9 @@ proc spec::read_figures {path prefix cases noun owner {operating 1}} {
     # When Newton, gmin and source stepping all fail, ngspice takes its
     # operating point from a short transient and says only a note. At
     # ss -40 C that point was seen 6 times too high, so it voids the case.
-    set found [dict create]
-    set seen {}
-    set failures {}
-    set fallback 0
-    foreach line [split $text \n] {
-        if {[string match "*Transient op started*" $line]} {
-            set fallback $operating
-            continue
-        }
-        if {![regexp "^\\s*${prefix}_(\\S*)\\s*=\\s*(.*?)\\s*\$" $line -> case value]} {
-            continue
-        }
-        if {$fallback} {
-            lappend failures "${prefix}_$case comes from ngspice's transient fallback, not from a converged operating point"
-            set fallback 0
-        }
-        if {$case ni $cases} {
-            lappend failures "${prefix}_$case is no $noun $owner"
-            continue
-        }
-        if {$case in $seen} {
-            lappend failures "${prefix}_$case is printed more than once"
-        } elseif {![is_number $value]} {
-            lappend failures "${prefix}_$case '$value' is not a number"
-        } else {
-            dict set found $case [expr {double($value)}]
-        }
-        lappend seen $case
-    }
-    if {$fallback} {
+    lassign [scan_figures $text "${prefix}_(\\S*)"] figures trailing
+    lassign [take_figures $figures $cases $noun $owner $operating] found seen failures
+    if {$trailing && $operating} {
         lappend failures "ngspice's transient fallback follows the last $noun in $path"
     }
     set values [dict create]
@@ -327,16 +351,10 @@ proc spec::drift {path} {
 # Converged operating points
 # ==============================================================================
 
-# Passes when every analysis of a bench log converged, and fails on each
-# transient fallback, naming the first figure printed after it (ngspice
-# may print its notes ahead of the analysis they belong to). A bench whose
-# figures signoff reads straight from its log takes this as its post
-# script. Returns {exit_code text}.
-proc spec::converged {path} {
-    lassign [read_log $path] text failure
-    if {$failure ne ""} {
-        return [failed converged [list $failure]]
-    }
+# Analyses of a log text and a failure for each transient fallback, naming
+# the first figure printed after it (ngspice may print its notes ahead of
+# the analysis they belong to). Returns {points failures}.
+proc spec::convergence {text path} {
     set points 0
     set failures {}
     set fallback 0
@@ -356,6 +374,18 @@ proc spec::converged {path} {
     if {$points == 0} {
         lappend failures "no analysis in $path"
     }
+    list $points $failures
+}
+
+# Passes when every analysis of a bench log converged. A bench whose
+# figures signoff reads straight from its log takes this as its post
+# script. Returns {exit_code text}.
+proc spec::converged {path} {
+    lassign [read_log $path] text failure
+    if {$failure ne ""} {
+        return [failed converged [list $failure]]
+    }
+    lassign [convergence $text $path] points failures
     if {[llength $failures] > 0} {
         return [failed converged $failures]
     }

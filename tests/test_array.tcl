@@ -307,6 +307,39 @@ test array_centroid_follows_wiring {
     expect {[string match "*centroid check failed: P lies 1.125 site pitches*" $output]} $output
 }
 
+# Exchanges that the centroid rule admits, because it judges each segment
+# alone: every segment stays within one pitch while level 4's lever grows.
+# The DAC's own build straps each map and Magic extracts it, and the check
+# must pass both and print the offsets as worked out by hand.
+foreach {case rows} {
+    s4_lift {
+        S0 "1 -0.500 -0.500"
+        S1 "1 0.500 0.500"
+        S4 "8 0.000 0.875"
+        S7 "64 0.000 -0.109"
+    }
+    lever {
+        S0 "1 -0.500 -0.500"
+        S1 "1 0.500 0.500"
+        S2 "2 0.000 0.500"
+        S3 "4 0.000 0.750"
+        S4 "8 0.000 0.875"
+        S7 "64 0.000 -0.156"
+        S8 "127 -0.122 0.004"
+    }
+} {
+    test array_centroid_$case [list apply {{case rows} {
+        lassign [array_build $case tests/cases/centroid_$case.map] code output layout
+        expect {$code == 0} $output
+        lassign [array_centroid $layout [array_extract $layout] $::array_gates] code output
+        expect {$code == 0} $output
+        foreach {segment row} $rows {
+            expect {[report_row $output $segment] eq $row} "$segment: [report_row $output $segment], $row expected"
+        }
+        expect {[string match "*worst: S4 at 0.875 site pitches in y*" $output]} $output
+    }} $case $rows]
+}
+
 # Writes each {case pattern content} into folder as CASE.EXTENSION, and
 # adds a missing file; returns {case path pattern} for each
 proc array_written {folder extension cases} {
@@ -517,6 +550,55 @@ test array_schematic_bad_map {
     expect {![file exists $array] && ![file exists $core] && ![file exists $top]}
     lassign [run tclsh [file join $::root scripts array_schematic.tcl] [file join $::array_cases small.map]] code output
     expect {$code == 2} $output
+}
+
+# ==============================================================================
+# Level lever
+# ==============================================================================
+
+# A level's lever from a map, in site pitches {x y}: the centroid of the
+# units of S0 up to S<level> minus that of S0's units
+proc array_lever {map level} {
+    set grid [segment_map::parse $map $idac::segments]
+    array set count {on 0 first 0}
+    array set sum {on,x 0 on,y 0 first,x 0 first,y 0}
+    set row 0
+    foreach line [dict get $grid sites] {
+        set column 0
+        foreach name $line {
+            if {[regexp {^S([0-9]+)$} $name -> index] && $index <= $level} {
+                set groups on
+                if {$index == 0} {
+                    lappend groups first
+                }
+                foreach group $groups {
+                    incr count($group)
+                    incr sum($group,x) $column
+                    incr sum($group,y) $row
+                }
+            }
+            incr column
+        }
+        incr row
+    }
+    lmap axis {x y} {
+        expr {double($sum(on,$axis)) / $count(on) - double($sum(first,$axis)) / $count(first)}
+    }
+}
+
+# Level 4 by hand: 16 units, S0 at -1/2 pitch on both axes, S1 at +1/2 and
+# S2 to S4 centred in the DAC's map, so the lever is 1/2 pitch each way.
+# The exchanges add 7/16 in y with S4 lifted (0.9375 pitch, 21.23 um) and
+# (1 + 3 + 7)/16 with the lever case (1.1875 pitch, 26.90 um), and leave x.
+test array_lever_level4 {
+    foreach {map x y} {
+        blocks/idac/segments.map         0.5 0.5
+        tests/cases/centroid_s4_lift.map 0.5 0.9375
+        tests/cases/centroid_lever.map   0.5 1.1875
+    } {
+        lassign [array_lever [file join $::root $map] 4] lever_x lever_y
+        expect {[near $lever_x $x 1e-9] && [near $lever_y $y 1e-9]} "$map: level 4 lever $lever_x $lever_y, $x $y by hand"
+    }
 }
 
 # ==============================================================================

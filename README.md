@@ -52,6 +52,7 @@ The other targets are listed below.
 | `make smoke` | the levels smoke run at tt on the capacitance and the RC extraction of tiars_idac, each checked (within 5 % on every level, under 2 nA off) and the two compared (0.01 % on every level, 1 pA off) |
 | `make coupling` | the OUT-to-IREF coupling bench at tt on the extracted tiars_idac and on its schematic, and the difference held to the extracted wiring capacitance within 15 % (doc/benches.md, section 3.2) |
 | `make direct` | the levels bench and the direct measurement at tt on the extracted tiars_idac, every level of the one held to the other within 0.2 % (doc/levels.md, section 9) |
+| `make gradient` | the levels at tt under linear and bowl threshold gradients on a hierarchical extraction of tiars_idac, every level's change and lever held to the segment map's prediction within 2 % (doc/array.md, section 2) |
 | `make mc RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the levels on the extracted tiars_idac in build/mc/: each level's mean, sigma and |mean| + 3 sigma, and a histogram of the worst level (build/mc/worst_level.png) |
 | `make venv` | a Python environment in build/venv with the pinned numpy and matplotlib of scripts/requirements.txt, for the histogram |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
@@ -67,8 +68,8 @@ The folders are laid out as below.
 | tcl/ | shared Magic procedures, tap ring, strap and gate row geometry, tilers, the decoder's channel router, layout checks and the antenna check |
 | blocks/idac/ | DAC segment sizes, strap plan, segment map, decoder row and schematic, build scripts of the array, core, decoder and top cell |
 | benches/ | ngspice decks, and code.inc, the code source that every DAC bench includes |
-| scripts/ | spec script (ratio errors of the levels and the worst case of a bench figure), Monte Carlo run machinery with the unit's and the levels' figures and the histogram, direct measurement check, bench figure parsing, hand figures of the primitives, segment map and schematic generators, net-to-net coupling and its check against the AC coupling runs, decoder bench loads, levels smoke check |
+| scripts/ | spec script (ratio errors of the levels and the worst case of a bench figure), Monte Carlo run machinery with the unit's and the levels' figures and the histogram, direct measurement check, bench figure parsing, hand figures of the primitives, segment map and schematic generators, net-to-net coupling and its check against the AC coupling runs, decoder bench loads, levels smoke check, gradient bench netlist and its check against the map, comparison of the RC and capacitance extractions |
 | signoff/ | idac.toml, the locked idac.limits.toml, pending |
 | doc/ | unit, primitive, array and levels datasheets, design review |
-| studies/ | configurations of studies run outside CI, such as the corner crossings and the tap ring joints |
+| studies/ | configurations of studies run outside CI, such as the corner crossings, the RC extraction at the row corners and the tap ring joints |
 | tests/ | test runner, Magic driver of the tiler tests, cases/ (own inputs), faults/ (planted test bugs) |

@@ -51,6 +51,39 @@ The centroid of each segment, as the centroid check reads it from the wiring of 
 
 Level 0 is S0 alone, so its centroid lies 1.30 um left of and 11.33 um below the array centre. Levels 1 to 7 are centred exactly, and level 8 lies 0.061 site pitch left of the centre (127/255 of the offset of S8). A linear gradient of g per um along y therefore moves the ratio of every level to level 0 by g x 11.33 um, and one along x by g x 1.30 um.
 
+`make gradient` holds this to a simulation, and `make test` runs it. Magic extracts tiars_idac hierarchically (tcl/extract.tcl), so that every site of the array stays an instance with its own wired gate net. scripts/gradient.tcl then replaces each tiars_unit_cs instance by a bench copy of the extracted unit, tiars_unit_shift, whose two mirror gates sit on VBP plus a shift gx x + gy y + gb (x^2 + y^2). Here x and y are the site's centre in um from the array centre, taken from the transforms of the layout (build/idac/tiars_idac_array.mag). A positive shift raises the mirror gates and so acts as a rise of |Vth|. The 10 reference units carry the shift too, the dummies do not. Three controlled sources in the copy hold the three terms, and three global sources set gx, gy and gb, so that benches/gradient.sp steps the gradients and the code by `alter`, in one run at tt and Vout 0.5 V, with the ideal 1 uA sink on IREF. With no gradient the hierarchical netlist gives every level within 0.0005 % of the levels bench on the sign-off extraction. The bench leaves out gmin stepping, which failed at every operating point with the series sources in place, so each level is found by source stepping.
+
+The run applies 400 uV/um along x, 100 uV/um along y, the same two reversed, and a bowl of 1 uV/um^2, which reaches 8.1 mV at the corner sites. One extracted unit alone, biased from IREF with a shift of its own, gives the unit's current at shifts of -20 mV to +20 mV, a slope of -3.983 per V at no shift. The map's prediction takes each unit's place from the segment map (blocks/idac/segments.map, pitch 2.60 um and 22.65 um) and its current from the polynomial through the five points of the unit's curve. It moves VBP, in gate terms, by the amount that keeps the mean current of the reference units at its value with no gradient. Each level's change is then the mean current of its units over that of S0. The script fails when any simulated change lies more than 2 % from the map's (a change that the map puts at zero by symmetry, level 1 in the bowl, is held to 2 % of the largest change of its gradient instead). Its tests are in tests/test_gradient.tcl.
+
+The changes of each level's ratio to level 0 are listed below, with the change of level 0's own current in the first line. The figures come from `make gradient` on the working tree of the commit that brought the target.
+
+| Level | x, simulated (%) | x, map (%) | y, simulated (%) | y, map (%) | Bowl, simulated (%) | Bowl, map (%) |
+|---|---|---|---|---|---|---|
+| 0 (current) | +0.15857 | +0.15864 | +0.44134 | +0.44137 | +1.28853 | +1.28839 |
+| 1 | -0.20674 | -0.20675 | -0.44908 | -0.44909 | -0.00000 | 0.00000 |
+| 2 | -0.18333 | -0.18333 | -0.44707 | -0.44708 | -0.34961 | -0.34957 |
+| 3 | -0.19376 | -0.19376 | -0.44103 | -0.44104 | -0.88972 | -0.88962 |
+| 4 | -0.17407 | -0.17408 | -0.44053 | -0.44053 | -1.06327 | -1.06314 |
+| 5 | -0.17338 | -0.17339 | -0.43952 | -0.43953 | -1.16852 | -1.16838 |
+| 6 | -0.17072 | -0.17073 | -0.43914 | -0.43915 | -1.22297 | -1.22283 |
+| 7 | -0.16708 | -0.16708 | -0.43908 | -0.43909 | -1.25205 | -1.25190 |
+| 8 | -0.14087 | -0.14087 | -0.44431 | -0.44431 | -1.26430 | -1.26415 |
+
+Every change lies within 0.044 % of the map's (level 0 along x), against the 2 % allowed, and the reversed gradients agree as closely. At 400 uV/um the x changes of levels 1 to 7 differ from each other, although they share one lever, because the shifts at the edge sites reach 17 mV and the curvature of the unit's current then adds a term that grows with the spread of each level's units. The two senses of each linear gradient separate it: half their difference is the linear part, and the lever is that part over the unit's slope and the gradient. The script holds each lever within 2 % of the map's centroid offsets, and the results are listed below with each level's sensitivity.
+
+| Level | Sensitivity, x (%/(uV/um)) | Lever, x (um) | Map lever, x (um) | Sensitivity, y (%/(uV/um)) | Lever, y (um) | Map lever, y (um) |
+|---|---|---|---|---|---|---|
+| 1 | -0.0005179 | 1.300 | 1.300 | -0.0045112 | 11.326 | 11.325 |
+| 2 | -0.0005181 | 1.301 | 1.300 | -0.0045113 | 11.326 | 11.325 |
+| 3 | -0.0005180 | 1.300 | 1.300 | -0.0045116 | 11.326 | 11.325 |
+| 4 | -0.0005181 | 1.301 | 1.300 | -0.0045116 | 11.327 | 11.325 |
+| 5 | -0.0005181 | 1.301 | 1.300 | -0.0045116 | 11.327 | 11.325 |
+| 6 | -0.0005181 | 1.301 | 1.300 | -0.0045116 | 11.327 | 11.325 |
+| 7 | -0.0005181 | 1.301 | 1.300 | -0.0045116 | 11.327 | 11.325 |
+| 8 | -0.0004552 | 1.143 | 1.142 | -0.0045647 | 11.460 | 11.458 |
+
+The datasheet's rule holds for levels 1 to 7 within 0.07 %. Level 8 has a lever of its own, 1.14 um in x and 11.46 um in y, because S8 lies 0.122 pitch left of and 0.012 pitch above the centre. A gradient of g uV/um along y moves level 8 by -0.00456 % x g. The ratio row of level 8 reads -2.170 % at the mean minus 3 sigma (Levels of the current DAC tiars_idac, section 5), 0.830 % inside the 3 % limit, so a gradient of 182 uV/um along y in the sense of the run, 33 mV over the 181 um height of the array, would use up that margin. Along x it takes 1,823 uV/um, and the bowl 0.66 uV/um^2 (5.3 mV at the corner sites). The gradient in the other sense moves level 8 towards zero, where the upper bound of +1.309 % leaves 1.69 %.
+
 ## 3. Tilers
 
 The tilers are Tcl procedures in tcl/tilers.tcl, run in Magic on the cell being edited.
@@ -138,6 +171,40 @@ The centroid check takes each unit's segment from the net on its G pin in a netl
 The guard ring check reads the cell of every instance of the layout. An instance whose cell draws n+ or p+ tap diffusion of its own and no transistor is a piece of that kind's ring, and any other instance, such as the array or a tie-down with its tap, must lie inside the ring. The pieces' shapes are placed by their transforms and cut into rows between their own edges. Within a row the shapes and the spaces between them form runs. Runs of shape in neighbouring rows join where they overlap along an edge, and runs of space join where they touch at all, even at one corner point, so that two shapes that meet only at a point leave the ring open. A closed ring is one shape with exactly one enclosed space, and it must hold for the tap diffusion (with the tap contacts), for li (with the contacts and mcons) and for metal 1 (with the mcons). Each piece must also hold a tap contact and an mcon over it.
 
 The antenna check runs Magic in its own folder (build/antenna), loads the layout, extracts it and runs `antennacheck` with its details printed. It fails on any violation, and also when Magic cannot be run or exits with an error, when a child cell is missing or lies elsewhere than its use line says, when any line of Magic's output is not understood, and when the number of feedback areas that the check adds disagrees with the violations read. In `make checks` it extracts 9 cells of the core and 14 cells of tiars_idac and finds no violation in either. The decoder's inputs reach only gates, through their metal 4 columns and metal 3 tracks, and stay under the limits.
+
+### 6.1 Level lever
+
+The centroid check judges each segment alone, against the centroid of the whole array. The error of a level at a gradient follows its lever instead, which is the offset of the centroid of the units it turns on (S0 to Sk) less the offset of S0, the unit that level 0 turns on alone. In the DAC's map the lever is 0.5 site pitch on each axis for levels 1 to 7 (1.30 um in x, 11.33 um in y), and 0.439 pitch in x (1.14 um) and 0.506 pitch in y (11.46 um) at level 8.
+
+Level k turns on N units, 2^k for k up to 7 and 255 at level 8. If every segment, S0 included, may lie anywhere within one pitch of the array centroid, the lever is largest with S0 one pitch to one side and S1 to Sk one pitch to the other, and it reaches 2(1 - 1/N) pitch. Level 8 is held tighter, because its units fill every site but the 10 reference units and the 7 in-array dummies, and the sites of the whole array average to its centroid. With R at the limit and every D at the array's edge (column 0 or row 0), the centroid of level 8 lies at most 125.5/255 pitch from the centre in x and 34.5/255 pitch in y.
+
+The sites of the 8 x 34 array tighten these figures further. The array centroid lies between sites (column 16.5, row 3.5), so a segment of one unit sits an odd number of half pitches from it. S0 and S1 can therefore be no more than 0.5 pitch off on either axis, because the next position is 1.5 pitch off. A segment of an even number of units can reach exactly one pitch (half its units in row 4 and half in row 5, for example), and S8 can reach 126.5/127 pitch. With S0 and S1 on opposite sides of the centre and S2 to Sk at the limit, the largest lever is 1.5 - 2/N pitch for levels 1 to 7. Level 1 has its largest lever already in the DAC's map. The site figures were worked out by hand for one axis at a time and have not been built as maps.
+
+The largest levers that the check admits are listed below in site pitches and in um (2.60 um in x, 22.65 um in y). Levels 1 to 7 have the same figures in pitch on both axes.
+
+| Level | Units on | Rule alone (pitch) | Rule alone, x (um) | Rule alone, y (um) | Sites (pitch) | Sites, x (um) | Sites, y (um) |
+|---|---|---|---|---|---|---|---|
+| 1 | 2 | 1.000 | 2.60 | 22.65 | 0.500 | 1.30 | 11.33 |
+| 2 | 4 | 1.500 | 3.90 | 33.98 | 1.000 | 2.60 | 22.65 |
+| 3 | 8 | 1.750 | 4.55 | 39.64 | 1.250 | 3.25 | 28.31 |
+| 4 | 16 | 1.875 | 4.88 | 42.47 | 1.375 | 3.58 | 31.14 |
+| 5 | 32 | 1.938 | 5.04 | 43.88 | 1.438 | 3.74 | 32.56 |
+| 6 | 64 | 1.969 | 5.12 | 44.59 | 1.469 | 3.82 | 33.27 |
+| 7 | 128 | 1.984 | 5.16 | 44.95 | 1.484 | 3.86 | 33.62 |
+| 8, in x | 255 | 1.492 | 3.88 | | 0.992 | 2.58 | |
+| 8, in y | 255 | 1.135 | | 25.71 | 0.635 | | 14.39 |
+
+Two map cases in tests/cases, each the DAC's map with units exchanged in one column, show the gap. Both pass the centroid check, and tests/test_array.tcl holds them to the offsets listed below (y offsets in site pitches, x unchanged).
+
+| Case | Exchanges | S2 | S3 | S4 | S7 | Level 4 lever in y |
+|---|---|---|---|---|---|---|
+| DAC map | none | 0.000 | 0.000 | 0.000 | 0.000 | 0.5000 (11.33 um) |
+| centroid_s4_lift | S4 row 0 with S7 row 7 | 0.000 | 0.000 | 0.875 | -0.109 | 0.9375 (21.23 um) |
+| centroid_lever | as above, S3 row 2 with S7 row 5, S2 row 5 with S8 row 6 | 0.500 | 0.750 | 0.875 | -0.156 | 1.1875 (26.90 um) |
+
+In centroid_lever no segment lies more than 0.875 pitch from the centre, yet the lever of level 4 is 2.4 times that of the DAC's map.
+
+At the gradient of 182 uV/um along y that uses up level 8's margin (section 2), each um of lever costs 0.0725 % of ratio, the unit's slope of 3.983 per V times the gradient. There the case centroid_lever moves level 4 by 1.95 %, against 0.82 % with the DAC's map. The largest lever that the sites admit, 33.62 um at level 7, would cost 2.44 %, and the 44.95 um that the rule alone admits would cost 3.26 %, more than the 3 % limit by itself.
 
 ## 7. Sign-off and faults
 

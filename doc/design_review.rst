@@ -9,8 +9,9 @@ TIARS design review
 The plan of the DAC was reviewed before any design work, by reviewers who
 had only the requirements and the plan, and the plan was then fixed.
 Findings R10 and R11 come from a second round on the revised bias scheme,
-R12 from a review of the straps, decoder and top cell, and X1 to X3 from a
-review of the sign-off extraction of the top cell.
+R12 from a review of the straps, decoder and top cell, X1 to X3 from a
+review of the sign-off extraction of the top cell, and X4 and X5 from
+probes of the built top cell and its levels bench.
 Each finding is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 

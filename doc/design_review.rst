@@ -70,10 +70,13 @@ The table below lists the eleven findings of the review.
        and the datasheet states the gap in the model. After the R1 fix the DAC
        has no resistor, and the rule applies to the calibration study and the
        later reference.
-     - Not run yet. The characterisation bench of the res_xhigh_po segment
-       (R at three temperatures against a hand calculation from the stated
-       coefficients) comes with the tiars_rxhp_seg cell. The crossing study
-       comes after the DAC benches.
+     - Now, benches/rxhp.sp runs the tiars_rxhp_seg cell from -40 C to
+       125 C and prints both the simulated R and the R that the stated
+       coefficients give. In ``make signoff`` on the working tree of the
+       commit that brought the drift bench, the stretch rows read
+       84.99 kOhm to 115.01 kOhm simulated and 67.6 kOhm to 135.86 kOhm
+       stated over the corners, and ``make test`` holds the stated R to a
+       hand calculation within 2 %. The DAC itself holds no resistor.
    * - R3
      - At ss -40 C, level 8 and Vout 0.9 V, a switch at the output end, with
        its gate at 0 V and body at VDD, needs its source near 1.15 V to pass
@@ -98,9 +101,13 @@ The table below lists the eleven findings of the review.
        on. The drains then agree within 4 mV and I(0) is 99.9 nA. With the
        self-biased cascode the outputs of the reference units are strapped to
        IREF, and I(0) is 100.0 nA at tt, ss -40 C and ff 125 C.
-     - Not run yet. The levels bench, which prints I(0) and the gain from IREF
-       to I(0) at each corner, and LVS of the reference strap come with the DAC
-       schematic, layout and levels bench.
+     - Now, benches/levels.sp prints I(0) and the gain from IREF to I(0) at
+       every corner for the stretch row levels_gain, and in ``make signoff``
+       on the working tree of the commit that brought the drift bench I(0)
+       is 99.997 nA at tt and 99.983 nA at ss -40 C, and 105.98 nA at
+       ff 125 C, where the off units' leakage adds about 6 nA (finding
+       R11). The reference units' strap to IREF is part of the schematic of
+       tiars_idac_core, which passes signoff's LVS.
    * - R5
      - At ss -40 C with res high and 680 kOhm, V(IREF) is 0.202 V, and
        0.077 V at 1.62 V supply. Both are below the 0.25 V floor.
@@ -167,8 +174,9 @@ The table below lists the eleven findings of the review.
      - The mirror is folded into two strips, for a site of about 2.6 um x
        22.5 um, in an array of 8 x 34. This needs 88 ring sites and about
        24,500 um2.
-     - The unit cell with the folded mirror exists now. The area row on the
-       whole DAC is not run yet and comes with the DAC layout.
+     - Now, the row area reads the bounding box of tiars_idac, 25,031 um2 in
+       ``make signoff`` on the working tree of the commit that brought the
+       drift bench, against the 30,000 um2 limit.
    * - R10
      - At tt 27 C the planned direct measurement ramps 100 pF from 0.2 V to
        0.7 V. The 255 cascodes place about 29 fF between OUT and VBP, a node of
@@ -338,7 +346,8 @@ below lists the three findings.
      - scripts/spec.tcl refuses a level whose operating point came from the
        transient fallback, and so does the levels smoke check, so such a run
        fails in place of printing figures. The RC extraction is run at tt
-       only.
+       in ``make smoke``, and at the four row corners in a study outside CI
+       (finding X5).
      - Now, the tests feed each script a log in which a level follows
        ngspice's notes of the transient fallback, and both fail. In the
        spec script's case that level is level 3 at 5,174.87 nA, the figure
@@ -414,3 +423,26 @@ layouts built by ``make``. The table below lists the two findings.
        the commit that brought it the largest gap was 0.044 %, and a
        gradient of 182 uV/um along y would use up level 8's margin
        (Current DAC tiars_idac, section 2).
+   * - X5
+     - The RC extraction of tiars_idac at ss -40 C and Vout 0.1 V. Newton,
+       gmin and source stepping fail at level 3, and ngspice takes a
+       transient operating point and prints 5.0 uA. A .nodeset on IREF, an
+       optran start and a dc sweep of the code do not help.
+       ``.option rshunt=1e14`` converges at every corner at Vout 0.1 V and
+       0.9 V, within 0.005 % of the capacitance run with the same option,
+       and draws about 14 pA from OUT at 0.9 V.
+     - medium
+     - The RC extraction is run again at every row corner in a study outside
+       CI (studies/rc_corners.toml), with the same shunt option on both
+       extractions, and the open item tiars:signoff:rc_corners stands until
+       every figure agrees.
+     - Now, scripts/rc_compare.tcl holds every figure of the levels,
+       compliance, leakage and bias benches at tt, ss -40 C, ff 125 C and
+       ff 85 C, and of the settling bench at tt and ss -40 C, to the
+       capacitance run, and fails on any transient operating point. In the
+       study's run on the working tree of the commit that brought it, every
+       level agreed within 0.0025 %. The compliance bench still fell back at
+       ss -40 C, level 0 and Vout 0.1 V, the shunts moved the off leakage by
+       5.1 pA (-2.34 % at ff 85 C), and the settling step from 2 to 3 at tt
+       moved by 1.061 us. These cases stay in the open item (Levels of the
+       current DAC tiars_idac, section 3.1).

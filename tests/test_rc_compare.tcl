@@ -3,7 +3,20 @@
 # ------------------------------------------------------------------------------
 
 set ::rc_script [file join $::root scripts rc_compare.tcl]
-set ::rc_cases  [file join $::root tests cases rc_compare]
+set ::rc_cases  [file join $::root build tests rc_compare]
+
+# The case folders are committed with run.txt in place of signoff's run.log,
+# so that no log is committed; the tests read a copy
+proc rc_copy_cases {} {
+    set source [file join $::root tests cases rc_compare]
+    file delete -force $::rc_cases
+    file mkdir [file dirname $::rc_cases]
+    file copy $source $::rc_cases
+    foreach log [exec find $::rc_cases -name run.txt] {
+        file rename $log [file join [file dirname $log] run.log]
+    }
+}
+rc_copy_cases
 
 # One script run; c and rc name case folders of tests/cases/rc_compare,
 # several joined by ':'. Returns {exit_code output}.
@@ -86,11 +99,9 @@ proc rc_fails {c rc pairs broken patterns} {
 # Matching runs
 # ==============================================================================
 
-# The case logs are named run.log, which .gitignore's *.log leaves out of a
-# plain git add, so a checkout may lack them.
 test rc_cases_present {
     set base [file join $::rc_cases base spec levels tt run.log]
-    expect {[file isfile $base]} "no $base; run tclsh rc_compare_cases.tcl in tests/cases, and add its folder with git add -f"
+    expect {[file isfile $base]} "no $base; run tclsh rc_compare_cases.tcl in tests/cases"
 }
 
 # Names no rule takes, at tt: iref_gain of levels (1); i_max, i_min, i_mid,

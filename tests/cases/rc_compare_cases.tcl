@@ -4,7 +4,8 @@
 # Folder base holds the five benches at tt with figures from a sign-off run
 # at tt (leakage from ff_hot). Every other folder holds the benches a case
 # names, each a copy of its base log with figures moved, set, dropped,
-# repeated, garbled or put after a transient fallback. Run it with tclsh
+# repeated, garbled or put after a transient fallback. Each log is written
+# as run.txt, which the tests copy to run.log, signoff's name. Run it with tclsh
 # from this folder after a change.
 
 set header "* Written by tests/cases/rc_compare_cases.tcl; edit the generator, not this file."
@@ -141,7 +142,7 @@ proc write_case {folder benches args} {
         }
         set path [file join rc_compare $folder spec $bench tt]
         file mkdir $path
-        set file [open [file join $path run.log] w]
+        set file [open [file join $path run.txt] w]
         puts $file [join [list $::header {*}$lines "Note: Simulation executed from .control section "] \n]
         close $file
     }

@@ -52,6 +52,54 @@ The capacitance figure is the ngspice run of sample 1 of the ratio rows from `ma
 
 `make smoke` runs the levels smoke bench at tt on both extractions, each in its own folder, and scripts/levels_smoke.tcl holds every level of the RC run within 0.01 % of the capacitance run and the EN-low current within 1 pA. In the run of `make test` on this commit the largest difference was 0.00037 % (level 1), and the EN-low currents differed by 0.0014 pA. The review of the change (TIARS design review, section 4) found the VDD drop across the array to be 211 uV to 223 uV and every DC row and the settling steps to agree between the extractions where the RC runs converged. It also found that with wire resistance at ss -40 C and Vout 0.1 V ngspice falls back to a transient operating point and prints a level 3 of 5.0 uA with only a note. The spec script and the smoke check therefore refuse any level that comes from that fallback.
 
+### 3.1 RC extraction at the row corners
+
+studies/rc_corners.toml runs the levels, compliance, leakage and bias benches at the four row corners (tt, ss -40 C, ff 125 C and ff 85 C) on both extractions, one sample each, outside CI, and the settling bench at tt and ss -40 C. Without a shunt the RC extraction finds no operating point at ss -40 C and Vout 0.1 V (section 3), so both extractions run with `.option rshunt=1e14`, which puts 1e14 Ohm from every node to ground. At 1e15 Ohm the levels still fell back, and at 1e13 Ohm the shunts biased OUT by about 90 pA (TIARS design review, finding X5). The study's long copies of the compliance and settling benches allow a run more time than the sign-off benches do, because with wire resistance those runs took longer than 30 minutes. The commands were run on the working tree of the commit that brought the study, on this machine with one ngspice thread a run:
+
+```
+signoff sim studies/rc_corners.toml levels compliance leakage bias \
+    --corner tt,ss_cold,ff_hot,ff_85 --samples 0 -j 2 -D extraction=c --out build/rc_corners/c
+signoff sim studies/rc_corners.toml levels compliance leakage bias \
+    --corner tt,ss_cold,ff_hot,ff_85 --samples 0 -j 4 -D extraction=rc --out build/rc_corners/rc
+signoff sim studies/rc_corners.toml compliance_long --corner ss_cold,ff_85 \
+    --samples 0 -j 2 -D extraction=c --out build/rc_corners/c_long        (and -D extraction=rc, --out build/rc_corners/rc_long)
+signoff sim studies/rc_corners.toml settling_long --corner tt,ss_cold \
+    --samples 0 -j 2 -D extraction=c --out build/rc_corners/c_long_settling   (and -D extraction=rc, --out build/rc_corners/rc_long_settling)
+tclsh scripts/rc_compare.tcl build/rc_corners/c:build/rc_corners/c_long:build/rc_corners/c_long_settling \
+    build/rc_corners/rc:build/rc_corners/rc_long:build/rc_corners/rc_long_settling \
+    levels tt levels ss_cold ... settling_long ss_cold
+signoff sim studies/rc_shunt.toml leakage --corner tt,ff_85 --samples 0 -j 2 \
+    -D extraction=c --out build/rc_shunt/c        (and -D extraction=rc, and --corner ss_cold,ff_hot)
+```
+
+scripts/rc_compare.tcl holds every figure of the RC run to the capacitance run: each level current within 0.01 %, each level's compliance within 0.01 % (the two figures' difference, both already in %), the off leakage and the overhead at each level and with EN low within 2 %, V(IREF) within 1 mV and each settling step within 1 us. A bench corner whose log is missing, lacks a figure, repeats one, holds a figure that is not a number or took any operating point from the transient fallback fails and is not compared. Its tests are in tests/test_rc_compare.tcl.
+
+The largest difference of each bench at each corner is listed below.
+
+| Figure | tt | ss, -40 C | ff, 125 C | ff, 85 C |
+|---|---|---|---|---|
+| Level current | -0.0012 % (i_0) | -0.0012 % (i_0) | -0.0024 % (i_0) | -0.0025 % (i_0) |
+| Compliance | +0.0048 (level 0) | no figure | +0.0032 (level 0) | +0.0034 (level 0) |
+| Off leakage | +64.0 % (miss) | +60.3 % (miss) | -0.086 % | -2.34 % (miss) |
+| Overhead | +0.0070 % (EN low) | +0.0070 % (EN low) | -0.113 % (level 7) | -0.015 % (level 7) |
+| V(IREF) | -0.15 mV | -0.15 mV | -0.15 mV | -0.15 mV |
+| Settling | +1.061 us, 2 to 3 (miss) | +0.083 us, 0 to 3 | | |
+
+The differences are the RC run less the capacitance run, relative for the currents and the overhead, and in points of % for the compliance. The script compared 145 figures in 17 of the 18 bench corners, and 10 miss their rule. Every level, every compliance figure that was read, every overhead and V(IREF) agree. The misses are listed below, and they stand in the row tiars:signoff:rc_corners of signoff/pending.
+
+| Bench corner | Case | Figure |
+|---|---|---|
+| compliance, ss -40 C | on the RC extraction the operating point at level 0 and Vout 0.1 V fell back to a transient one, which read 1,507 % at level 0; levels 1 and 2 converged and agree within 0.0024, and the run was stopped at level 3 after about 40 minutes | no figure |
+| leakage, tt and ss -40 C | the readings of 8.0 pA and 8.5 pA on the capacitance extraction and 13.1 pA and 13.6 pA on the RC extraction are the shunts' own current, not junction leakage | +64.0 % and +60.3 % |
+| leakage, ff 85 C | 218.7 pA against 213.6 pA | -2.34 % |
+| settling, tt | the step from 2 to 3 settles in 32.39 us on the capacitance run and 33.45 us on the RC run | +1.061 us |
+
+The RC run reads the off leakage 5.1 pA apart from the capacitance run at every corner, in the sense of a current drawn from OUT, which is what the shunts on the extra nodes of the RC netlist draw at about 0.9 V. The OUT net alone has 315 nodes in the RC netlist against one in the capacitance netlist, and each shunt draws 9 fA at 0.9 V. studies/rc_shunt.toml runs the leakage bench again with a tenfold weaker shunt, 1e15 Ohm, on both extractions, which converges at Vout 0.9 V, and the difference shrinks tenfold: at ff 85 C the two read 227.0 pA and 226.5 pA (-0.23 %), and at ff 125 C 5,996.2 pA and 5,995.7 pA (-0.008 %). At tt and ss -40 C they still differ, by 6 % and 219 %, at 0.25 pA to 0.74 pA, which is the simulator's floor, as the leakage bench finds at tt without a shunt (Compliance, bias, leakage and settling of the current DAC, section 4). The specification reads the leakage at ff 85 C, where the sign-off's own run without a shunt gives 228 pA.
+
+The step from 2 to 3 at tt is the one that moves most between runs. Its output ends on a slow tail that stays close to the 0.1 % band, so the last crossing of the band moves by several us for a small change of the tail: the sign-off run without a shunt reads 27.2 us for it (Compliance, bias, leakage and settling of the current DAC, section 5). Every other step agrees within 0.083 us, and the slowest, 3 to 0, within 0.009 us. Every step of both runs lies more than 60 us inside the 100 us limit.
+
+The RC runs took from about 1 min (leakage) to about 37 min (compliance at ff 85 C and settling) on one core each, four at a time on this machine, and the compliance run at ss -40 C was stopped after about 40 min.
+
 ## 4. Levels at each corner
 
 The nominal levels, without mismatch, are listed below. They come from the levels bench at each corner in `make signoff` on this commit, which runs them for the stretch row levels_gain.

@@ -6,6 +6,9 @@
 source [file join [file dirname [info script]] montecarlo.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] .. tcl array_checks.tcl]
+source [file join [file dirname [info script]] .. tcl segment_map.tcl]
+source [file join [file dirname [info script]] .. tcl unit_site.tcl]
+source [file join [file dirname [info script]] .. blocks idac segments.tcl]
 
 namespace eval gradient {
     variable usage "usage: tclsh scripts/gradient.tcl netlist EXTRACTED LAYOUT OUTPUT | run NETLIST FOLDER | compare MAP LOG"
@@ -18,10 +21,6 @@ namespace eval gradient {
 
     # the lone unit's gate shifts in V, in the deck's order
     variable shifts {-0.02 -0.01 0 0.01 0.02}
-
-    # site pitch in um
-    variable pitch_x  2.60
-    variable pitch_y  22.65
 
     # each level's change must lie within this share of the map's
     variable tolerance 2.0
@@ -190,32 +189,21 @@ proc gradient::run {netlist folder} {
 # Sites of each segment from the map, as a dict from segment to a list of
 # {x y} in um from the array centre
 proc gradient::map_places {path} {
-    variable pitch_x
-    variable pitch_y
-    set rows {}
-    foreach line [split [slurp $path] \n] {
-        if {[regexp {^\s*(#|$)} $line]} {
-            continue
-        }
-        lappend rows [regexp -all -inline {\S+} $line]
-    }
-    if {[llength $rows] == 0} {
-        error "gradient: $path holds no map rows"
-    }
-    set columns [llength [lindex $rows 0]]
+    set grid [segment_map::parse $path $idac::segments]
+    set rows [dict get $grid sites]
     set count [llength $rows]
+    set columns [llength [lindex $rows 0]]
     set segments [dict create]
+    set row 0
     foreach line $rows {
-        incr top
-        if {[llength $line] != $columns} {
-            error "gradient: map line $top of $path has [llength $line] sites, $columns expected"
+        set column 0
+        foreach name $line {
+            dict lappend segments $name [list \
+                [expr {($column - ($columns - 1) / 2.0) * $unit_site::width}] \
+                [expr {($row - ($count - 1) / 2.0) * $unit_site::height}]]
+            incr column
         }
-        set row [expr {$count - $top}]
-        for {set column 0} {$column < $columns} {incr column} {
-            dict lappend segments [lindex $line $column] [list \
-                [expr {($column - ($columns - 1) / 2.0) * $pitch_x}] \
-                [expr {($row - ($count - 1) / 2.0) * $pitch_y}]]
-        }
+        incr row
     }
     return $segments
 }

@@ -211,9 +211,9 @@ test gradient_fallback_names_the_level {
 
 test gradient_bad_maps {
     lassign [gradient_compare exact [file join $::gradient_cases gradient_absent.map]] code output
-    expect {$code == 1 && [string match "gradient: no file *gradient_absent.map" $output]} "exit $code: $output"
+    expect {$code == 1 && [string match "segment map: *gradient_absent.map does not exist" $output]} "exit $code: $output"
     lassign [gradient_compare exact [file join $::gradient_cases gradient_ragged.map]] code output
-    expect {$code == 1 && [string match "gradient: map line 3 of *gradient_ragged.map has 33 sites, 34 expected" $output]} "exit $code: $output"
+    expect {$code == 1 && [string match "segment map: *gradient_ragged.map line 4 has 33 sites, the first row has 34" $output]} "exit $code: $output"
 }
 
 test gradient_usage {

@@ -48,17 +48,26 @@ let leakage_hand_error = (off_leakage / leakage_hand - 1) * 100
 print off_unit_pa leakage_hand leakage_hand_error
 
 * The reading must not move when gmin is lowered tenfold, or it is
-* simulator conductance and not junction leakage.
-option gmin=1e-16
-op
-let low_gmin_k8 = abs(i(vout)) * 1e9
-set low_gmin_k8 = "$&low_gmin_k8"
-alter vcode dc = 0
-op
-let low_gmin_k0 = abs(i(vout)) * 1e9
-let low_gmin_k8 = $low_gmin_k8
-let low_gmin = low_gmin_k0 * (low_gmin_k0 ge low_gmin_k8) + low_gmin_k8 * (low_gmin_k0 lt low_gmin_k8)
-let gmin_change = (low_gmin / $off_leakage - 1) * 100
-print gmin_change
+* simulator conductance and not junction leakage. One off unit that reads
+* under ten times the current gmin carries from VDD (18 fA at 1e-15 S and
+* 1.8 V) is at the simulator's floor, as at 27 C and below, and at -40 C
+* the lower gmin does not converge, so the check is not taken there.
+let floor_pa = 10 * 1e-15 * @vdd[dc] * 1e12
+print floor_pa
+if off_unit_pa gt floor_pa
+  option gmin=1e-16
+  op
+  let low_gmin_k8 = abs(i(vout)) * 1e9
+  set low_gmin_k8 = "$&low_gmin_k8"
+  alter vcode dc = 0
+  op
+  let low_gmin_k0 = abs(i(vout)) * 1e9
+  let low_gmin_k8 = $low_gmin_k8
+  let low_gmin = low_gmin_k0 * (low_gmin_k0 ge low_gmin_k8) + low_gmin_k8 * (low_gmin_k0 lt low_gmin_k8)
+  let gmin_change = (low_gmin / $off_leakage - 1) * 100
+  print gmin_change
+else
+  echo "gmin check not taken: one off unit reads $&off_unit_pa pA, under the floor of $&floor_pa pA"
+end
 .endc
 .end

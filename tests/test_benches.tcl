@@ -53,6 +53,8 @@ set ::bench_runs {
     compliance ideal_idac
     bias       ideal_idac
     leakage    ideal_idac
+    leakage    ideal_idac_floor_under
+    leakage    ideal_idac_floor_over
     settling   ideal_idac
     settling   ideal_idac_slow
     settling   ideal_idac_ringing
@@ -186,6 +188,86 @@ test bench_leakage_by_hand {
     expect {[near [figure $figures off_unit_pa] [expr {900.0 / 255}] 1e-4]} "off_unit_pa [figure $figures off_unit_pa]"
     expect {abs([figure $figures leakage_hand_error]) < 0.001} "leakage_hand_error [figure $figures leakage_hand_error] %"
     expect {abs([figure $figures gmin_change]) < 0.001} "gmin_change [figure $figures gmin_change] %"
+}
+
+# One off unit just under the floor of ten times gmin times VDD (0.018 pA)
+# takes no gmin check and says so; just over it, the check is taken.
+test bench_leakage_floor_under {
+    set log [bench_log leakage ideal_idac_floor_under]
+    set figures [log_figures $log]
+    expect {[near [figure $figures off_unit_pa] 0.0171 1e-4]} "off_unit_pa [figure $figures off_unit_pa]"
+    expect {[near [figure $figures floor_pa] 0.018 1e-9]} "floor_pa [figure $figures floor_pa]"
+    expect {![dict exists $figures gmin_change]} "gmin_change printed under the floor"
+    expect {[string match "*gmin check not taken: one off unit reads 0.0171 pA*" $log]} "no plain line for the check not taken"
+}
+
+test bench_leakage_floor_over {
+    set log [bench_log leakage ideal_idac_floor_over]
+    set figures [log_figures $log]
+    expect {[near [figure $figures off_unit_pa] 0.0189 1e-4]} "off_unit_pa [figure $figures off_unit_pa]"
+    expect {abs([figure $figures gmin_change]) < 0.001} "gmin_change [figure $figures gmin_change] %"
+    expect {![string match "*gmin check not taken*" $log]} "check said not taken over the floor"
+}
+
+# ==============================================================================
+# Decoder stack nodes
+# ==============================================================================
+
+# Nodes that benches/code.inc ties to ground, without the DAC's instance name
+proc stack_nodes {} {
+    set file [open [file join $::root benches code.inc] r]
+    set text [read $file]
+    close $file
+    set nodes {}
+    foreach {match node} [regexp -all -inline -line {^rstack\w+\s+xdac\.(\S+)\s} $text] {
+        lappend nodes $node
+    }
+    return $nodes
+}
+
+# Nodes of a list that are no net of the subcircuit tiars_idac in a netlist text
+proc missing_nets {nodes text} {
+    set nets [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+tiars_idac\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        } elseif {$inside} {
+            foreach token [lrange [split [string trim $line]] 1 end] {
+                dict set nets $token 1
+            }
+        }
+    }
+    set missing {}
+    foreach node $nodes {
+        if {![dict exists $nets $node]} {
+            lappend missing $node
+        }
+    }
+    return $missing
+}
+
+# A gate renamed in the decoder would leave its resistor on a node of its
+# own, and the sf -40 C crossing would lose its operating points unseen.
+test code_stack_nodes_extracted {
+    set nodes [stack_nodes]
+    expect {[llength $nodes] == 20} "[llength $nodes] stack nodes in code.inc, 20 expected"
+    set file [open [file join $::root build extracted tiars_idac.spice] r]
+    set text [read $file]
+    close $file
+    set missing [missing_nets $nodes $text]
+    expect {$missing eq ""} "not in the extracted tiars_idac: $missing"
+    expect {[missing_nets [list xdecoder_xa10_n xdecoder_nokit_n] $text] eq "xdecoder_nokit_n"} "a made-up node is not reported"
+    set extracted [lsort -unique [regexp -all -inline {\mxdecoder_x\w+_n\M} $text]]
+    set untied {}
+    foreach net $extracted {
+        if {$net ni $nodes} {
+            lappend untied $net
+        }
+    }
+    expect {[llength $extracted] == 20 && $untied eq ""} "stack nodes of the extraction not tied down: $untied"
 }
 
 # ==============================================================================

@@ -2,10 +2,13 @@
 * ideal_idac.spice    behavioural DAC and parts for the bench tests
 * ------------------------------------------------------------------------------
 * I(k) is 100 nA x 2^k (255 units at level 8), scaled with the IREF sink and
-* falling by 1 % per volt of OUT above 0.5 V. Each off unit leaks 1/255 nS
-* from VDD into OUT. The supply carries, beyond OUT and IREF, the decoder's
-* 0.5 uA plus 10 nA per code step, and 1 pA for each of the ten tie-downs on
-* VSS and on every gate line that is on.
+* falling by 1 % per volt of OUT above 0.5 V. Each off unit leaks through a
+* conductance unit_leak (1/255 nS) from VDD into OUT. The supply carries,
+* beyond OUT and IREF, the decoder's 0.5 uA plus 10 nA per code step, and
+* 1 pA for each of the ten tie-downs on VSS and on every gate line that is
+* on.
+
+.param unit_leak = {1n / 255}
 
 .subckt tiars_idac vdd vss iref out en b3 b2 b1 b0
 bcode  code vss v = min(8, 8 * (v(b3) > 0.9) + 4 * (v(b2) > 0.9) + 2 * (v(b1) > 0.9) + (v(b0) > 0.9))
@@ -18,7 +21,7 @@ rlines lines vss 1meg
 * reference at 0.4 V for a 1 uA sink
 rref   vdd iref 1.4meg
 bout   vdd out i = 100n * v(units) * (v(vdd) - v(iref)) / 1.4 * (1 - 0.01 * (v(out) - 0.5))
-bleak  vdd out i = (255 - v(units)) / 255 * 1n * (v(vdd) - v(out))
+bleak  vdd out i = (255 - v(units)) * {unit_leak} * (v(vdd) - v(out))
 bbias  vdd vss i = 0.5u + 10n * v(code) + 10p * (v(lines) + 1)
 
 * S0 and S8 unit nodes, at fixed voltages
@@ -32,7 +35,7 @@ vc8    net_75_99_112_105 vss 1.0
 
 * one unit, as in the DAC
 .subckt tiars_unit_cs vdd vbp vbc g out
-bunit  vdd out i = (v(g) < 0.9) * 100n * (v(vdd) - v(vbp)) / 1.4 * (1 - 0.01 * (v(out) - 0.5)) + (v(g) > 0.9) / 255 * 1n * (v(vdd) - v(out))
+bunit  vdd out i = (v(g) < 0.9) * 100n * (v(vdd) - v(vbp)) / 1.4 * (1 - 0.01 * (v(out) - 0.5)) + (v(g) > 0.9) * {unit_leak} * (v(vdd) - v(out))
 .ends
 
 * the decoder's supply current alone, with its lines held low

@@ -6,7 +6,7 @@
 
 TIARS (Tiled Interface Arrays for Resistive Sensors) is a library of matched layout primitives for SKY130 (sky130A) and the sensor-excitation current DAC that is built from it. The DAC forces a known current of 100 nA x 2^k (k = 0..8) into a chemiresistor of 10 kOhm to 9 MOhm, and the voltage across the sensor is digitised by the sensor node.
 
-Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit, a pnp_05v5 unit, an antenna tie-down and three logic gates (tiars_inv, tiars_nand2, tiars_nor2), characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map, bordered with dummies and wired by the strap tiler, and the core tiars_idac_core adds antenna tie-downs, an n-well tap ring, a p-tap ring and its pins. The DAC top cell tiars_idac joins the core to the thermometer decoder tiars_idac_decoder in a strip along its lower edge and carries the block's pins (doc/array.md). Its nine levels, the ratio rows and the ratio drift from -40 C to 125 C are characterised in doc/levels.md, its compliance, bias, off-state leakage and settling in doc/benches.md, and its first run at the corner crossings in doc/crossings.md. The design review of the plan is in doc/design_review.rst.
+Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit, a pnp_05v5 unit, an antenna tie-down and three logic gates (tiars_inv, tiars_nand2, tiars_nor2), characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map, bordered with dummies and wired by the strap tiler, and the core tiars_idac_core adds antenna tie-downs, an n-well tap ring, a p-tap ring and its pins. The DAC top cell tiars_idac joins the core to the thermometer decoder tiars_idac_decoder in a strip along its lower edge and carries the block's pins (doc/array.md). Its nine levels, the ratio rows and the ratio drift from -40 C to 125 C are characterised in doc/levels.md, its compliance, bias, off-state leakage and settling in doc/benches.md, and its runs at the corner crossings, with the operating points at sf -40 C and the cascode at 1.62 V, in doc/crossings.md. The design review of the plan is in doc/design_review.rst.
 
 ## 1. Tools
 

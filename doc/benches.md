@@ -6,7 +6,7 @@
 
 ## 1. Design
 
-The benches in this datasheet run the capacitance extraction of tiars_idac, as the levels bench does (Levels of the current DAC tiars_idac, section 3). Each loads the netlist once, sets `.option klu`, gmin 1e-15 S, reltol 1e-5 and abstol 1e-15 A, and steps the code by `alter` and never by `reset`. The code comes from the shared include benches/code.inc, which every DAC bench uses: one source `vcode` carries the level (0 to 15), four behavioural sources turn it into IDACNO[3] to IDACNO[0] at 0 V or VDD, and each bit passes a 1 kOhm, 1 pF low pass, so that a code step in a transient reaches the decoder with all bits moving together on 1 ns edges. A bench sets a level with `alter vcode dc = K`. IREF is an ideal sink of 1 uA and VDD is 1.8 V at every corner. Where a bench prints one figure for each case, `tclsh scripts/spec.tcl worst FIGURE LOG` runs as its post script and prints the case of largest magnitude as FIGURE_worst, which the row judges.
+The benches in this datasheet run the capacitance extraction of tiars_idac, as the levels bench does (Levels of the current DAC tiars_idac, section 3). Each loads the netlist once, sets `.option klu`, gmin 1e-15 S, reltol 1e-5 and abstol 1e-15 A, and steps the code by `alter` and never by `reset`. The code comes from the shared include benches/code.inc, which every DAC bench uses: one source `vcode` carries the level (0 to 15), four behavioural sources turn it into IDACNO[3] to IDACNO[0] at 0 V or VDD, and each bit passes a 1 kOhm, 1 pF low pass, so that a code step in a transient reaches the decoder with all bits moving together on 1 ns edges. A bench sets a level with `alter vcode dc = K`. The same include ties each of the 20 stack nodes of the decoder's NAND2 and NOR2 gates to ground through 10 TOhm, because without them Newton does not converge at sf -40 C (Corner crossings of the current DAC tiars_idac, section 3). Their current stays inside the decoder and moves no figure above the simulator's floor by more than 0.00015 %. IREF is an ideal sink of 1 uA and VDD is 1.8 V at every corner. Where a bench prints one figure for each case, `tclsh scripts/spec.tcl worst FIGURE LOG` runs as its post script and prints the case of largest magnitude as FIGURE_worst, which the row judges.
 
 The rows are listed below. The first four are the specification's and the others are the project's own. The off-state leakage at ff 125 C is a stretch row that is printed with no limit.
 
@@ -97,7 +97,7 @@ The bench `wiring` reads the extracted wiring capacitance between OUT and IREF f
 
 ## 4. Off-state leakage
 
-benches/leakage.sp holds EN low with OUT at 0.9 V and prints the magnitude of the OUT current in nA at code 0 and code 8 (off_leakage_k0, off_leakage_k8), and the larger as off_leakage. It then lowers gmin tenfold to 1e-16 S and prints the change of the larger reading as gmin_change, which the row leakage_gmin holds within 1 %, so that the figure is junction leakage and not simulator conductance (design review, finding R7). One extracted off unit, biased from IREF with its output following OUT, gives the hand figure: 255 times its OUT current, which the row leakage_hand holds within 20 % of the bench. signoff reads these figures straight from the log, so the bench's post script, `tclsh scripts/spec.tcl converged`, only checks that no operating point of the run came from ngspice's transient fallback, and fails the bench at that corner if one did. It was added after the crossing study found two such points in this bench (Corner crossings of the current DAC tiars_idac, section 3); its tests in tests/test_spec.tcl feed it a run with no fallback, a fallback before a figure and after the last one, and a log with no analysis or no file, and only the first passes.
+benches/leakage.sp holds EN low with OUT at 0.9 V and prints the magnitude of the OUT current in nA at code 0 and code 8 (off_leakage_k0, off_leakage_k8), and the larger as off_leakage. It then lowers gmin tenfold to 1e-16 S and prints the change of the larger reading as gmin_change, which the row leakage_gmin holds within 1 %, so that the figure is junction leakage and not simulator conductance (design review, finding R7). The check is taken only where the lone off unit below reads more than ten times the current that gmin carries from VDD, 10 x 1e-15 S x VDD (floor_pa, 0.018 pA at 1.8 V). At 27 C and below one off unit reads 2.7 fA to 5.5 fA, all of it gmin current, and at -40 C ngspice does not converge at 1e-16 S, so there the bench prints a plain line that the check was not taken, in place of gmin_change. No row reads gmin_change at those corners. One extracted off unit, biased from IREF with its output following OUT, gives the hand figure: 255 times its OUT current, which the row leakage_hand holds within 20 % of the bench. signoff reads these figures straight from the log, so the bench's post script, `tclsh scripts/spec.tcl converged`, only checks that no operating point of the run came from ngspice's transient fallback, and fails the bench at that corner if one did. It was added after the crossing study found two such points in this bench (Corner crossings of the current DAC tiars_idac, section 3); its tests in tests/test_spec.tcl feed it a run with no fallback, a fallback before a figure and after the last one, and a log with no analysis or no file, and only the first passes.
 
 The figures are listed below.
 
@@ -109,7 +109,7 @@ The figures are listed below.
 | Bench against 255 units | +0.0006 % | +0.0001 % |
 | gmin_change | -0.27 % | -0.01 % |
 
-At ff 85 C the leakage is 0.228 nA against the 2 nA limit. The code makes no difference with EN low, since every gate line is then high. At ff 125 C it is 6.0 nA, three times the limit that the specification sets at 85 C, and the stretch row off_leakage_hot prints it. At tt the reading of 1.2 pA moves by -53 % when gmin is lowered, so it is simulator conductance there, and no row reads it.
+At ff 85 C the leakage is 0.228 nA against the 2 nA limit. The code makes no difference with EN low, since every gate line is then high. At ff 125 C it is 6.0 nA, three times the limit that the specification sets at 85 C, and the stretch row off_leakage_hot prints it. At tt the reading of 1.2 pA moved by -53 % when gmin was lowered in the run of section 8, so it is simulator conductance there. One off unit reads 4.6 fA, under the floor, so the bench now leaves the check out at tt, and no row reads it.
 
 ## 5. Settling
 
@@ -143,7 +143,7 @@ The worst step settles in 37.2 us, 63 us inside the limit. The step from the cli
 
 ## 6. Tests
 
-tests/test_benches.tcl runs the decks on a behavioural DAC in place of the extracted one (tests/cases/ideal_idac.spice), with its inner nodes renamed as signoff renames them, and holds each figure to a hand calculation. The behavioural DAC carries 100 nA x 2^k, falls by 1 % per volt of OUT above 0.5 V, and each off unit leaks 1/255 nS from VDD into OUT. Its supply carries a decoder of 0.5 uA plus 10 nA for each code step, and 1 pA for each of the ten tie-downs on VSS and on each line that is on. The same file gives a behavioural unit, decoder and tie-down with the same currents. The cases are listed below.
+tests/test_benches.tcl runs the decks on a behavioural DAC in place of the extracted one (tests/cases/ideal_idac.spice), with its inner nodes renamed as signoff renames them, and holds each figure to a hand calculation. The behavioural DAC carries 100 nA x 2^k, falls by 1 % per volt of OUT above 0.5 V, and each off unit leaks 1/255 nS from VDD into OUT (the parameter unit_leak, which the two floor cases set to 19 fS and 21 fS). Its supply carries a decoder of 0.5 uA plus 10 nA for each code step, and 1 pA for each of the ten tie-downs on VSS and on each line that is on. The same file gives a behavioural unit, decoder and tie-down with the same currents. The cases are listed below.
 
 | Test | Hand figure |
 |---|---|
@@ -151,6 +151,8 @@ tests/test_benches.tcl runs the decks on a behavioural DAC in place of the extra
 | bench_compliance_parts_by_hand | the on unit's 0.8 nA and 254 off units' 0.8 nA / 255 over I(0.5 V), and level 0 equal to their sum |
 | bench_bias_by_hand | 1.5 uA + 10 nA x k + 10 (k + 2) pA at level k, 1.58001 uA with EN low, the decoder alone, the parts equal to the overhead, V(IREF) 0.4 V, dI(0) / dIREF 0.1, and margins of the S0 and S8 nodes, which are held 0.1 V apart |
 | bench_leakage_by_hand | 0.9 nA at both codes, 255 times 3.53 pA, and no change with gmin |
+| bench_leakage_floor_under | one off unit at 0.0171 pA, under the 0.018 pA floor: no gmin_change, and the plain line |
+| bench_leakage_floor_over | one off unit at 0.0189 pA, over the floor: gmin_change printed, and no plain line |
 | bench_settling_by_hand | tau ln(dV / (0.001 V_final)) on each level's own Norton pole, within 2 % at every step, and no figure for the step into level 4 |
 | bench_settling_ideal_step | 2 us x ln(1000) within 2 % |
 | bench_settling_unsettled | no figure and a message at every step of a DAC with a 200 us lag, and the worst case fails |

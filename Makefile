@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 PDK      ?= sky130A
+GATE_CELLS := tiars_inv tiars_nand2 tiars_nor2
+RINGS    := tiars_ntap_seg tiars_ntap_corner tiars_ptap_seg tiars_ptap_corner
 CELLS    := tiars_unit_cs tiars_unit_dummy \
             $(RINGS) \
             tiars_rxhp_seg tiars_mim_unit tiars_pnp_unit tiars_tiedown \
@@ -11,8 +13,6 @@ ARRAY    := tiars_idac_array
 CORE     := tiars_idac_core
 DECODER  := tiars_idac_decoder
 TOP      := tiars_idac
-GATE_CELLS := tiars_inv tiars_nand2 tiars_nor2
-RINGS    := tiars_ntap_seg tiars_ntap_corner tiars_ptap_seg tiars_ptap_corner
 ARRAY_MAP ?= blocks/idac/segments.map
 GATES    := S0=G0 S1=G1 S2=G2 S3=G3 S4=G4 S5=G5 S6=G6 S7=G7 S8=G8 R=VSS
 RUNS     ?= 200

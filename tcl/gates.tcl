@@ -222,9 +222,14 @@ proc gates::poly {count nfet_width pfet_width} {
     variable length
     set bottom [expr {[lindex [row_y n $nfet_width] 0] - 0.13}]
     set top    [expr {[lindex [row_y p $pfet_width] 1] + 0.13}]
+
+    # The pfets are high-Vt: a pfet_01v8 of L 0.15 um leaks 108 nA when off
+    # at ff 125 C, a pfet_01v8_hvt under 1 nA.
+    lassign [row_y p $pfet_width] pfet_y1 pfet_y2
     for {set index 0} {$index < $count} {incr index} {
         set x [gate_x $index]
         rect poly $x $bottom [expr {$x + $length}] $top
+        rect pfethvt $x $pfet_y1 [expr {$x + $length}] $pfet_y2
     }
 }
 

@@ -300,7 +300,7 @@ test decoder_g8_hand_rc {
     set folder [decoder_folder on_resistance]
     set deck "* on-resistance of the G8 driver\n.lib \"[kit::library]\" tt\n"
     append deck "vdd vdd 0 1.8\nvlow low 0 0\nvhigh high 0 1.8\n"
-    append deck "xp low 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
+    append deck "xp low 0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15\n"
     append deck "xa high vdd middle 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n"
     append deck "xb middle vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n"
     append deck ".control\nop\nlet rise = 1.8 / i(vlow)\nlet fall = -1.8 / i(vhigh)\n"

@@ -140,7 +140,7 @@ test gates_outline_and_well {
 # edge than half its layer's spacing, so that cells abut in any order
 test gates_edges_and_layers {
     set clearance {
-        ndiff 0.135 pdiff 0.135 nmos 0.135 pmos 0.135 ndiffc 0.135 pdiffc 0.135
+        ndiff 0.135 pdiff 0.135 nmos 0.135 pmoshvt 0.135 ndiffc 0.135 pdiffc 0.135
         psubdiff 0.135 nsubdiff 0.18 psubdiffcont 0.135 nsubdiffcont 0.18
         poly 0.105 polycont 0.105 locali 0.085 viali 0.085 metal1 0.07
     }
@@ -177,20 +177,20 @@ test gates_edges_and_layers {
 test gates_schematics {
     set devices {
         tiars_inv {
-            {XMN  Y A VSS VSS nfet 0.52}
-            {XMP  Y A VDD VDD pfet 0.84}
+            {XMN  Y A VSS VSS nfet_01v8 0.52}
+            {XMP  Y A VDD VDD pfet_01v8_hvt 0.84}
         }
         tiars_nand2 {
-            {XMNA Y A n   VSS nfet 0.84}
-            {XMNB n B VSS VSS nfet 0.84}
-            {XMPA Y A VDD VDD pfet 0.84}
-            {XMPB Y B VDD VDD pfet 0.84}
+            {XMNA Y A n   VSS nfet_01v8 0.84}
+            {XMNB n B VSS VSS nfet_01v8 0.84}
+            {XMPA Y A VDD VDD pfet_01v8_hvt 0.84}
+            {XMPB Y B VDD VDD pfet_01v8_hvt 0.84}
         }
         tiars_nor2 {
-            {XMNA Y A VSS VSS nfet 0.52}
-            {XMNB Y B VSS VSS nfet 0.52}
-            {XMPA n A VDD VDD pfet 1.26}
-            {XMPB Y B n   VDD pfet 1.26}
+            {XMNA Y A VSS VSS nfet_01v8 0.52}
+            {XMNB Y B VSS VSS nfet_01v8 0.52}
+            {XMPA n A VDD VDD pfet_01v8_hvt 1.26}
+            {XMPB Y B n   VDD pfet_01v8_hvt 1.26}
         }
     }
     dict for {cell list} $devices {
@@ -200,7 +200,7 @@ test gates_schematics {
         expect {[llength [regexp -all -inline -line {^X} $text]] == [llength $list]} "$cell: device count"
         foreach device $list {
             lassign $device name d g s b kind w
-            set pattern "^$name\\s+$d\\s+$g\\s+$s\\s+$b\\s+sky130_fd_pr__${kind}_01v8\\s+w=$w\\s+l=0.15$"
+            set pattern "^$name\\s+$d\\s+$g\\s+$s\\s+$b\\s+sky130_fd_pr__${kind}\\s+w=$w\\s+l=0.15$"
             expect {[regexp -line $pattern $text]} "$cell: no line $device"
         }
     }

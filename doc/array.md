@@ -297,20 +297,20 @@ The row decoder_truth of signoff/idac.toml holds wrong_outputs at 0 at every cor
 
 ### 9.3 Figures
 
-The figures of `signoff sim signoff/idac.toml decoder --schematic` (the schematic of the decoder and its gates) and of `signoff sim signoff/idac.toml decoder` (the extracted decoder layout built by `make`) are listed below. Each corner runs in about 3 s.
+The figures of `signoff sim signoff/idac.toml decoder --schematic` (the schematic of the decoder and its gates) and of `signoff sim signoff/idac.toml decoder` (the extracted decoder layout built by `make`) are listed below, for the gates with high-Vt pfets (Primitive cells, section 6.3), on the working tree of the commit that brought them. Each corner runs in about 3 s.
 
 | Corner | Netlist | wrong_outputs | slowest_edge (ns) | slowest_output | g8_fall (ns) | g8_rise (ns) |
 |---|---|---|---|---|---|---|
-| tt | schematic | 0 | 8.581 | 8 | 5.278 | 8.574 |
-| ss_cold | schematic | 0 | 11.170 | 8 | 5.382 | 11.160 |
-| ff_hot | schematic | 0 | 6.969 | 8 | 5.268 | 6.962 |
-| ff_85 | schematic | 0 | 7.209 | 8 | 4.942 | 7.204 |
-| tt | extracted | 0 | 8.602 | 8 | 5.295 | 8.596 |
-| ss_cold | extracted | 0 | 11.199 | 8 | 5.399 | 11.190 |
-| ff_hot | extracted | 0 | 6.986 | 8 | 5.284 | 6.980 |
-| ff_85 | extracted | 0 | 7.226 | 8 | 4.958 | 7.223 |
+| tt | schematic | 0 | 11.640 | 8 | 5.278 | 11.630 |
+| ss_cold | schematic | 0 | 15.959 | 8 | 5.382 | 15.944 |
+| ff_hot | schematic | 0 | 10.380 | 8 | 5.268 | 10.372 |
+| ff_85 | schematic | 0 | 10.280 | 8 | 4.942 | 10.272 |
+| tt | extracted | 0 | 11.669 | 8 | 5.295 | 11.661 |
+| ss_cold | extracted | 0 | 16.000 | 8 | 5.399 | 15.988 |
+| ff_hot | extracted | 0 | 10.406 | 8 | 5.283 | 10.399 |
+| ff_85 | extracted | 0 | 10.305 | 8 | 4.958 | 10.299 |
 
-Every run drives the 32 words and measures 88 edges. The slowest edge is always G8 rising, through one pfet of 0.84 um x 0.15 um against 1.335 pF. That pfet passes 157 uA at Vgs = Vds = 1.8 V at tt, so R_on = 11.47 kOhm and ln 2 x R_on x C_load = 10.6 ns, against 8.57 ns simulated. The two series nfets of the falling edge pass 238 uA, so the hand figure is 6.99 ns, against 5.28 ns.
+Every run drives the 32 words and measures 88 edges. The slowest edge is always G8 rising, through one pfet_01v8_hvt of 0.84 um x 0.15 um against 1.335 pF. That pfet passes 113 uA at Vgs = Vds = 1.8 V at tt, so R_on = 15.94 kOhm and ln 2 x R_on x C_load = 14.7 ns, against 11.63 ns simulated. At ss -40 C it passes 81.5 uA, R_on = 22.09 kOhm, and the hand figure is 20.4 ns against 15.99 ns on the extraction, far inside the 100 us settling window. The two series nfets of the falling edge pass 238 uA at tt, so the hand figure is 6.99 ns, against 5.28 ns. With the standard pfets of the first landing G8 rose in 8.60 ns at tt and 11.19 ns at ss -40 C.
 
 ### 9.4 Tests
 
@@ -322,7 +322,7 @@ Every run drives the 32 words and measures 88 edges. The slowest edge is always 
 | tests/cases/decoder_miswired.spice, G5 driven from t6 | 1 wrong output (G5 at code 5 with EN high) |
 | a loads file without G8, with an unreadable G8, or missing | ngspice stops, no figure |
 | G8 written as 1335 with no unit | the bench refuses the load, no figure |
-| G3, then G5, at 2 pF and the other lines at 300 fF | the slowest edge on G3, then on G5 (12.99 ns and 13.02 ns at tt) |
+| G3, then G5, at 2 pF and the other lines at 300 fF | the slowest edge on G3, then on G5 (17.60 ns and 17.64 ns at tt) |
 | a netlist of capacitors alone, its ports out of order | each load equal to the capacitors on its line |
 | a netlist with an unreadable capacitor, none on G8, G8 missing from its ports, a model that no kit has, or no netlist | the script fails and writes no loads file |
 | G8 of benches/decoder_loads.inc | within 15 % of the hand figure of section 9.1 |

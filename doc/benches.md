@@ -32,22 +32,22 @@ The corners are those of the locked specification: tt at 27 C, ss at -40 C with 
 
 benches/compliance.sp sweeps OUT from 0.1 V to 0.9 V in steps of 50 mV at each of the nine levels and prints compliance_k0 to compliance_k8, the change (I max - I min) / I(0.5 V) in percent. The current falls steadily as Vout rises at every level and corner, so the extremes lie at the ends of the sweep, and a run of the sweep in 20 mV steps before commit f29f693 gave the same figures to the digits shown. The sweep is a dc analysis of the OUT source, so each point is an operating point that starts from the one before.
 
-The table below lists the change at each level.
+The table below lists the change at each level, from the `make signoff` run of section 3.
 
 | Level | tt (%) | ss, -40 C (%) | ff, 125 C (%) |
 |---|---|---|---|
-| 0 | 0.0380 | 0.0913 | 0.0309 |
-| 1 | 0.0376 | 0.0912 | 0.0271 |
-| 2 | 0.0374 | 0.0911 | 0.0252 |
+| 0 | 0.0380 | 0.0913 | 0.0308 |
+| 1 | 0.0376 | 0.0912 | 0.0272 |
+| 2 | 0.0374 | 0.0911 | 0.0253 |
 | 3 | 0.0372 | 0.0910 | 0.0243 |
 | 4 | 0.0372 | 0.0910 | 0.0238 |
-| 5 | 0.0372 | 0.0910 | 0.0235 |
+| 5 | 0.0372 | 0.0910 | 0.0236 |
 | 6 | 0.0371 | 0.0910 | 0.0234 |
 | 7 | 0.0371 | 0.0910 | 0.0234 |
 | 8 | 0.0371 | 0.0910 | 0.0233 |
-| Worst | 0.0380 (level 0) | 0.0913 (level 0) | 0.0309 (level 0) |
+| Worst | 0.0380 (level 0) | 0.0913 (level 0) | 0.0308 (level 0) |
 
-The worst is 0.091 % at ss -40 C, a tenth of the limit.
+The worst is 0.091 % at ss -40 C, a tenth of the limit. Against the first landing's gates four figures at ff 125 C moved by 0.0001 percentage points, a change of 1e-6 of the current and under the solver's reltol of 1e-5.
 
 At level 0 the one unit that is on sees the junction leakage of the 254 off units' OUT drains beside it, and that leakage falls as Vout rises, since the reverse voltage VDD - Vout across each junction falls. The bench therefore also runs one extracted unit on and one off, biased from IREF with their outputs following OUT through a voltage-controlled source, and predicts the level-0 change as the on unit's change plus 254 times the off unit's change, both over I(0.5 V). The comparison is listed below.
 
@@ -55,41 +55,43 @@ At level 0 the one unit that is on sees the junction leakage of the 254 off unit
 |---|---|---|---|---|---|---|
 | tt | 0.0082 | 0.0371 | 0.0009 | 0.0380 | 0.0380 | +0.02 % |
 | ss, -40 C | 0.0040 | 0.0910 | 0.0003 | 0.0913 | 0.0913 | -0.03 % |
-| ff, 125 C | 23.55 | 0.0220 | 0.0088 | 0.0308 | 0.0309 | +0.32 % |
+| ff, 125 C | 23.55 | 0.0220 | 0.0088 | 0.0308 | 0.0308 | +0.01 % |
 
-At ff 125 C the leakage adds 0.0088 % to the on unit's 0.0220 %, and the sum is within 0.32 % of the bench. The row compliance_hand holds the difference within 20 % at the three corners.
+At ff 125 C the leakage adds 0.0088 % to the on unit's 0.0220 %, and the sum is within 0.01 % of the bench (0.32 % with the first landing's gates, the same 1e-6 of the current). The row compliance_hand holds the difference within 20 % at the three corners.
 
 ## 3. Bias
 
 benches/bias.sp prints the overhead I(VDD) - I(OUT) in uA at each level (overhead_k0 to overhead_k8) and with EN low (overhead_off), all at Vout 0.9 V. The overhead holds the 1 uA of the reference, which flows from VDD through the ten reference units into the IREF sink, and every current from VDD to VSS. With the code at level 8 and Vout at 0.9 V, where the stack has least headroom, the bench also prints the margin of the drain-side mirror device and of the cascode of the S0 unit and of the S8 unit at row 3, column 28, each its Vsd less its vdsat. Replica devices copy each unit's node voltages through ideal buffers so that the model reports vdsat at the unit's bias, because the extracted devices are renumbered and cannot be probed by name. The S8 unit's inner nets carry Magic's position names (net_75_99_90_78, net_75_99_111_105 and net_75_99_112_105), which change if the unit moves, and ngspice then stops on an unknown node. The bench prints V(IREF) at level 0 and the change of I(0) over a 5 % step of the sink at Vout 0.5 V. It sets itl1 to 1000, because at ss -40 C and level 7 Newton needs more than the default 100 iterations and the transient fallback that followed read a negative decoder current.
 
-The figures at each corner are listed below.
+The figures at each corner from `make signoff` on the working tree of the commit that brought the high-Vt decoder gates (Primitive cells, section 6.3) are listed below.
 
 | Figure | tt | ss, -40 C | ff, 125 C | ff, 85 C |
 |---|---|---|---|---|
-| Overhead, worst (uA) | 1.006 (level 7) | 1.000 (level 7) | 3.763 (level 7) | 1.690 (level 7) |
-| Overhead, EN low (uA) | 1.001 | 1.000 | 1.411 | 1.101 |
+| Overhead, worst (uA) | 1.0001 (level 7) | 1.0001 (level 7) | 1.0192 (level 7) | 1.0015 (level 7) |
+| Overhead, EN low (uA) | 1.0000 | 1.0000 | 1.0049 | 1.0006 |
 | Drain-side mirror margin, S0 and S8 (V) | 0.162 | 0.086 | 0.233 | 0.218 |
 | Cascode margin, S0 and S8 (V) | 0.244 | 0.365 | 0.097 | 0.150 |
 | V(IREF) (V) | 0.386 | 0.326 | 0.499 | 0.463 |
 | dI(0) / dIREF | 0.09998 | 0.09995 | 0.10000 | 0.09999 |
 
-The bias row is met at tt with 1.006 uA, and the margins hold at every corner with the least, 0.086 V, at the mirror at ss -40 C. The S0 and S8 units read the same margins to 0.01 mV, because the capacitance extraction has no wire resistance and every unit that is on sees the same node voltages. The external sink must work with its pin at 0.326 V, the lowest V(IREF) of the binding corners. At 1.62 V supply the plan's probe put it at 0.146 V at ss -40 C, and the crossing study of the DAC, which would state the floor there, is still open in signoff/pending.
+The bias row is met at tt with 1.0001 uA, and the row overhead_every_corner holds the worst of every level and EN low under 1.5 uA at all four corners, with 1.0192 uA at ff 125 C. The stretch row bias_overhead_hot, which the first landing's gates missed with 3.763 uA, is met. The margins hold at every corner with the least, 0.086 V, at the mirror at ss -40 C. The S0 and S8 units read the same margins to 0.01 mV, because the capacitance extraction has no wire resistance and every unit that is on sees the same node voltages. The external sink must work with its pin at 0.326 V, the lowest V(IREF) of the binding corners. At 1.62 V supply the plan's probe put it at 0.146 V at ss -40 C, and the crossing study of the DAC reads 0.206 V at tt and 1.62 V (Corner crossings of the current DAC tiars_idac, section 2).
 
 ### 3.1 Where the overhead goes
 
-The same deck runs the extracted decoder tiars_idac_decoder alone on its own supply, driven by the same code and EN, and one antenna tie-down alone with its drain at 0 V, as on a gate line that is on. The core holds ten tie-downs on each gate line and ten on VSS, so at level k the parts add up to 1 uA, the decoder's current, and 10 (k + 2) tie-downs (ten with EN low). The bench prints the sum as parts_k0 to parts_off and the overhead against it as parts_error_k0 to parts_error_off, whose worst the row overhead_parts holds within 5 %. The decoder's share is listed below.
+The same deck runs the extracted decoder tiars_idac_decoder alone on its own supply, driven by the same code and EN, and one antenna tie-down alone with its drain at 0 V, as on a gate line that is on. The core holds ten tie-downs on each gate line and ten on VSS, so at level k the parts add up to 1 uA, the decoder's current, and 10 (k + 2) tie-downs (ten with EN low). The bench prints the sum as parts_k0 to parts_off and the overhead against it as parts_error_k0 to parts_error_off, whose worst the row overhead_parts holds within 5 %. The decoder's share is listed below, from the same run.
 
-| Corner | Decoder, level 0 (uA) | Decoder, level 7 (uA) | Decoder, EN low (uA) | Tie-down, drain low (pA) | Overhead against the parts |
+| Corner | Decoder, level 0 (nA) | Decoder, level 7 (nA) | Decoder, EN low (nA) | Tie-down, drain low (pA) | Overhead against the parts |
 |---|---|---|---|---|---|
-| tt | 0.0038 | 0.0061 | 0.0009 | 0.41 | -0.0010 % |
-| ss, -40 C | 0.00002 | 0.00003 | 0.000003 | 0.54 | -0.0010 % |
-| ff, 125 C | 1.718 | 2.762 | 0.411 | 8.44 | -0.0005 % |
-| ff, 85 C | 0.429 | 0.690 | 0.101 | 0.63 | -0.0004 % |
+| tt | 0.026 | 0.039 | 0.007 | 0.41 | -0.0009 % |
+| ss, -40 C | 0.020 | 0.033 | 0.004 | 0.54 | -0.0009 % |
+| ff, 125 C | 13.05 | 18.42 | 4.79 | 8.44 | -0.0006 % |
+| ff, 85 C | 1.147 | 1.448 | 0.599 | 0.63 | -0.0005 % |
 
-At tt the overhead at level 7 is 1 uA, 6.11 nA of decoder and 0.04 nA of tie-downs, 1.00614 uA against the bench's 1.00613 uA. The dummies draw nothing in the model, because every terminal of a dummy sits on VDD and the extraction holds no well diode.
+EN low holds the code at level 8. At ff 125 C the overhead rises from 1.0132 uA at level 0 to 1.0192 uA at level 7, falls to 1.0167 uA at level 8, and is 1.0049 uA with EN low. At level 7 it is 1 uA, 18.42 nA of decoder and 90 x 8.44 pA = 0.76 nA of tie-downs, 1.01918 uA against the bench's 1.01918 uA. The dummies draw nothing in the model, because every terminal of a dummy sits on VDD and the extraction holds no well diode.
 
-At ff 125 C the overhead rises from 2.72 uA at level 0 to 3.76 uA at level 7, falls to 3.23 uA at level 8, and is 1.41 uA with EN low. All of the excess over 1 uA is the decoder's, within 0.001 %. Its gates are built from devices of L 0.15 um, and a lone pfet_01v8 of W 0.84 um and L 0.15 um leaks 107 nA at ff 125 C with 1.8 V across it and its gate at its source, against 0.19 nA for an nfet_01v8 of W 0.84 um and one of W 0.52 um together (ngspice on the kit's models, outside signoff). The current therefore follows the number of gate outputs that are low, each with its pfets off and 1.8 V across them: two for a NAND2 and one for an inverter. At level 0 sixteen such pfets give 16 x 107 nA = 1.72 uA against the decoder's 1.718 uA. At level 7 twenty-four give 2.58 uA, and two NOR2 outputs that are low, with their two pfets in series, add the rest of the 2.762 uA. This is over the 3 uA that the specification sets at tt only, and the stretch row bias_overhead_hot prints it. Gates of longer channel or of high threshold would cut it, and the change is not made, because the row is met at tt and the decoder's delays were sized on the present gates.
+The decoder's current follows its off pfets. Its gates now use pfet_01v8_hvt, of which one of W 0.84 um and L 0.15 um leaks 0.72 nA at ff 125 C with 1.8 V across it and its gate at its source, against 108 nA for the pfet_01v8 of the same size in the first landing's gates and 0.054 nA for an off nfet_01v8 of W 0.52 um (the gate study of Primitive cells, section 6.3, ngspice on the kit's models outside signoff). At level 7 two inverters and eleven NAND2 gates have a low output, so twenty-four pfets are off, 17.3 nA, and the off nfets and two NOR2 gates with a low output add the rest. The study's leakage of each gate in the state that level 7 puts it in adds up to 18.73 nA for the decoder's schematic, against 18.42 nA for the extracted decoder here.
+
+The first landing's gates of pfet_01v8 drew 2.762 uA at level 7 and 0.411 uA with EN low at ff 125 C, and lifted the overhead to 3.763 uA, over the 3 uA that the specification sets at tt only. A node that sleeps with the DAC idle would have spent 0.41 uA beyond its reference there. The high-Vt gates cut the decoder's current at ff 125 C 150 times at level 7 and 86 times with EN low, at the cost of a slower rising edge on the gate lines: 15.99 ns at ss -40 C on the extracted decoder, against 11.19 ns before (Thermometer array of the current DAC tiars_idac, section 9.3), which the settling of section 5 does not see.
 
 ### 3.2 OUT-to-IREF coupling
 
@@ -99,7 +101,7 @@ The bench `wiring` reads the extracted wiring capacitance between OUT and IREF f
 
 benches/leakage.sp holds EN low with OUT at 0.9 V and prints the magnitude of the OUT current in nA at code 0 and code 8 (off_leakage_k0, off_leakage_k8), and the larger as off_leakage. It then lowers gmin tenfold to 1e-16 S and prints the change of the larger reading as gmin_change, which the row leakage_gmin holds within 1 %, so that the figure is junction leakage and not simulator conductance (design review, finding R7). The check is taken only where the lone off unit below reads more than ten times the current that gmin carries from VDD, 10 x 1e-15 S x VDD (floor_pa, 0.018 pA at 1.8 V). At 27 C and below one off unit reads 2.7 fA to 5.5 fA, all of it gmin current, and at -40 C ngspice does not converge at 1e-16 S, so there the bench prints a plain line that the check was not taken, in place of gmin_change. No row reads gmin_change at those corners. One extracted off unit, biased from IREF with its output following OUT, gives the hand figure: 255 times its OUT current, which the row leakage_hand holds within 20 % of the bench. signoff reads these figures straight from the log, so the bench's post script, `tclsh scripts/spec.tcl converged`, only checks that no operating point of the run came from ngspice's transient fallback, and fails the bench at that corner if one did. It was added after the crossing study found two such points in this bench (Corner crossings of the current DAC tiars_idac, section 3); its tests in tests/test_spec.tcl feed it a run with no fallback, a fallback before a figure and after the last one, and a log with no analysis or no file, and only the first passes.
 
-The figures are listed below.
+The figures of the `make signoff` run of section 3 are listed below. They equal those of the first landing's gates to every digit shown, since with EN low every gate line sits at VDD through an on pfet.
 
 | Figure | ff, 85 C | ff, 125 C |
 |---|---|---|
@@ -119,25 +121,25 @@ In each window the final value is the mean of the output over the last 10 us. If
 
 An ideal source steps from 0 to 700 nA into its own copy of the load at 10 us in the same transient and is measured the same way. By hand it settles in R C ln(dV / band) = 2 us x ln(1000) = 13.82 us, and the bench prints the difference as ideal_error, which the row settling_method holds within 2 %.
 
-The settling times at each corner are listed below.
+The settling times at each corner, from the `make signoff` run of section 3, are listed below. Against the first landing's gates no step moved by more than 0.1 us, and the worst step at each corner is the same.
 
 | Step | tt (us) | ss, -40 C (us) | ff, 125 C (us) | ff, 85 C (us) |
 |---|---|---|---|---|
 | 0 to 1 | 23.1 | 23.3 | 22.8 | 23.0 |
 | 1 to 2 | 22.4 | 22.6 | 22.0 | 22.2 |
-| 2 to 3 | 27.2 | 21.6 | 22.1 | 22.5 |
+| 2 to 3 | 27.2 | 21.6 | 22.0 | 22.5 |
 | 3 to 0 | 37.2 | 33.5 | 32.4 | 36.7 |
-| 0 to 2 | 22.6 | 23.0 | 22.3 | 22.5 |
+| 0 to 2 | 22.6 | 23.0 | 22.2 | 22.5 |
 | 2 to 1 | 26.2 | 26.4 | 25.7 | 26.0 |
 | 1 to 3 | 25.0 | 21.8 | 22.0 | 22.5 |
 | 3 to 2 | 26.5 | 25.5 | 25.0 | 26.6 |
-| 2 to 0 | 30.6 | 30.6 | 29.7 | 30.5 |
-| 0 to 3 | 24.1 | 30.4 | 37.0 | 34.0 |
+| 2 to 0 | 30.6 | 30.6 | 29.7 | 30.4 |
+| 0 to 3 | 24.0 | 30.3 | 37.0 | 34.0 |
 | 3 to 1 | 31.5 | 29.8 | 28.9 | 31.3 |
 | 1 to 0 | 27.1 | 26.9 | 26.3 | 26.8 |
 | 4 to 3 | 30.1 | 29.4 | 30.7 | 30.7 |
 | Worst | 37.2 (3 to 0) | 33.5 (3 to 0) | 37.0 (0 to 3) | 36.7 (3 to 0) |
-| Ideal step | 13.77 (-0.35 %) | 13.76 (-0.40 %) | 13.75 (-0.44 %) | 13.76 (-0.41 %) |
+| Ideal step | 13.77 (-0.34 %) | 13.77 (-0.34 %) | 13.76 (-0.39 %) | 13.77 (-0.34 %) |
 
 The worst step settles in 37.2 us, 63 us inside the limit. The step from the clipped output takes 29.4 us to 30.7 us, no longer than the steps among levels 0 to 3. The load alone has a time constant of 2 us, so an ideal source settles from 3 to 0 in 2 us x ln(0.7 / 0.0001) = 17.7 us. The design review traced the time beyond the load's own to the kick that a step couples into VBP (TIARS design review, finding R10), and these runs did not separate it.
 
@@ -176,7 +178,7 @@ Outside CI, on patched copies of commit f29f693, short_switch passed DRC of ever
 
 ## 8. Runs
 
-The figures in sections 2 to 5 come from `make signoff` on commit 1dc849c, run on eight cores. The CI run of that commit, `.ci/run` on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), gave the same table and took the times below for one run of each bench.
+The figures in sections 2 to 5 come from `make signoff` on the working tree of the commit that brought the high-Vt decoder gates, run on six cores (`taskset -c 2-7`). The run times below are those of one run of each bench in the CI run of commit 1dc849c, before the high-Vt gates: `.ci/run` on a clean clone with an empty HOME on two cores (`taskset -c 0,1`).
 
 | Bench | tt | ss, -40 C | ff, 125 C | ff, 85 C |
 |---|---|---|---|---|
@@ -185,4 +187,4 @@ The figures in sections 2 to 5 come from `make signoff` on commit 1dc849c, run o
 | leakage | | | 4 s | 5 s |
 | settling | 112 s | 116 s | 81 s | 82 s |
 
-The whole `.ci/run` took 19 min 23 s, of which the spec group of the sign-off took 517 s and the planted faults 339 s. `make signoff` on eight cores gave the figures of sections 2 to 5 to every digit shown, and `make test` in the CI run passed 346 tests and failed none.
+That whole `.ci/run` took 19 min 23 s, of which the spec group of the sign-off took 517 s and the planted faults 339 s, and its `make test` passed 346 tests and failed none. The `make signoff` run of the high-Vt gates took 565 s for the spec group and 467 s for the planted faults on six cores.

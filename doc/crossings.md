@@ -14,6 +14,16 @@ signoff sim studies/dac_crossings.toml levels compliance leakage bias \
     --samples 0 -j 8 --out build/crossings
 ```
 
+The decoder's gates then took high-Vt pfets (Primitive cells, section 6.3), and the bias bench was run again at all eight crossings on the working tree of the commit that brought them, in about 6 min on two cores:
+
+```
+signoff sim studies/dac_crossings.toml bias \
+    --corner ss_cold_rclow,ff_hot_1v62,fs_cold,fs_hot,sf_cold,sf_hot,tt_1v62,tt_1v98 \
+    --samples 0 -j 2 --out build/crossings_bias
+```
+
+The overhead column of section 2 comes from that run. Its V(IREF) and margins equal those of the run at commit 6fa79a8 to every digit shown, and the other columns come from the run at 6fa79a8. The levels, compliance and leakage benches were not run again at the crossings; at the four binding corners they moved by no more than 1e-6 of the current with the new gates (Compliance, bias, leakage and settling of the current DAC tiars_idac, sections 2 and 4).
+
 The crossings are listed below.
 
 | Crossing | Process | VDD (V) | Temperature (C) | res and cap |
@@ -31,20 +41,20 @@ The sf_cold crossing is the case that keeps the fix of section 3 honest. Its thr
 
 ## 2. Results
 
-The figures of each crossing are listed below. The ratio error carries no mismatch, the overhead is the worst of every level and EN low at Vout 0.9 V, and the margins are those of the S0 unit at level 8 and Vout 0.9 V.
+The figures of each crossing are listed below. The ratio error carries no mismatch, the overhead is the worst of every level and EN low at Vout 0.9 V with the high-Vt gates, and the margins are those of the S0 unit at level 8 and Vout 0.9 V.
 
 | Crossing | Worst ratio error (%) | Worst compliance (%) | Off leakage (nA) | V(IREF) (V) | Overhead (uA) | Mirror margin (V) | Cascode margin (V) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_rclow | -0.392 (level 8) | 0.091 | 0.0007 (floor) | 0.326 | 1.000 | 0.086 | 0.365 |
-| ff_hot_1v62 | -6.011 (level 8) | 0.066 | 5.99 | 0.319 | 3.047 | 0.181 | -0.046 |
-| fs_cold | -0.392 (level 8) | 0.039 | 0.0007 (floor) | 0.394 | 1.000 | 0.161 | 0.316 |
-| fs_hot | -6.619 (level 8) | 0.053 | 6.66 | 0.509 | 2.894 | 0.247 | 0.068 |
-| sf_cold | -0.392 (level 8) | 0.097 | 0.0007 (floor) | 0.294 | 1.000 | 0.089 | 0.386 |
-| sf_hot | -5.845 (level 8) | 0.031 | 5.81 | 0.407 | 1.150 | 0.178 | 0.132 |
-| tt_1v62 | -0.392 (level 8) | 0.040 | 0.0010 (floor) | 0.206 | 1.004 | 0.136 | 0.070 |
-| tt_1v98 | -0.393 (level 8) | 0.034 | 0.0014 (floor) | 0.566 | 1.009 | 0.173 | 0.418 |
+| ss_cold_rclow | -0.392 (level 8) | 0.091 | 0.0007 (floor) | 0.326 | 1.0001 | 0.086 | 0.365 |
+| ff_hot_1v62 | -6.011 (level 8) | 0.066 | 5.99 | 0.319 | 1.0156 | 0.181 | -0.046 |
+| fs_cold | -0.392 (level 8) | 0.039 | 0.0007 (floor) | 0.394 | 1.0001 | 0.161 | 0.316 |
+| fs_hot | -6.619 (level 8) | 0.053 | 6.66 | 0.509 | 1.0125 | 0.247 | 0.068 |
+| sf_cold | -0.392 (level 8) | 0.097 | 0.0007 (floor) | 0.294 | 1.0001 | 0.089 | 0.386 |
+| sf_hot | -5.845 (level 8) | 0.031 | 5.81 | 0.407 | 1.0027 | 0.178 | 0.132 |
+| tt_1v62 | -0.392 (level 8) | 0.040 | 0.0010 (floor) | 0.206 | 1.0000 | 0.136 | 0.070 |
+| tt_1v98 | -0.393 (level 8) | 0.034 | 0.0014 (floor) | 0.566 | 1.0002 | 0.173 | 0.418 |
 
-Every operating point of every bench converged, sf_cold included. The hot crossings carry the ratio error of the off units' junction leakage that the hot stretch rows print at ff 125 C (Levels of the current DAC tiars_idac, section 7), from -5.8 % to -6.6 %. The lowest V(IREF) is 0.206 V at tt and 1.62 V. A reading marked floor is the current that gmin carries, not junction leakage (section 4). At the three crossings at 125 C the off leakage of 5.8 nA to 6.7 nA lies above the 2 nA that the specification sets at ff 85 C only, as at ff 125 C, where the stretch row off_leakage_hot prints it.
+Every operating point of every bench converged, sf_cold included. The hot crossings carry the ratio error of the off units' junction leakage that the hot stretch rows print at ff 125 C (Levels of the current DAC tiars_idac, section 7), from -5.8 % to -6.6 %. The lowest V(IREF) is 0.206 V at tt and 1.62 V. The overhead is at most 1.0156 uA, at ff_hot_1v62, and holds under the 1.5 uA of the row overhead_every_corner at every crossing; with the first landing's gates of standard pfets it reached 3.047 uA there, 2.894 uA at fs_hot and 1.150 uA at sf_hot, all of it the decoder's leakage. A reading marked floor is the current that gmin carries, not junction leakage (section 4). At the three crossings at 125 C the off leakage of 5.8 nA to 6.7 nA lies above the 2 nA that the specification sets at ff 85 C only, as at ff 125 C, where the stretch row off_leakage_hot prints it.
 
 ## 3. Operating points at sf -40 C
 
@@ -134,9 +144,8 @@ The best attempt, L 0.26 um, keeps every binding row and a sigma_u of 0.492 % ov
 
 ## 6. Open cases
 
-The cases below are open, and stand in the reason of the row tiars:study:crossings in signoff/pending.
+The case below is open, and stands in the reason of the row tiars:study:crossings in signoff/pending. The overhead case at ff_hot_1v62 (3.047 uA) was closed by the high-Vt decoder gates, with 1.0156 uA (section 2).
 
 | Crossing | Case | Figure |
 |---|---|---|
-| ff_hot_1v62 | overhead above 3 uA, the decoder's leakage (Compliance, bias, leakage and settling of the current DAC, section 3.1), left to the low-leakage decoder | 3.047 uA |
 | ff_hot_1v62 | cascode margin below zero at Vout 0.9 V, out of reach for the cascode alone after the four attempts of section 5 | -0.046 V (best attempt -0.0022 V) |

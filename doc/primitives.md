@@ -190,7 +190,7 @@ In `make signoff` the cell passes DRC, LVS (one device and two ports) and extrac
 
 The thermometer decoder is built from three static CMOS gates of the project's own drawing. They share one row, so the decoder can place them side by side in any order. A metal 1 rail runs along the bottom (VSS) and the top (VDD) of every cell, and the n-well covers the upper part of the cell across its whole width, so abutted cells share the rails and the well. Each cell carries its own p-tap and n-tap, stacked up to the rails through a licon and an mcon, so a lone cell is complete.
 
-The gates are vertical poly lines over an nfet row at the bottom and a pfet row at the top. Sources and drains are wired in li. Every signal pin is a metal 1 pad of 0.32 um x 0.32 um in one band between the rows, where the decoder lands a via1 of 0.26 um and runs a metal 2 line up out of the cell. An input pad sits on a poly contact at the end of a poly tab from its gate. The output pad sits on a li bar that joins the nfet and pfet drains. The cells hold no metal 1 but the rails and the pads, and no metal 2.
+The gates are vertical poly lines over a row of nfet_01v8 at the bottom and a row of pfet_01v8_hvt at the top, both of L 0.15 um. The pfets are high-Vt to keep the decoder's leakage low at 125 C (section 6.3). Sources and drains are wired in li. Every signal pin is a metal 1 pad of 0.32 um x 0.32 um in one band between the rows, where the decoder lands a via1 of 0.26 um and runs a metal 2 line up out of the cell. An input pad sits on a poly contact at the end of a poly tab from its gate. The output pad sits on a li bar that joins the nfet and pfet drains. The cells hold no metal 1 but the rails and the pads, and no metal 2.
 
 The taps sit in a column at the left edge of the cell and not in strips under the rails. Strips would make the row about 4.0 um high, since each needs a tap and a tap spacing above or below its device row. The column widens each cell by about 0.7 um, and the decoder's row has room for that. The height is set by the NAND's nfets and the NOR's pfets, which are the tallest devices below and above the common well edge. The poly contacts in the pin band lie at the minimum spacing from the NAND's nfets (licon.14) and from the pfets (licon.9), so a change of device size has to move the rows and the band together.
 
@@ -210,15 +210,15 @@ The cells are listed below. The pin x is the centre of the pin's pad, measured f
 
 | Cell | Devices, L 0.15 um | Width (um) | A | B | Y |
 |---|---|---|---|---|---|
-| tiars_inv | nfet W 0.52 um, pfet W 0.84 um | 1.73 | 0.96 | | 1.42 |
-| tiars_nand2 | two nfets W 0.84 um in series, two pfets W 0.84 um in parallel | 2.16 | 0.57 | 1.84 | 1.205 |
-| tiars_nor2 | two nfets W 0.52 um in parallel, two pfets W 1.26 um in series | 2.54 | 1.00 | 2.27 | 1.635 |
+| tiars_inv | nfet W 0.52 um, hvt pfet W 0.84 um | 1.73 | 0.96 | | 1.42 |
+| tiars_nand2 | two nfets W 0.84 um in series, two hvt pfets W 0.84 um in parallel | 2.16 | 0.57 | 1.84 | 1.205 |
+| tiars_nor2 | two nfets W 0.52 um in parallel, two hvt pfets W 1.26 um in series | 2.54 | 1.00 | 2.27 | 1.635 |
 
 The procedure gates::check in tcl/gates.tcl refuses a pin list in which two pins lie closer than 0.46 um or a pin lies closer than 0.23 um to an edge of its cell. At that pitch and margin the pads and the decoder's metal 2 lines keep their 0.14 um spacing, also across abutted cells. Diffusion, poly, li and the pads stay at least half their layer's spacing from the side edges, and pfets and the n-tap stay 0.18 um inside them for the well's enclosure. Note that the decoder's metal 2 line must also reach 0.03 um below the via1, because metal 2 needs 0.085 um around the cut on two opposite sides (m2.5).
 
 ### 6.2 Sign-off
 
-The three cells were signed off as lone cells in a scratch run, `signoff run build/scratch/gates.toml --only drc,lvs,pex`, whose configuration includes signoff/idac.limits.toml and lists only these cells. The results are listed below.
+The three cells are listed in the library of signoff/idac.toml and are signed off there as lone cells, beside the decoder and the DAC that use them. The figures below come from `make signoff` on the working tree of the commit that brought the high-Vt pfets; its DRC, LVS and extraction passed for all three.
 
 | Cell | DRC | LVS | Wiring (fF) | Area figure (um2) |
 |---|---|---|---|---|
@@ -226,9 +226,51 @@ The three cells were signed off as lone cells in a scratch run, `signoff run bui
 | tiars_nand2 | pass | pass, 4 devices and 5 ports | 1.79 | 6.912 |
 | tiars_nor2 | pass | pass, 4 devices and 5 ports | 1.95 | 8.128 |
 
-The area figures equal the outlines, because the rails and the well span the whole cell. `signoff extract signoff/idac.toml tiars_inv tiars_nand2 tiars_nor2` matched all three cells. signoff runs its original check only on a configuration of kind cells and not on signoff/idac.toml, which is of kind analog, so `make original`, which `make test` runs, runs it through signoff/gates.toml, a cell library of the three gates alone. Each gate differs from all 1170 kit cells. A row of signoff/pending records the gap. A scratch parent held every ordered pair of the three cells, each of the two plain or mirrored, 36 pairs in all, with a via1 and a metal 2 line on every pin as the decoder draws them. It was clean in the kit's KLayout deck and in Magic's full rules, in the scratch run `signoff run build/scratch/abut.toml --only drc`.
+The same run passed DRC and LVS on tiars_idac_decoder (92 devices and 16 ports) and on tiars_idac (1632 devices and 9 ports). The wiring and the areas equal those of the first landing's gates with standard pfets, because the high-Vt implant adds no conductor and moves no shape. The area figures equal the outlines, since the rails and the well span the whole cell. signoff runs its original check only on a configuration of kind cells and not on signoff/idac.toml, which is of kind analog, so `make original`, which `make test` runs, runs it through signoff/gates.toml, a cell library of the three gates alone. Each gate differs from all 1170 kit cells. A row of signoff/pending records the gap. For the first landing a scratch parent held every ordered pair of the three cells, each of the two plain or mirrored, 36 pairs in all, with a via1 and a metal 2 line on every pin as the decoder draws them. It was clean in the kit's KLayout deck and in Magic's full rules, in the scratch run `signoff run build/scratch/abut.toml --only drc`. That run was not repeated for the high-Vt gates; the decoder strip, which abuts them in its own order, passed DRC in the run above.
 
 `tclsh tests/run.tcl gates` checks that each committed view equals its generator's output, that the pins, rails and well lie where tcl/gates.tcl says, that no shape but the rails and the well comes near a side edge, and that the schematics hold the devices above. It also holds gates::check to its limits with cases just past each of them and with garbled entries.
+
+### 6.3 Leakage and delay of candidate gates
+
+The first landing built the gates of pfet_01v8 and nfet_01v8, both of L 0.15 um, and at ff 125 C their decoder lifted the DAC's overhead to 3.763 uA (Compliance, bias, leakage and settling of the current DAC tiars_idac, section 3.1). The study `tclsh studies/gates/gate_leakage.tcl` sets the candidates below against each other. For each one it writes the three gates with the cells' widths, junction areas of 0.29 um of diffusion on either side of each gate, and runs on the kit's models with gmin at 1e-15 S:
+
+- each gate alone on its own supply in every input state, for its supply leakage;
+- the decoder schematic blocks/idac/tiars_idac_decoder.spice on those gates, on its own supply with its outputs unloaded, with EN low and at each code from 0 to 15 with EN high;
+- a NAND2 line driver into 1.3 pF, the heaviest gate line, with 1 ns input ramps on each input and on an inverter ahead of input A, and the on-current of its pfet and of its two series nfets at |Vgs| = |Vds| = VDD for the hand figure C x VDD / 2 / Ion.
+
+The study writes all its tables to studies/gates/results.txt, which is generated and is committed with it. The figures below come from its run on the working tree of the commit that brought the high-Vt gates, 78 ngspice runs two at a time in 5 min 54 s on two cores. The overhead is the 1 uA reference plus the decoder's worst of EN low and the sixteen codes; the tie-downs add picoamperes and are left out.
+
+| Candidate | pfet, L (um) | nfet, L (um) | One off pfet, INV input high, ff 125 C (nA) | One off nfet, INV input low, ff 125 C (nA) | Decoder worst, ff 125 C (uA) | Overhead, ff 125 C, 1.8 V and 1.62 V (uA) | Line rise and fall, ss -40 C (ns) | Line rise, ss -40 C, 1.62 V (ns) |
+|---|---|---|---|---|---|---|---|---|
+| c1 | pfet_01v8, 0.15 | 0.15 | 108.4 | 0.0542 | 2.943 (code 15) | 3.943, 3.186 | 11.16, 5.475 | 14.17 |
+| c2 | pfet_01v8_hvt, 0.15 | 0.15 | 0.7205 | 0.0542 | 0.0200 (code 15) | 1.0200, 1.0161 | 15.86, 5.475 | 21.52 |
+| c3 | pfet_01v8_hvt, 0.15 | 0.3 | 0.7205 | 0.0674 | 0.0200 (code 15) | 1.0200, 1.0161 | 15.87, 7.867 | 21.54 |
+| c4 | pfet_01v8, 0.35 | 0.3 | 0.0130 | 0.0674 | 0.0010 (code 3) | 1.0010, 1.0010 | 26.52, 7.870 | 38.38 |
+| c5 | pfet_01v8_hvt, 0.35 | 0.5 | 0.0119 | 0.0255 | 0.0008 (code 2) | 1.0008, 1.0008 | 34.48, 10.96 | 53.88 |
+| x1 | pfet_01v8, 0.18 | 0.15 | 6.357 | 0.0542 | 0.1736 (code 15) | 1.1736, 1.1455 | 13.88, 5.475 | 18.32 |
+
+The off pfets carry the decoder's leakage. In c1 one off pfet of W 0.84 um leaks 108 nA at ff 125 C, two thousand times an off nfet of W 0.52 um. The high-Vt pfet of the same size leaks 0.72 nA, 150 times less; a pfet of L 0.18 um cuts it only seventeen times, and one of L 0.35 um over eight thousand times. A longer nfet buys nothing at ff 125 C, since the nfets leak little there: c3 reads the same decoder current as c2 to 0.3 %.
+
+The project takes c2, pfet_01v8_hvt and nfet_01v8, both of L 0.15 um. Its decoder draws 20 nA at worst at ff 125 C, so the overhead stays 0.48 uA under the 1.5 uA of the row overhead_every_corner at 1.8 V and at 1.62 V. c4 and c5 take about 19 nA more off, under 2 % of the overhead. They would make the gate line rise in 26.5 ns and 34.5 ns at ss -40 C, 1.7 and 2.2 times c2's, and need longer poly in both rows, which moves the rows and the pin band together (section 6.1). c2 keeps every shape of the cells and adds only the high-Vt implant over the pfet row. It costs 4.7 ns on the slowest edge at ss -40 C, from 11.16 ns to 15.86 ns against a hand figure of 14.36 ns, and 21.5 ns at 1.62 V. Both are over four thousand times inside the 100 us settling window. The decoder bench on the extracted layout reads 15.99 ns at ss -40 C (Thermometer array of the current DAC tiars_idac, section 9.3).
+
+At ss -40 C the states of c2 whose off devices are nfets read 1.8 fA to 8.4 fA, a few times the 1e-15 S x 1.8 V = 1.8 fA that gmin alone carries from each node, so those figures say only that the leakage is negligible. The states with an off pfet read 1.1 pA to 2.5 pA. The study draws no choice from the cold figures.
+
+`tclsh tests/run.tcl gate_study` tests the study's readers and picks on committed logs and runs three of its decks for real. The cases are listed below.
+
+| Case | Result |
+|---|---|
+| a log of the ten leakage figures | read, each value as printed |
+| no log file, a figure of '1.508000e-0x', a log without its last figure | the study fails |
+| a log with ngspice's note "Transient op started", a figure printed twice with two values, an Error line | the study fails |
+| a negative supply current | the study fails |
+| line A 0.99 mV from each rail before its edges | passes |
+| line A 1.01 mV above 0 V, -1.01 mV, or 1.01 mV below VDD | the study fails, not settled |
+| a deck that ngspice cannot read | a failure and no figures |
+| largest of 1 and 3, of 3 and 1, of a tie, and of a range that leaves out a larger value | the index of the larger, the first of a tie, inside the range |
+| the overhead with its worst at EN low, at code 15 and at code 3 | 1 uA plus that worst |
+| c2 at ff 125 C: NAND2 with both inputs high against the INV with its input high, NOR2 with both low against the INV with its input low | 2 within 2 %, two off devices in parallel against one |
+| c2 at ff 125 C: the decoder with EN low and at codes 0, 7 and 15 | within 1 % of the sum of its 26 gates' leakages in the states that the schematic puts them in |
+| c2 at ss -40 C: the rise and fall of inputs A and B | within 0.85 to 1.25 times C x VDD / 2 / Ion |
 
 ## 7. Corner crossings
 

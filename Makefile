@@ -188,15 +188,15 @@ smoke: top
 	tclsh scripts/levels_smoke.tcl compare $(call SMOKE_RUN,rc)/run.log $(call SMOKE_RUN,rc)/cells.spice \
 	    $(call SMOKE_RUN,c)/run.log $(call SMOKE_RUN,c)/cells.spice
 
-# The levels bench and the direct measurement at tt on the extracted DAC,
-# each level of the one held to the other
-DIRECT_RUN = build/direct/spec/$(1)/tt/run.log
+# The direct measurement at tt on the extracted DAC, each level held to the
+# operating point of the same run; signoff run makes the same comparison
+DIRECT_RUN = build/direct/spec/levels_direct/tt/run.log
 
 direct: top
 	rm -rf build/direct && mkdir -p build/direct
-	signoff sim signoff/idac.toml levels levels_direct --corner tt --samples 0 -j 2 --out build/direct > build/direct.txt \
+	signoff sim signoff/idac.toml levels_direct --corner tt --samples 0 --out build/direct > build/direct.txt \
 	    || { cat build/direct.txt; exit 1; }
-	tclsh scripts/direct.tcl $(call DIRECT_RUN,levels) $(call DIRECT_RUN,levels_direct)
+	tclsh scripts/direct.tcl $(DIRECT_RUN) $(DIRECT_RUN)
 
 # The OUT-to-IREF coupling bench at tt on the extracted DAC and on its
 # schematic; the difference is the wiring, held to the netlist's capacitors.
@@ -230,8 +230,12 @@ gradient: top
 original: $(GATE_CELLS:%=build/mag/%.mag)
 	signoff run signoff/gates.toml --only original
 
-test: extract checks decoder-loads smoke coupling direct gradient original venv build/extracted/$(TOP).spice
-	tclsh tests/run.tcl
+# The extractions first, one at a time, then the inputs of the tests and the
+# test files on WORKERS processes
+test:
+	$(MAKE) extract build/extracted/$(CORE).spice build/extracted/$(TOP).spice
+	$(MAKE) -j$(WORKERS) checks decoder-loads smoke coupling gradient original venv
+	tclsh tests/run.tcl -jobs $(WORKERS)
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@
 * At 1e-14 S every point converges, and the 254 off units' gmin current
 * adds 0.008 nA to level 0 at every temperature alike: at 125 C it moves
 * level 8's drift by 0.0003 % (doc/levels.md, section 10).
-.option klu gmin=1e-14 reltol=1e-5 abstol=1e-15 itl1=1000
+.option klu gmin=1e-14 reltol=1e-5 abstol=1e-15
 
 * supply, reference sink and output
 vdd   vdd 0 {vdd}

@@ -46,6 +46,12 @@ foreach level 0 1 2 3 4 5 6 7 8
   alter cramp = 1e-18
   alter rlink = 1m
   alter iideal dc = 0
+
+  * the level as the levels bench reads it, an operating point at 0.5 V
+  op
+  let i_$level = i(vhold)
+  print i_$level
+
   ac lin 1 1meg 1meg
   let c_out = imag(-i(vhold)) / (2 * pi * 1meg)
   set c_out = "$&c_out"

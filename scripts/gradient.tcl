@@ -28,6 +28,7 @@ namespace eval gradient {
     variable unit       tiars_unit_cs
     variable copy       tiars_unit_shift
     variable mirror_l   20
+    variable gates      {tiars_nand2 tiars_nor2}
     variable init       {"set ng_nomodcheck" "set norefvalue" "set ngbehavior=hsa"}
 }
 
@@ -84,9 +85,10 @@ proc gradient::places {layout} {
 }
 
 # The bench copy of the unit: its two mirror gates move from VBP to a node
-# that three controlled sources hold at VBP plus the unit's shift. A single
-# behavioural source with the shift as one parameter expression read 100 V
-# in ngspice, so each term has its own source with a plain gain.
+# that one polynomial source holds at VBP plus the unit's shift. With three
+# controlled sources in series instead, source stepping failed at every
+# operating point after the first of a run, and the transient fallback
+# settled near ten times the level.
 proc gradient::unit_copy {text} {
     variable unit
     variable copy
@@ -115,10 +117,45 @@ proc gradient::unit_copy {text} {
     if {$moved != 2} {
         error "gradient: $unit has $moved mirror devices with their gates on VBP, 2 expected"
     }
-    lappend lines "eshift_x vbp_x VBP gx 0 {px}"
-    lappend lines "eshift_y vbp_y vbp_x gy 0 {py}"
-    lappend lines "eshift_bowl vbp_shifted vbp_y gb 0 {r2}"
+    lappend lines "eshift vbp_shifted 0 poly(4) VBP 0 gx 0 gy 0 gb 0 0 1 {px} {py} {r2}"
     lappend lines ".ends"
+    return [join $lines \n]
+}
+
+# The node between the two series devices of each two-input gate floats on
+# leakage while both are off, and with the high-Vt pfets Newton cannot
+# settle it, so each gets the 10 TOhm tie to VSS that the code include
+# gives the flat netlists.
+proc gradient::stack_ties {text} {
+    variable gates
+    set lines {}
+    set gate {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] in $gates} {
+            set gate [lindex $words 1]
+            set ports [lrange $words 2 end]
+            set inner {}
+        } elseif {$gate ne "" && [regexp {^\.ends} $line]} {
+            if {[llength $inner] != 1} {
+                error "gradient: $gate has the inner nodes {$inner}, one expected"
+            }
+            lappend lines "Rstack [lindex $inner 0] VSS 1e13"
+            set gate {}
+        } elseif {$gate ne "" && [string match X* [lindex $words 0]]} {
+            foreach node [lrange $words 1 4] {
+                if {$node ni $ports && $node ni $inner} {
+                    lappend inner $node
+                }
+            }
+        }
+        lappend lines $line
+    }
+    foreach gate $gates {
+        if {![regexp -line "^\\.subckt $gate " $text]} {
+            error "gradient: the netlist has no subcircuit $gate"
+        }
+    }
     return [join $lines \n]
 }
 
@@ -128,7 +165,7 @@ proc gradient::netlist {extracted layout output} {
     variable unit
     variable copy
     set places [places $layout]
-    set text [slurp $extracted]
+    set text [stack_ties [slurp $extracted]]
     set copied [unit_copy $text]
     set found [dict create]
     set lines {}

@@ -130,7 +130,81 @@ proc generated {cell} {
     return $text
 }
 
-# optional names narrow the run, as in: tclsh tests/run.tcl figures mim
+# ==============================================================================
+# Workers
+# ==============================================================================
+
+# Each test file in a tclsh of its own, at most $jobs at a time, the output
+# printed whole and in file order; a worker that ends without its count
+# line counts as a failure.
+proc run_workers {files jobs} {
+    set pending $files
+    set running [dict create]
+    set outputs [dict create]
+    while {[llength $pending] || [dict size $running]} {
+        while {[llength $pending] && [dict size $running] < $jobs} {
+            set file [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            set name [string range [file rootname [file tail $file]] 5 end]
+            set channel [open |[list [info nameofexecutable] [info script] $name 2>@1] r]
+            fconfigure $channel -blocking 0
+            dict set running $channel [list $file ""]
+            fileevent $channel readable [list worker_read $channel]
+        }
+        vwait ::worker_done
+        lassign $::worker_done channel text
+        dict set outputs [lindex [dict get $running $channel] 0] $text
+        dict unset running $channel
+    }
+    foreach file $files {
+        set text [dict get $outputs $file]
+        set lines [split [string trimright $text \n] \n]
+        set last [lindex $lines end]
+        if {![regexp {^(\d+) passed, (\d+) failed$} $last -> passed failed]} {
+            puts [join $lines \n]
+            incr ::failed
+            puts "FAIL  [file tail $file]: the worker ended without its count line"
+            continue
+        }
+        incr ::passed $passed
+        incr ::failed $failed
+        foreach line [lrange $lines 0 end-1] {
+            if {[regexp {^listed miss: (.*)$} $line -> item]} {
+                lappend ::missed $item
+            } else {
+                puts $line
+            }
+        }
+    }
+}
+
+proc worker_read {channel} {
+    global worker_text
+    append worker_text($channel) [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        set ::worker_done [list $channel $worker_text($channel)]
+        unset worker_text($channel)
+    }
+}
+
+# ==============================================================================
+# Files
+# ==============================================================================
+
+# optional names narrow the run, as in: tclsh tests/run.tcl figures mim;
+# -jobs N runs the files on N workers
+set jobs 1
+if {[lindex $argv 0] eq "-jobs"} {
+    set jobs [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        puts "-jobs takes a whole number of at least 1, not '$jobs'"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+}
 set files {}
 foreach file [lsort [glob -nocomplain -directory [file join $::root tests] test_*.tcl]] {
     set name [string range [file rootname [file tail $file]] 5 end]
@@ -143,11 +217,15 @@ if {[llength $files] == 0} {
     puts "0 passed, 1 failed"
     exit 1
 }
-foreach file $files {
-    puts "== [file tail $file]"
-    if {[catch {uplevel #0 [list source $file]} message]} {
-        incr ::failed
-        puts "FAIL  [file tail $file]: $message"
+if {$jobs > 1 && [llength $files] > 1} {
+    run_workers $files $jobs
+} else {
+    foreach file $files {
+        puts "== [file tail $file]"
+        if {[catch {uplevel #0 [list source $file]} message]} {
+            incr ::failed
+            puts "FAIL  [file tail $file]: $message"
+        }
     }
 }
 

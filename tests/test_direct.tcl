@@ -64,10 +64,3 @@ test direct_usage {
     lassign [run tclsh $::direct_script [file join $::direct_cases spec_ideal.txt]] code output
     expect {$code == 2 && [string match "usage: *" $output]} "exit $code: $output"
 }
-
-# the run of make direct on the extracted DAC at tt
-test direct_run_of_make {
-    set folder [file join $::root build direct spec]
-    lassign [run tclsh $::direct_script [file join $folder levels tt run.log] [file join $folder levels_direct tt run.log]] code output
-    expect {$code == 0} "exit $code: $output"
-}

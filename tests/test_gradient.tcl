@@ -292,7 +292,7 @@ test gradient_netlist_copy {
     set original [gradient_subcircuit $extracted tiars_unit_cs]
     set copy [gradient_subcircuit $netlist tiars_unit_shift]
     expect {[lindex $copy 0] eq ".subckt tiars_unit_shift VDD VBP VBC G OUT px=0 py=0 r2=0"} "header [lindex $copy 0]"
-    expect {[llength $copy] == 9} "copy:\n[join $copy \n]"
+    expect {[llength $copy] == 7} "copy:\n[join $copy \n]"
     foreach before [lrange $original 1 4] after [lrange $copy 1 4] {
         if {[lindex $before 0] in {X1 X2}} {
             expect {[lindex $after 2] eq "vbp_shifted" && [lreplace $after 2 2 VBP] eq $before} "'$after' from '$before'"
@@ -301,16 +301,23 @@ test gradient_netlist_copy {
         }
     }
     set sources [list \
-        "eshift_x vbp_x VBP gx 0 {px}" \
-        "eshift_y vbp_y vbp_x gy 0 {py}" \
-        "eshift_bowl vbp_shifted vbp_y gb 0 {r2}" \
+        "eshift vbp_shifted 0 poly(4) VBP 0 gx 0 gy 0 gb 0 0 1 {px} {py} {r2}" \
         ".ends"]
     expect {[lrange $copy 5 end] eq $sources} "sources:\n[join [lrange $copy 5 end] \n]"
     expect {[gradient_subcircuit $netlist tiars_unit_cs] eq $original} "the lone unit's subcircuit changed"
 
     set lines [lrange [split $netlist \n] 1 end]
     set body [lrange $lines 0 [expr {[lsearch -exact $lines [lindex $copy 0]] - 1}]]
-    set expected [split $extracted \n]
+    set expected {}
+    set gate {}
+    foreach line [split $extracted \n] {
+        if {[regexp {^\.subckt (tiars_nand2|tiars_nor2) } $line -> gate]} {
+        } elseif {$gate ne "" && $line eq ".ends"} {
+            lappend expected [dict get {tiars_nand2 "Rstack a_256_47# VSS 1e13" tiars_nor2 "Rstack a_256_334# VSS 1e13"} $gate]
+            set gate {}
+        }
+        lappend expected $line
+    }
     foreach line $::gradient_placed {
         set name [lindex $line 0]
         set index [lsearch -glob $expected "$name *"]
@@ -328,6 +335,10 @@ test gradient_netlist_faults {
         "gradient: the netlist places 2 of the 3 units of *gradient_layout.mag"
     gradient_netlist_fails gradient_extracted_one_gate.spice gradient_layout.mag \
         "gradient: tiars_unit_cs has 1 mirror devices with their gates on VBP, 2 expected"
+    gradient_netlist_fails gradient_extracted_no_gate.spice gradient_layout.mag \
+        "gradient: the netlist has no subcircuit tiars_nand2"
+    gradient_netlist_fails gradient_extracted_two_inner.spice gradient_layout.mag \
+        "gradient: tiars_nand2 has the inner nodes {a_256_47# y_stray}, one expected"
 }
 
 # S0_r0_c1 used twice in the layout, at two sites

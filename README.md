@@ -51,12 +51,12 @@ The other targets are listed below.
 | `make original` | signoff's original check on the three gates, through the cell library configuration signoff/gates.toml |
 | `make smoke` | the levels smoke run at tt on the capacitance and the RC extraction of tiars_idac, each checked (within 5 % on every level, under 2 nA off) and the two compared (0.01 % on every level, 1 pA off) |
 | `make coupling` | the OUT-to-IREF coupling bench at tt on the extracted tiars_idac and on its schematic, and the difference held to the extracted wiring capacitance within 15 % (doc/benches.md, section 3.2) |
-| `make direct` | the levels bench and the direct measurement at tt on the extracted tiars_idac, every level of the one held to the other within 0.2 % (doc/levels.md, section 9) |
+| `make direct` | the direct measurement at tt on the extracted tiars_idac, every level held within 0.2 % to the operating point that the same run reads at Vout 0.5 V (doc/levels.md, section 9); `signoff run` makes the same comparison after its own run of the bench, so `make test` leaves it out |
 | `make gradient` | the levels at tt under linear and bowl threshold gradients on a hierarchical extraction of tiars_idac, every level's change and lever held to the segment map's prediction within 2 % (doc/array.md, section 2) |
 | `make mc RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the levels on the extracted tiars_idac in build/mc/: each level's mean, sigma and |mean| + 3 sigma, and a histogram of the worst level (build/mc/worst_level.png) |
 | `make venv` | a Python environment in build/venv with the pinned numpy and matplotlib of scripts/requirements.txt, for the histogram |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
-| `tclsh tests/run.tcl NAME ...` | only the tests in tests/test_NAME.tcl, after `make extract` |
+| `tclsh tests/run.tcl NAME ...` | only the tests in tests/test_NAME.tcl, after `make extract`; `-jobs N` first runs the files on N workers, as `make test` does with WORKERS |
 
 ## 3. Repository
 

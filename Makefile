@@ -230,11 +230,11 @@ gradient: top
 original: $(GATE_CELLS:%=build/mag/%.mag)
 	signoff run signoff/gates.toml --only original
 
-# The extractions first, one at a time, then the inputs of the tests and the
-# test files on WORKERS processes
+# The extractions first, one at a time, then the inputs of the tests, the
+# longest first, and the test files on WORKERS processes
 test:
 	$(MAKE) extract build/extracted/$(CORE).spice build/extracted/$(TOP).spice
-	$(MAKE) -j$(WORKERS) checks decoder-loads smoke coupling gradient original venv
+	$(MAKE) -j$(WORKERS) gradient decoder-loads smoke coupling checks original venv
 	tclsh tests/run.tcl -jobs $(WORKERS)
 
 clean:

@@ -51,15 +51,17 @@ The centroid of each segment, as the centroid check reads it from the wiring of 
 
 Level 0 is S0 alone, so its centroid lies 1.30 um left of and 11.33 um below the array centre. Levels 1 to 7 are centred exactly, and level 8 lies 0.061 site pitch left of the centre (127/255 of the offset of S8). A linear gradient of g per um along y therefore moves the ratio of every level to level 0 by g x 11.33 um, and one along x by g x 1.30 um.
 
-`make gradient` holds this to a simulation, and `make test` runs it. Magic extracts tiars_idac hierarchically (tcl/extract.tcl), so that every site of the array stays an instance with its own wired gate net. scripts/gradient.tcl then replaces each tiars_unit_cs instance by a bench copy of the extracted unit, tiars_unit_shift, whose two mirror gates sit on VBP plus a shift gx x + gy y + gb (x^2 + y^2). Here x and y are the site's centre in um from the array centre, taken from the transforms of the layout (build/idac/tiars_idac_array.mag). A positive shift raises the mirror gates and so acts as a rise of |Vth|. The 10 reference units carry the shift too, the dummies do not. Three controlled sources in the copy hold the three terms, and three global sources set gx, gy and gb, so that benches/gradient.sp steps the gradients and the code by `alter`, in one run at tt and Vout 0.5 V, with the ideal 1 uA sink on IREF. With no gradient the hierarchical netlist gives every level within 0.0005 % of the levels bench on the sign-off extraction. The bench leaves out gmin stepping, which failed at every operating point with the series sources in place, so each level is found by source stepping.
+`make gradient` holds this to a simulation, and `make test` runs it. Magic extracts tiars_idac hierarchically (tcl/extract.tcl), so that every site of the array stays an instance with its own wired gate net. scripts/gradient.tcl then replaces each tiars_unit_cs instance by a bench copy of the extracted unit, tiars_unit_shift, whose two mirror gates sit on VBP plus a shift gx x + gy y + gb (x^2 + y^2). Here x and y are the site's centre in um from the array centre, taken from the transforms of the layout (build/idac/tiars_idac_array.mag). A positive shift raises the mirror gates and so acts as a rise of |Vth|. The 10 reference units carry the shift too, the dummies do not. One polynomial source in the copy holds the shifted gate node at VBP plus the three terms, and three global sources set gx, gy and gb, so that benches/gradient.sp steps the gradients and the code by `alter`, in one run at tt and Vout 0.5 V, with the ideal 1 uA sink on IREF. The script also ties the stack node of each NAND2 and NOR2 to VSS through 10 TOhm inside the gate subcircuits of the hierarchical netlist, as benches/code.inc does on the flat netlists (Corner crossings of the current DAC tiars_idac, section 3.2). With no gradient the hierarchical netlist gives every level within 0.0005 % of the levels bench on the sign-off extraction. The bench leaves out gmin stepping, which fails at every operating point, so each level is found by source stepping.
+
+The copy held the three terms in three controlled sources in series until the decoder took high-Vt pfets (Primitive cells, section 6.3). From then on source stepping failed at every operating point after the first of the run, and ngspice's transient fallback settled near ten times each level (277 uA at level 8 with the bowl), which the script refused. Direct runs of the deck at level 0 and then level 8 showed the first operating point found by source stepping and the second not, with the three sources, and both found with one polynomial source. A power-up transient of the flat extraction at tt, VDD and the IREF sink ramped from zero in 20 us at level 8, settles at 25.504 uA, so the circuit itself has no second state there.
 
 The run applies 400 uV/um along x, 100 uV/um along y, the same two reversed, and a bowl of 1 uV/um^2, which reaches 8.1 mV at the corner sites. One extracted unit alone, biased from IREF with a shift of its own, gives the unit's current at shifts of -20 mV to +20 mV, a slope of -3.983 per V at no shift. The map's prediction takes each unit's place from the segment map (blocks/idac/segments.map, pitch 2.60 um and 22.65 um) and its current from the polynomial through the five points of the unit's curve. It moves VBP, in gate terms, by the amount that keeps the mean current of the reference units at its value with no gradient. Each level's change is then the mean current of its units over that of S0. The script fails when any simulated change lies more than 2 % from the map's (a change that the map puts at zero by symmetry, level 1 in the bowl, is held to 2 % of the largest change of its gradient instead). Its tests are in tests/test_gradient.tcl.
 
-The changes of each level's ratio to level 0 are listed below, with the change of level 0's own current in the first line. The figures come from `make gradient` on the working tree of the commit that brought the target.
+The changes of each level's ratio to level 0 are listed below, with the change of level 0's own current in the first line. The figures come from `make gradient` on the working tree of the commit that brought the polynomial source, and every one equals that of the first run of the target, on the working tree of the commit that brought it, except the y change of level 0, which moved from +0.44134 % to +0.44135 %.
 
 | Level | x, simulated (%) | x, map (%) | y, simulated (%) | y, map (%) | Bowl, simulated (%) | Bowl, map (%) |
 |---|---|---|---|---|---|---|
-| 0 (current) | +0.15857 | +0.15864 | +0.44134 | +0.44137 | +1.28853 | +1.28839 |
+| 0 (current) | +0.15857 | +0.15864 | +0.44135 | +0.44137 | +1.28853 | +1.28839 |
 | 1 | -0.20674 | -0.20675 | -0.44908 | -0.44909 | -0.00000 | 0.00000 |
 | 2 | -0.18333 | -0.18333 | -0.44707 | -0.44708 | -0.34961 | -0.34957 |
 | 3 | -0.19376 | -0.19376 | -0.44103 | -0.44104 | -0.88972 | -0.88962 |

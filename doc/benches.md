@@ -30,7 +30,7 @@ The corners are those of the locked specification: tt at 27 C, ss at -40 C with 
 
 ## 2. Compliance
 
-benches/compliance.sp sweeps OUT from 0.1 V to 0.9 V in steps of 50 mV at each of the nine levels and prints compliance_k0 to compliance_k8, the change (I max - I min) / I(0.5 V) in percent. The current falls steadily as Vout rises at every level and corner, so the extremes lie at the ends of the sweep, and a run of the sweep in 20 mV steps before commit f29f693 gave the same figures to the digits shown. The sweep is a dc analysis of the OUT source, so each point is an operating point that starts from the one before.
+benches/compliance.sp sweeps OUT from 0.1 V to 0.9 V in steps of 50 mV at each of the nine levels and prints compliance_k0 to compliance_k8, the change (I max - I min) / I(0.5 V) in percent. The current falls steadily as Vout rises at every level and corner, so the extremes lie at the ends of the sweep, and a run of the sweep in 20 mV steps before commit f29f693 gave the same figures to the digits shown. Each level is found at Vout 0.5 V and swept from there to 0.9 V and then, in a second dc analysis, from 0.5 V down to 0.1 V, so each point is an operating point that starts from the one before. With wire resistance at ss -40 C no operating point was found from scratch at 0.1 V (Levels of the current DAC tiars_idac, section 3.1) nor, at levels 3 and 4, at 0.9 V, so the sweeps start where the levels bench converges. Against the single sweep from 0.1 V that the bench ran before, the nine figures at tt, ss -40 C and ff 125 C came out alike to the ten printed digits in the CI runs of commits 41fc9ec and d838f17. Only the lone units of the hand figure below moved, by at most 0.00003 percentage points, because their points at 0.9 V now follow from 0.5 V.
 
 The table below lists the change at each level, from the `make signoff` run of section 3.
 
@@ -53,11 +53,11 @@ At level 0 the one unit that is on sees the junction leakage of the 254 off unit
 
 | Corner | Off unit at 0.1 V (pA) | On unit (%) | 254 off units (%) | Predicted (%) | Bench (%) | Difference |
 |---|---|---|---|---|---|---|
-| tt | 0.0082 | 0.0371 | 0.0009 | 0.0380 | 0.0380 | +0.02 % |
-| ss, -40 C | 0.0040 | 0.0910 | 0.0003 | 0.0913 | 0.0913 | -0.03 % |
-| ff, 125 C | 23.55 | 0.0220 | 0.0088 | 0.0308 | 0.0308 | +0.01 % |
+| tt | 0.0082 | 0.0371 | 0.0009 | 0.0381 | 0.0380 | -0.04 % |
+| ss, -40 C | 0.0040 | 0.0910 | 0.0003 | 0.0913 | 0.0913 | -0.02 % |
+| ff, 125 C | 23.55 | 0.0220 | 0.0088 | 0.0308 | 0.0308 | -0.08 % |
 
-At ff 125 C the leakage adds 0.0088 % to the on unit's 0.0220 %, and the sum is within 0.01 % of the bench (0.32 % with the first landing's gates, the same 1e-6 of the current). The row compliance_hand holds the difference within 20 % at the three corners.
+At ff 125 C the leakage adds 0.0088 % to the on unit's 0.0220 %, and the sum is within 0.08 % of the bench (0.32 % with the first landing's gates, the same 1e-6 of the current). The row compliance_hand holds the difference within 20 % at the three corners.
 
 ## 3. Bias
 
@@ -178,13 +178,45 @@ Outside CI, on patched copies of commit f29f693, short_switch passed DRC of ever
 
 ## 8. Runs
 
-The figures in sections 2 to 5 come from `make signoff` on the working tree of the commit that brought the high-Vt decoder gates, run on six cores (`taskset -c 2-7`). The run times below are those of one run of each bench in the CI run of commit 1dc849c, before the high-Vt gates: `.ci/run` on a clean clone with an empty HOME on two cores (`taskset -c 0,1`).
+The figures in sections 2 to 5 come from `make signoff` on the working tree of the commit that brought the high-Vt decoder gates, run on six cores (`taskset -c 2-7`), except where a section names a later run.
 
-| Bench | tt | ss, -40 C | ff, 125 C | ff, 85 C |
-|---|---|---|---|---|
-| compliance | 34 s | 152 s | 34 s | |
-| bias | 8 s | 24 s | 8 s | 9 s |
-| leakage | | | 4 s | 5 s |
-| settling | 112 s | 116 s | 81 s | 82 s |
+### 8.1 CI time
 
-That whole `.ci/run` took 19 min 23 s, of which the spec group of the sign-off took 517 s and the planted faults 339 s, and its `make test` passed 346 tests and failed none. The `make signoff` run of the high-Vt gates took 565 s for the spec group and 467 s for the planted faults on six cores.
+The whole `.ci/run` of a clean clone of commit d838f17, with an empty HOME on two cores (`taskset -c 0,1`), passed in 24 min 27 s. Its time is listed below, from the time stamps of its log and the times of its run folders.
+
+| Step | Wall time | Work |
+|---|---|---|
+| apt packages, `make tools` | 2 s | |
+| layout and the three extractions, one at a time | 19 s | |
+| inputs of the tests on two workers | 4 min 24 s | gradient 186 s with its extraction, decoder loads 67 s, smoke 65 s, coupling 21 s, checks 11 s, venv 11 s, original 2 s |
+| test files on two workers | 2 min 9 s | 457 tests, about 270 s on one core (mc_unit 50 s, decoder 48 s, benches 41 s, array 25 s, gate_study 19 s) |
+| sign-off: lock, rebuilt, DRC, LVS, extraction | 29 s | DRC 29 s, LVS 23 s and extraction 22 s side by side |
+| sign-off: spec group | 11 min 16 s | 1,302 s of runs on two workers, listed below |
+| sign-off: planted faults | 6 min 17 s | k7_widened 297 s, its 40 samples one after another, the other eleven 1 s to 36 s each |
+
+The runs of the spec group are listed below in seconds of one core, each bench at its corners and samples.
+
+| Bench | tt | ss, -40 C | ff, 125 C | ff, 85 C | 40 samples at tt | Sum |
+|---|---|---|---|---|---|---|
+| settling | 145 | 145 | 125 | 124 | | 539 |
+| levels | 7 | 9 | 6 | 8 | 285 | 315 |
+| compliance | 57 | 109 | 68 | | | 234 |
+| drift | 66 | | | | | 66 |
+| levels_direct | 55 | | | | | 55 |
+| bias | 10 | 18 | 10 | 11 | | 49 |
+| unit (and at 1.62 V) | 0 | 1 (1) | 1 (2) | 0 | 18 | 23 |
+| decoder | 3 | 2 | 3 | 2 | | 10 |
+| leakage | | | 5 | 5 | | 10 |
+| rxhp, mim, pnp | 0 to 1 | 0 to 1 | 0 to 1 | | | 1 |
+
+The run of commit 41fc9ec, the same clone and cores with the earlier `make test`, took 17 min 9 s for the sign-off (spec group 687 s, faults 342 s), and its `make test` stopped after 13 min 7 s at the gradient bench, which the high-Vt gates had broken (Current DAC tiars_idac, section 2). Its inputs of the tests ran one at a time, the gradient bench alone for 8 min 16 s, and its test files took 4 min 30 s on one core when run one at a time afterwards. The changes below brought `.ci/run` from about 35 minutes to 24 min 27 s. No row, corner, sample or fault was dropped.
+
+| Change | Effect |
+|---|---|
+| the inputs of `make test` and its test files on WORKERS processes (`make -j`, `tclsh tests/run.tcl -jobs`) | about 17 min 40 s of `make test` to 6 min 52 s |
+| one polynomial source for the gradient shift of each unit, so that source stepping finds each operating point | the gradient run from 8 min 16 s to 2 min 58 s, and every figure as before |
+| the drift bench without itl1=1000 | 207 s to 66 s, all 96 currents alike to ten digits (Levels of the current DAC tiars_idac, section 10) |
+| the direct comparison in the post of signoff's levels_direct run, and `make direct` left out of `make test` | the bench runs once, 66 s of `make test` saved |
+| the compliance sweeps started at 0.5 V (section 2) | 169 s to 234 s of runs, for the convergence on the RC extraction |
+
+The spec group took 687 s and 676 s in the two runs, with the same runs. Its time is the sum of its runs over two workers, and each run's wall time equals its CPU time on idle cores. The steal time of the two cores, read from /proc/stat around the sign-off of d838f17, was 0.8 %. The order of the runs sets the tail: in the run of 41fc9ec the 207 s drift run started last, at 06:49:36, and ended the group alone on one core. The logs of the runs that took 1,474 s and 752 s were not kept, so which cause applied there was not found. A change of that size needs a second load on the same two cores or another run order, and the runs measured here show neither.

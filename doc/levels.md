@@ -188,7 +188,7 @@ tests/test_direct.tcl feeds the comparison a direct log 0.1 % above ideal curren
 
 ## 10. Ratio drift over temperature
 
-benches/drift.sp runs the extracted tiars_idac at tt, VDD 1.8 V and Vout 0.5 V, with the ideal 1 uA sink on IREF at every temperature, so that the figures are the DAC's own and not its reference's. It sets the temperature by option to -40, -20, 0, 27, 50, 75, 100 and 125 C in turn, and at each one steps the code through levels 0 to 8 by `alter` on the shared code source, one operating point a level, 72 in all, in one run. A dc sweep of temp was tried first: ngspice set the junctions up again at each point and fell back to a transient operating point at -40 C. The bench runs at gmin 1e-14 S and not at the 1e-15 S of the levels bench, because at 1e-15 S no operating point converges at tt and -40 C, and the transient fallback read level 0 there at 817 nA. At 1e-14 S the 254 off units' gmin adds 0.008 nA to level 0 at every temperature alike: level 0 reads 100.005 nA at 27 C against 99.997 nA in the levels bench (section 4). A run at 1e-15 S of the two points 27 C and 125 C, outside CI on the working tree of the commit that brought the bench, read level 8's drift as -5.590831 % against -5.590553 % here, a difference of 0.0003 %.
+benches/drift.sp runs the extracted tiars_idac at tt, VDD 1.8 V and Vout 0.5 V, with the ideal 1 uA sink on IREF at every temperature, so that the figures are the DAC's own and not its reference's. It sets the temperature by option to -40, -20, 0, 27, 50, 75, 100 and 125 C in turn, and at each one steps the code through levels 0 to 8 by `alter` on the shared code source, one operating point a level, 72 in all, in one run. A dc sweep of temp was tried first: ngspice set the junctions up again at each point and fell back to a transient operating point at -40 C. The bench runs at gmin 1e-14 S and not at the 1e-15 S of the levels bench, because at 1e-15 S no operating point converges at tt and -40 C, and the transient fallback read level 0 there at 817 nA. At 1e-14 S the 254 off units' gmin adds 0.008 nA to level 0 at every temperature alike: level 0 reads 100.005 nA at 27 C against 99.997 nA in the levels bench (section 4). A run at 1e-15 S of the two points 27 C and 125 C, outside CI on the working tree of the commit that brought the bench, read level 8's drift as -5.590831 % against -5.590553 % here, a difference of 0.0003 %. The deck set itl1 to 1000 until the commit that cut the CI time. Run again without it, on the deck and netlist of the CI run of commit 41fc9ec at tt, it read all 96 currents alike to the ten printed digits, and took 60 s on one core against 207 s, because the points where Newton fails now go to gmin stepping after 100 iterations instead of 1000.
 
 scripts/spec.tcl drift reads the bench's log as its post script. For each level k from 1 to 8 it takes the ratio I(k) / I(0) at every temperature, and its change against the ratio at 27 C,
 

@@ -166,23 +166,23 @@ The planted fault k7_widened widens the 64 units of S7 by 10 %, in the layout an
 
 ## 9. Direct measurement
 
-benches/levels_direct.sp measures each level without an operating point of the DAC. The level charges a capacitor of 40 pF x 2^k from 0.15 V, where .ic holds OUT when the transient starts, and the bench times the ramp from 0.25 V to 0.75 V, about 200 us at every level. The current is (C + C_OUT) x 0.5 V / dt. C_OUT comes from an AC run at 1 MHz at the same level, with OUT tied to 0.5 V through a 1 mOhm link that is set to 1e18 Ohm for the transient, and the ramp capacitor taken out. An ideal source of 100 nA x 2^k is timed the same way on its own capacitor in the same transient, and the row direct_method holds it within 0.02 % of its set current at tt. `make direct` runs the levels bench and the direct bench at tt, and scripts/direct.tcl holds every level of the one within 0.2 % of the other, after checking the ideal source.
+benches/levels_direct.sp measures each level without an operating point of the DAC. The level charges a capacitor of 40 pF x 2^k from 0.15 V, where .ic holds OUT when the transient starts, and the bench times the ramp from 0.25 V to 0.75 V, about 200 us at every level. The current is (C + C_OUT) x 0.5 V / dt. C_OUT comes from an AC run at 1 MHz at the same level, with OUT tied to 0.5 V through a 1 mOhm link that is set to 1e18 Ohm for the transient, and the ramp capacitor taken out. An ideal source of 100 nA x 2^k is timed the same way on its own capacitor in the same transient, and the row direct_method holds it within 0.02 % of its set current at tt. Before the AC run the bench also reads each level at an operating point with OUT held at 0.5 V through the link, as the levels bench reads it, and scripts/direct.tcl holds every direct level within 0.2 % of that operating point, after checking the ideal source. signoff run makes this comparison in the post script of its levels_direct run at tt, so a miss fails the bench and the row, and the bench runs once in CI. `make direct` runs the same at tt alone. The bench's operating points lie within 0.0092 % of the levels bench's at every level (level 0 reads 99.988 nA against 99.997 nA) in the sign-off of the CI run of commit d838f17. Until that commit `make direct` ran the levels bench beside the direct bench and compared the two logs.
 
-The figures are listed below. They come from `make direct` on the working tree just before the commit that brought the bench, and `make test` in CI runs it again and holds it to the same 0.2 %.
+The figures are listed below, from the sign-off of the CI run of commit d838f17.
 
 | Level | C_OUT at 1 MHz (pF) | Direct (nA) | Operating point (nA) | Direct against the operating point | Ideal source |
 |---|---|---|---|---|---|
-| 0 | 2.134 | 99.936 | 99.997 | -0.061 % | 0.000 % |
-| 1 | 2.134 | 199.911 | 199.992 | -0.040 % | 0.000 % |
-| 2 | 2.134 | 399.863 | 399.982 | -0.030 % | 0.000 % |
-| 3 | 2.135 | 799.765 | 799.962 | -0.025 % | 0.000 % |
-| 4 | 2.135 | 1,599.569 | 1,599.922 | -0.022 % | 0.000 % |
-| 5 | 2.137 | 3,199.172 | 3,199.841 | -0.021 % | 0.000 % |
-| 6 | 2.139 | 6,398.367 | 6,399.680 | -0.021 % | 0.000 % |
-| 7 | 2.143 | 12,796.705 | 12,799.359 | -0.021 % | 0.000 % |
-| 8 | 2.146 | 25,493.211 | 25,498.721 | -0.022 % | 0.000 % |
+| 0 | 2.134 | 99.936 | 99.988 | -0.052 % | 0.000 % |
+| 1 | 2.134 | 199.911 | 199.983 | -0.036 % | 0.000 % |
+| 2 | 2.134 | 399.863 | 399.973 | -0.028 % | 0.000 % |
+| 3 | 2.135 | 799.765 | 799.954 | -0.024 % | 0.000 % |
+| 4 | 2.135 | 1,599.569 | 1,599.915 | -0.022 % | 0.000 % |
+| 5 | 2.137 | 3,199.172 | 3,199.836 | -0.021 % | 0.000 % |
+| 6 | 2.139 | 6,398.368 | 6,399.680 | -0.021 % | 0.000 % |
+| 7 | 2.143 | 12,796.705 | 12,799.367 | -0.021 % | 0.000 % |
+| 8 | 2.146 | 25,493.211 | 25,498.742 | -0.022 % | 0.000 % |
 
-Every level agrees within 0.062 %, a third of the 0.2 % that the specification allows. The direct reading lies about 0.02 % low at the upper levels. An AC sweep of OUT at level 8, run once outside CI, reads 4.34 pF at 100 Hz against 2.15 pF at 1 MHz, because current coupled from OUT into IREF moves the bias of every unit that is on (TIARS design review, finding R10). The ramp is slow enough to see the low-frequency value, and the 2.2 pF left out is 0.021 % of the 10.24 nF ramp capacitor of level 8. The rest of the gap at the lower levels, 0.04 % at level 0 or 17 fF of its 42 pF, is not traced. The junction capacitance of the OUT drains, which falls as the ramp raises OUT, would give that sign. Runs of the bench with reltol 1e-6 in place of 1e-5 read C_OUT anywhere from 2.19 pF to 2.74 pF at level 0 from one variant of the deck to the next, because the operating point of the off units' floating inner nodes then settled elsewhere, so the bench keeps reltol at 1e-5, where C_OUT reads 2.134 pF in the AC run, in a sweep from 100 Hz to 10 MHz and in the ramp alike.
+Every level agrees within 0.052 %, a quarter of the 0.2 % that the specification allows. The direct reading lies about 0.02 % low at the upper levels. An AC sweep of OUT at level 8, run once outside CI, reads 4.34 pF at 100 Hz against 2.15 pF at 1 MHz, because current coupled from OUT into IREF moves the bias of every unit that is on (TIARS design review, finding R10). The ramp is slow enough to see the low-frequency value, and the 2.2 pF left out is 0.021 % of the 10.24 nF ramp capacitor of level 8. The rest of the gap at the lower levels, 0.03 % at level 0 or 13 fF of its 42 pF, is not traced. The junction capacitance of the OUT drains, which falls as the ramp raises OUT, would give that sign. Runs of the bench with reltol 1e-6 in place of 1e-5 read C_OUT anywhere from 2.19 pF to 2.74 pF at level 0 from one variant of the deck to the next, because the operating point of the off units' floating inner nodes then settled elsewhere, so the bench keeps reltol at 1e-5, where C_OUT reads 2.134 pF in the AC run, in a sweep from 100 Hz to 10 MHz and in the ramp alike.
 
 tests/test_direct.tcl feeds the comparison a direct log 0.1 % above ideal currents at every level and holds each gap to 0.1000 %. It passes a level 0.199 % off and fails 0.201 % on either side, fails the ideal source at 0.021 % and passes it at -0.019 %, and fails a missing, garbled, repeated or negative current, an absent log and the two logs given in the wrong order. The case logs are written by tests/cases/direct_cases.tcl.
 

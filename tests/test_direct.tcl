@@ -60,6 +60,17 @@ test direct_swapped_logs {
     expect {$code == 1 && [string match "direct spec failed: i_0 is missing from *" $output]} "exit $code: $output"
 }
 
+# the bench's own operating points and its direct levels in one log, given
+# twice, as signoff's post script runs it
+test direct_one_log {
+    set log [file join $::direct_cases direct_one_log.txt]
+    lassign [run tclsh $::direct_script $log $log] code output
+    expect {$code == 0} "exit $code: $output"
+    for {set level 0} {$level <= 8} {incr level} {
+        expect {[string match "*direct_gap_k$level = 0.1000\n*" $output]} "level $level: $output"
+    }
+}
+
 test direct_usage {
     lassign [run tclsh $::direct_script [file join $::direct_cases spec_ideal.txt]] code output
     expect {$code == 2 && [string match "usage: *" $output]} "exit $code: $output"

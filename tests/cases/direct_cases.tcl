@@ -11,6 +11,7 @@ proc write_case {name args} {
     set drop {}
     set garble {}
     set extra {}
+    set operating 0
     foreach {key value} $args {
         switch -- $key {
             scale  { array set scale $value }
@@ -18,6 +19,7 @@ proc write_case {name args} {
             drop   { set drop $value }
             garble { set garble $value }
             extra  { set extra $value }
+            operating { set operating $value }
         }
     }
     set lines [list "* Written by tests/cases/direct_cases.tcl; edit the generator, not this file." \
@@ -33,6 +35,9 @@ proc write_case {name args} {
             set value 2.5.1e-07
         }
         set error [expr {[info exists ideal($level)] ? $ideal($level) : 0.0}]
+        if {$operating} {
+            lappend lines [format "i_%d = %.10e" $level $current]
+        }
         lappend lines "c_out_ff_k$level = 2.1340000000e+03" "direct_i_$level = $value" \
             [format "ideal_error_k%d = %.10e" $level $error]
     }
@@ -55,3 +60,4 @@ write_case missing       drop 6
 write_case garbled       garble 4
 write_case twice         extra "direct_i_7 = 1.2800000000e-05"
 write_case negative      scale {0 -2.0}
+write_case one_log       operating 1

@@ -34,12 +34,23 @@ interp alias {} levels_smoke::is_number {} spec::is_number
 # name=value between commas, or from the deck's own name = value lines.
 # Returns {figures failures}.
 proc levels_smoke::read_figures {path} {
-    lassign [spec::read_log $path] text failure
+    lassign [spec::read_log $path 0] text failure
     if {$failure ne ""} {
         return [list {} [list $failure]]
     }
     if {[string trim $text] eq ""} {
         return [list {} [list "$path is empty"]]
+    }
+
+    # signoff's summary, whose line starts with the bench and corner, holds
+    # no line of ngspice's and ends with signoff's own closing line
+    if {![regexp -line {^levels_smoke \S+: } $text]} {
+        set failure [spec::unfinished $text $path]
+    } elseif {![regexp -line {^Not a sign-off\.} $text]} {
+        set failure "$path stops before signoff's closing line 'Not a sign-off.', so the summary is cut short"
+    }
+    if {$failure ne ""} {
+        return [list {} [list $failure]]
     }
 
     # ngspice notes an operating point taken from its transient fallback
@@ -96,6 +107,16 @@ proc levels_smoke::judge {figures} {
     set unit [expr {double([dict get $figures i_level0])}]
     if {$unit <= 0} {
         return [list {} [list [format "i_level0 = %.5g nA, so no ratio can be taken" $unit]] {}]
+    }
+    set failures {}
+    for {set level 1} {$level < $levels} {incr level} {
+        set current [expr {double([dict get $figures i_level$level])}]
+        if {$current <= 0} {
+            lappend failures [format "i_level%d = %.5g nA, where a current into OUT must be positive" $level $current]
+        }
+    }
+    if {[llength $failures] > 0} {
+        return [list {} $failures {}]
     }
 
     # ratios and the worst level as the spec script takes them

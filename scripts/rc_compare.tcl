@@ -8,16 +8,17 @@ source [file join [file dirname [info script]] spec.tcl]
 namespace eval rc_compare {
     # A relative bound is in percent of the C run's value, an absolute one
     # in the unit of the figure. A figure takes the first row it matches.
-    #   bench        figure               kind      bound   unit
+    # A figure of sign plus cannot be negative in either run.
+    #   bench        figure               kind      bound   unit  sign
     variable rules {
-        levels       i_[0-8]              relative  0.01    A
-        compliance   compliance_k[0-8]    absolute  0.01    %
-        leakage      off_leakage_k[08]    relative  2       nA
-        leakage      off_leakage          relative  2       nA
-        bias         overhead_k[0-8]      relative  2       uA
-        bias         overhead_off         relative  2       uA
-        bias         vref                 absolute  0.001   V
-        settling     settle_*to*          absolute  1       us
+        levels       i_[0-8]              relative  0.01    A     plus
+        compliance   compliance_k[0-8]    absolute  0.01    %     plus
+        leakage      off_leakage_k[08]    relative  2       nA    any
+        leakage      off_leakage          relative  2       nA    any
+        bias         overhead_k[0-8]      relative  2       uA    plus
+        bias         overhead_off         relative  2       uA    plus
+        bias         vref                 absolute  0.001   V     any
+        settling     settle_*to*          absolute  1       us    plus
     }
 
     variable usage "usage: tclsh scripts/rc_compare.tcl C_RUN RC_RUN BENCH CORNER \[BENCH CORNER ...\]\n       a run is a signoff --out folder, or several joined by ':'"
@@ -34,13 +35,14 @@ proc rc_compare::family {bench} {
     regsub {_long$} $bench {}
 }
 
-# The rule row of a bench's figure as {pattern kind bound unit}, or empty
+# The rule row of a bench's figure as {pattern kind bound unit sign}, or
+# empty
 proc rc_compare::rule {bench figure} {
     variable rules
     set bench [family $bench]
-    foreach {owner pattern kind bound unit} $rules {
+    foreach {owner pattern kind bound unit sign} $rules {
         if {$owner eq $bench && [string match $pattern $figure]} {
-            return [list $pattern $kind $bound $unit]
+            return [list $pattern $kind $bound $unit $sign]
         }
     }
     return {}
@@ -50,7 +52,7 @@ proc rc_compare::patterns {bench} {
     variable rules
     set bench [family $bench]
     set patterns {}
-    foreach {owner pattern kind bound unit} $rules {
+    foreach {owner pattern kind bound unit sign} $rules {
         if {$owner eq $bench} {
             lappend patterns $pattern
         }
@@ -164,7 +166,15 @@ proc rc_compare::compare {bench corner c_run rc_run} {
         }
     }
     foreach name $names {
-        if {[lindex [rule $bench $name] 1] eq "relative" && [dict exists $c_values $name] && [dict get $c_values $name] == 0} {
+        lassign [rule $bench $name] pattern kind bound unit sign
+        foreach extraction {c rc} {
+            set values [dict get $runs $extraction values]
+            if {$sign eq "plus" && [dict exists $values $name] && [dict get $values $name] < 0} {
+                lappend failures [format "%s = %g %s in %s, where it cannot be negative" \
+                    $name [dict get $values $name] $unit [dict get $runs $extraction path]]
+            }
+        }
+        if {$kind eq "relative" && [dict exists $c_values $name] && [dict get $c_values $name] == 0} {
             lappend failures "$name is 0 in [dict get $runs c path], so no relative change can be taken"
         }
     }

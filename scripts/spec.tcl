@@ -5,7 +5,12 @@
 
 namespace eval spec {
     variable levels 9
-    variable usage  "usage: tclsh scripts/spec.tcl levels FILE | worst FIGURE FILE | drift FILE | converged FILE"
+    variable usage  "usage: tclsh scripts/spec.tcl levels FILE | worst FIGURE FILE | drift FILE | converged FILE \[NAME ...\]"
+
+    # The line ngspice prints once a batch run has finished its control
+    # block. It is missing from a log that was cut short, and from one in
+    # which an analysis failed, since ngspice then exits before it.
+    variable end_line "Note: Simulation executed from .control section"
 
     # temperatures of the drift bench in C, in the order it runs them, and
     # the one its ratios are held against
@@ -23,6 +28,13 @@ namespace eval spec {
         parts_error {k0 k1 k2 k3 k4 k5 k6 k7 k8 off}
         settle      {0to1 1to2 2to3 3to0 0to2 2to1 1to3 3to2 2to0 0to3 3to1 1to0 4to3}
     }
+
+    # figures whose cases cannot be negative, each with its noun and unit
+    variable unsigned {
+        compliance {"a compliance change" %}
+        overhead   {"an overhead" uA}
+        settle     {"a settling time" us}
+    }
 }
 
 # ==============================================================================
@@ -35,8 +47,20 @@ proc spec::is_number {text} {
           && abs(double($text)) < Inf}
 }
 
-# The text of a log; returns {text failure}, failure empty when it was read
-proc spec::read_log {path} {
+# A failure when a log text lacks ngspice's end line, or empty
+proc spec::unfinished {text path} {
+    variable end_line
+    foreach line [split $text \n] {
+        if {[string trim $line] eq $end_line} {
+            return {}
+        }
+    }
+    return "$path stops before ngspice's end line '$end_line', so the run did not finish"
+}
+
+# The text of a log, with ended 1 only of a run that finished; returns
+# {text failure}, failure empty when it was read
+proc spec::read_log {path {ended 1}} {
     if {![file exists $path]} {
         return [list {} "no file $path"]
     }
@@ -46,6 +70,12 @@ proc spec::read_log {path} {
     set file [open $path r]
     set text [read $file]
     close $file
+    if {$ended} {
+        set failure [unfinished $text $path]
+        if {$failure ne ""} {
+            return [list {} $failure]
+        }
+    }
     list $text {}
 }
 
@@ -140,8 +170,16 @@ proc spec::read_currents {path} {
         lappend cases $level
     }
     lassign [read_figures $path i $cases level "of the DAC"] currents failures
-    if {[llength $failures] == 0 && [dict get $currents 0] <= 0} {
+    if {[llength $failures] > 0} {
+        return [list $currents $failures]
+    }
+    if {[dict get $currents 0] <= 0} {
         lappend failures [format "i_0 = %g A, so no ratio can be taken" [dict get $currents 0]]
+    }
+    dict for {level current} $currents {
+        if {$level > 0 && $current <= 0} {
+            lappend failures [format "i_%d = %g A, where a current into OUT must be positive" $level $current]
+        }
     }
     list $currents $failures
 }
@@ -174,11 +212,15 @@ proc spec::worst {errors} {
     return $worst
 }
 
-# Exit code 1 and one line for each failure, each led by the name of the run
+# Exit code 1 and one line for each failure, each led by the name of the
+# run; a failure found by more than one reading of a log is printed once
 proc spec::failed {name failures} {
     set lines {}
     foreach failure $failures {
-        lappend lines "$name spec failed: $failure"
+        set line "$name spec failed: $failure"
+        if {$line ni $lines} {
+            lappend lines $line
+        }
     }
     list 1 [join $lines \n]
 }
@@ -205,10 +247,19 @@ proc spec::levels {path} {
 # The worst case of a figure, or the failures; returns {exit_code text}
 proc spec::worst_case {figure path} {
     variable cases
+    variable unsigned
     if {![dict exists $cases $figure]} {
         return [failed $figure [list "no figure $figure, only [join [dict keys $cases] {, }]"]]
     }
     lassign [read_figures $path $figure [dict get $cases $figure] case "of $figure"] values failures
+    if {[llength $failures] == 0 && [dict exists $unsigned $figure]} {
+        lassign [dict get $unsigned $figure] noun unit
+        dict for {case value} $values {
+            if {$value < 0} {
+                lappend failures [format "%s_%s = %g %s, where %s cannot be negative" $figure $case $value $unit $noun]
+            }
+        }
+    }
     if {[llength $failures] > 0} {
         return [failed $figure $failures]
     }
@@ -266,6 +317,18 @@ proc spec::read_drift {path} {
         lappend list $temp
         if {[dict get $values 0_$point] <= 0} {
             lappend failures [format "i_0_%s = %g A, so no ratio can be taken" $point [dict get $values 0_$point]]
+        }
+    }
+
+    # currents into OUT of the levels, the on unit and the off unit
+    foreach part $parts {
+        foreach point $points {
+            set value [dict get $values ${part}_$point]
+            if {$part eq "off" && $value < 0} {
+                lappend failures [format "i_off_%s = %g A, where the off unit's leakage into OUT cannot be negative" $point $value]
+            } elseif {$part ni {0 off} && $value <= 0} {
+                lappend failures [format "i_%s_%s = %g A, where a current into OUT must be positive" $part $point $value]
+            }
         }
     }
     set currents [dict create]
@@ -377,15 +440,26 @@ proc spec::convergence {text path} {
     list $points $failures
 }
 
-# Passes when every analysis of a bench log converged. A bench whose
-# figures signoff reads straight from its log takes this as its post
-# script. Returns {exit_code text}.
-proc spec::converged {path} {
+# Passes when every analysis of a bench log converged and each of names
+# is printed once as a number. A bench whose figures signoff reads
+# straight from its log takes this as its post script, with the figures
+# it prints on every run. Returns {exit_code text}.
+proc spec::converged {path {names {}}} {
     lassign [read_log $path] text failure
     if {$failure ne ""} {
         return [failed converged [list $failure]]
     }
     lassign [convergence $text $path] points failures
+    if {[llength $names] > 0} {
+        lassign [scan_figures $text "([join $names |])"] figures trailing
+        lassign [take_figures $figures $names figure "of the bench" 0] found seen more
+        lappend failures {*}$more
+        foreach name $names {
+            if {$name ni $seen} {
+                lappend failures "$name is missing from $path"
+            }
+        }
+    }
     if {[llength $failures] > 0} {
         return [failed converged $failures]
     }
@@ -400,8 +474,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv command
     if {$command eq "levels" && [llength $argv] == 2 && [lindex $argv 1] ne ""} {
         lassign [spec::levels [lindex $argv 1]] code text
-    } elseif {$command eq "converged" && [llength $argv] == 2 && [lindex $argv 1] ne ""} {
-        lassign [spec::converged [lindex $argv 1]] code text
+    } elseif {$command eq "converged" && [llength $argv] >= 2 && [lindex $argv 1] ne ""
+              && [lsearch -not -regexp [lrange $argv 2 end] {^\w+$}] < 0} {
+        lassign [spec::converged [lindex $argv 1] [lrange $argv 2 end]] code text
     } elseif {$command eq "drift" && [llength $argv] == 2 && [lindex $argv 1] ne ""} {
         lassign [spec::drift [lindex $argv 1]] code text
     } elseif {$command eq "worst" && [llength $argv] == 3 && [lindex $argv 2] ne ""} {

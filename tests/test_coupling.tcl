@@ -298,6 +298,14 @@ test coupling_ac_bad_runs {
     coupling_ac_fails absent schematic "coupling spec failed: no file *coupling_ac_absent.txt"
 }
 
+# the extracted run of coupling_ac_by_hand cut inside out_iref_loss and
+# without its end line
+test coupling_ac_unfinished_runs {
+    foreach kind {cut_number no_end} {
+        coupling_ac_fails extracted_$kind schematic "coupling spec failed: *coupling_ac_extracted_$kind.txt stops before ngspice's end line 'Note: Simulation executed from .control section', so the run did not finish"
+    }
+}
+
 test coupling_ac_no_netlist {
     lassign [coupling_ac_run extracted schematic coupling_no_subckt.spice] code output
     expect {$code == 1} "exit $code: $output"

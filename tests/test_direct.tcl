@@ -54,6 +54,32 @@ test direct_bad_logs {
     direct_fails absent "direct spec failed: no file *direct_absent.txt*"
 }
 
+# The failure of a log without ngspice's end line
+proc direct_unfinished {name} {
+    return "direct spec failed: *$name.txt stops before ngspice's end line 'Note: Simulation executed from .control section', so the run did not finish"
+}
+
+# the direct log of direct_by_hand, cut and without its end line
+test direct_cut_direct_log {
+    direct_fails pass_cut_number [direct_unfinished direct_pass_cut_number]
+    direct_fails pass_cut_analysis [direct_unfinished direct_pass_cut_analysis]
+    direct_fails pass_no_end [direct_unfinished direct_pass_no_end]
+}
+
+# the levels log of direct_by_hand, cut and without its end line
+test direct_cut_levels_log {
+    foreach kind {cut_number no_end} {
+        lassign [direct_run pass spec_ideal_$kind.txt] code output
+        expect {$code == 1 && [string match [direct_unfinished spec_ideal_$kind] $output]} "exit $code: $output"
+    }
+}
+
+# a negative level in the levels log, as spec.tcl levels refuses it
+test direct_negative_level {
+    lassign [direct_run pass spec_ideal_negative_i_5.txt] code output
+    expect {$code == 1 && $output eq "direct spec failed: i_5 = -3.2e-06 A, where a current into OUT must be positive"} "exit $code: $output"
+}
+
 # the levels log given in place of the direct log, and the reverse
 test direct_swapped_logs {
     lassign [run tclsh $::direct_script [file join $::direct_cases direct_pass.txt] [file join $::direct_cases spec_ideal.txt]] code output

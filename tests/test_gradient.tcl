@@ -202,6 +202,14 @@ test gradient_bad_logs {
     gradient_fails absent "gradient spec failed: no file *gradient_absent.txt*"
 }
 
+# the real log of gradient_bench_log, cut and without its end line; the
+# log is read three times, and the failure is printed once
+test gradient_unfinished_logs {
+    foreach kind {cut_number cut_analysis no_end} {
+        gradient_fails run_$kind "gradient spec failed: *gradient_run_$kind.txt stops before ngspice's end line 'Note: Simulation executed from .control section', so the run did not finish"
+    }
+}
+
 # A note before i_x_3 voids that level only. The unit curve ends before
 # the note, so no failure may name it.
 test gradient_fallback_names_the_level {

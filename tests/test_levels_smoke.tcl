@@ -194,6 +194,32 @@ test levels_smoke_transient_fallback {
     smoke_fails fallback "*levels_smoke_fallback.txt holds an operating point from ngspice's transient fallback"
 }
 
+# ==============================================================================
+# Runs that did not finish, and levels that cannot be
+# ==============================================================================
+
+# the log of a make smoke run at tt on the capacitance extraction, whole
+test levels_smoke_run_log {
+    set output [smoke_passes run]
+    expect {[string match "*\nworst level 8, error -0.393 %\n*" $output]} "got: $output"
+}
+
+test levels_smoke_cut_log {
+    foreach kind {cut_number cut_analysis no_end} {
+        smoke_fails run_$kind "*levels_smoke_run_$kind.txt stops before ngspice's end line 'Note: Simulation executed from .control section', so the run did not finish"
+    }
+}
+
+# signoff's summary of levels_smoke_pass cut inside i_off, with no
+# closing line of signoff's after it
+test levels_smoke_cut_summary {
+    smoke_fails pass_cut_number "*levels_smoke_pass_cut_number.txt stops before signoff's closing line 'Not a sign-off.', so the summary is cut short"
+}
+
+test levels_smoke_negative_level {
+    smoke_fails run_negative_i_level5 "i_level5 = -3199.8 nA, where a current into OUT must be positive"
+}
+
 test levels_smoke_usage {
     foreach arguments {{} {a b} {""} compare {compare a b c}} {
         lassign [run tclsh $::smoke_script {*}$arguments] code output

@@ -259,6 +259,39 @@ test rc_zero_c_value {
         [list "levels tt: i_2 is 0 in */zero/spec/levels/tt/run.log, so no relative change can be taken"]
 }
 
+# ==============================================================================
+# Runs that did not finish, and values that cannot be
+# ==============================================================================
+
+# The failure of a case's log without ngspice's end line
+proc rc_unfinished {case bench} {
+    return "$bench tt: */$case/spec/$bench/tt/run.log stops before ngspice's end line 'Note: Simulation executed from .control section', so the run did not finish"
+}
+
+# levels cut inside i_8's last digit, and settling inside 3.0100000000e+01,
+# which read 3.01 us before
+test rc_cut_inside_number {
+    rc_fails cut_number base {levels tt settling tt} {{levels tt} {settling tt}} \
+        [list [rc_unfinished cut_number levels] [rc_unfinished cut_number settling]]
+}
+
+test rc_cut_between_analyses {
+    rc_fails base cut_analysis {levels tt} {{levels tt}} [list [rc_unfinished cut_analysis levels]]
+}
+
+test rc_no_end_line {
+    rc_fails unended base {compliance tt} {{compliance tt}} [list [rc_unfinished unended compliance]]
+}
+
+test rc_negative_values {
+    rc_fails negative_level base {levels tt} {{levels tt}} \
+        [list "levels tt: i_5 = -3.19984e-06 A in */negative_level/spec/levels/tt/run.log, where it cannot be negative"]
+    rc_fails base negative_compliance {compliance tt} {{compliance tt}} \
+        [list "compliance tt: compliance_k3 = -0.0372393 % in */negative_compliance/spec/compliance/tt/run.log, where it cannot be negative"]
+    rc_fails negative_settle base {settling tt} {{settling tt}} \
+        [list "settling tt: settle_2to3 = -27.1948 us in */negative_settle/spec/settling/tt/run.log, where it cannot be negative"]
+}
+
 test rc_rule_without_figure {
     rc_fails no_vref no_vref {bias tt} {{bias tt}} [list "bias tt: no figure vref in either run of bias tt"]
 }

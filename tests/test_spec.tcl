@@ -194,6 +194,59 @@ test spec_gmin_stepping_converged {
     expect {[near [dict get $figures ratio_error_k8] -0.390625 0.000001]}
 }
 
+# ==============================================================================
+# Runs that did not finish, and levels that cannot be
+# ==============================================================================
+
+# The failure of a log without ngspice's end line
+proc unfinished {name} {
+    return "*$name.txt stops before ngspice's end line 'Note: Simulation executed from .control section', so the run did not finish"
+}
+
+# the real log of spec_bench_log cut inside i_8's last digit, where the
+# remaining e-0 made level 8 read 1e5 times too high
+test spec_cut_inside_number {
+    spec_fails levels_run_cut_number [unfinished spec_levels_run_cut_number]
+}
+
+test spec_cut_between_analyses {
+    spec_fails levels_run_cut_analysis [unfinished spec_levels_run_cut_analysis]
+}
+
+test spec_no_end_line {
+    spec_fails levels_run_no_end [unfinished spec_levels_run_no_end]
+}
+
+# i_5 negated, which read ratio_error_k5 = -200.28 % before
+test spec_negative_level {
+    spec_fails levels_run_negative_i_5 "i_5 = -3.20123e-06 A, where a current into OUT must be positive"
+}
+
+# A copy of tests/cases/spec_ideal.txt in build/tests with one level set
+proc spec_level_set {level value} {
+    set folder [file join $::root build tests spec]
+    file mkdir $folder
+    set file [open [file join $::spec_cases spec_ideal.txt] r]
+    set text [read $file]
+    close $file
+    regsub -line "^i_$level = .*\$" $text "i_$level = $value" text
+    set path [file join $folder level_${level}_$value.txt]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    return $path
+}
+
+# zero and a femtoampere either side of the positive limit
+test spec_level_sign_limit {
+    expect_failures levels [run tclsh $::spec_script levels [spec_level_set 5 0]] \
+        [list "i_5 = 0 A, where a current into OUT must be positive"]
+    lassign [run tclsh $::spec_script levels [spec_level_set 5 1e-15]] code output
+    expect {$code == 0} "exit $code: $output"
+    lassign [run tclsh $::spec_script levels [spec_level_set 5 -1e-15]] code output
+    expect {$code == 1} "exit $code: $output"
+}
+
 test spec_usage {
     lassign [run tclsh $::spec_script] code output
     expect {$code == 2} "exit $code"
@@ -317,6 +370,73 @@ test worst_unknown_figure {
         "overhead_k3 is missing from *" "overhead_k4 is missing from *" "overhead_k5 is missing from *" \
         "overhead_k6 is missing from *" "overhead_k7 is missing from *" "overhead_k8 is missing from *" \
         "overhead_off is missing from *"
+}
+
+# ==============================================================================
+# Worst case: runs that did not finish, and values that cannot be
+# ==============================================================================
+
+# real compliance, bias and settling logs at tt, whole and cut
+test worst_bench_logs_whole {
+    expect_worst compliance compliance_run 0.0380412 k0
+    expect_worst overhead overhead_run 1.00007 k7
+    expect_worst settle settle_run 37.2437 3to0
+}
+
+test worst_cut_inside_number {
+    foreach figure {compliance overhead settle} {
+        worst_fails $figure ${figure}_run_cut_number [unfinished worst_${figure}_run_cut_number]
+    }
+}
+
+test worst_cut_between_analyses {
+    foreach figure {compliance overhead} {
+        worst_fails $figure ${figure}_run_cut_analysis [unfinished worst_${figure}_run_cut_analysis]
+    }
+}
+
+test worst_no_end_line {
+    foreach figure {compliance overhead settle} {
+        worst_fails $figure ${figure}_run_no_end [unfinished worst_${figure}_run_no_end]
+    }
+}
+
+test worst_negative_values {
+    worst_fails compliance compliance_run_negative_compliance_k3 "compliance_k3 = -0.0372393 %, where a compliance change cannot be negative"
+    worst_fails overhead overhead_run_negative_overhead_k2 "overhead_k2 = -1.00003 uA, where an overhead cannot be negative"
+    worst_fails settle settle_run_negative_settle_2to3 "settle_2to3 = -27.1984 us, where a settling time cannot be negative"
+}
+
+# the parts errors of the same bias log are negative, and signed
+test worst_signed_figure {
+    lassign [worst_passes parts_error overhead_run] value case
+    expect {$value < 0} "parts_error_worst = $value"
+}
+
+# A log in build/tests of every case of figure at 1, with one case at value
+proc worst_sign_log {figure case value} {
+    set folder [file join $::root build tests worst]
+    file mkdir $folder
+    set lines {}
+    foreach each [dict get $spec::cases $figure] {
+        lappend lines "${figure}_$each = [expr {$each eq $case ? $value : 1}]"
+    }
+    lappend lines $spec::end_line
+    set path [file join $folder ${figure}_$value.txt]
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
+    return $path
+}
+
+# zero passes and -1e-9 fails for each figure that cannot be negative
+test worst_sign_limit {
+    foreach figure {compliance overhead settle} case {k4 off 2to0} {
+        lassign [spec::worst_case $figure [worst_sign_log $figure $case 0]] code text
+        expect {$code == 0} "$figure at 0: $text"
+        lassign [spec::worst_case $figure [worst_sign_log $figure $case -1e-9]] code text
+        expect {$code == 1 && [string match "*${figure}_$case = -1e-09 *cannot be negative" $text]} "$figure at -1e-9: $text"
+    }
 }
 
 test worst_usage {
@@ -449,6 +569,27 @@ test drift_absent_log {
     drift_fails absent "no file *drift_absent.txt"
 }
 
+# the real log of drift_bench_log_by_hand, cut and without its end line
+test drift_cut_inside_number {
+    drift_fails run_cut_number [unfinished drift_run_cut_number]
+}
+
+test drift_cut_between_analyses {
+    drift_fails run_cut_analysis [unfinished drift_run_cut_analysis]
+}
+
+test drift_no_end_line {
+    drift_fails run_no_end [unfinished drift_run_no_end]
+}
+
+test drift_negative_level {
+    drift_fails run_negative_i_5_t3 "i_5_t3 = -3.19979e-06 A, where a current into OUT must be positive"
+}
+
+test drift_negative_off_unit {
+    drift_fails run_negative_i_off_t2 "i_off_t2 = -3.48918e-14 A, where the off unit's leakage into OUT cannot be negative"
+}
+
 test drift_usage {
     lassign [run tclsh $::spec_script drift] code output
     expect {$code == 2} "exit $code"
@@ -487,6 +628,52 @@ test converged_no_analysis {
 
 test converged_absent_log {
     expect_failures converged [converged_run absent] [list "no file *converged_absent.txt"]
+}
+
+# The figures that the leakage bench's post script in signoff/idac.toml
+# requires
+proc leakage_figures {} {
+    set file [open [file join $::root signoff idac.toml] r]
+    set text [read $file]
+    close $file
+    if {![regexp -line {^post = "tclsh scripts/spec.tcl converged \$SIGNOFF_DIR/run.log ([^"]*)"$} $text -> names]} {
+        error "no post line of spec.tcl converged in signoff/idac.toml"
+    }
+    return $names
+}
+
+proc converged_named {name} {
+    run tclsh $::spec_script converged [file join $::spec_cases converged_$name.txt] {*}[leakage_figures]
+}
+
+# the real leakage log at tt, whole, with the figures the post line names
+test converged_bench_log {
+    expect {[llength [leakage_figures]] == 7} "figures [leakage_figures]"
+    lassign [converged_named run] code output
+    expect {$code == 0} "exit $code: $output"
+    expect {$output eq "2 analyses, none from the transient fallback"} "got: $output"
+}
+
+test converged_cut_inside_number {
+    expect_failures converged [converged_named run_cut_number] [list [unfinished converged_run_cut_number]]
+}
+
+# cut after its first analysis, which passed as "1 analyses" before
+test converged_cut_between_analyses {
+    expect_failures converged [converged_named run_cut_analysis] [list [unfinished converged_run_cut_analysis]]
+}
+
+test converged_no_end_line {
+    expect_failures converged [converged_named run_no_end] [list [unfinished converged_run_no_end]]
+}
+
+test converged_missing_figure {
+    expect_failures converged [converged_named run_no_figure] [list "leakage_hand_error is missing from *converged_run_no_figure.txt"]
+}
+
+test converged_usage {
+    lassign [run tclsh $::spec_script converged [file join $::spec_cases converged_run.txt] off-leakage] code output
+    expect {$code == 2 && [string match "usage: *" $output]} "exit $code: $output"
 }
 
 # ==============================================================================

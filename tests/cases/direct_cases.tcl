@@ -2,7 +2,8 @@
 # direct_cases.tcl    writes the direct bench logs of tests/test_direct.tcl
 # ------------------------------------------------------------------------------
 # Every level reads 0.1 % above 100 nA x 2^k (25.5 uA at level 8) and the
-# ideal source reads exact, unless a case says otherwise. Run it with
+# ideal source reads exact, unless a case says otherwise. Each level has
+# its own analysis, and the log ends with ngspice's end line. Run it with
 # tclsh from this folder after a change.
 
 proc write_case {name args} {
@@ -20,8 +21,7 @@ proc write_case {name args} {
             extra  { set extra $value }
         }
     }
-    set lines [list "* Written by tests/cases/direct_cases.tcl; edit the generator, not this file." \
-        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    set lines [list "* Written by tests/cases/direct_cases.tcl; edit the generator, not this file."]
     for {set level 0} {$level <= 8} {incr level} {
         if {$level eq $drop} {
             continue
@@ -33,12 +33,14 @@ proc write_case {name args} {
             set value 2.5.1e-07
         }
         set error [expr {[info exists ideal($level)] ? $ideal($level) : 0.0}]
-        lappend lines "c_out_ff_k$level = 2.1340000000e+03" "direct_i_$level = $value" \
+        lappend lines "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000" \
+            "c_out_ff_k$level = 2.1340000000e+03" "direct_i_$level = $value" \
             [format "ideal_error_k%d = %.10e" $level $error]
     }
     if {$extra ne ""} {
         lappend lines $extra
     }
+    lappend lines "Note: Simulation executed from .control section "
     set file [open direct_$name.txt w]
     puts $file [join $lines \n]
     close $file

@@ -78,6 +78,7 @@ proc write_case {name args} {
     if {$extra ne ""} {
         lappend lines $extra
     }
+    lappend lines "Note: Simulation executed from .control section "
     set file [open drift_$name.txt w]
     puts $file [join $lines \n]
     close $file

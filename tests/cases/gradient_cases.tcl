@@ -196,6 +196,7 @@ proc write_case {name args} {
     if {[dict get $options extra] ne ""} {
         lappend lines [dict get $options extra]
     }
+    lappend lines "Note: Simulation executed from .control section "
 
     set file [open [file join $::folder gradient_$name.txt] w]
     puts $file [join $lines \n]

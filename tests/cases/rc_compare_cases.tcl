@@ -114,12 +114,19 @@ proc figure_of {line} {
 # ==============================================================================
 
 # One run folder; each change is {bench action figure ?argument?}, with
-# action scale (by a factor), shift (by an amount), set, drop, repeat or
-# fallback (the notes before the figure)
+# action scale (by a factor), shift (by an amount), set, drop, repeat,
+# fallback (the notes before the figure), cut (the log ends inside the
+# figure's last digit) or stop (the log ends after the figure's line), or
+# {bench unended} for a log without ngspice's end line
 proc write_case {folder benches args} {
     foreach bench $benches {
         set lines {}
+        set ended [expr {[list $bench unended] ni $args}]
+        set stopped 0
         foreach line [dict get $::base $bench] {
+            if {$stopped} {
+                break
+            }
             lassign [figure_of $line] name value
             set copies 1
             foreach change $args {
@@ -134,6 +141,8 @@ proc write_case {folder benches args} {
                     drop     { set copies 0 }
                     repeat   { set copies 2 }
                     fallback { lappend lines {*}$::fallback }
+                    cut      { set line [string range $line 0 end-1]; set stopped 1; set ended 0 }
+                    stop     { set stopped 1; set ended 0 }
                 }
             }
             for {set copy 0} {$copy < $copies} {incr copy} {
@@ -143,7 +152,11 @@ proc write_case {folder benches args} {
         set path [file join rc_compare $folder spec $bench tt]
         file mkdir $path
         set file [open [file join $path run.txt] w]
-        puts $file [join [list $::header {*}$lines "Note: Simulation executed from .control section "] \n]
+        if {$ended} {
+            puts $file [join [list $::header {*}$lines "Note: Simulation executed from .control section "] \n]
+        } else {
+            puts -nonewline $file [join [list $::header {*}$lines] \n]
+        }
         close $file
     }
 }
@@ -195,4 +208,14 @@ write_case garbled    levels     {levels set i_5 3.1.98411949e-06}
 write_case fallback_c levels     {levels fallback i_3}
 write_case fallback_rc leakage   {leakage fallback gmin_change}
 write_case zero       levels     {levels set i_2 0.0}
+
+# runs that did not finish, the settling run cut inside 3.0100000000e+01
+write_case cut_number   {levels settling} {levels cut i_8} {settling cut settle_4to3}
+write_case cut_analysis levels     {levels stop i_7}
+write_case unended      compliance {compliance unended}
+
+# figures that cannot be negative
+write_case negative_level      levels     {levels set i_5 -3.1998411949e-06}
+write_case negative_compliance compliance {compliance set compliance_k3 -3.7239282831e-02}
+write_case negative_settle     settling   {settling set settle_2to3 -2.7194800000e+01}
 write_case no_vref    bias       {bias drop vref}

@@ -391,7 +391,7 @@ The planted faults on the block are listed below. Each is built on a copy of the
 
 ### 10.5 Levels smoke run
 
-`make smoke` runs benches/levels_smoke.sp at tt on the extracted tiars_idac twice, on the capacitance extraction (`signoff sim signoff/idac.toml levels_smoke --corner tt --out build/smoke/c`) and with wire resistance (the same with `-D extraction=rc --out build/smoke/rc`). IREF is pulled by an ideal 1 uA sink and OUT is held at 0.5 V. The bench steps the code by `alter` on the code source of the shared include benches/code.inc and reads each level's current from one operating point, then sets EN low. scripts/levels_smoke.tcl checks each run: every I(k) / (2^k I(0)) must lie within 5 % of 1, the current with EN low must stay under 2 nA, and no level may come from ngspice's transient fallback. It then holds every level of the RC run within 0.01 % of the capacitance run and the EN-low current within 1 pA, and it requires resistors in the RC netlist and none in the other, so that two runs of one extraction cannot pass for the pair. `make test` runs it. The run with wire resistance takes about 2 min 15 s, the other about 15 s. No row uses the bench, so `signoff run` leaves it out. The figures of the RC run of `make test` on this commit are listed below.
+`make smoke` runs benches/levels_smoke.sp at tt on the extracted tiars_idac twice, on the capacitance extraction (`signoff sim signoff/idac.toml levels_smoke --corner tt --out build/smoke/c`) and with wire resistance (the same with `-D extraction=rc --out build/smoke/rc`). IREF is pulled by an ideal 1 uA sink and OUT is held at 0.5 V. The bench steps the code by `alter` on the code source of the shared include benches/code.inc and reads each level's current from one operating point, then sets EN low. scripts/levels_smoke.tcl checks each run: the run must have finished and every level must be positive (Levels of the current DAC tiars_idac, section 2.1), every I(k) / (2^k I(0)) must lie within 5 % of 1, the current with EN low must stay under 2 nA, and no level may come from ngspice's transient fallback. It then holds every level of the RC run within 0.01 % of the capacitance run and the EN-low current within 1 pA, and it requires resistors in the RC netlist and none in the other, so that two runs of one extraction cannot pass for the pair. `make test` runs it. The run with wire resistance takes about 2 min 15 s, the other about 15 s. No row uses the bench, so `signoff run` leaves it out. The figures of the RC run of `make test` on this commit are listed below.
 
 | Level | I(k) (nA) | I(k) / (2^k I(0)) - 1 |
 |---|---|---|

@@ -99,7 +99,7 @@ The bench `wiring` reads the extracted wiring capacitance between OUT and IREF f
 
 ## 4. Off-state leakage
 
-benches/leakage.sp holds EN low with OUT at 0.9 V and prints the magnitude of the OUT current in nA at code 0 and code 8 (off_leakage_k0, off_leakage_k8), and the larger as off_leakage. It then lowers gmin tenfold to 1e-16 S and prints the change of the larger reading as gmin_change, which the row leakage_gmin holds within 1 %, so that the figure is junction leakage and not simulator conductance (design review, finding R7). The check is taken only where the lone off unit below reads more than ten times the current that gmin carries from VDD, 10 x 1e-15 S x VDD (floor_pa, 0.018 pA at 1.8 V). At 27 C and below one off unit reads 2.7 fA to 5.5 fA, all of it gmin current, and at -40 C ngspice does not converge at 1e-16 S, so there the bench prints a plain line that the check was not taken, in place of gmin_change. No row reads gmin_change at those corners. One extracted off unit, biased from IREF with its output following OUT, gives the hand figure: 255 times its OUT current, which the row leakage_hand holds within 20 % of the bench. signoff reads these figures straight from the log, so the bench's post script, `tclsh scripts/spec.tcl converged`, only checks that no operating point of the run came from ngspice's transient fallback, and fails the bench at that corner if one did. It was added after the crossing study found two such points in this bench (Corner crossings of the current DAC tiars_idac, section 3); its tests in tests/test_spec.tcl feed it a run with no fallback, a fallback before a figure and after the last one, and a log with no analysis or no file, and only the first passes.
+benches/leakage.sp holds EN low with OUT at 0.9 V and prints the magnitude of the OUT current in nA at code 0 and code 8 (off_leakage_k0, off_leakage_k8), and the larger as off_leakage. It then lowers gmin tenfold to 1e-16 S and prints the change of the larger reading as gmin_change, which the row leakage_gmin holds within 1 %, so that the figure is junction leakage and not simulator conductance (design review, finding R7). The check is taken only where the lone off unit below reads more than ten times the current that gmin carries from VDD, 10 x 1e-15 S x VDD (floor_pa, 0.018 pA at 1.8 V). At 27 C and below one off unit reads 2.7 fA to 5.5 fA, all of it gmin current, and at -40 C ngspice does not converge at 1e-16 S, so there the bench prints a plain line that the check was not taken, in place of gmin_change. No row reads gmin_change at those corners. One extracted off unit, biased from IREF with its output following OUT, gives the hand figure: 255 times its OUT current, which the row leakage_hand holds within 20 % of the bench. signoff reads these figures straight from the log, so the bench's post script, `tclsh scripts/spec.tcl converged`, checks that no operating point of the run came from ngspice's transient fallback, that the run finished and that the seven figures printed on every run are there once each (Levels of the current DAC tiars_idac, section 2.1), and fails the bench at that corner otherwise. It was added after the crossing study found two such points in this bench (Corner crossings of the current DAC tiars_idac, section 3); its tests in tests/test_spec.tcl feed it a run with no fallback, a fallback before a figure and after the last one, and a log with no analysis or no file, and only the first passes. They also feed it the leakage log at tt, whole, cut and without leakage_hand_error, and only the whole log passes.
 
 The figures of the `make signoff` run of section 3 are listed below. They equal those of the first landing's gates to every digit shown, since with EN low every gate line sits at VDD through an on pfet.
 
@@ -163,7 +163,7 @@ tests/test_benches.tcl runs the decks on a behavioural DAC in place of the extra
 
 The ringing case catches a bench that takes the first crossing in place of the last. With `cross=1` in the deck, tried once outside CI on commit f29f693, it read 7.6 us against 32.0 us for the step from 0 to 1. With a slope of 2 % per volt in the behavioural DAC, also tried once then, the compliance case failed.
 
-The tests of the worst case in tests/test_spec.tcl put the larger compliance at level 2 and then at level 6, the slower settling step early and then last in the step order, a tie, the step from 4 to 3 at 100.001 us and 99.999 us, an overhead of 3.001 uA and 2.999 uA with EN low, and the larger parts difference at level 0 and then with EN low. They also feed a missing, repeated, garbled and unknown case, a step that still moves and so has no figure, a compliance log in which ngspice refused to divide by a zero current at 0.5 V, a case after ngspice's transient fallback, an empty and an absent log, and a figure of no bench, each of which must fail. tests/test_coupling.tcl holds scripts/coupling_ac.tcl to 80 fF less 30 fF against 50 fF, passes a share 14.98 % off on either side and fails 15.02 %, and fails runs given in the wrong order, a garbled, missing, repeated or negative figure, an absent log and a netlist with no subcircuit.
+The tests of the worst case in tests/test_spec.tcl put the larger compliance at level 2 and then at level 6, the slower settling step early and then last in the step order, a tie, the step from 4 to 3 at 100.001 us and 99.999 us, an overhead of 3.001 uA and 2.999 uA with EN low, and the larger parts difference at level 0 and then with EN low. They also feed a missing, repeated, garbled and unknown case, a step that still moves and so has no figure, a compliance log in which ngspice refused to divide by a zero current at 0.5 V, a case after ngspice's transient fallback, an empty and an absent log, a figure of no bench, and real compliance, bias and settling logs cut, without their end line or with a compliance, overhead or settling time turned negative (Levels of the current DAC tiars_idac, section 2.1), each of which must fail. A compliance change, overhead or settling time of zero passes, and one of -1e-9 fails. tests/test_coupling.tcl holds scripts/coupling_ac.tcl to 80 fF less 30 fF against 50 fF, passes a share 14.98 % off on either side and fails 15.02 %, and fails runs given in the wrong order, a garbled, missing, repeated or negative figure, a run cut or without its end line, an absent log and a netlist with no subcircuit.
 
 ## 7. Planted faults
 

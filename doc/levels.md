@@ -37,7 +37,32 @@ scripts/spec.tcl runs as the bench's post script (`tclsh scripts/spec.tcl levels
 | worst_level | | the level of that error; a tie goes to the lower level |
 | level0_na | nA | I(0) |
 
-The script prints no figure and exits 1 when a level is missing or printed twice, when a value is not a number or names no level of the DAC, when I(0) is zero or negative, and when ngspice took a level's operating point from its transient fallback (section 3). Its 20 tests in tests/test_spec.tcl run in `make test`. One computes the level-8 error from ideal unit currents by hand, 255/256 - 1 = -0.390625 %, and holds the script to it within 0.001 %. Another recomputes every ratio of a real sample's log. The worst-level tests put the larger error at level 2 and then at level 6, with either sign, and the limit tests put level 4 at 3.001 % and 2.999 %.
+The script prints no figure and exits 1 when the log did not finish (section 2.1), when a level is missing or printed twice, when a value is not a number or names no level of the DAC, when any level's current is zero or negative, and when ngspice took a level's operating point from its transient fallback (section 3). Its 25 tests in tests/test_spec.tcl run in `make test`. One computes the level-8 error from ideal unit currents by hand, 255/256 - 1 = -0.390625 %, and holds the script to it within 0.001 %. Another recomputes every ratio of a real sample's log. The worst-level tests put the larger error at level 2 and then at level 6, with either sign, and the limit tests put level 4 at 3.001 % and 2.999 %.
+
+### 2.1 Log checks
+
+Every script that reads a bench's log refuses one that lacks the line below, which ngspice prints once a batch run has finished its control block. These are the spec script in each of its four commands (levels, worst, drift and converged), scripts/direct.tcl, scripts/levels_smoke.tcl, scripts/rc_compare.tcl, scripts/coupling_ac.tcl and scripts/gradient.tcl.
+
+    Note: Simulation executed from .control section
+
+The line ends every bench log of the runs that these scripts read, and it is missing from a log that was cut short. A cut inside the last digit of a figure otherwise leaves a number that still parses, such as 2.5498721208e-0 for a level of 25.5 uA, and a cut between two analyses leaves the figures printed so far. In a deck run once outside CI whose operating point failed, ngspice-45 went on through the control block, left the line out and exited with code 1. The levels smoke check also reads signoff's summary of a run, which holds no line of ngspice's, and there requires signoff's closing line, which starts with "Not a sign-off.".
+
+A figure that cannot be negative is refused with a message that names it. Every other figure that these scripts read carries a sign, among them the ratio errors, the drift, ideal_error, parts_error, the hand errors, gmin_change, V(IREF), the EN-low current of the smoke check and, in scripts/rc_compare.tcl, the off leakage. The figures that cannot be negative are listed below.
+
+| Figure | Read by | Sign |
+|---|---|---|
+| i_0 to i_8, level currents into OUT | spec.tcl levels, direct.tcl, rc_compare.tcl | positive |
+| i_K_tN and i_on_tN, level and on unit currents into OUT | spec.tcl drift | positive |
+| i_off_tN, the off unit's leakage into OUT | spec.tcl drift | not negative |
+| i_level0 to i_level8 | levels_smoke.tcl | positive |
+| direct_i_0 to direct_i_8 | direct.tcl | positive |
+| compliance_k0 to compliance_k8, the compliance change | spec.tcl worst, rc_compare.tcl | not negative |
+| overhead_k0 to overhead_k8 and overhead_off | spec.tcl worst, rc_compare.tcl | not negative |
+| settle_FROMtoTO, settling times | spec.tcl worst, rc_compare.tcl | not negative |
+
+The leakage bench's figures are read by signoff straight from its log, so its post script, spec.tcl converged, is given the seven figures that the bench prints on every run (off_leakage_k0, off_leakage_k8, off_leakage, off_unit_pa, leakage_hand, leakage_hand_error and floor_pa) and refuses a log in which one is missing, repeated or not a number. gmin_change is not among them, because the bench prints it only above the floor (Compliance, bias, leakage and settling of the current DAC tiars_idac, section 4).
+
+The tests of these checks feed each script logs of its benches, real ones where the project holds them, whole and cut inside the last digit of a figure, before the last analysis where a log has more than one, and without the end line, and logs with one figure that cannot be negative turned negative. Every whole log passes and every other fails. tests/cases/cut_cases.tcl writes the cut and turned copies, and tests/cases/rc_compare_cases.tcl those of the RC comparison. The new whole logs of the compliance, bias, settling, leakage and levels smoke benches come from `signoff sim` at tt on the working tree of the commit that brought these checks. The hand-written cases, and the hand-cut excerpts of real logs, were given the end line, which is the last line of every bench log, so that each still tests its own fault.
 
 ## 3. Extraction and simulation cost
 
@@ -72,7 +97,7 @@ signoff sim studies/rc_shunt.toml leakage --corner tt,ff_85 --samples 0 -j 2 \
     -D extraction=c --out build/rc_shunt/c        (and -D extraction=rc, and --corner ss_cold,ff_hot)
 ```
 
-scripts/rc_compare.tcl holds every figure of the RC run to the capacitance run: each level current within 0.01 %, each level's compliance within 0.01 % (the two figures' difference, both already in %), the off leakage and the overhead at each level and with EN low within 2 %, V(IREF) within 1 mV and each settling step within 1 us. A bench corner whose log is missing, lacks a figure, repeats one, holds a figure that is not a number or took any operating point from the transient fallback fails and is not compared. Its tests are in tests/test_rc_compare.tcl.
+scripts/rc_compare.tcl holds every figure of the RC run to the capacitance run: each level current within 0.01 %, each level's compliance within 0.01 % (the two figures' difference, both already in %), the off leakage and the overhead at each level and with EN low within 2 %, V(IREF) within 1 mV and each settling step within 1 us. A bench corner whose log is missing or did not finish, lacks a figure, repeats one, holds a figure that is not a number or is negative where it cannot be (section 2.1), or took any operating point from the transient fallback fails and is not compared. Its tests are in tests/test_rc_compare.tcl.
 
 The largest difference of each bench at each corner is listed below.
 
@@ -184,7 +209,7 @@ The figures are listed below. They come from `make direct` on the working tree j
 
 Every level agrees within 0.062 %, a third of the 0.2 % that the specification allows. The direct reading lies about 0.02 % low at the upper levels. An AC sweep of OUT at level 8, run once outside CI, reads 4.34 pF at 100 Hz against 2.15 pF at 1 MHz, because current coupled from OUT into IREF moves the bias of every unit that is on (TIARS design review, finding R10). The ramp is slow enough to see the low-frequency value, and the 2.2 pF left out is 0.021 % of the 10.24 nF ramp capacitor of level 8. The rest of the gap at the lower levels, 0.04 % at level 0 or 17 fF of its 42 pF, is not traced. The junction capacitance of the OUT drains, which falls as the ramp raises OUT, would give that sign. Runs of the bench with reltol 1e-6 in place of 1e-5 read C_OUT anywhere from 2.19 pF to 2.74 pF at level 0 from one variant of the deck to the next, because the operating point of the off units' floating inner nodes then settled elsewhere, so the bench keeps reltol at 1e-5, where C_OUT reads 2.134 pF in the AC run, in a sweep from 100 Hz to 10 MHz and in the ramp alike.
 
-tests/test_direct.tcl feeds the comparison a direct log 0.1 % above ideal currents at every level and holds each gap to 0.1000 %. It passes a level 0.199 % off and fails 0.201 % on either side, fails the ideal source at 0.021 % and passes it at -0.019 %, and fails a missing, garbled, repeated or negative current, an absent log and the two logs given in the wrong order. The case logs are written by tests/cases/direct_cases.tcl.
+tests/test_direct.tcl feeds the comparison a direct log 0.1 % above ideal currents at every level and holds each gap to 0.1000 %. It passes a level 0.199 % off and fails 0.201 % on either side, fails the ideal source at 0.021 % and passes it at -0.019 %, and fails a missing, garbled, repeated or negative current, an absent log, the two logs given in the wrong order, either log cut or without its end line, and a negative level in the levels log (section 2.1). The case logs are written by tests/cases/direct_cases.tcl.
 
 ## 10. Ratio drift over temperature
 
@@ -194,7 +219,7 @@ scripts/spec.tcl drift reads the bench's log as its post script. For each level 
 
     drift_k = (I(k, T) / I(0, T)) / (I(k, 27 C) / I(0, 27 C)) - 1,
 
-and prints as drift_k the change of largest magnitude over the eight temperatures, with its sign. drift_worst is the drift_k of largest magnitude, and the locked stretch row ratio_drift prints it. The script fails, and prints no figure, when a temperature point is missing, garbled, out of order or printed twice, when a level is missing, garbled or printed twice, when I(0) is zero or negative, and when a point came from the transient fallback. The tests in tests/test_spec.tcl put the larger drift at level 2 and then at level 6, and at -20 C and then at 100 C, hold the ratios against 27 C and not the first point, feed each of those failures, and recompute level 8's drift at 125 C by hand from the lines of a real run of the bench (tests/cases/drift_run.txt).
+and prints as drift_k the change of largest magnitude over the eight temperatures, with its sign. drift_worst is the drift_k of largest magnitude, and the locked stretch row ratio_drift prints it. The script fails, and prints no figure, when the log did not finish (section 2.1), when a temperature point is missing, garbled, out of order or printed twice, when a level is missing, garbled or printed twice, when a level or the on unit reads zero or negative, when the off unit reads negative, and when a point came from the transient fallback. The tests in tests/test_spec.tcl put the larger drift at level 2 and then at level 6, and at -20 C and then at 100 C, hold the ratios against 27 C and not the first point, feed each of those failures, and recompute level 8's drift at 125 C by hand from the lines of a real run of the bench (tests/cases/drift_run.txt).
 
 The drift of each level against 27 C is listed below. The figures come from `make signoff` on the working tree of the commit that brought the bench, whose log is tests/cases/drift_run.txt; the drift_k column is the printed figure and the other columns are the same log's ratios.
 

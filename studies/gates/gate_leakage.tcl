@@ -401,7 +401,10 @@ proc gate_study::collect {channel deck} {
 # Figures of one log as a dict; appends to the failures
 proc gate_study::read_figures {path names failures_name} {
     upvar 1 $failures_name failures
-    lassign [spec::read_log $path] text failure
+
+    # The study's decks end with quit, which leaves ngspice's end line out,
+    # so every figure they print is required instead.
+    lassign [spec::read_log $path 0] text failure
     if {$failure ne ""} {
         lappend failures $failure
         return {}

@@ -45,7 +45,7 @@ Every script that reads a bench's log refuses one that lacks the line below, whi
 
     Note: Simulation executed from .control section
 
-The line ends every bench log of the runs that these scripts read, and it is missing from a log that was cut short. A cut inside the last digit of a figure otherwise leaves a number that still parses, such as 2.5498721208e-0 for a level of 25.5 uA, and a cut between two analyses leaves the figures printed so far. In a deck run once outside CI whose operating point failed, ngspice-45 went on through the control block, left the line out and exited with code 1. The levels smoke check also reads signoff's summary of a run, which holds no line of ngspice's, and there requires signoff's closing line, which starts with "Not a sign-off.".
+The line ends every bench log of the runs that these scripts read, and it is missing from a log that was cut short. A cut inside the last digit of a figure otherwise leaves a number that still parses, such as 2.5498721208e-0 for a level of 25.5 uA, and a cut between two analyses leaves the figures printed so far. In a deck run once outside CI whose operating point failed, ngspice-45 went on through the control block, left the line out and exited with code 1. The levels smoke check also reads signoff's summary of a run, which holds no line of ngspice's, and there requires signoff's closing line, which starts with "Not a sign-off.". The gate study (Primitive cells, section 6.3) reads the logs of its own decks, which end with `quit` and so without the line, and requires every figure it reads instead.
 
 A figure that cannot be negative is refused with a message that names it. Every other figure that these scripts read carries a sign, among them the ratio errors, the drift, ideal_error, parts_error, the hand errors, gmin_change, V(IREF), the EN-low current of the smoke check and, in scripts/rc_compare.tcl, the off leakage. The figures that cannot be negative are listed below.
 

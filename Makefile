@@ -63,15 +63,15 @@ views: layout
 # Unit array, core and their checks
 # ==============================================================================
 
-build/idac/segments.map: scripts/segment_map.tcl blocks/idac/segments.tcl tcl/unit_site.tcl tcl/paint.tcl
+build/idac/segments.map: blocks/idac/write_segment_map.tcl blocks/idac/segments.tcl tcl/unit_site.tcl tcl/paint.tcl
 	@mkdir -p build/idac
-	tclsh scripts/segment_map.tcl $@
+	tclsh blocks/idac/write_segment_map.tcl $@
 
 SCHEMATICS := build/idac/$(ARRAY).spice build/idac/$(CORE).spice build/idac/$(TOP).spice
 
-$(SCHEMATICS) &: scripts/array_schematic.tcl $(ARRAY_MAP) blocks/idac/segments.tcl tcl/segment_map.tcl tcl/straps.tcl
+$(SCHEMATICS) &: blocks/idac/array_schematic.tcl $(ARRAY_MAP) blocks/idac/segments.tcl tcl/segment_map.tcl tcl/straps.tcl
 	@mkdir -p build/idac
-	tclsh scripts/array_schematic.tcl $(ARRAY_MAP) $(SCHEMATICS) || { rm -f $(SCHEMATICS); exit 1; }
+	tclsh blocks/idac/array_schematic.tcl $(ARRAY_MAP) $(SCHEMATICS) || { rm -f $(SCHEMATICS); exit 1; }
 
 # The array and the core are built in build/idac and read their leaf cells
 # from build/mag, which their use lines name as ../mag.
@@ -145,13 +145,13 @@ extract: layout
 	signoff extract signoff/idac.toml $(CELLS)
 
 mc-unit: extract
-	tclsh scripts/mc_unit.tcl -runs $(RUNS) -workers $(WORKERS)
+	tclsh montecarlo/mc_unit.tcl -runs $(RUNS) -workers $(WORKERS)
 
 # The arguments are checked before the extraction and any run.
 mc: venv
-	tclsh scripts/mc_levels.tcl -runs "$(RUNS)" -workers "$(WORKERS)" -check yes
+	tclsh montecarlo/mc_levels.tcl -runs "$(RUNS)" -workers "$(WORKERS)" -check yes
 	$(MAKE) build/extracted/$(TOP).spice
-	tclsh scripts/mc_levels.tcl -runs "$(RUNS)" -workers "$(WORKERS)"
+	tclsh montecarlo/mc_levels.tcl -runs "$(RUNS)" -workers "$(WORKERS)"
 
 build/extracted/$(TOP).spice: top
 	signoff extract signoff/idac.toml $(TOP)
@@ -159,17 +159,17 @@ build/extracted/$(TOP).spice: top
 # numpy and matplotlib, pinned, for the Monte Carlo histogram
 venv: build/venv/bin/python
 
-build/venv/bin/python: scripts/requirements.txt
+build/venv/bin/python: montecarlo/requirements.txt
 	python3 -m venv build/venv
-	build/venv/bin/pip install -q -r scripts/requirements.txt
+	build/venv/bin/pip install -q -r montecarlo/requirements.txt
 	touch $@
 
-# decoder bench loads, compared by signoff with benches/decoder_loads.inc
+# decoder bench loads, compared by signoff with benches/idac/decoder_loads.inc
 build/extracted/$(CORE).spice: build/idac/$(CORE).mag build/idac/$(CORE).spice
 	signoff extract signoff/idac.toml $(CORE)
 
-build/idac/decoder_loads.inc: scripts/gate_loads.tcl scripts/coupling.tcl tcl/kit.tcl build/extracted/$(CORE).spice
-	tclsh scripts/gate_loads.tcl build/extracted/$(CORE).spice $@
+build/idac/decoder_loads.inc: blocks/idac/gate_loads.tcl measure/coupling.tcl tcl/kit.tcl build/extracted/$(CORE).spice
+	tclsh blocks/idac/gate_loads.tcl build/extracted/$(CORE).spice $@
 
 decoder-loads: build/idac/decoder_loads.inc
 
@@ -183,9 +183,9 @@ smoke: top
 	    || { cat build/smoke/c.txt; exit 1; }
 	signoff sim signoff/idac.toml levels_smoke --corner tt -D extraction=rc --out build/smoke/rc > build/smoke/rc.txt \
 	    || { cat build/smoke/rc.txt; exit 1; }
-	tclsh scripts/levels_smoke.tcl $(call SMOKE_RUN,c)/run.log
-	tclsh scripts/levels_smoke.tcl $(call SMOKE_RUN,rc)/run.log
-	tclsh scripts/levels_smoke.tcl compare $(call SMOKE_RUN,rc)/run.log $(call SMOKE_RUN,rc)/cells.spice \
+	tclsh measure/levels_smoke.tcl $(call SMOKE_RUN,c)/run.log
+	tclsh measure/levels_smoke.tcl $(call SMOKE_RUN,rc)/run.log
+	tclsh measure/levels_smoke.tcl compare $(call SMOKE_RUN,rc)/run.log $(call SMOKE_RUN,rc)/cells.spice \
 	    $(call SMOKE_RUN,c)/run.log $(call SMOKE_RUN,c)/cells.spice
 
 # The direct measurement at tt on the extracted DAC, each level held to the
@@ -196,7 +196,7 @@ direct: top
 	rm -rf build/direct && mkdir -p build/direct
 	signoff sim signoff/idac.toml levels_direct --corner tt --samples 0 --out build/direct > build/direct.txt \
 	    || { cat build/direct.txt; exit 1; }
-	tclsh scripts/direct.tcl $(DIRECT_RUN) $(DIRECT_RUN)
+	tclsh measure/direct.tcl $(DIRECT_RUN) $(DIRECT_RUN)
 
 # The OUT-to-IREF coupling bench at tt on the extracted DAC and on its
 # schematic; the difference is the wiring, held to the netlist's capacitors.
@@ -208,7 +208,7 @@ coupling: top
 	    || { cat build/coupling/c.txt; exit 1; }
 	signoff sim signoff/idac.toml coupling --corner tt --schematic --out build/coupling/schematic > build/coupling/schematic.txt \
 	    || { cat build/coupling/schematic.txt; exit 1; }
-	tclsh scripts/coupling_ac.tcl $(call COUPLING_RUN,c) $(call COUPLING_RUN,schematic) build/coupling/c/netlists/tiars_idac.spice
+	tclsh measure/coupling_ac.tcl $(call COUPLING_RUN,c) $(call COUPLING_RUN,schematic) build/coupling/c/netlists/tiars_idac.spice
 
 # The levels at tt under threshold gradients, on a hierarchical extraction
 # of the DAC whose units keep their places, each level's change held to what
@@ -219,9 +219,9 @@ gradient: top
 	rm -rf build/gradient && mkdir -p build/gradient/extract
 	cd build/gradient/extract && TIARS_LAYOUT=$(CURDIR)/build/idac/$(TOP) TIARS_PATH="$(CURDIR)/build/idac $(CURDIR)/build/mag" \
 	    TIARS_NETLIST=$(TOP).spice $(MAGIC) $(CURDIR)/tcl/extract.tcl > $(TOP).log 2>&1 || { cat $(TOP).log; exit 1; }
-	tclsh scripts/gradient.tcl netlist build/gradient/extract/$(TOP).spice build/idac/$(ARRAY).mag build/gradient/$(TOP).spice
-	tclsh scripts/gradient.tcl run build/gradient/$(TOP).spice build/gradient/run
-	tclsh scripts/gradient.tcl compare $(ARRAY_MAP) $(GRADIENT_RUN) > build/gradient/summary.txt \
+	tclsh measure/gradient.tcl netlist build/gradient/extract/$(TOP).spice build/idac/$(ARRAY).mag build/gradient/$(TOP).spice
+	tclsh measure/gradient.tcl run build/gradient/$(TOP).spice build/gradient/run
+	tclsh measure/gradient.tcl compare $(ARRAY_MAP) $(GRADIENT_RUN) > build/gradient/summary.txt \
 	    || { cat build/gradient/summary.txt; exit 1; }
 	cat build/gradient/summary.txt
 

@@ -45,9 +45,9 @@ The table below lists the eleven findings of the review.
        +0.175 V at tt, +0.093 V at ss -40 C and +0.251 V at ff 125 C, the
        cascode is saturated at Vout 0.9 V at all three corners, and sigma_u is
        0.564 % over 200 seeds (the architecture, section 2.4).
-     - Now, benches/unit.sp prints the margin of the drain-side mirror device
+     - Now, benches/cells/unit.sp prints the margin of the drain-side mirror device
        over vdsat and the cascode margin at Vout 0.9 V for one unit, and
-       benches/bias.sp prints both for the S0 unit and for an S8 unit of the
+       benches/idac/bias.sp prints both for the S0 unit and for an S8 unit of the
        extracted DAC at level 8 and Vout 0.9 V at every corner. The rows
        dac_mirror_margin and dac_mirror_margin_s8 (at least 0.05 V) and
        dac_cascode_margin and dac_cascode_margin_s8 (at least 0 V) hold them,
@@ -70,7 +70,7 @@ The table below lists the eleven findings of the review.
        and the datasheet states the gap in the model. After the R1 fix the DAC
        has no resistor, and the rule applies to the calibration study and the
        later reference.
-     - Now, benches/rxhp.sp runs the tiars_rxhp_seg cell from -40 C to
+     - Now, benches/cells/rxhp.sp runs the tiars_rxhp_seg cell from -40 C to
        125 C and prints both the simulated R and the R that the stated
        coefficients give. In ``make signoff`` on the working tree of the
        commit that brought the drift bench, the stretch rows read
@@ -85,9 +85,9 @@ The table below lists the eleven findings of the review.
      - high
      - The switch is placed between the mirror stack and the cascode, where it
        runs in deep triode with about 5 mV across it.
-     - Now, benches/unit.sp prints the compliance of one unit over Vout 0.1 V
+     - Now, benches/cells/unit.sp prints the compliance of one unit over Vout 0.1 V
        to 0.9 V and the cascode margin at Vout 0.9 V, and
-       benches/compliance.sp runs every level of the extracted DAC at tt,
+       benches/idac/compliance.sp runs every level of the extracted DAC at tt,
        ss -40 C and ff 125 C. In ``make signoff`` on commit 1dc849c the
        worst is 0.091 % at ss -40 C, and the cascode margin of the bias bench
        is 0.365 V there.
@@ -101,7 +101,7 @@ The table below lists the eleven findings of the review.
        on. The drains then agree within 4 mV and I(0) is 99.9 nA. With the
        self-biased cascode the outputs of the reference units are strapped to
        IREF, and I(0) is 100.0 nA at tt, ss -40 C and ff 125 C.
-     - Now, benches/levels.sp prints I(0) and the gain from IREF to I(0) at
+     - Now, benches/idac/levels.sp prints I(0) and the gain from IREF to I(0) at
        every corner for the stretch row levels_gain, and in ``make signoff``
        on the working tree of the commit that brought the drift bench I(0)
        is 99.997 nA at tt and 99.983 nA at ss -40 C, and 105.98 nA at
@@ -115,7 +115,7 @@ The table below lists the eleven findings of the review.
      - The IREF floor in the datasheet is taken from the worst crossing of the
        bias bench. The R1 fix lifts V(IREF) to 0.326 V at ss -40 C, and to
        0.146 V at 1.62 V supply, which the crossing study records.
-     - Now, benches/bias.sp prints V(IREF) at every corner for the stretch
+     - Now, benches/idac/bias.sp prints V(IREF) at every corner for the stretch
        row iref_voltage, and in ``make signoff`` on commit 1dc849c it is
        0.326 V at ss -40 C,
        the lowest of the binding corners. In the crossing study, run once
@@ -132,7 +132,7 @@ The table below lists the eleven findings of the review.
        or more or with C_OUT from an AC run added, with tight reltol and vntol
        and a first check against an ideal source. The capacitor was later
        scaled with the level (finding R10).
-     - Now, benches/levels_direct.sp times each level on a ramp of
+     - Now, benches/idac/levels_direct.sp times each level on a ramp of
        40 pF x 2^k from 0.25 V to 0.75 V with C_OUT from an AC run at
        1 MHz, an ideal source timed the same way reads within 0.02 % (row
        direct_method), and ``make direct`` holds every level within 0.2 % of
@@ -146,7 +146,7 @@ The table below lists the eleven findings of the review.
        -0.72 %.
      - medium
      - Each bench sets gmin to 1e-15 S or lower.
-     - Now, gmin is 1e-15 S in every bench. benches/leakage.sp reads the
+     - Now, gmin is 1e-15 S in every bench. benches/idac/leakage.sp reads the
        off-state leakage again with gmin at 1e-16 S, and the row leakage_gmin
        holds the change within 1 %. In ``make signoff`` on commit 1dc849c
        the leakage is 0.228 nA at ff 85 C and moves by -0.27 %, and it is
@@ -223,7 +223,7 @@ The table below lists the eleven findings of the review.
        1dc849c). One extracted off unit leaks 23.5 pA into OUT there, and the
        compliance bench holds the level-0 change at ff 125 C, 0.0309 %,
        within 0.32 % of the on unit's change plus 254 off units' (row
-       compliance_hand). benches/drift.sp runs every level at tt from -40 C
+       compliance_hand). benches/idac/drift.sp runs every level at tt from -40 C
        to 125 C in one run, and the stretch row ratio_drift reads level 8's
        -5.59 % at 125 C, against less than 0.09 % at every level from -40 C
        to 75 C. The row drift_hand holds level 0's change from 27 C to
@@ -343,7 +343,7 @@ below lists the three findings.
        signoff does not void such a run, and a run at tt never meets the
        case.
      - medium
-     - scripts/spec.tcl refuses a level whose operating point came from the
+     - measure/spec.tcl refuses a level whose operating point came from the
        transient fallback, and so does the levels smoke check, so such a run
        fails in place of printing figures. The RC extraction is run at tt
        in ``make smoke``, and at the four row corners in a study outside CI
@@ -436,7 +436,7 @@ layouts built by ``make``. The table below lists the two findings.
        CI (studies/rc_corners.toml), with the same shunt option on both
        extractions, and the open item tiars:signoff:rc_corners stands until
        every figure agrees.
-     - Now, scripts/rc_compare.tcl holds every figure of the levels,
+     - Now, measure/rc_compare.tcl holds every figure of the levels,
        compliance, leakage and bias benches at tt, ss -40 C, ff 125 C and
        ff 85 C, and of the settling bench at tt and ss -40 C, to the
        capacitance run, and fails on any transient operating point. In the

@@ -2,6 +2,8 @@
 # segment_map.tcl    read and check a segment map
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] text.tcl]
+
 namespace eval segment_map {
     variable dummy D
 }
@@ -27,18 +29,9 @@ proc segment_map::parse {path expected} {
         }
     }
 
-    set file [open $path r]
-    set text [read $file]
-    close $file
-
     set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach entry [text::lines $path #] {
+        lassign $entry number line
         lappend lines [list $number [regexp -inline -all {\S+} $line]]
     }
     if {[llength $lines] == 0} {

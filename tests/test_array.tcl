@@ -503,7 +503,7 @@ proc array_schematics {map} {
     set core  [file join $::root build tests core_schematic.spice]
     set top   [file join $::root build tests top_schematic.spice]
     file delete $array $core $top
-    lassign [run tclsh [file join $::root scripts array_schematic.tcl] $map $array $core $top] code output
+    lassign [run tclsh [file join $::root blocks idac array_schematic.tcl] $map $array $core $top] code output
     return [list $code $output $array $core $top]
 }
 
@@ -548,7 +548,7 @@ test array_schematic_bad_map {
     lassign [array_schematics [file join $::array_cases map_counts.map]] code output array core top
     expect {$code == 1 && [string match "*S2 has 3 units*" $output]} $output
     expect {![file exists $array] && ![file exists $core] && ![file exists $top]}
-    lassign [run tclsh [file join $::root scripts array_schematic.tcl] [file join $::array_cases small.map]] code output
+    lassign [run tclsh [file join $::root blocks idac array_schematic.tcl] [file join $::array_cases small.map]] code output
     expect {$code == 2} $output
 }
 

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join $::root tcl kit.tcl]
-source [file join $::root scripts spec.tcl]
+source [file join $::root measure spec.tcl]
 
 set ::bench_folder [file join $::root build tests benches]
 
@@ -11,7 +11,7 @@ set ::bench_folder [file join $::root build tests benches]
 # the extracted one, as signoff would run it at tt and 1.8 V. Inner nodes
 # are renamed as signoff renames them for an extracted cell (x1.n to x1_n).
 proc ideal_deck {bench model} {
-    set file [open [file join $::root benches $bench.sp] r]
+    set file [open [file join $::root benches idac $bench.sp] r]
     set text [read $file]
     close $file
     set renamed ""
@@ -23,7 +23,7 @@ proc ideal_deck {bench model} {
     }
     set text $renamed$text
 
-    set code [file join $::root benches code.inc]
+    set code [file join $::root benches idac code.inc]
     regsub -all -line {^\.include code\.inc$} $text ".include \"$code\"" text
 
     set lines [split $text \n]
@@ -213,9 +213,9 @@ test bench_leakage_floor_over {
 # Decoder stack nodes
 # ==============================================================================
 
-# Nodes that benches/code.inc ties to ground, without the DAC's instance name
+# Nodes that benches/idac/code.inc ties to ground, without the DAC's instance name
 proc stack_nodes {} {
-    set file [open [file join $::root benches code.inc] r]
+    set file [open [file join $::root benches idac code.inc] r]
     set text [read $file]
     close $file
     set nodes {}

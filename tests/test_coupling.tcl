@@ -2,9 +2,9 @@
 # test_coupling.tcl    net-to-net coupling against hand sums and Magic
 # ------------------------------------------------------------------------------
 
-source [file join $::root scripts coupling.tcl]
+source [file join $::root measure coupling.tcl]
 
-set ::coupling_script [file join $::root scripts coupling.tcl]
+set ::coupling_script [file join $::root measure coupling.tcl]
 set ::coupling_cases  [file join $::root tests cases]
 
 # One run of the script on a netlist in tests/cases; returns {exit_code output}
@@ -137,7 +137,7 @@ test coupling_usage {
     foreach arguments {{} {coupling_pair.spice} {coupling_pair.spice A} {coupling_pair.spice A B C D}} {
         lassign [run tclsh $::coupling_script {*}$arguments] code output
         expect {$code == 2} "exit $code for '$arguments', 2 expected"
-        expect {[string match "usage: tclsh scripts/coupling.tcl NETLIST NET_A NET_B \\\[FIGURE\\\]" $output]} "got: $output"
+        expect {[string match "usage: tclsh measure/coupling.tcl NETLIST NET_A NET_B \\\[FIGURE\\\]" $output]} "got: $output"
     }
     lassign [coupling_run coupling_pair.spice A ""] code output
     expect {$code == 2} "exit $code for an empty net, 2 expected"
@@ -249,7 +249,7 @@ test coupling_magic_metal3 {
 # AC runs against the netlist
 # ==============================================================================
 
-set ::coupling_ac_script [file join $::root scripts coupling_ac.tcl]
+set ::coupling_ac_script [file join $::root measure coupling_ac.tcl]
 
 # One comparison of tests/cases/coupling_ac_EXTRACTED.txt and _SCHEMATIC.txt
 # with the 50 fF of coupling_ac_netlist.spice; returns {exit_code output}

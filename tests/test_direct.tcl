@@ -2,7 +2,7 @@
 # test_direct.tcl    direct level measurement against the levels bench
 # ------------------------------------------------------------------------------
 
-set ::direct_script [file join $::root scripts direct.tcl]
+set ::direct_script [file join $::root measure direct.tcl]
 set ::direct_cases  [file join $::root tests cases]
 
 # One comparison of tests/cases/spec_ideal.txt with direct_NAME.txt;

@@ -2,7 +2,7 @@
 # test_figures.tcl    bench figure parsing and agreement
 # ------------------------------------------------------------------------------
 
-source [file join $::root scripts figures.tcl]
+source [file join $::root measure figures.tcl]
 
 set ::sim_output "unit tt: unit_current=99.995, vbp=0.38589, dummy_current=7.6328e-08
 unit tt vdd=1.62: unit_current=99.988, vbp=0.20578

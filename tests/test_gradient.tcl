@@ -2,7 +2,7 @@
 # test_gradient.tcl    gradient bench netlist and its comparison with the map
 # ------------------------------------------------------------------------------
 
-set ::gradient_script [file join $::root scripts gradient.tcl]
+set ::gradient_script [file join $::root measure gradient.tcl]
 set ::gradient_cases  [file join $::root tests cases]
 set ::gradient_map    [file join $::root blocks idac segments.map]
 set ::gradient_build  [file join $::root build tests gradient]
@@ -278,7 +278,7 @@ test gradient_netlist_places {
     expect {$code == 0 && $text eq "3 units placed"} "exit $code: $text"
     set placed [gradient_placed_lines $netlist]
     expect {$placed eq $::gradient_placed} "placed lines:\n[join $placed \n]"
-    expect {[string match "* Written by scripts/gradient.tcl from *\n*" $netlist]} "header: [lindex [split $netlist \n] 0]"
+    expect {[string match "* Written by measure/gradient.tcl from *\n*" $netlist]} "header: [lindex [split $netlist \n] 0]"
 }
 
 # the same layout at magscale 1 2, every coordinate doubled

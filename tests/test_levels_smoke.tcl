@@ -2,9 +2,9 @@
 # test_levels_smoke.tcl    levels smoke checker on cases and the real run
 # ------------------------------------------------------------------------------
 
-source [file join $::root scripts levels_smoke.tcl]
+source [file join $::root measure levels_smoke.tcl]
 
-set ::smoke_script [file join $::root scripts levels_smoke.tcl]
+set ::smoke_script [file join $::root measure levels_smoke.tcl]
 set ::smoke_cases  [file join $::root tests cases]
 set ::smoke_runs   [file join $::root build smoke]
 
@@ -224,7 +224,7 @@ test levels_smoke_usage {
     foreach arguments {{} {a b} {""} compare {compare a b c}} {
         lassign [run tclsh $::smoke_script {*}$arguments] code output
         expect {$code == 2} "exit $code for '$arguments', 2 expected"
-        expect {[string match "usage: tclsh scripts/levels_smoke.tcl FILE\n*compare RC_LOG RC_NETLIST C_LOG C_NETLIST" $output]} "got: $output"
+        expect {[string match "usage: tclsh measure/levels_smoke.tcl FILE\n*compare RC_LOG RC_NETLIST C_LOG C_NETLIST" $output]} "got: $output"
     }
 }
 

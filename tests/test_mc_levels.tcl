@@ -2,9 +2,9 @@
 # test_mc_levels.tcl    levels Monte Carlo figures, arguments and a short run
 # ------------------------------------------------------------------------------
 
-source [file join $::root scripts mc_levels.tcl]
+source [file join $::root montecarlo mc_levels.tcl]
 
-set ::mc_levels_script [file join $::root scripts mc_levels.tcl]
+set ::mc_levels_script [file join $::root montecarlo mc_levels.tcl]
 
 # Currents of one sample: 100 nA x 2^k with level k scaled by 1 + factor
 proc mc_sample {factors} {
@@ -96,7 +96,7 @@ test mc_plot_draws {
     set file [open [file join $folder errors.txt] w]
     puts $file "0.1\n-0.2\n0.3\n0.05"
     close $file
-    lassign [run [file join $::root build venv bin python] [file join $::root scripts mc_plot.py] \
+    lassign [run [file join $::root build venv bin python] [file join $::root montecarlo mc_plot.py] \
         [file join $folder errors.txt] 4 [file join $folder level.png]] code output
     expect {$code == 0 && [file size [file join $folder level.png]] > 1000} "exit $code: $output"
 }
@@ -107,10 +107,10 @@ test mc_plot_garbled {
     set file [open [file join $folder garbled.txt] w]
     puts $file "0.1\nnan\n0.3"
     close $file
-    lassign [run [file join $::root build venv bin python] [file join $::root scripts mc_plot.py] \
+    lassign [run [file join $::root build venv bin python] [file join $::root montecarlo mc_plot.py] \
         [file join $folder garbled.txt] 4 [file join $folder garbled.png]] code output
     expect {$code != 0 && ![file exists [file join $folder garbled.png]]} "exit $code: $output"
-    lassign [run [file join $::root build venv bin python] [file join $::root scripts mc_plot.py] \
+    lassign [run [file join $::root build venv bin python] [file join $::root montecarlo mc_plot.py] \
         [file join $folder absent.txt] 4 [file join $folder absent.png]] code output
     expect {$code != 0} "exit $code: $output"
 }

@@ -2,7 +2,7 @@
 # test_mc_unit.tcl    unit Monte Carlo against hand and second simulation
 # ------------------------------------------------------------------------------
 
-source [file join $::root scripts mc_unit.tcl]
+source [file join $::root montecarlo mc_unit.tcl]
 
 set ::unit_netlist [file join $::root build extracted tiars_unit_cs.spice]
 
@@ -67,7 +67,7 @@ test verdict_garbled {
 # ==============================================================================
 
 set ::mc_folder [file join $::root build tests mc_unit]
-set ::mc_result [run tclsh [file join $::root scripts mc_unit.tcl] \
+set ::mc_result [run tclsh [file join $::root montecarlo mc_unit.tcl] \
     -runs 200 -workers 2 -unit $::unit_netlist -out $::mc_folder]
 
 test mc_unit_runs {
@@ -108,21 +108,21 @@ test mc_unit_gmid_second_simulation {
 # ==============================================================================
 
 test mc_unit_missing_netlist {
-    lassign [run tclsh [file join $::root scripts mc_unit.tcl] -runs 4 \
+    lassign [run tclsh [file join $::root montecarlo mc_unit.tcl] -runs 4 \
         -unit [file join $::root build no_such.spice] -out [file join $::root build tests mc_missing]] code output
     expect {$code == 1} $output
     expect {[string match "*no extracted unit netlist*" $output]} $output
 }
 
 test mc_unit_bad_runs {
-    lassign [run tclsh [file join $::root scripts mc_unit.tcl] -runs 0] code output
+    lassign [run tclsh [file join $::root montecarlo mc_unit.tcl] -runs 0] code output
     expect {$code == 2} $output
-    lassign [run tclsh [file join $::root scripts mc_unit.tcl] -runs many] code output
+    lassign [run tclsh [file join $::root montecarlo mc_unit.tcl] -runs many] code output
     expect {$code == 2} $output
 }
 
 test mc_unit_unknown_option {
-    lassign [run tclsh [file join $::root scripts mc_unit.tcl] -seeds 4] code output
+    lassign [run tclsh [file join $::root montecarlo mc_unit.tcl] -seeds 4] code output
     expect {$code == 2} $output
 }
 
@@ -133,7 +133,7 @@ test mc_unit_garbled_netlist {
     set file [open $netlist w]
     puts $file ".subckt tiars_unit_cs VDD VBP VBC G OUT\nX0 OUT VBC c VDD no_such_model w=1 l=0.2\n.ends"
     close $file
-    lassign [run tclsh [file join $::root scripts mc_unit.tcl] -runs 2 -unit $netlist \
+    lassign [run tclsh [file join $::root montecarlo mc_unit.tcl] -runs 2 -unit $netlist \
         -out [file join $folder out]] code output
     expect {$code == 1} $output
 }

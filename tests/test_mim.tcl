@@ -2,8 +2,8 @@
 # test_mim.tcl    MIM unit generator, bench and hand figure
 # ------------------------------------------------------------------------------
 
-source [file join $::root scripts hand_mim.tcl]
-source [file join $::root scripts figures.tcl]
+source [file join $::root hand hand_mim.tcl]
+source [file join $::root measure figures.tcl]
 
 # ==============================================================================
 # Hand figure

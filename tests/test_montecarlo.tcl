@@ -2,7 +2,7 @@
 # test_montecarlo.tcl    seed slices, sample parsing, statistics and runs
 # ------------------------------------------------------------------------------
 
-source [file join $::root scripts montecarlo.tcl]
+source [file join $::root montecarlo montecarlo.tcl]
 
 # ==============================================================================
 # Seed slices
@@ -141,12 +141,12 @@ test run_slices {
 
 test fill_unfilled_token {
     expect_error "*@UNIT@ unfilled*" {
-        mc::fill [file join $::root benches unit_gmid.sp] [list @LIBRARY@ lib]
+        mc::fill [file join $::root benches cells unit_gmid.sp] [list @LIBRARY@ lib]
     }
 }
 
 test fill_missing_template {
-    expect_error "*couldn't open*" {mc::fill [file join $::root benches no_such.sp] {}}
+    expect_error "*couldn't open*" {mc::fill [file join $::root benches idac no_such.sp] {}}
 }
 
 test run_decks_ngspice_error {

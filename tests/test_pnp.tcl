@@ -2,8 +2,8 @@
 # test_pnp.tcl    pnp unit generator, bench and hand figure
 # ------------------------------------------------------------------------------
 
-source [file join $::root scripts hand_pnp.tcl]
-source [file join $::root scripts figures.tcl]
+source [file join $::root hand hand_pnp.tcl]
+source [file join $::root measure figures.tcl]
 
 set ::pnp_room 300.15
 

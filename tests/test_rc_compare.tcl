@@ -2,7 +2,7 @@
 # test_rc_compare.tcl    RC against C extraction comparison script
 # ------------------------------------------------------------------------------
 
-set ::rc_script [file join $::root scripts rc_compare.tcl]
+set ::rc_script [file join $::root measure rc_compare.tcl]
 set ::rc_cases  [file join $::root build tests rc_compare]
 
 # The case folders are committed with run.txt in place of signoff's run.log,

@@ -2,8 +2,8 @@
 # test_rxhp.tcl    res_xhigh_po segment layout, bench and hand figure
 # ------------------------------------------------------------------------------
 
-source [file join $::root scripts hand_rxhp.tcl]
-source [file join $::root scripts figures.tcl]
+source [file join $::root hand hand_rxhp.tcl]
+source [file join $::root measure figures.tcl]
 
 # drawn body {length width} in um, from the one xpolyres rectangle of a .mag
 proc rxhp_body {path} {

@@ -2,9 +2,9 @@
 # test_spec.tcl    ratio errors of the levels spec script
 # ------------------------------------------------------------------------------
 
-source [file join $::root scripts spec.tcl]
+source [file join $::root measure spec.tcl]
 
-set ::spec_script [file join $::root scripts spec.tcl]
+set ::spec_script [file join $::root measure spec.tcl]
 set ::spec_cases  [file join $::root tests cases]
 
 # One script run on tests/cases/spec_NAME.txt; returns {exit_code output}
@@ -636,7 +636,7 @@ proc leakage_figures {} {
     set file [open [file join $::root signoff idac.toml] r]
     set text [read $file]
     close $file
-    if {![regexp -line {^post = "tclsh scripts/spec.tcl converged \$SIGNOFF_DIR/run.log ([^"]*)"$} $text -> names]} {
+    if {![regexp -line {^post = "tclsh measure/spec.tcl converged \$SIGNOFF_DIR/run.log ([^"]*)"$} $text -> names]} {
         error "no post line of spec.tcl converged in signoff/idac.toml"
     }
     return $names

@@ -4,7 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tcl kit.tcl]
-source [file join $root scripts spec.tcl]
+source [file join $root measure spec.tcl]
 
 namespace eval gate_study {
     variable root      $::root

@@ -172,7 +172,7 @@ proc write_case {name args} {
         }
     }
 
-    set lines [list $::header "" "Circuit: * tiars gradient deck, filled in by scripts/gradient.tcl" ""]
+    set lines [list $::header "" "Circuit: * tiars gradient deck, filled in by measure/gradient.tcl" ""]
     foreach figure $figures {
         lassign $figure figure value
         if {$figure eq [dict get $options drop]} {

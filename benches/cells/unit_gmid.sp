@@ -1,4 +1,4 @@
-* TIARS unit gm/Id deck, filled in by scripts/mc_unit.tcl
+* TIARS unit gm/Id deck, filled in by montecarlo/mc_unit.tcl
 * ------------------------------------------------------------------------------
 * unit_gmid.sp    gm/Id of the mirror stack at its bias
 * ------------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] montecarlo.tcl]
-source [file join [file dirname [info script]] spec.tcl]
+source [file join [file dirname [info script]] .. measure spec.tcl]
 
 namespace eval mc_levels {
     # the DAC's levels, as the spec script counts them
@@ -138,8 +138,8 @@ proc mc_levels::main {argv} {
         file mkdir $out
         file delete -force {*}[glob -nocomplain -directory $out worker_*] \
             [file join $out samples.csv] [file join $out summary.txt] [file join $out worst_level.png]
-        set values [list @LIBRARY@ [kit::library] @DAC@ $dac @CODE@ [file join $root benches code.inc]]
-        set samples [mc::run [file join $root benches levels_mc.sp] $values ${-first} $last ${-workers} $out $levels $init]
+        set values [list @LIBRARY@ [kit::library] @DAC@ $dac @CODE@ [file join $root benches idac code.inc]]
+        set samples [mc::run [file join $root benches idac levels_mc.sp] $values ${-first} $last ${-workers} $out $levels $init]
         set errors [errors $samples]
         set figures [figures $errors]
         set worst [worst $figures]
@@ -178,7 +178,7 @@ proc mc_levels::main {argv} {
     puts $file [join [dict get $errors $worst] \n]
     close $file
     set plot [file join $out worst_level.png]
-    if {[catch {exec ${-python} [file join $root scripts mc_plot.py] $list $worst $plot 2>@1} message]} {
+    if {[catch {exec ${-python} [file join $root montecarlo mc_plot.py] $list $worst $plot 2>@1} message]} {
         puts stderr "mc_levels: the histogram was not drawn: $message"
         exit 1
     }

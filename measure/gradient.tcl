@@ -3,7 +3,7 @@
 # gradient.tcl    DAC levels under threshold gradients, against the map
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] montecarlo.tcl]
+source [file join [file dirname [info script]] .. montecarlo montecarlo.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] .. tcl array_checks.tcl]
 source [file join [file dirname [info script]] .. tcl segment_map.tcl]
@@ -11,7 +11,7 @@ source [file join [file dirname [info script]] .. tcl unit_site.tcl]
 source [file join [file dirname [info script]] .. blocks idac segments.tcl]
 
 namespace eval gradient {
-    variable usage "usage: tclsh scripts/gradient.tcl netlist EXTRACTED LAYOUT OUTPUT | run NETLIST FOLDER | compare MAP LOG"
+    variable usage "usage: tclsh measure/gradient.tcl netlist EXTRACTED LAYOUT OUTPUT | run NETLIST FOLDER | compare MAP LOG"
 
     # gradients of the run: V/um along x and y, V/um^2 for the bowl
     variable gradients {x 4e-4 y 1e-4 bowl 1e-6}
@@ -190,7 +190,7 @@ proc gradient::netlist {extracted layout output} {
     }
     file mkdir [file dirname $output]
     set file [open $output w]
-    puts $file "* Written by scripts/gradient.tcl from $extracted and $layout"
+    puts $file "* Written by measure/gradient.tcl from $extracted and $layout"
     puts $file [join $lines \n]
     puts $file $copied
     close $file
@@ -208,10 +208,10 @@ proc gradient::run {netlist folder} {
     if {![file readable $netlist]} {
         error "gradient: no netlist $netlist"
     }
-    set deck [mc::fill [file join $root benches gradient.sp] [list \
+    set deck [mc::fill [file join $root benches idac gradient.sp] [list \
         @LIBRARY@ [kit::library] \
         @DAC@ [file normalize $netlist] \
-        @CODE@ [file join $root benches code.inc] \
+        @CODE@ [file join $root benches idac code.inc] \
         @GX@ [dict get $gradients x] \
         @GY@ [dict get $gradients y] \
         @GB@ [dict get $gradients bowl]]]

@@ -1,4 +1,4 @@
-* TIARS gradient deck, filled in by scripts/gradient.tcl
+* TIARS gradient deck, filled in by measure/gradient.tcl
 * ------------------------------------------------------------------------------
 * gradient.sp    DAC levels under threshold gradients across the array
 * ------------------------------------------------------------------------------

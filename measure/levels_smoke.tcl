@@ -11,7 +11,7 @@ namespace eval levels_smoke {
     variable off_max    2.0
     variable agree_max  0.01
     variable off_agree  0.001
-    variable usage      "usage: tclsh scripts/levels_smoke.tcl FILE\n       tclsh scripts/levels_smoke.tcl compare RC_LOG RC_NETLIST C_LOG C_NETLIST"
+    variable usage      "usage: tclsh measure/levels_smoke.tcl FILE\n       tclsh measure/levels_smoke.tcl compare RC_LOG RC_NETLIST C_LOG C_NETLIST"
 }
 
 # ==============================================================================

@@ -1,4 +1,4 @@
-* TIARS levels Monte Carlo deck, filled in by scripts/mc_levels.tcl
+* TIARS levels Monte Carlo deck, filled in by montecarlo/mc_levels.tcl
 * ------------------------------------------------------------------------------
 * levels_mc.sp    fixed-seed mismatch samples of every DAC level
 * ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] spec.tcl]
 namespace eval direct {
     variable agree_max  0.2
     variable method_max 0.02
-    variable usage      "usage: tclsh scripts/direct.tcl LEVELS_LOG DIRECT_LOG"
+    variable usage      "usage: tclsh measure/direct.tcl LEVELS_LOG DIRECT_LOG"
 }
 
 # Each level of the direct bench against the operating point of the levels

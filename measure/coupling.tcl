@@ -3,6 +3,8 @@
 # coupling.tcl    extracted wiring capacitance between two nets
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] .. tcl text.tcl]
+
 namespace eval coupling {
     # SPICE scale suffixes taken on a capacitor value; any other is refused
     variable suffixes {
@@ -27,18 +29,9 @@ proc coupling::lines {path} {
     if {![file isfile $path]} {
         error "$path is not a file"
     }
-    set file [open $path r]
-    set text [read $file]
-    close $file
-
     set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
+    foreach entry [text::lines $path *] {
+        lassign $entry number line
         # Magic ends floating capacitors with "$ **FLOATING"
         regsub {\s[$;].*$} $line {} line
 
@@ -166,7 +159,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv path net_a net_b figure
     if {[llength $argv] ni {3 4} || $path eq "" || $net_a eq "" || $net_b eq ""
             || ([llength $argv] == 4 && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $figure])} {
-        puts stderr "usage: tclsh scripts/coupling.tcl NETLIST NET_A NET_B \[FIGURE\]"
+        puts stderr "usage: tclsh measure/coupling.tcl NETLIST NET_A NET_B \[FIGURE\]"
         exit 2
     }
     if {[catch {coupling::measure $path $net_a $net_b} result]} {

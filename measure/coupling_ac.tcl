@@ -8,10 +8,10 @@ source [file join [file dirname [info script]] coupling.tcl]
 
 namespace eval coupling_ac {
     variable agree_max 15.0
-    variable usage     "usage: tclsh scripts/coupling_ac.tcl EXTRACTED_LOG SCHEMATIC_LOG NETLIST"
+    variable usage     "usage: tclsh measure/coupling_ac.tcl EXTRACTED_LOG SCHEMATIC_LOG NETLIST"
 }
 
-# The OUT-to-IREF capacitance of one run of benches/coupling.sp, in fF;
+# The OUT-to-IREF capacitance of one run of benches/idac/coupling.sp, in fF;
 # returns {value failures}
 proc coupling_ac::read_run {path} {
     lassign [spec::read_figures $path out_iref {ac loss} figure "of the coupling bench"] values failures

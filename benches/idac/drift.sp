@@ -44,7 +44,7 @@ foreach celsius -40 -20 0 27 50 75 100 125
     alter vcode dc = $level
     op
 
-    * raw currents in A, for scripts/spec.tcl drift
+    * raw currents in A, for measure/spec.tcl drift
     let i_{$level}_{$tag} = i(vout)
     print i_{$level}_{$tag}
     if $level eq 0

@@ -21,7 +21,7 @@ namespace eval rc_compare {
         settling     settle_*to*          absolute  1       us    plus
     }
 
-    variable usage "usage: tclsh scripts/rc_compare.tcl C_RUN RC_RUN BENCH CORNER \[BENCH CORNER ...\]\n       a run is a signoff --out folder, or several joined by ':'"
+    variable usage "usage: tclsh measure/rc_compare.tcl C_RUN RC_RUN BENCH CORNER \[BENCH CORNER ...\]\n       a run is a signoff --out folder, or several joined by ':'"
     variable line_format "%-10s %-8s %-18s %17s %17s %-4s %14s %-9s %11s %-2s %7s %-2s %s"
 }
 

@@ -5,7 +5,7 @@
 
 namespace eval spec {
     variable levels 9
-    variable usage  "usage: tclsh scripts/spec.tcl levels FILE | worst FIGURE FILE | drift FILE | converged FILE \[NAME ...\]"
+    variable usage  "usage: tclsh measure/spec.tcl levels FILE | worst FIGURE FILE | drift FILE | converged FILE \[NAME ...\]"
 
     # The line ngspice prints once a batch run has finished its control
     # block. It is missing from a log that was cut short, and from one in

@@ -1,4 +1,4 @@
-* TIARS unit Monte Carlo deck, filled in by scripts/mc_unit.tcl
+* TIARS unit Monte Carlo deck, filled in by montecarlo/mc_unit.tcl
 * ------------------------------------------------------------------------------
 * unit_mc.sp    fixed-seed mismatch samples of two units
 * ------------------------------------------------------------------------------

@@ -112,9 +112,9 @@ proc mc_unit::main {argv} {
         file mkdir $out
         file delete -force {*}[glob -nocomplain -directory $out worker_*] \
             [file join $out gmid] [file join $out samples.csv] [file join $out summary.txt]
-        set samples [mc::run [file join $root benches unit_mc.sp] \
+        set samples [mc::run [file join $root benches cells unit_mc.sp] \
             [list @LIBRARY@ $library @UNIT@ $unit] ${-first} $last ${-workers} $out 2]
-        set deck [mc::fill [file join $root benches unit_gmid.sp] [list @LIBRARY@ $library @UNIT@ $unit]]
+        set deck [mc::fill [file join $root benches cells unit_gmid.sp] [list @LIBRARY@ $library @UNIT@ $unit]]
         set gmid [parse_gmid [lindex [kit::run_decks [list [file join $out gmid]] [list $deck]] 0]]
         set sigma [sigma_u $samples]
         set hand [hand_sigma $gmid]

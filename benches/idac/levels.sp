@@ -26,7 +26,7 @@ foreach level 0 1 2 3 4 5 6 7 8
   alter vcode dc = $level
   op
 
-  * raw current in A, for scripts/spec.tcl
+  * raw current in A, for measure/spec.tcl
   let i_$level = i(vout)
   print i_$level
   if $level eq 0

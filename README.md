@@ -47,14 +47,14 @@ The other targets are listed below.
 | `make centroid`, `make dummy-ring`, `make guard-ring`, `make antenna` | one check on the layout as it is built, building nothing; the centroid and antenna checks extract it with Magic in build/ first |
 | `make views` | build/mag/*.mag copied to cells/, to be committed; signoff compares the two |
 | `make extract` | extracted netlists in build/extracted/ |
-| `make decoder-loads` | the gate line loads of the decoder bench from the extracted core, in build/idac/decoder_loads.inc; signoff compares them with benches/decoder_loads.inc |
+| `make decoder-loads` | the gate line loads of the decoder bench from the extracted core, in build/idac/decoder_loads.inc; signoff compares them with benches/idac/decoder_loads.inc |
 | `make original` | signoff's original check on the three gates, through the cell library configuration signoff/gates.toml |
 | `make smoke` | the levels smoke run at tt on the capacitance and the RC extraction of tiars_idac, each checked (within 5 % on every level, under 2 nA off) and the two compared (0.01 % on every level, 1 pA off) |
 | `make coupling` | the OUT-to-IREF coupling bench at tt on the extracted tiars_idac and on its schematic, and the difference held to the extracted wiring capacitance within 15 % (doc/benches.md, section 3.2) |
 | `make direct` | the direct measurement at tt on the extracted tiars_idac, every level held within 0.2 % to the operating point that the same run reads at Vout 0.5 V (doc/levels.md, section 9); `signoff run` makes the same comparison after its own run of the bench, so `make test` leaves it out |
 | `make gradient` | the levels at tt under linear and bowl threshold gradients on a hierarchical extraction of tiars_idac, every level's change and lever held to the segment map's prediction within 2 % (doc/array.md, section 2) |
 | `make mc RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the levels on the extracted tiars_idac in build/mc/: each level's mean, sigma and |mean| + 3 sigma, and a histogram of the worst level (build/mc/worst_level.png) |
-| `make venv` | a Python environment in build/venv with the pinned numpy and matplotlib of scripts/requirements.txt, for the histogram |
+| `make venv` | a Python environment in build/venv with the pinned numpy and matplotlib of montecarlo/requirements.txt, for the histogram |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
 | `tclsh tests/run.tcl NAME ...` | only the tests in tests/test_NAME.tcl, after `make extract`; `-jobs N` first runs the files on N workers, as `make test` does with WORKERS |
 
@@ -65,10 +65,13 @@ The folders are laid out as below.
 | Folder | Content |
 |---|---|
 | cells/ | leaf cell generators (.tcl), generated layouts (.mag) and schematics (.spice) |
-| tcl/ | shared Magic procedures, tap ring, strap and gate row geometry, tilers, the decoder's channel router, layout checks and the antenna check |
-| blocks/idac/ | DAC segment sizes, strap plan, segment map, decoder row and schematic, build scripts of the array, core, decoder and top cell |
-| benches/ | ngspice decks, and code.inc, the code source that every DAC bench includes |
-| scripts/ | spec script (ratio errors of the levels and the worst case of a bench figure), Monte Carlo run machinery with the unit's and the levels' figures and the histogram, direct measurement check, bench figure parsing, hand figures of the primitives, segment map and schematic generators, net-to-net coupling and its check against the AC coupling runs, decoder bench loads, levels smoke check, gradient bench netlist and its check against the map, comparison of the RC and capacitance extractions |
+| tcl/ | shared Magic procedures, tap ring, strap and gate row geometry, tilers, the decoder's channel router, layout checks and the antenna check, the segment map reader and the numbered-line reader it shares with the coupling script |
+| blocks/idac/ | everything that builds the DAC: segment sizes, strap plan, segment map and its writer (write_segment_map.tcl), decoder row and schematic, the array schematic generator, the decoder's gate-line loads (gate_loads.tcl), build scripts of the array, core, decoder and top cell |
+| benches/idac/ | the DAC's ngspice decks, code.inc (the code source that every DAC bench includes) and decoder_loads.inc |
+| benches/cells/ | the leaf cells' decks: unit, unit Monte Carlo and gm/Id, res_xhigh_po segment, cap_mim_m3_1 unit, pnp_05v5 unit |
+| measure/ | readers of bench logs and netlists whose figures signoff or make judges: the spec script, direct measurement check, RC comparison, net-to-net coupling and its AC check, levels smoke check, gradient netlist and check, bench figure parsing |
+| montecarlo/ | Monte Carlo run machinery, the unit's and the levels' figures, the histogram script and its pinned requirements |
+| hand/ | hand figures of the primitives |
 | signoff/ | idac.toml, the locked idac.limits.toml, pending |
 | doc/ | unit, primitive, array and levels datasheets, design review |
 | studies/ | configurations of studies run outside CI, such as the corner crossings, the RC extraction at the row corners and the tap ring joints |

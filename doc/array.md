@@ -19,7 +19,7 @@ The sites are listed below.
 | D | tiars_unit_dummy | 7 | in-array dummies that fill the rectangle |
 | B | tiars_unit_dummy | 88 | dummy ring |
 
-The layout is built in `make` by blocks/idac/tiars_idac_array.tcl from the segment map blocks/idac/segments.map, and the strap tiler wires it from the same map (section 4). The schematics of the array, the core and the top cell are written from the map by scripts/array_schematic.tcl into build/idac/tiars_idac_array.spice, build/idac/tiars_idac_core.spice and build/idac/tiars_idac.spice.
+The layout is built in `make` by blocks/idac/tiars_idac_array.tcl from the segment map blocks/idac/segments.map, and the strap tiler wires it from the same map (section 4). The schematics of the array, the core and the top cell are written from the map by blocks/idac/array_schematic.tcl into build/idac/tiars_idac_array.spice, build/idac/tiars_idac_core.spice and build/idac/tiars_idac.spice.
 
 The core tiars_idac_core holds the array, a strip of antenna tie-downs along its right edge, an n-well tap ring on VDD and a p-tap ring on VSS (section 5). Its pins sit on metal 4 at its lower edge, where the decoder strip of the top cell tiars_idac abuts it (section 10). They are listed below.
 
@@ -37,7 +37,7 @@ The map has one line for each row, the top row first, and one name for each site
 
 Every site (r, c) is paired with its point reflection (7 - r, 33 - c) about the array centre, so a segment built from whole pairs has its centroid exactly on the centre. S0 and S1 have one unit each and share the pair nearest the centre, at (3, 16) and (4, 17), which leaves each half a site from the centre in x and y. S8 (127 units) and D (7 sites) share one pair. The other pairs are ordered by their distance from the centre in um and dealt to the segments by a smooth weighted round robin, in proportion to each segment's pairs, so that every segment draws its units evenly from near the centre and from the edges.
 
-scripts/segment_map.tcl writes the map from the segment sizes in blocks/idac/segments.tcl. The map is committed, and signoff compares it with the one that `make` writes again into build/idac/segments.map.
+blocks/idac/write_segment_map.tcl writes the map from the segment sizes in blocks/idac/segments.tcl. The map is committed, and signoff compares it with the one that `make` writes again into build/idac/segments.map.
 
 The centroid of each segment, as the centroid check reads it from the wiring of the built array in `make checks`, is listed below in site pitches (2.60 um in x, 22.65 um in y).
 
@@ -51,7 +51,7 @@ The centroid of each segment, as the centroid check reads it from the wiring of 
 
 Level 0 is S0 alone, so its centroid lies 1.30 um left of and 11.33 um below the array centre. Levels 1 to 7 are centred exactly, and level 8 lies 0.061 site pitch left of the centre (127/255 of the offset of S8). A linear gradient of g per um along y therefore moves the ratio of every level to level 0 by g x 11.33 um, and one along x by g x 1.30 um.
 
-`make gradient` holds this to a simulation, and `make test` runs it. Magic extracts tiars_idac hierarchically (tcl/extract.tcl), so that every site of the array stays an instance with its own wired gate net. scripts/gradient.tcl then replaces each tiars_unit_cs instance by a bench copy of the extracted unit, tiars_unit_shift, whose two mirror gates sit on VBP plus a shift gx x + gy y + gb (x^2 + y^2). Here x and y are the site's centre in um from the array centre, taken from the transforms of the layout (build/idac/tiars_idac_array.mag). A positive shift raises the mirror gates and so acts as a rise of |Vth|. The 10 reference units carry the shift too, the dummies do not. One polynomial source in the copy holds the shifted gate node at VBP plus the three terms, and three global sources set gx, gy and gb, so that benches/gradient.sp steps the gradients and the code by `alter`, in one run at tt and Vout 0.5 V, with the ideal 1 uA sink on IREF. The script also ties the stack node of each NAND2 and NOR2 to VSS through 10 TOhm inside the gate subcircuits of the hierarchical netlist, as benches/code.inc does on the flat netlists (Corner crossings of the current DAC tiars_idac, section 3.2). With no gradient the hierarchical netlist gives every level within 0.0005 % of the levels bench on the sign-off extraction. The bench leaves out gmin stepping, which fails at every operating point, so each level is found by source stepping.
+`make gradient` holds this to a simulation, and `make test` runs it. Magic extracts tiars_idac hierarchically (tcl/extract.tcl), so that every site of the array stays an instance with its own wired gate net. measure/gradient.tcl then replaces each tiars_unit_cs instance by a bench copy of the extracted unit, tiars_unit_shift, whose two mirror gates sit on VBP plus a shift gx x + gy y + gb (x^2 + y^2). Here x and y are the site's centre in um from the array centre, taken from the transforms of the layout (build/idac/tiars_idac_array.mag). A positive shift raises the mirror gates and so acts as a rise of |Vth|. The 10 reference units carry the shift too, the dummies do not. One polynomial source in the copy holds the shifted gate node at VBP plus the three terms, and three global sources set gx, gy and gb, so that benches/idac/gradient.sp steps the gradients and the code by `alter`, in one run at tt and Vout 0.5 V, with the ideal 1 uA sink on IREF. The script also ties the stack node of each NAND2 and NOR2 to VSS through 10 TOhm inside the gate subcircuits of the hierarchical netlist, as benches/idac/code.inc does on the flat netlists (Corner crossings of the current DAC tiars_idac, section 3.2). With no gradient the hierarchical netlist gives every level within 0.0005 % of the levels bench on the sign-off extraction. The bench leaves out gmin stepping, which fails at every operating point, so each level is found by source stepping.
 
 The copy held the three terms in three controlled sources in series until the decoder took high-Vt pfets (Primitive cells, section 6.3). From then on source stepping failed at every operating point after the first of the run, and ngspice's transient fallback settled near ten times each level (277 uA at level 8 with the bowl), which the script refused. Direct runs of the deck at level 0 and then level 8 showed the first operating point found by source stepping and the second not, with the three sources, and both found with one polynomial source. A power-up transient of the flat extraction at tt, VDD and the IREF sink ramped from zero in 20 us at level 8, settles at 25.504 uA, so the circuit itself has no second state there.
 
@@ -142,7 +142,7 @@ Without its tie-down, the G0 line of the row that holds S0 reaches the one switc
 
 ### 4.5 Coupling between OUT and VBP
 
-The extraction of the core in `make signoff` gives 56.0 fF of wiring capacitance between OUT and IREF (scripts/coupling.tcl on build/signoff/idac/netlists/tiars_idac_core.spice). It comes mostly from the crossings in each unit site, where the OUT stripe runs under the VBC and VBP lines and the VBC and VBP stripes under the OUT line. One unit site with its 15 lines and the via2s of a G5 unit, extracted once outside CI with Magic (`extract all`, `ext2spice cthresh 0`), gave 0.081 fF between OUT and VBP and 0.083 fF between OUT and VBC from the straps, beside the unit's own 0.035 fF, so the 255 segment units account for about 51 fF. The second review found the 3 to 0 step stretched from 28 us to 50 us with 0.3 pF added between OUT and VBP, so the core's wiring adds about a fifth of that, on top of the 29 fF of the cascodes themselves.
+The extraction of the core in `make signoff` gives 56.0 fF of wiring capacitance between OUT and IREF (measure/coupling.tcl on build/signoff/idac/netlists/tiars_idac_core.spice). It comes mostly from the crossings in each unit site, where the OUT stripe runs under the VBC and VBP lines and the VBC and VBP stripes under the OUT line. One unit site with its 15 lines and the via2s of a G5 unit, extracted once outside CI with Magic (`extract all`, `ext2spice cthresh 0`), gave 0.081 fF between OUT and VBP and 0.083 fF between OUT and VBC from the straps, beside the unit's own 0.035 fF, so the 255 segment units account for about 51 fF. The second review found the 3 to 0 step stretched from 28 us to 50 us with 0.3 pF added between OUT and VBP, so the core's wiring adds about a fifth of that, on top of the 29 fF of the cascodes themselves.
 
 ## 5. Guard rings
 
@@ -261,9 +261,9 @@ The inputs enter on metal 4 columns of 0.34 um at a pitch of 0.70 um from x = 0.
 
 ### 9.1 Gate line loads
 
-Each gate line of the core loads its decoder driver with the wiring of its row lines and metal 4 joins, the switch gates of its segment and the drains of its tie-downs. scripts/gate_loads.tcl reads these loads from the extracted core, build/extracted/tiars_idac_core.spice, which `signoff extract signoff/idac.toml tiars_idac_core` writes with the same 2,422 wiring capacitors as the netlist that signoff's pex check simulates. The script runs ngspice on the core at tt and 27 C with VDD at 1.8 V, IREF sunk by an ideal 1 uA source, OUT at 0.5 V, gmin at 1e-15 and the KLU solver. Every gate line is held by its own source, and each in turn carries 1 V of AC at 100 MHz, the rate of a gate line's edge, while the others are AC grounds. The load is the imaginary part of its current over 2 pi f. This is taken with every line at 0 V (units on) and at 1.8 V (units off), and the larger value is kept. The on state reads up to 3 % more at 1 MHz, because the channel charge of an on switch reaches its unit's inner nodes.
+Each gate line of the core loads its decoder driver with the wiring of its row lines and metal 4 joins, the switch gates of its segment and the drains of its tie-downs. blocks/idac/gate_loads.tcl reads these loads from the extracted core, build/extracted/tiars_idac_core.spice, which `signoff extract signoff/idac.toml tiars_idac_core` writes with the same 2,422 wiring capacitors as the netlist that signoff's pex check simulates. The script runs ngspice on the core at tt and 27 C with VDD at 1.8 V, IREF sunk by an ideal 1 uA source, OUT at 0.5 V, gmin at 1e-15 and the KLU solver. Every gate line is held by its own source, and each in turn carries 1 V of AC at 100 MHz, the rate of a gate line's edge, while the others are AC grounds. The load is the imaginary part of its current over 2 pi f. This is taken with every line at 0 V (units on) and at 1.8 V (units off), and the larger value is kept. The on state reads up to 3 % more at 1 MHz, because the channel charge of an on switch reaches its unit's inner nodes.
 
-`make decoder-loads` writes the loads into build/idac/decoder_loads.inc in about 25 s, extraction included, and two runs give the same file. signoff compares it with the committed benches/decoder_loads.inc, which holds one `.param load_gK` line for each line in whole fF under a first line that names the script and the netlist. The loads of the run of `make decoder-loads` on the current core are listed below, beside the wiring capacitance summed from the same netlist.
+`make decoder-loads` writes the loads into build/idac/decoder_loads.inc in about 25 s, extraction included, and two runs give the same file. signoff compares it with the committed benches/idac/decoder_loads.inc, which holds one `.param load_gK` line for each line in whole fF under a first line that names the script and the netlist. The loads of the run of `make decoder-loads` on the current core are listed below, beside the wiring capacitance summed from the same netlist.
 
 | Line | Switch gates | Wiring (fF) | On (fF) | Off (fF) | Load (fF) |
 |---|---|---|---|---|---|
@@ -281,7 +281,7 @@ By hand, one switch gate of 0.42 um x 0.5 um takes Cox W L = 1.714 fF (toxe 4.23
 
 ### 9.2 Bench
 
-benches/decoder.sp drives the decoder from {vdd} with the 32 words of EN and IDACNO, one every 50 ns, with 20 ps edges. With EN high the codes run 15, 0, 14, 1, 13, 2, 12, 3, 11, 4, 10, 5, 9, 6, 7, 8, so that every gate line is pulled both ways by the code, and with EN low they run 8, 7, 9, 6, 10, 5, 11, 4, 12, 3, 13, 2, 14, 1, 0, 15. The run starts in the last word, so the first edge, EN rising with code 15, pulls all nine lines low at once. Each line Gk carries the capacitor load_gk, and the bench refuses a load outside 10 fF to 10 pF.
+benches/idac/decoder.sp drives the decoder from {vdd} with the 32 words of EN and IDACNO, one every 50 ns, with 20 ps edges. With EN high the codes run 15, 0, 14, 1, 13, 2, 12, 3, 11, 4, 10, 5, 9, 6, 7, 8, so that every gate line is pulled both ways by the code, and with EN low they run 8, 7, 9, 6, 10, 5, 11, 4, 12, 3, 13, 2, 14, 1, 0, 15. The run starts in the last word, so the first edge, EN rising with code 15, pulls all nine lines low at once. Each line Gk carries the capacitor load_gk, and the bench refuses a load outside 10 fF to 10 pF.
 
 Every output is sampled 1 ns before the next word and is wrong unless it lies within 10 % of the rail that EN and the code call for (below 0.18 V or above 1.62 V at 1.8 V). The expected level is taken from the inputs sampled at the same instant. Where a line must change and is right on both sides of the change, its delay runs from the middle of the input edge to the line's last crossing of VDD/2 before the sample. The bench prints the figures listed below.
 
@@ -327,14 +327,14 @@ Every run drives the 32 words and measures 88 edges. The slowest edge is always 
 | G3, then G5, at 2 pF and the other lines at 300 fF | the slowest edge on G3, then on G5 (17.60 ns and 17.64 ns at tt) |
 | a netlist of capacitors alone, its ports out of order | each load equal to the capacitors on its line |
 | a netlist with an unreadable capacitor, none on G8, G8 missing from its ports, a model that no kit has, or no netlist | the script fails and writes no loads file |
-| G8 of benches/decoder_loads.inc | within 15 % of the hand figure of section 9.1 |
+| G8 of benches/idac/decoder_loads.inc | within 15 % of the hand figure of section 9.1 |
 | g8_rise and g8_fall at tt | within a factor of 2 of ln 2 x R_on x C_load |
 
 ## 10. Top cell tiars_idac
 
 ### 10.1 Floorplan and pins
 
-blocks/idac/tiars_idac.tcl builds the top cell in `make`. The core sits at the origin, and the decoder sits below it with its upper edge on the core's lower edge, so that each gate line column of the decoder meets its core pin. A metal 4 piece of 0.68 um across each joint is drawn in the top cell. The core's VDD, VSS, IREF and OUT joins continue on metal 4 over the decoder strip down to the block's lower edge, and VDD and VSS take the decoder's supply drops on the way. The schematic build/idac/tiars_idac.spice, written by scripts/array_schematic.tcl from the segment map, holds the core and the decoder as subcircuits of their own schematics.
+blocks/idac/tiars_idac.tcl builds the top cell in `make`. The core sits at the origin, and the decoder sits below it with its upper edge on the core's lower edge, so that each gate line column of the decoder meets its core pin. A metal 4 piece of 0.68 um across each joint is drawn in the top cell. The core's VDD, VSS, IREF and OUT joins continue on metal 4 over the decoder strip down to the block's lower edge, and VDD and VSS take the decoder's supply drops on the way. The schematic build/idac/tiars_idac.spice, written by blocks/idac/array_schematic.tcl from the segment map, holds the core and the decoder as subcircuits of their own schematics.
 
 Every pin is a metal 4 column of 0.34 um that ends at the block's lower edge and is labelled there in the top cell. The pins are listed below, with x measured from the block's left edge.
 
@@ -393,7 +393,7 @@ The planted faults on the block are listed below. Each is built on a copy of the
 
 ### 10.5 Levels smoke run
 
-`make smoke` runs benches/levels_smoke.sp at tt on the extracted tiars_idac twice, on the capacitance extraction (`signoff sim signoff/idac.toml levels_smoke --corner tt --out build/smoke/c`) and with wire resistance (the same with `-D extraction=rc --out build/smoke/rc`). IREF is pulled by an ideal 1 uA sink and OUT is held at 0.5 V. The bench steps the code by `alter` on the code source of the shared include benches/code.inc and reads each level's current from one operating point, then sets EN low. scripts/levels_smoke.tcl checks each run: the run must have finished and every level must be positive (Levels of the current DAC tiars_idac, section 2.1), every I(k) / (2^k I(0)) must lie within 5 % of 1, the current with EN low must stay under 2 nA, and no level may come from ngspice's transient fallback. It then holds every level of the RC run within 0.01 % of the capacitance run and the EN-low current within 1 pA, and it requires resistors in the RC netlist and none in the other, so that two runs of one extraction cannot pass for the pair. `make test` runs it. The run with wire resistance takes about 2 min 15 s, the other about 15 s. No row uses the bench, so `signoff run` leaves it out. The figures of the RC run of `make test` on this commit are listed below.
+`make smoke` runs benches/idac/levels_smoke.sp at tt on the extracted tiars_idac twice, on the capacitance extraction (`signoff sim signoff/idac.toml levels_smoke --corner tt --out build/smoke/c`) and with wire resistance (the same with `-D extraction=rc --out build/smoke/rc`). IREF is pulled by an ideal 1 uA sink and OUT is held at 0.5 V. The bench steps the code by `alter` on the code source of the shared include benches/idac/code.inc and reads each level's current from one operating point, then sets EN low. measure/levels_smoke.tcl checks each run: the run must have finished and every level must be positive (Levels of the current DAC tiars_idac, section 2.1), every I(k) / (2^k I(0)) must lie within 5 % of 1, the current with EN low must stay under 2 nA, and no level may come from ngspice's transient fallback. It then holds every level of the RC run within 0.01 % of the capacitance run and the EN-low current within 1 pA, and it requires resistors in the RC netlist and none in the other, so that two runs of one extraction cannot pass for the pair. `make test` runs it. The run with wire resistance takes about 2 min 15 s, the other about 15 s. No row uses the bench, so `signoff run` leaves it out. The figures of the RC run of `make test` on this commit are listed below.
 
 | Level | I(k) (nA) | I(k) / (2^k I(0)) - 1 |
 |---|---|---|

@@ -6,7 +6,7 @@
 
 ## 1. Design
 
-The benches in this datasheet run the capacitance extraction of tiars_idac, as the levels bench does (Levels of the current DAC tiars_idac, section 3). Each loads the netlist once, sets `.option klu`, gmin 1e-15 S, reltol 1e-5 and abstol 1e-15 A, and steps the code by `alter` and never by `reset`. The code comes from the shared include benches/code.inc, which every DAC bench uses: one source `vcode` carries the level (0 to 15), four behavioural sources turn it into IDACNO[3] to IDACNO[0] at 0 V or VDD, and each bit passes a 1 kOhm, 1 pF low pass, so that a code step in a transient reaches the decoder with all bits moving together on 1 ns edges. A bench sets a level with `alter vcode dc = K`. The same include ties each of the 20 stack nodes of the decoder's NAND2 and NOR2 gates to ground through 10 TOhm, because without them Newton does not converge at sf -40 C (Corner crossings of the current DAC tiars_idac, section 3). Their current stays inside the decoder and moves no figure above the simulator's floor by more than 0.00015 %. IREF is an ideal sink of 1 uA and VDD is 1.8 V at every corner. Where a bench prints one figure for each case, `tclsh scripts/spec.tcl worst FIGURE LOG` runs as its post script and prints the case of largest magnitude as FIGURE_worst, which the row judges.
+The benches in this datasheet run the capacitance extraction of tiars_idac, as the levels bench does (Levels of the current DAC tiars_idac, section 3). Each loads the netlist once, sets `.option klu`, gmin 1e-15 S, reltol 1e-5 and abstol 1e-15 A, and steps the code by `alter` and never by `reset`. The code comes from the shared include benches/idac/code.inc, which every DAC bench uses: one source `vcode` carries the level (0 to 15), four behavioural sources turn it into IDACNO[3] to IDACNO[0] at 0 V or VDD, and each bit passes a 1 kOhm, 1 pF low pass, so that a code step in a transient reaches the decoder with all bits moving together on 1 ns edges. A bench sets a level with `alter vcode dc = K`. The same include ties each of the 20 stack nodes of the decoder's NAND2 and NOR2 gates to ground through 10 TOhm, because without them Newton does not converge at sf -40 C (Corner crossings of the current DAC tiars_idac, section 3). Their current stays inside the decoder and moves no figure above the simulator's floor by more than 0.00015 %. IREF is an ideal sink of 1 uA and VDD is 1.8 V at every corner. Where a bench prints one figure for each case, `tclsh measure/spec.tcl worst FIGURE LOG` runs as its post script and prints the case of largest magnitude as FIGURE_worst, which the row judges.
 
 The rows are listed below. The first four are the specification's and the others are the project's own. The off-state leakage at ff 125 C is a stretch row that is printed with no limit.
 
@@ -30,7 +30,7 @@ The corners are those of the locked specification: tt at 27 C, ss at -40 C with 
 
 ## 2. Compliance
 
-benches/compliance.sp sweeps OUT from 0.1 V to 0.9 V in steps of 50 mV at each of the nine levels and prints compliance_k0 to compliance_k8, the change (I max - I min) / I(0.5 V) in percent. The current falls steadily as Vout rises at every level and corner, so the extremes lie at the ends of the sweep, and a run of the sweep in 20 mV steps before commit f29f693 gave the same figures to the digits shown. Each level is found at Vout 0.5 V and swept from there to 0.9 V and then, in a second dc analysis, from 0.5 V down to 0.1 V, so each point is an operating point that starts from the one before. With wire resistance at ss -40 C no operating point was found from scratch at 0.1 V (Levels of the current DAC tiars_idac, section 3.1) nor, at levels 3 and 4, at 0.9 V, so the sweeps start where the levels bench converges. Against the single sweep from 0.1 V that the bench ran before, the nine figures at tt, ss -40 C and ff 125 C came out alike to the ten printed digits in the CI runs of commits 41fc9ec and d838f17. Only the lone units of the hand figure below moved, by at most 0.00003 percentage points, because their points at 0.9 V now follow from 0.5 V.
+benches/idac/compliance.sp sweeps OUT from 0.1 V to 0.9 V in steps of 50 mV at each of the nine levels and prints compliance_k0 to compliance_k8, the change (I max - I min) / I(0.5 V) in percent. The current falls steadily as Vout rises at every level and corner, so the extremes lie at the ends of the sweep, and a run of the sweep in 20 mV steps before commit f29f693 gave the same figures to the digits shown. Each level is found at Vout 0.5 V and swept from there to 0.9 V and then, in a second dc analysis, from 0.5 V down to 0.1 V, so each point is an operating point that starts from the one before. With wire resistance at ss -40 C no operating point was found from scratch at 0.1 V (Levels of the current DAC tiars_idac, section 3.1) nor, at levels 3 and 4, at 0.9 V, so the sweeps start where the levels bench converges. Against the single sweep from 0.1 V that the bench ran before, the nine figures at tt, ss -40 C and ff 125 C came out alike to the ten printed digits in the CI runs of commits 41fc9ec and d838f17. Only the lone units of the hand figure below moved, by at most 0.00003 percentage points, because their points at 0.9 V now follow from 0.5 V.
 
 The table below lists the change at each level, from the `make signoff` run of section 3.
 
@@ -61,7 +61,7 @@ At ff 125 C the leakage adds 0.0088 % to the on unit's 0.0220 %, and the sum is 
 
 ## 3. Bias
 
-benches/bias.sp prints the overhead I(VDD) - I(OUT) in uA at each level (overhead_k0 to overhead_k8) and with EN low (overhead_off), all at Vout 0.9 V. The overhead holds the 1 uA of the reference, which flows from VDD through the ten reference units into the IREF sink, and every current from VDD to VSS. With the code at level 8 and Vout at 0.9 V, where the stack has least headroom, the bench also prints the margin of the drain-side mirror device and of the cascode of the S0 unit and of the S8 unit at row 3, column 28, each its Vsd less its vdsat. Replica devices copy each unit's node voltages through ideal buffers so that the model reports vdsat at the unit's bias, because the extracted devices are renumbered and cannot be probed by name. The S8 unit's inner nets carry Magic's position names (net_75_99_90_78, net_75_99_111_105 and net_75_99_112_105), which change if the unit moves, and ngspice then stops on an unknown node. The bench prints V(IREF) at level 0 and the change of I(0) over a 5 % step of the sink at Vout 0.5 V. It sets itl1 to 1000, because at ss -40 C and level 7 Newton needs more than the default 100 iterations and the transient fallback that followed read a negative decoder current.
+benches/idac/bias.sp prints the overhead I(VDD) - I(OUT) in uA at each level (overhead_k0 to overhead_k8) and with EN low (overhead_off), all at Vout 0.9 V. The overhead holds the 1 uA of the reference, which flows from VDD through the ten reference units into the IREF sink, and every current from VDD to VSS. With the code at level 8 and Vout at 0.9 V, where the stack has least headroom, the bench also prints the margin of the drain-side mirror device and of the cascode of the S0 unit and of the S8 unit at row 3, column 28, each its Vsd less its vdsat. Replica devices copy each unit's node voltages through ideal buffers so that the model reports vdsat at the unit's bias, because the extracted devices are renumbered and cannot be probed by name. The S8 unit's inner nets carry Magic's position names (net_75_99_90_78, net_75_99_111_105 and net_75_99_112_105), which change if the unit moves, and ngspice then stops on an unknown node. The bench prints V(IREF) at level 0 and the change of I(0) over a 5 % step of the sink at Vout 0.5 V. It sets itl1 to 1000, because at ss -40 C and level 7 Newton needs more than the default 100 iterations and the transient fallback that followed read a negative decoder current.
 
 The figures at each corner from `make signoff` on the working tree of the commit that brought the high-Vt decoder gates (Primitive cells, section 6.3) are listed below.
 
@@ -95,11 +95,11 @@ The first landing's gates of pfet_01v8 drew 2.762 uA at level 7 and 0.411 uA wit
 
 ### 3.2 OUT-to-IREF coupling
 
-The bench `wiring` reads the extracted wiring capacitance between OUT and IREF from the netlist that signoff simulates (`tclsh scripts/coupling.tcl $SIGNOFF_NETLIST OUT IREF out_iref_ff`), 56.14 fF. The device capacitance of the 255 cascodes, whose gates sit on IREF, adds to it (design review, finding R10). `make coupling` holds that figure to a second simulation: benches/coupling.sp drives OUT with 1 V at 1 MHz at level 8, holds IREF at its DC value through a 1 F capacitor, and reads the capacitance from the imaginary part of the current into IREF. It runs at tt on the extraction and on the schematic (`signoff sim --schematic`), and scripts/coupling_ac.tcl holds the difference, which is the wiring's share, within 15 % of the netlist's capacitors. In the run of `make test` on commit 1dc849c the extraction read 85.14 fF and the schematic 28.76 fF, and the share of 56.38 fF is 0.43 % above the netlist's 56.14 fF.
+The bench `wiring` reads the extracted wiring capacitance between OUT and IREF from the netlist that signoff simulates (`tclsh measure/coupling.tcl $SIGNOFF_NETLIST OUT IREF out_iref_ff`), 56.14 fF. The device capacitance of the 255 cascodes, whose gates sit on IREF, adds to it (design review, finding R10). `make coupling` holds that figure to a second simulation: benches/idac/coupling.sp drives OUT with 1 V at 1 MHz at level 8, holds IREF at its DC value through a 1 F capacitor, and reads the capacitance from the imaginary part of the current into IREF. It runs at tt on the extraction and on the schematic (`signoff sim --schematic`), and measure/coupling_ac.tcl holds the difference, which is the wiring's share, within 15 % of the netlist's capacitors. In the run of `make test` on commit 1dc849c the extraction read 85.14 fF and the schematic 28.76 fF, and the share of 56.38 fF is 0.43 % above the netlist's 56.14 fF.
 
 ## 4. Off-state leakage
 
-benches/leakage.sp holds EN low with OUT at 0.9 V and prints the magnitude of the OUT current in nA at code 0 and code 8 (off_leakage_k0, off_leakage_k8), and the larger as off_leakage. It then lowers gmin tenfold to 1e-16 S and prints the change of the larger reading as gmin_change, which the row leakage_gmin holds within 1 %, so that the figure is junction leakage and not simulator conductance (design review, finding R7). The check is taken only where the lone off unit below reads more than ten times the current that gmin carries from VDD, 10 x 1e-15 S x VDD (floor_pa, 0.018 pA at 1.8 V). At 27 C and below one off unit reads 2.7 fA to 5.5 fA, all of it gmin current, and at -40 C ngspice does not converge at 1e-16 S, so there the bench prints a plain line that the check was not taken, in place of gmin_change. No row reads gmin_change at those corners. One extracted off unit, biased from IREF with its output following OUT, gives the hand figure: 255 times its OUT current, which the row leakage_hand holds within 20 % of the bench. signoff reads these figures straight from the log, so the bench's post script, `tclsh scripts/spec.tcl converged`, checks that no operating point of the run came from ngspice's transient fallback, that the run finished and that the seven figures printed on every run are there once each (Levels of the current DAC tiars_idac, section 2.1), and fails the bench at that corner otherwise. It was added after the crossing study found two such points in this bench (Corner crossings of the current DAC tiars_idac, section 3); its tests in tests/test_spec.tcl feed it a run with no fallback, a fallback before a figure and after the last one, and a log with no analysis or no file, and only the first passes. They also feed it the leakage log at tt, whole, cut and without leakage_hand_error, and only the whole log passes.
+benches/idac/leakage.sp holds EN low with OUT at 0.9 V and prints the magnitude of the OUT current in nA at code 0 and code 8 (off_leakage_k0, off_leakage_k8), and the larger as off_leakage. It then lowers gmin tenfold to 1e-16 S and prints the change of the larger reading as gmin_change, which the row leakage_gmin holds within 1 %, so that the figure is junction leakage and not simulator conductance (design review, finding R7). The check is taken only where the lone off unit below reads more than ten times the current that gmin carries from VDD, 10 x 1e-15 S x VDD (floor_pa, 0.018 pA at 1.8 V). At 27 C and below one off unit reads 2.7 fA to 5.5 fA, all of it gmin current, and at -40 C ngspice does not converge at 1e-16 S, so there the bench prints a plain line that the check was not taken, in place of gmin_change. No row reads gmin_change at those corners. One extracted off unit, biased from IREF with its output following OUT, gives the hand figure: 255 times its OUT current, which the row leakage_hand holds within 20 % of the bench. signoff reads these figures straight from the log, so the bench's post script, `tclsh measure/spec.tcl converged`, checks that no operating point of the run came from ngspice's transient fallback, that the run finished and that the seven figures printed on every run are there once each (Levels of the current DAC tiars_idac, section 2.1), and fails the bench at that corner otherwise. It was added after the crossing study found two such points in this bench (Corner crossings of the current DAC tiars_idac, section 3); its tests in tests/test_spec.tcl feed it a run with no fallback, a fallback before a figure and after the last one, and a log with no analysis or no file, and only the first passes. They also feed it the leakage log at tt, whole, cut and without leakage_hand_error, and only the whole log passes.
 
 The figures of the `make signoff` run of section 3 are listed below. They equal those of the first landing's gates to every digit shown, since with EN low every gate line sits at VDD through an on pfet.
 
@@ -115,7 +115,7 @@ At ff 85 C the leakage is 0.228 nA against the 2 nA limit. The code makes no dif
 
 ## 5. Settling
 
-benches/settling.sp loads OUT with 1 MOhm parallel with 2 pF and steps the code through levels 0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0, 4, 3 in one transient, one step every 120 us from 10 us. This holds every ordered pair of levels 0 to 3 once and then the step from 4 to 3, which starts from an output clipped above compliance, because level 4 asks for 1.6 V from 1 MOhm. The step into level 4 has no figure. The code source moves in 1 ps and the bits follow through the include's 1 ns low pass.
+benches/idac/settling.sp loads OUT with 1 MOhm parallel with 2 pF and steps the code through levels 0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0, 4, 3 in one transient, one step every 120 us from 10 us. This holds every ordered pair of levels 0 to 3 once and then the step from 4 to 3, which starts from an output clipped above compliance, because level 4 asks for 1.6 V from 1 MOhm. The step into level 4 has no figure. The code source moves in 1 ps and the bits follow through the include's 1 ns low pass.
 
 In each window the final value is the mean of the output over the last 10 us. If the output still moves by more than a tenth of the 0.1 % band over those 10 us, the step prints a line that says so and no figure, and the worst case then fails on the missing step. Otherwise the bench finds the last time that |V(OUT) / V_final - 1| crosses 0.1 % and prints it from the step as settle_FROMtoTO in us.
 
@@ -163,7 +163,7 @@ tests/test_benches.tcl runs the decks on a behavioural DAC in place of the extra
 
 The ringing case catches a bench that takes the first crossing in place of the last. With `cross=1` in the deck, tried once outside CI on commit f29f693, it read 7.6 us against 32.0 us for the step from 0 to 1. With a slope of 2 % per volt in the behavioural DAC, also tried once then, the compliance case failed.
 
-The tests of the worst case in tests/test_spec.tcl put the larger compliance at level 2 and then at level 6, the slower settling step early and then last in the step order, a tie, the step from 4 to 3 at 100.001 us and 99.999 us, an overhead of 3.001 uA and 2.999 uA with EN low, and the larger parts difference at level 0 and then with EN low. They also feed a missing, repeated, garbled and unknown case, a step that still moves and so has no figure, a compliance log in which ngspice refused to divide by a zero current at 0.5 V, a case after ngspice's transient fallback, an empty and an absent log, a figure of no bench, and real compliance, bias and settling logs cut, without their end line or with a compliance, overhead or settling time turned negative (Levels of the current DAC tiars_idac, section 2.1), each of which must fail. A compliance change, overhead or settling time of zero passes, and one of -1e-9 fails. tests/test_coupling.tcl holds scripts/coupling_ac.tcl to 80 fF less 30 fF against 50 fF, passes a share 14.98 % off on either side and fails 15.02 %, and fails runs given in the wrong order, a garbled, missing, repeated or negative figure, a run cut or without its end line, an absent log and a netlist with no subcircuit.
+The tests of the worst case in tests/test_spec.tcl put the larger compliance at level 2 and then at level 6, the slower settling step early and then last in the step order, a tie, the step from 4 to 3 at 100.001 us and 99.999 us, an overhead of 3.001 uA and 2.999 uA with EN low, and the larger parts difference at level 0 and then with EN low. They also feed a missing, repeated, garbled and unknown case, a step that still moves and so has no figure, a compliance log in which ngspice refused to divide by a zero current at 0.5 V, a case after ngspice's transient fallback, an empty and an absent log, a figure of no bench, and real compliance, bias and settling logs cut, without their end line or with a compliance, overhead or settling time turned negative (Levels of the current DAC tiars_idac, section 2.1), each of which must fail. A compliance change, overhead or settling time of zero passes, and one of -1e-9 fails. tests/test_coupling.tcl holds measure/coupling_ac.tcl to 80 fF less 30 fF against 50 fF, passes a share 14.98 % off on either side and fails 15.02 %, and fails runs given in the wrong order, a garbled, missing, repeated or negative figure, a run cut or without its end line, an absent log and a netlist with no subcircuit.
 
 ## 7. Planted faults
 

@@ -89,11 +89,11 @@ The attempts below failed at code 0 with EN low, and are kept so that they are n
 
 A nodeset of every node at the solution does not help, so the failure is not one of a poor start. Newton does not settle near the solution itself while the stack nodes have nothing but their own leakage.
 
-The decoder alone, driven from benches/code.inc, fails Newton and both gmin steppings at each of the five process corners at -40 C and also at tt 27 C, and converges only through source stepping. Tighter or looser tolerances, gmin of 1e-12 S to 1e-14 S and itl1 of 10000 do not change that. With plain sources on its four bits, or with any resistor from 1 MOhm to 1 POhm from the code source's node to ground, it converges at the first Newton run at sf -40 C. Inside the DAC at tt this does not show, and the resistor alone does not carry sf -40 C, so the code source is left as it is.
+The decoder alone, driven from benches/idac/code.inc, fails Newton and both gmin steppings at each of the five process corners at -40 C and also at tt 27 C, and converges only through source stepping. Tighter or looser tolerances, gmin of 1e-12 S to 1e-14 S and itl1 of 10000 do not change that. With plain sources on its four bits, or with any resistor from 1 MOhm to 1 POhm from the code source's node to ground, it converges at the first Newton run at sf -40 C. Inside the DAC at tt this does not show, and the resistor alone does not carry sf -40 C, so the code source is left as it is.
 
 ### 3.2 Stack-node resistors
 
-benches/code.inc, which every DAC bench includes, ties each of the 20 stack nodes of the decoder (the 18 NAND2 and the 2 NOR2) to ground through 10 TOhm. The current of these resistors flows inside the decoder from VDD to VSS and never reaches OUT. A NAND2 node that sits high, under an nfet that is on, passes at most 0.12 pA, so the resistors add at most about 2.4 pA to the supply. The test code_stack_nodes_extracted in tests/test_benches.tcl holds the list to the extracted tiars_idac, so that a renamed gate cannot leave a resistor on a node of its own.
+benches/idac/code.inc, which every DAC bench includes, ties each of the 20 stack nodes of the decoder (the 18 NAND2 and the 2 NOR2) to ground through 10 TOhm. The current of these resistors flows inside the decoder from VDD to VSS and never reaches OUT. A NAND2 node that sits high, under an nfet that is on, passes at most 0.12 pA, so the resistors add at most about 2.4 pA to the supply. The test code_stack_nodes_extracted in tests/test_benches.tcl holds the list to the extracted tiars_idac, so that a renamed gate cannot leave a resistor on a node of its own.
 
 The study ran once without the resistors, on the working tree of commit 6fa79a8 less them, and once with them. At the seven crossings where both converge, 689 figures were compared line by line, by a comparison that was not kept. The results are listed below.
 

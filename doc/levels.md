@@ -16,7 +16,7 @@ to within 3 % as the magnitude of the mean plus 3 sigma of 40 fixed-seed mismatc
 
 ## 2. Levels bench
 
-benches/levels.sp runs the extracted tiars_idac under the conditions below.
+benches/idac/levels.sp runs the extracted tiars_idac under the conditions below.
 
 | Setting | Value |
 |---|---|
@@ -26,9 +26,9 @@ benches/levels.sp runs the extracted tiars_idac under the conditions below.
 | Codes | IDACNO = 0 to 8, one operating point each |
 | Options | klu, gmin 1e-15 S, reltol 1e-5, abstol 1e-15 A |
 
-The netlist is set up once, and the code steps by `alter vcode dc = K` on the code source of the shared include benches/code.inc, which four behavioural sources turn into the IDACNO bits, never by `reset` or `alterparam`, which would set every model instance up again. Moving the bench from four bit sources to the include left every figure of the ratio rows and of `make smoke` unchanged in the runs of commit 1dc849c. gmin stays at 1e-15 S because at the default 1e-12 S the 254 off units add 0.33 nA to level 0 at ff 85 C (TIARS design review, finding R7). The bench prints the raw current of each level as i_0 to i_8 in A, and the gain from IREF to I(0) as iref_gain.
+The netlist is set up once, and the code steps by `alter vcode dc = K` on the code source of the shared include benches/idac/code.inc, which four behavioural sources turn into the IDACNO bits, never by `reset` or `alterparam`, which would set every model instance up again. Moving the bench from four bit sources to the include left every figure of the ratio rows and of `make smoke` unchanged in the runs of commit 1dc849c. gmin stays at 1e-15 S because at the default 1e-12 S the 254 off units add 0.33 nA to level 0 at ff 85 C (TIARS design review, finding R7). The bench prints the raw current of each level as i_0 to i_8 in A, and the gain from IREF to I(0) as iref_gain.
 
-scripts/spec.tcl runs as the bench's post script (`tclsh scripts/spec.tcl levels $SIGNOFF_DIR/run.log`), so signoff judges the figures it prints. It reads the raw currents from the run's log and prints the figures below.
+measure/spec.tcl runs as the bench's post script (`tclsh measure/spec.tcl levels $SIGNOFF_DIR/run.log`), so signoff judges the figures it prints. It reads the raw currents from the run's log and prints the figures below.
 
 | Figure | Unit | Meaning |
 |---|---|---|
@@ -41,13 +41,13 @@ The script prints no figure and exits 1 when the log did not finish (section 2.1
 
 ### 2.1 Log checks
 
-Every script that reads a bench's log refuses one that lacks the line below, which ngspice prints once a batch run has finished its control block. These are the spec script in each of its four commands (levels, worst, drift and converged), scripts/direct.tcl, scripts/levels_smoke.tcl, scripts/rc_compare.tcl, scripts/coupling_ac.tcl and scripts/gradient.tcl.
+Every script that reads a bench's log refuses one that lacks the line below, which ngspice prints once a batch run has finished its control block. These are the spec script in each of its four commands (levels, worst, drift and converged), measure/direct.tcl, measure/levels_smoke.tcl, measure/rc_compare.tcl, measure/coupling_ac.tcl and measure/gradient.tcl.
 
     Note: Simulation executed from .control section
 
 The line ends every bench log of the runs that these scripts read, and it is missing from a log that was cut short. A cut inside the last digit of a figure otherwise leaves a number that still parses, such as 2.5498721208e-0 for a level of 25.5 uA, and a cut between two analyses leaves the figures printed so far. In a deck run once outside CI whose operating point failed, ngspice-45 went on through the control block, left the line out and exited with code 1. The levels smoke check also reads signoff's summary of a run, which holds no line of ngspice's, and there requires signoff's closing line, which starts with "Not a sign-off.". The gate study (Primitive cells, section 6.3) reads the logs of its own decks, which end with `quit` and so without the line, and requires every figure it reads instead.
 
-A figure that cannot be negative is refused with a message that names it. Every other figure that these scripts read carries a sign, among them the ratio errors, the drift, ideal_error, parts_error, the hand errors, gmin_change, V(IREF), the EN-low current of the smoke check and, in scripts/rc_compare.tcl, the off leakage. The figures that cannot be negative are listed below.
+A figure that cannot be negative is refused with a message that names it. Every other figure that these scripts read carries a sign, among them the ratio errors, the drift, ideal_error, parts_error, the hand errors, gmin_change, V(IREF), the EN-low current of the smoke check and, in measure/rc_compare.tcl, the off leakage. The figures that cannot be negative are listed below.
 
 | Figure | Read by | Sign |
 |---|---|---|
@@ -75,7 +75,7 @@ The ratio rows are judged on the capacitance extraction of tiars_idac (`extracti
 
 The capacitance figure is the ngspice run of sample 1 of the ratio rows from `make signoff` on commit c8b9dc1, run again alone with `taskset -c 4`. The RC figure is the levels smoke deck of `make smoke` at tt (build/smoke/rc/spec/levels_smoke/tt/run.sp), run alone the same way. About 11 s of the RC run is setup and the rest is some 700 Newton iterations, each dominated by the KLU factorisation. Levels 3 and 7 also fall into gmin stepping. With wire resistance the 40 samples of the ratio rows would take some 75 core-minutes, and signoff runs the 40 samples of the planted fault k7_widened again on one core, so CI could not end within 60 minutes. With the capacitance extraction, `.ci/run` on a clean clone of commit c8b9dc1, which brought the levels bench, took 16 min 45 s on two cores, 230 s of it in the spec group and 421 s in the faults group.
 
-`make smoke` runs the levels smoke bench at tt on both extractions, each in its own folder, and scripts/levels_smoke.tcl holds every level of the RC run within 0.01 % of the capacitance run and the EN-low current within 1 pA. In the run of `make test` on this commit the largest difference was 0.00037 % (level 1), and the EN-low currents differed by 0.0014 pA. The review of the change (TIARS design review, section 4) found the VDD drop across the array to be 211 uV to 223 uV and every DC row and the settling steps to agree between the extractions where the RC runs converged. It also found that with wire resistance at ss -40 C and Vout 0.1 V ngspice falls back to a transient operating point and prints a level 3 of 5.0 uA with only a note. The spec script and the smoke check therefore refuse any level that comes from that fallback.
+`make smoke` runs the levels smoke bench at tt on both extractions, each in its own folder, and measure/levels_smoke.tcl holds every level of the RC run within 0.01 % of the capacitance run and the EN-low current within 1 pA. In the run of `make test` on this commit the largest difference was 0.00037 % (level 1), and the EN-low currents differed by 0.0014 pA. The review of the change (TIARS design review, section 4) found the VDD drop across the array to be 211 uV to 223 uV and every DC row and the settling steps to agree between the extractions where the RC runs converged. It also found that with wire resistance at ss -40 C and Vout 0.1 V ngspice falls back to a transient operating point and prints a level 3 of 5.0 uA with only a note. The spec script and the smoke check therefore refuse any level that comes from that fallback.
 
 ### 3.1 RC extraction at the row corners
 
@@ -90,14 +90,14 @@ signoff sim studies/rc_corners.toml compliance_long --corner ss_cold,ff_85 \
     --samples 0 -j 2 -D extraction=c --out build/rc_corners/c_long        (and -D extraction=rc, --out build/rc_corners/rc_long)
 signoff sim studies/rc_corners.toml settling_long --corner tt,ss_cold \
     --samples 0 -j 2 -D extraction=c --out build/rc_corners/c_long_settling   (and -D extraction=rc, --out build/rc_corners/rc_long_settling)
-tclsh scripts/rc_compare.tcl build/rc_corners/c:build/rc_corners/c_long:build/rc_corners/c_long_settling \
+tclsh measure/rc_compare.tcl build/rc_corners/c:build/rc_corners/c_long:build/rc_corners/c_long_settling \
     build/rc_corners/rc:build/rc_corners/rc_long:build/rc_corners/rc_long_settling \
     levels tt levels ss_cold ... settling_long ss_cold
 signoff sim studies/rc_shunt.toml leakage --corner tt,ff_85 --samples 0 -j 2 \
     -D extraction=c --out build/rc_shunt/c        (and -D extraction=rc, and --corner ss_cold,ff_hot)
 ```
 
-scripts/rc_compare.tcl holds every figure of the RC run to the capacitance run: each level current within 0.01 %, each level's compliance within 0.01 % (the two figures' difference, both already in %), the off leakage and the overhead at each level and with EN low within 2 %, V(IREF) within 1 mV and each settling step within 1 us. A bench corner whose log is missing or did not finish, lacks a figure, repeats one, holds a figure that is not a number or is negative where it cannot be (section 2.1), or took any operating point from the transient fallback fails and is not compared. Its tests are in tests/test_rc_compare.tcl.
+measure/rc_compare.tcl holds every figure of the RC run to the capacitance run: each level current within 0.01 %, each level's compliance within 0.01 % (the two figures' difference, both already in %), the off leakage and the overhead at each level and with EN low within 2 %, V(IREF) within 1 mV and each settling step within 1 us. A bench corner whose log is missing or did not finish, lacks a figure, repeats one, holds a figure that is not a number or is negative where it cannot be (section 2.1), or took any operating point from the transient fallback fails and is not compared. Its tests are in tests/test_rc_compare.tcl.
 
 The largest difference of each bench at each corner is listed below.
 
@@ -164,7 +164,7 @@ The worst row is level 8 at -2.17 %, which leaves 0.83 % to the limit. Its mean 
 
 ## 6. Mismatch against the unit
 
-The unit's Monte Carlo (Unit current source tiars_unit_cs, section 5) gives sigma_u = 0.549 % over 200 seeds (`make mc-unit RUNS=200`). `make mc RUNS=200 WORKERS=6` runs the levels on the extracted tiars_idac over seeds 1 to 200 (scripts/mc_levels.tcl with benches/levels_mc.sp), one ngspice a worker with one thread, each worker taking a slice of the seeds with one `reset` for each seed and the levels stepped by `alter` on the code source. The 200 seeds took 6 min 16 s on six cores of this machine on the working tree just before the commit that brought the target. The figures of each level are listed below beside the 40 samples of section 5 and the prediction from sigma_u.
+The unit's Monte Carlo (Unit current source tiars_unit_cs, section 5) gives sigma_u = 0.549 % over 200 seeds (`make mc-unit RUNS=200`). `make mc RUNS=200 WORKERS=6` runs the levels on the extracted tiars_idac over seeds 1 to 200 (montecarlo/mc_levels.tcl with benches/idac/levels_mc.sp), one ngspice a worker with one thread, each worker taking a slice of the seeds with one `reset` for each seed and the levels stepped by `alter` on the code source. The 200 seeds took 6 min 16 s on six cores of this machine on the working tree just before the commit that brought the target. The figures of each level are listed below beside the 40 samples of section 5 and the prediction from sigma_u.
 
 | Level | Mean, 200 seeds (%) | Sigma, 200 seeds (%) | Mean + 3 sigma magnitude, 200 seeds (%) | Sigma, 40 samples (%) | Predicted, sigma_u x sqrt(1 - 2^-k) (%) |
 |---|---|---|---|---|---|
@@ -191,7 +191,7 @@ The planted fault k7_widened widens the 64 units of S7 by 10 %, in the layout an
 
 ## 9. Direct measurement
 
-benches/levels_direct.sp measures each level without an operating point of the DAC. The level charges a capacitor of 40 pF x 2^k from 0.15 V, where .ic holds OUT when the transient starts, and the bench times the ramp from 0.25 V to 0.75 V, about 200 us at every level. The current is (C + C_OUT) x 0.5 V / dt. C_OUT comes from an AC run at 1 MHz at the same level, with OUT tied to 0.5 V through a 1 mOhm link that is set to 1e18 Ohm for the transient, and the ramp capacitor taken out. An ideal source of 100 nA x 2^k is timed the same way on its own capacitor in the same transient, and the row direct_method holds it within 0.02 % of its set current at tt. Before the AC run the bench also reads each level at an operating point with OUT held at 0.5 V through the link, as the levels bench reads it, and scripts/direct.tcl holds every direct level within 0.2 % of that operating point, after checking the ideal source. signoff run makes this comparison in the post script of its levels_direct run at tt, so a miss fails the bench and the row, and the bench runs once in CI. `make direct` runs the same at tt alone. The bench's operating points lie within 0.0092 % of the levels bench's at every level (level 0 reads 99.988 nA against 99.997 nA) in the sign-off of the CI run of commit d838f17. Until that commit `make direct` ran the levels bench beside the direct bench and compared the two logs.
+benches/idac/levels_direct.sp measures each level without an operating point of the DAC. The level charges a capacitor of 40 pF x 2^k from 0.15 V, where .ic holds OUT when the transient starts, and the bench times the ramp from 0.25 V to 0.75 V, about 200 us at every level. The current is (C + C_OUT) x 0.5 V / dt. C_OUT comes from an AC run at 1 MHz at the same level, with OUT tied to 0.5 V through a 1 mOhm link that is set to 1e18 Ohm for the transient, and the ramp capacitor taken out. An ideal source of 100 nA x 2^k is timed the same way on its own capacitor in the same transient, and the row direct_method holds it within 0.02 % of its set current at tt. Before the AC run the bench also reads each level at an operating point with OUT held at 0.5 V through the link, as the levels bench reads it, and measure/direct.tcl holds every direct level within 0.2 % of that operating point, after checking the ideal source. signoff run makes this comparison in the post script of its levels_direct run at tt, so a miss fails the bench and the row, and the bench runs once in CI. `make direct` runs the same at tt alone. The bench's operating points lie within 0.0092 % of the levels bench's at every level (level 0 reads 99.988 nA against 99.997 nA) in the sign-off of the CI run of commit d838f17. Until that commit `make direct` ran the levels bench beside the direct bench and compared the two logs.
 
 The figures are listed below, from the sign-off of the CI run of commit d838f17.
 
@@ -213,9 +213,9 @@ tests/test_direct.tcl feeds the comparison a direct log 0.1 % above ideal curren
 
 ## 10. Ratio drift over temperature
 
-benches/drift.sp runs the extracted tiars_idac at tt, VDD 1.8 V and Vout 0.5 V, with the ideal 1 uA sink on IREF at every temperature, so that the figures are the DAC's own and not its reference's. It sets the temperature by option to -40, -20, 0, 27, 50, 75, 100 and 125 C in turn, and at each one steps the code through levels 0 to 8 by `alter` on the shared code source, one operating point a level, 72 in all, in one run. A dc sweep of temp was tried first: ngspice set the junctions up again at each point and fell back to a transient operating point at -40 C. The bench runs at gmin 1e-14 S and not at the 1e-15 S of the levels bench, because at 1e-15 S no operating point converges at tt and -40 C, and the transient fallback read level 0 there at 817 nA. At 1e-14 S the 254 off units' gmin adds 0.008 nA to level 0 at every temperature alike: level 0 reads 100.005 nA at 27 C against 99.997 nA in the levels bench (section 4). A run at 1e-15 S of the two points 27 C and 125 C, outside CI on the working tree of the commit that brought the bench, read level 8's drift as -5.590831 % against -5.590553 % here, a difference of 0.0003 %. The deck set itl1 to 1000 until the commit that cut the CI time. Run again without it, on the deck and netlist of the CI run of commit 41fc9ec at tt, it read all 96 currents alike to the ten printed digits, and took 60 s on one core against 207 s, because the points where Newton fails now go to gmin stepping after 100 iterations instead of 1000.
+benches/idac/drift.sp runs the extracted tiars_idac at tt, VDD 1.8 V and Vout 0.5 V, with the ideal 1 uA sink on IREF at every temperature, so that the figures are the DAC's own and not its reference's. It sets the temperature by option to -40, -20, 0, 27, 50, 75, 100 and 125 C in turn, and at each one steps the code through levels 0 to 8 by `alter` on the shared code source, one operating point a level, 72 in all, in one run. A dc sweep of temp was tried first: ngspice set the junctions up again at each point and fell back to a transient operating point at -40 C. The bench runs at gmin 1e-14 S and not at the 1e-15 S of the levels bench, because at 1e-15 S no operating point converges at tt and -40 C, and the transient fallback read level 0 there at 817 nA. At 1e-14 S the 254 off units' gmin adds 0.008 nA to level 0 at every temperature alike: level 0 reads 100.005 nA at 27 C against 99.997 nA in the levels bench (section 4). A run at 1e-15 S of the two points 27 C and 125 C, outside CI on the working tree of the commit that brought the bench, read level 8's drift as -5.590831 % against -5.590553 % here, a difference of 0.0003 %. The deck set itl1 to 1000 until the commit that cut the CI time. Run again without it, on the deck and netlist of the CI run of commit 41fc9ec at tt, it read all 96 currents alike to the ten printed digits, and took 60 s on one core against 207 s, because the points where Newton fails now go to gmin stepping after 100 iterations instead of 1000.
 
-scripts/spec.tcl drift reads the bench's log as its post script. For each level k from 1 to 8 it takes the ratio I(k) / I(0) at every temperature, and its change against the ratio at 27 C,
+measure/spec.tcl drift reads the bench's log as its post script. For each level k from 1 to 8 it takes the ratio I(k) / I(0) at every temperature, and its change against the ratio at 27 C,
 
     drift_k = (I(k, T) / I(0, T)) / (I(k, 27 C) / I(0, 27 C)) - 1,
 

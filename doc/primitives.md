@@ -98,7 +98,7 @@ The segment is the unit of the on-chip calibration reference and of the later re
 
 ### 2.2 Resistance over temperature
 
-The testbench benches/rxhp.sp forces 1 uA into A with B and SUB at ground and sweeps the temperature from -40 C to 125 C in one run. It prints the simulated R and the R that the model card's stated coefficients give (tnom 25 C), with the body and the two heads weighted by their shares. The body's tc1 is -1.47e-3 - 5e-7 x the corner's sheet resistance, so -2.47e-3 /K at 2000 Ohm/sq, and its tc2 is 2.7e-6 /K2. The heads have -4.3e-4 /K and -1.3e-5 /K2.
+The testbench benches/cells/rxhp.sp forces 1 uA into A with B and SUB at ground and sweeps the temperature from -40 C to 125 C in one run. It prints the simulated R and the R that the model card's stated coefficients give (tnom 25 C), with the body and the two heads weighted by their shares. The body's tc1 is -1.47e-3 - 5e-7 x the corner's sheet resistance, so -2.47e-3 /K at 2000 Ohm/sq, and its tc2 is 2.7e-6 /K2. The heads have -4.3e-4 /K and -1.3e-5 /K2.
 
 The simulated R is flat over temperature in the kit's ngspice model. The body is an expression of its terminal voltages, and no coefficient is applied to it. Only the heads follow their coefficients, which moves R by 39 Ohm from 25 C to 125 C. The figures are listed below in kOhm.
 
@@ -112,7 +112,7 @@ The schematic gives 100.03 kOhm at tt 27 C (`--schematic`). Two stretch rows hol
 
 ### 2.3 Hand figure
 
-The hand figure (hand::rxhp_resistance in scripts/hand_rxhp.tcl) is 2000 Ohm/sq times the squares of the body plus two heads. The effective length is the drawn length plus 0.16 um less 0.0592 um, and the effective width is 0.35 um less 0.056 um and less 0.0672 x (0.69 um - 0.35 um) for current crowding, 0.2712 um. Each head is 188.2 Ohm um / (0.2712 um + 1.41 um) = 112 Ohm. This gives 100.03 kOhm, or 7.38 kOhm per um of body. `make test` holds the simulated R at tt to it within 10 % and to 100 kOhm within 0.5 %, and the stated R at -40 C and 125 C to the hand formula within 2 %. They agree within 0.01 %.
+The hand figure (hand::rxhp_resistance in hand/hand_rxhp.tcl) is 2000 Ohm/sq times the squares of the body plus two heads. The effective length is the drawn length plus 0.16 um less 0.0592 um, and the effective width is 0.35 um less 0.056 um and less 0.0672 x (0.69 um - 0.35 um) for current crowding, 0.2712 um. Each head is 188.2 Ohm um / (0.2712 um + 1.41 um) = 112 Ohm. This gives 100.03 kOhm, or 7.38 kOhm per um of body. `make test` holds the simulated R at tt to it within 10 % and to 100 kOhm within 0.5 %, and the stated R at -40 C and 125 C to the hand formula within 2 %. They agree within 0.01 %.
 
 ## 3. MIM unit tiars_mim_unit
 
@@ -124,7 +124,7 @@ The top plate has the smaller capacitance to the substrate and should carry the 
 
 ### 3.2 Capacitance
 
-The testbench benches/mim.sp runs two AC analyses at 1 MHz. The first drives the top plate and holds the bottom plate at AC ground through a 0 V source, whose current gives C. The second drives the bottom plate, and each plate's capacitance to the substrate is its driving current less the current between the plates. The results are listed below in fF.
+The testbench benches/cells/mim.sp runs two AC analyses at 1 MHz. The first drives the top plate and holds the bottom plate at AC ground through a 0 V source, whose current gives C. The second drives the bottom plate, and each plate's capacitance to the substrate is its driving current less the current between the plates. The results are listed below in fF.
 
 | Corner | C, extracted | C, device alone (`--schematic`) | Hand figure | Top plate to substrate | Bottom plate to substrate |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The kit's model has no temperature or voltage term, so the corners differ only b
 
 ### 3.3 Hand figure
 
-The kit's model is C = ca (W + dw) (L + dw), so hand::mim_capacitance in scripts/hand_mim.tcl takes Carea = ca and Cperim = ca dw / 2 per um of perimeter, and leaves out the constant ca dw^2 (0.045 fF at tt). With ca = 2.00 fF/um2 and dw = 0.15 um at tt it gives 206.00 fF. `make test` holds the extracted C at tt to it within 10 % (4.3 % apart).
+The kit's model is C = ca (W + dw) (L + dw), so hand::mim_capacitance in hand/hand_mim.tcl takes Carea = ca and Cperim = ca dw / 2 per um of perimeter, and leaves out the constant ca dw^2 (0.045 fF at tt). With ca = 2.00 fF/um2 and dw = 0.15 um at tt it gives 206.00 fF. `make test` holds the extracted C at tt to it within 10 % (4.3 % apart).
 
 ## 4. PNP unit tiars_pnp_unit
 
@@ -150,7 +150,7 @@ The collector is the substrate. In the lone cell Magic names the substrate node 
 
 ### 4.2 Vbe and its slope
 
-The testbench benches/pnp.sp runs the unit diode connected, with base and collector at 0 V and 1 uA forced into the emitter. It prints Vbe at the corner temperature and the slope at 27 C from a `dc temp` sweep, as the central difference over 26 C to 28 C. The results are listed below.
+The testbench benches/cells/pnp.sp runs the unit diode connected, with base and collector at 0 V and 1 uA forced into the emitter. It prints Vbe at the corner temperature and the slope at 27 C from a `dc temp` sweep, as the central difference over 26 C to 28 C. The results are listed below.
 
 | Corner | Vbe (V) | Hand Vbe (V) | Slope at 27 C (mV/K) | Hand slope (mV/K) |
 |---|---|---|---|---|
@@ -163,7 +163,7 @@ Note that the res corner moves the saturation current, because the model divides
 
 ### 4.3 Hand figure
 
-hand::pnp_vbe and hand::pnp_slope in scripts/hand_pnp.tcl take all of the emitter current as collector current and scale IS and NF with temperature as ngspice's BJT model does, with the parameters of the nominal device (IS 1.40e-18 A at tnom 30 C, NF 1.028, XTI 1.1, EG 1.2 eV). The slope is (Vbe - NF (EG + XTI Vt)) / T plus the term of the temperature dependence of NF. The simulated Vbe lies 4.3 mV (0.6 %) above the hand figure at tt, mostly from the model's reverse Early voltage (VAR 4.3 V), which diode connection puts Vbe across. The hand slope is 1 % steeper than the simulated one. `make test` holds the two at tt within 1 % and 3 %. A doubled IS moves Vbe by 2.5 % and a doubled XTI moves the slope by 5.5 %.
+hand::pnp_vbe and hand::pnp_slope in hand/hand_pnp.tcl take all of the emitter current as collector current and scale IS and NF with temperature as ngspice's BJT model does, with the parameters of the nominal device (IS 1.40e-18 A at tnom 30 C, NF 1.028, XTI 1.1, EG 1.2 eV). The slope is (Vbe - NF (EG + XTI Vt)) / T plus the term of the temperature dependence of NF. The simulated Vbe lies 4.3 mV (0.6 %) above the hand figure at tt, mostly from the model's reverse Early voltage (VAR 4.3 V), which diode connection puts Vbe across. The hand slope is 1 % steeper than the simulated one. `make test` holds the two at tt within 1 % and 3 %. A doubled IS moves Vbe by 2.5 % and a doubled XTI moves the slope by 5.5 %.
 
 ## 5. Tie-down tiars_tiedown
 

@@ -41,7 +41,7 @@ Both cells pass DRC (the kit's KLayout deck and Magic's full rules), LVS with de
 
 ## 4. Unit bench
 
-The bench benches/unit.sp runs on the extracted cells. Ten units with their switches on and their outputs on VBP form the reference, fed by an ideal 1 uA sink, and two probe units sit at Vout 0.5 V. The margins are taken at Vout 0.9 V from replica devices that copy the probe unit's node voltages, and the bench prints how far each replica's current lies from the unit's (at most 0.03 %). The figures below come from `make signoff` (rows) and `signoff sim signoff/idac.toml unit --corner NAME` (current and VBP) on the layout of this commit.
+The bench benches/cells/unit.sp runs on the extracted cells. Ten units with their switches on and their outputs on VBP form the reference, fed by an ideal 1 uA sink, and two probe units sit at Vout 0.5 V. The margins are taken at Vout 0.9 V from replica devices that copy the probe unit's node voltages, and the bench prints how far each replica's current lies from the unit's (at most 0.03 %). The figures below come from `make signoff` (rows) and `signoff sim signoff/idac.toml unit --corner NAME` (current and VBP) on the layout of this commit.
 
 | Corner | Unit current (nA) | VBP (V) | Compliance, 0.1 V to 0.9 V (%) | Mirror margin (V) | Cascode margin (V) |
 |---|---|---|---|---|---|

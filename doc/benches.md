@@ -219,4 +219,6 @@ The run of commit 41fc9ec, the same clone and cores with the earlier `make test`
 | the direct comparison in the post of signoff's levels_direct run, and `make direct` left out of `make test` | the bench runs once, 66 s of `make test` saved |
 | the compliance sweeps started at 0.5 V (section 2) | 169 s to 234 s of runs, for the convergence on the RC extraction |
 
-The spec group took 687 s and 676 s in the two runs, with the same runs. Its time is the sum of its runs over two workers, and each run's wall time equals its CPU time on idle cores. The steal time of the two cores, read from /proc/stat around the sign-off of d838f17, was 0.8 %. The order of the runs sets the tail: in the run of 41fc9ec the 207 s drift run started last, at 06:49:36, and ended the group alone on one core. The logs of the runs that took 1,474 s and 752 s were not kept, so which cause applied there was not found. A change of that size needs a second load on the same two cores or another run order, and the runs measured here show neither.
+The next commits started the longest work first, k7_widened at the head of the fault list and the gradient bench at the head of the test inputs. The clean-clone run of commit 71b8289 then passed in 19 min 17 s: `make test` 4 min 49 s (494 tests), the spec group 592 s and the planted faults 276 s, with k7_widened beside the other eleven. The run of the same tree after the folder move passed in 19 min 49 s, with a spec group of 607 s.
+
+The spec group took 687 s, 676 s and 592 s in the three runs above. The last two ran the same decks, and their runs added up to 1,302 s and 1,150 s of one core, the settling runs alone to 539 s and 467 s, so the speed of the machine itself moved by about 13 % from one run to the next. Its time is the sum of its runs over two workers, and each run's wall time equals its CPU time on idle cores. The steal time of the two cores, read from /proc/stat around the sign-off of d838f17, was 0.8 %. The order of the runs sets the tail: in the run of 41fc9ec the 207 s drift run started last, at 06:49:36, and ended the group alone on one core. The logs of the runs that took 1,474 s and 752 s were not kept, so which cause applied there was not found. A change of that size needs a second load on the same two cores or another run order, and the runs measured here show neither.

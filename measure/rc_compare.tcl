@@ -7,18 +7,30 @@ source [file join [file dirname [info script]] spec.tcl]
 
 namespace eval rc_compare {
     # A relative bound is in percent of the C run's value, an absolute one
-    # in the unit of the figure. A figure takes the first row it matches.
-    # A figure of sign plus cannot be negative in either run.
-    #   bench        figure               kind      bound   unit  sign
+    # in the unit of the figure. A figure takes the first row whose bench,
+    # corner and pattern it matches. A figure of sign plus cannot be
+    # negative in either run.
+    #   bench        corners       figure               kind      bound     unit  sign
     variable rules {
-        levels       i_[0-8]              relative  0.01    A     plus
-        compliance   compliance_k[0-8]    absolute  0.01    %     plus
-        leakage      off_leakage_k[08]    relative  2       nA    any
-        leakage      off_leakage          relative  2       nA    any
-        bias         overhead_k[0-8]      relative  2       uA    plus
-        bias         overhead_off         relative  2       uA    plus
-        bias         vref                 absolute  0.001   V     any
-        settling     settle_*to*          absolute  1       us    plus
+        levels       *             i_[0-8]              relative  0.01      A     plus
+        compliance   *             compliance_k[0-8]    absolute  0.01      %     plus
+        leakage      {tt ss_cold}  off_leakage_k[08]    absolute  0.007425  nA    any
+        leakage      {tt ss_cold}  off_leakage          absolute  0.007425  nA    any
+        leakage      *             off_leakage_k[08]    relative  2         nA    any
+        leakage      *             off_leakage          relative  2         nA    any
+        bias         *             overhead_k[0-8]      relative  2         uA    plus
+        bias         *             overhead_off         relative  2         uA    plus
+        bias         *             vref                 absolute  0.001     V     any
+        settling     *             settle_*to*          absolute  1         us    plus
+        settling     *             tight_[0-9]to[0-9]   absolute  1         us    plus
+    }
+
+    # At tt and ss -40 C the off leakage is the shunts' own current at the
+    # simulator's floor, so a relative rule cannot judge it. The bound is the
+    # current of the 825 shunts of 1e14 Ohm on nodes at OUT's 0.9 V in the
+    # RC netlist.
+    variable notes {
+        leakage      {tt ss_cold}  "off leakage at the simulator's floor, held to the current of 825 shunts at 0.9 V"
     }
 
     variable usage "usage: tclsh measure/rc_compare.tcl C_RUN RC_RUN BENCH CORNER \[BENCH CORNER ...\]\n       a run is a signoff --out folder, or several joined by ':'"
@@ -35,29 +47,45 @@ proc rc_compare::family {bench} {
     regsub {_long$} $bench {}
 }
 
-# The rule row of a bench's figure as {pattern kind bound unit sign}, or
-# empty
-proc rc_compare::rule {bench figure} {
+# Whether a corner is one of a rule's corners, * for every corner
+proc rc_compare::at_corner {corners corner} {
+    expr {$corners eq "*" || $corner in $corners}
+}
+
+# The rule row of a bench's figure at a corner as {pattern kind bound
+# unit sign}, or empty
+proc rc_compare::rule {bench corner figure} {
     variable rules
     set bench [family $bench]
-    foreach {owner pattern kind bound unit sign} $rules {
-        if {$owner eq $bench && [string match $pattern $figure]} {
+    foreach {owner corners pattern kind bound unit sign} $rules {
+        if {$owner eq $bench && [at_corner $corners $corner] && [string match $pattern $figure]} {
             return [list $pattern $kind $bound $unit $sign]
         }
     }
     return {}
 }
 
-proc rc_compare::patterns {bench} {
+proc rc_compare::patterns {bench corner} {
     variable rules
     set bench [family $bench]
     set patterns {}
-    foreach {owner pattern kind bound unit sign} $rules {
-        if {$owner eq $bench} {
+    foreach {owner corners pattern kind bound unit sign} $rules {
+        if {$owner eq $bench && [at_corner $corners $corner] && $pattern ni $patterns} {
             lappend patterns $pattern
         }
     }
     return $patterns
+}
+
+proc rc_compare::note {bench corner} {
+    variable notes
+    set bench [family $bench]
+    foreach {owner corners text} $notes {
+        if {$owner eq $bench && [at_corner $corners $corner]} {
+            return $text
+        }
+    }
+    return {}
 }
 
 # ==============================================================================
@@ -88,7 +116,7 @@ proc rc_compare::run_log {run bench corner} {
 # number, with every operating point converged. Returns {values order
 # ignored failures}: values a dict from figure to value, order the
 # figures as printed, ignored the other figure names.
-proc rc_compare::read_run {path bench} {
+proc rc_compare::read_run {path bench corner} {
     lassign [spec::read_log $path] text failure
     if {$failure ne ""} {
         return [list {} {} {} [list $failure]]
@@ -103,7 +131,7 @@ proc rc_compare::read_run {path bench} {
     set ignored {}
     foreach figure $figures {
         set name [lindex $figure 0]
-        if {[rule $bench $name] ne ""} {
+        if {[rule $bench $corner $name] ne ""} {
             lappend named $figure
             lappend names $name
         } elseif {$name ni $ignored} {
@@ -124,7 +152,7 @@ proc rc_compare::read_run {path bench} {
 # ignored the count of names no rule takes.
 proc rc_compare::compare {bench corner c_run rc_run} {
     variable line_format
-    if {[llength [patterns $bench]] == 0} {
+    if {[llength [patterns $bench $corner]] == 0} {
         return [list {} {} 0 [list "no rule for bench $bench"]]
     }
 
@@ -136,7 +164,7 @@ proc rc_compare::compare {bench corner c_run rc_run} {
             lappend failures $failure
             continue
         }
-        lassign [read_run $path $bench] values order ignored more
+        lassign [read_run $path $bench $corner] values order ignored more
         lappend failures {*}$more
         dict set runs $extraction [dict create path $path values $values order $order ignored $ignored]
     }
@@ -160,13 +188,13 @@ proc rc_compare::compare {bench corner c_run rc_run} {
             }
         }
     }
-    foreach pattern [patterns $bench] {
+    foreach pattern [patterns $bench $corner] {
         if {[llength [lsearch -all -inline -glob $names $pattern]] == 0} {
             lappend failures "no figure $pattern in either run of $bench $corner"
         }
     }
     foreach name $names {
-        lassign [rule $bench $name] pattern kind bound unit sign
+        lassign [rule $bench $corner $name] pattern kind bound unit sign
         foreach extraction {c rc} {
             set values [dict get $runs $extraction values]
             if {$sign eq "plus" && [dict exists $values $name] && [dict get $values $name] < 0} {
@@ -193,7 +221,7 @@ proc rc_compare::compare {bench corner c_run rc_run} {
     set lines {}
     set results {}
     foreach name $names {
-        lassign [rule $bench $name] pattern kind bound unit
+        lassign [rule $bench $corner $name] pattern kind bound unit
         set c  [dict get $c_values $name]
         set rc [dict get $rc_values $name]
         set difference [expr {$rc - $c}]
@@ -209,6 +237,10 @@ proc rc_compare::compare {bench corner c_run rc_run} {
             [format %.10e $c] [format %.10e $rc] $unit [format %+.6e $difference] \
             $kind [format %+.6f $change] $measure $bound $measure $result]
         lappend results [list "$bench $corner $name" $change $bound $measure $result]
+    }
+    set text [note $bench $corner]
+    if {$text ne ""} {
+        lappend lines "note $bench $corner: $text"
     }
     list $lines $results [llength $ignored] $failures
 }

@@ -104,19 +104,20 @@ test rc_cases_present {
     expect {[file isfile $base]} "no $base; run tclsh rc_compare_cases.tcl in tests/cases"
 }
 
-# Names no rule takes, at tt: iref_gain of levels (1); i_max, i_min, i_mid,
+# Names no rule takes: iref_gain of levels (1); i_max, i_min, i_mid,
 # on_low, on_change, off_change and level0_hand_error of compliance (7);
-# off_unit_pa, leakage_hand, leakage_hand_error and gmin_change of leakage
-# (4); decoder_k0 to decoder_k8, decoder_off, tiedown_pa and iref_slope of
-# bias (12); final_ and last_ of 13 steps and ideal_settle of settling (27).
+# off_unit_pa, leakage_hand, leakage_hand_error, floor_pa and gmin_change
+# of leakage at each corner (5); decoder_k0 to decoder_k8, decoder_off,
+# tiedown_pa and iref_slope of bias (12); final_, last_ and tight_last_ of
+# 13 steps and ideal_settle of settling (40).
 test rc_matching_runs {
-    set output [rc_passes base base {levels tt compliance tt leakage tt bias tt settling tt}]
+    set output [rc_passes base base {levels tt compliance tt leakage tt leakage ss_cold leakage ff_hot leakage ff_85 bias tt settling tt}]
     set lines [rc_lines $output]
-    expect {[dict size $lines] == 45} "[dict size $lines] figure lines"
+    expect {[dict size $lines] == 67} "[dict size $lines] figure lines"
     dict for {key fields} $lines {
         expect {[dict get $fields result] eq "pass" && [dict get $fields change] == 0} "$key: $fields"
     }
-    expect {[string match "*\n45 figures compared in 5 of 5 bench corners, 51 ignored that no rule names, 0 miss their rule\n*" $output]} "summary: $output"
+    expect {[string match "*\n67 figures compared in 8 of 8 bench corners, 80 ignored that no rule names, 0 miss their rule\n*" $output]} "summary: $output"
 }
 
 # ==============================================================================
@@ -145,46 +146,96 @@ proc rc_edges {name key kind inside past unit} {
 }
 
 # Each rule's figure just inside and just past its bound, above and below.
-# A relative change is in percent of the C value.
+# A relative change is in percent of the C value. The off leakage at tt
+# and ss_cold is held to 825 shunts of 1e14 Ohm at 0.9 V, 7.425 pA.
 foreach {name key kind inside past unit} {
-    level        {levels tt i_3}                 relative  0.0099  0.0101  %
-    compliance   {compliance tt compliance_k4}   absolute  0.0099  0.0101  %
-    leakage_k8   {leakage tt off_leakage_k8}     relative  1.99    2.01    %
-    leakage      {leakage tt off_leakage}        relative  1.99    2.01    %
-    overhead_k7  {bias tt overhead_k7}           relative  1.99    2.01    %
-    overhead_off {bias tt overhead_off}          relative  1.99    2.01    %
-    vref         {bias tt vref}                  absolute  0.0009  0.0011  V
-    settle       {settling tt settle_3to0}       absolute  0.99    1.01    us
+    level        {levels tt i_3}                  relative  0.0099   0.0101   %
+    compliance   {compliance tt compliance_k4}    absolute  0.0099   0.0101   %
+    leakage_k8   {leakage ff_hot off_leakage_k8}  relative  1.99     2.01     %
+    leakage      {leakage ff_85 off_leakage}      relative  1.99     2.01     %
+    floor_k0     {leakage tt off_leakage_k0}      absolute  0.00742  0.00743  nA
+    floor        {leakage ss_cold off_leakage}    absolute  0.00742  0.00743  nA
+    overhead_k7  {bias tt overhead_k7}            relative  1.99     2.01     %
+    overhead_off {bias tt overhead_off}           relative  1.99     2.01     %
+    vref         {bias tt vref}                   absolute  0.0009   0.0011   V
+    settle       {settling tt settle_3to0}        absolute  0.99     1.01     us
+    tight        {settling tt tight_2to3}         absolute  0.99     1.01     us
 } {
     test rc_edge_$name [list rc_edges $name $key $kind $inside $past $unit]
+}
+
+# ==============================================================================
+# Floor corners
+# ==============================================================================
+
+# RC's extra shunt current of 5.128 pA passes at tt and ss_cold, where the
+# floor rule holds it, and misses at ff_85, where it is 2.26 % of 227 pA
+test rc_floor_corners {
+    set output [rc_fails base shunts {leakage tt leakage ss_cold leakage ff_85} {} \
+        [list "leakage ff_85 off_leakage_k0 differs by +2.25* %, more than 2 %" \
+            "leakage ff_85 off_leakage_k8 differs by +2.25* %, more than 2 %" \
+            "leakage ff_85 off_leakage differs by +2.25* %, more than 2 %"]]
+    foreach corner {tt ss_cold} {
+        foreach figure {off_leakage_k0 off_leakage_k8 off_leakage} {
+            set fields [rc_line $output "leakage $corner $figure"]
+            expect {[dict get $fields kind] eq "absolute" && [dict get $fields result] eq "pass"} "$corner $figure: $fields"
+            expect {[near [dict get $fields change] 0.005128 1e-9]} "$corner $figure change [dict get $fields change]"
+        }
+    }
+    set fields [rc_line $output "leakage ff_85 off_leakage"]
+    expect {[dict get $fields kind] eq "relative" && [dict get $fields result] eq "miss"} "ff_85: $fields"
+    expect {[near [dict get $fields change] 2.259 0.00001]} "ff_85 change [dict get $fields change]"
+}
+
+# the floor note at tt and ss_cold only
+test rc_floor_note {
+    set output [rc_passes base base {leakage tt leakage ss_cold leakage ff_hot}]
+    set notes [regexp -all -inline -line {^note .*$} $output]
+    expect {[llength $notes] == 2} "notes: $notes"
+    foreach note $notes corner {tt ss_cold} {
+        expect {[string match "note leakage $corner: off leakage at the simulator's floor, *825 shunts*" $note]} "note: $note"
+    }
+}
+
+test rc_floor_missing {
+    rc_fails base floor_missing {leakage ss_cold} {{leakage ss_cold}} \
+        [list "leakage ss_cold: off_leakage_k8 is missing from */floor_missing/spec/leakage/ss_cold/run.log"]
+}
+
+test rc_floor_garbled {
+    rc_fails floor_garbled base {leakage ss_cold} {{leakage ss_cold}} \
+        [list "leakage ss_cold: off_leakage '1.36.10238804e-02' is not a number"]
 }
 
 # ==============================================================================
 # Hand figures
 # ==============================================================================
 
-# off_leakage reads 5.99707 nA on C and 6.08702605 nA on RC, so by hand
-# rc - c = 6.08702605 - 5.99707 = +0.08995605 nA, which over 5.99707 nA is
-# +1.5 %. settle_2to0 reads 30.632 us on C and 30.132 us on RC, so by hand
-# rc - c = 30.132 - 30.632 = -0.5 us. A factor of 2 or a swapped sign in
-# either is far outside the tolerances.
+# off_leakage reads 5.99707 nA on C and 6.08702605 nA on RC at ff_hot, so
+# by hand rc - c = 6.08702605 - 5.99707 = +0.08995605 nA, which over
+# 5.99707 nA is +1.5 %. settle_2to0 reads 30.637 us on C and 30.137 us on
+# RC, so by hand rc - c = 30.137 - 30.637 = -0.5 us, and tight_2to0 31.249
+# us and 31.749 us, +0.5 us. A factor of 2 or a swapped sign in either is
+# far outside the tolerances.
 test rc_hand_figures {
-    set output [rc_passes base hand {leakage tt settling tt}]
-    set fields [rc_line $output "leakage tt off_leakage"]
+    set output [rc_passes base hand {leakage ff_hot settling tt}]
+    set fields [rc_line $output "leakage ff_hot off_leakage"]
     expect {[near [dict get $fields difference] 0.08995605 1e-7]} "off_leakage rc - c [dict get $fields difference]"
     expect {[near [dict get $fields change] 1.5 1e-5]} "off_leakage change [dict get $fields change]"
     expect {[dict get $fields unit] eq "nA" && [dict get $fields measure] eq "%"} "off_leakage: $fields"
-    set fields [rc_line $output "settling tt settle_2to0"]
-    expect {[near [dict get $fields difference] -0.5 1e-7]} "settle_2to0 rc - c [dict get $fields difference]"
-    expect {[near [dict get $fields change] -0.5 1e-7]} "settle_2to0 change [dict get $fields change]"
-    expect {[dict get $fields unit] eq "us" && [dict get $fields measure] eq "us"} "settle_2to0: $fields"
+    foreach figure {settle_2to0 tight_2to0} hand {-0.5 0.5} {
+        set fields [rc_line $output "settling tt $figure"]
+        expect {[near [dict get $fields difference] $hand 1e-7]} "$figure rc - c [dict get $fields difference]"
+        expect {[near [dict get $fields change] $hand 1e-7]} "$figure change [dict get $fields change]"
+        expect {[dict get $fields unit] eq "us" && [dict get $fields measure] eq "us"} "$figure: $fields"
+    }
 }
 
 # off_leakage_k0 reads -5 nA on C and -5.05 nA on RC, so by hand rc - c is
 # -0.05 nA, which over the C value's magnitude is -1 %
 test rc_negative_c_value {
-    set output [rc_passes negative negative_rc {leakage tt}]
-    set fields [rc_line $output "leakage tt off_leakage_k0"]
+    set output [rc_passes negative negative_rc {leakage ff_hot}]
+    set fields [rc_line $output "leakage ff_hot off_leakage_k0"]
     expect {[near [dict get $fields difference] -0.05 1e-7]} "rc - c [dict get $fields difference]"
     expect {[near [dict get $fields change] -1.0 1e-6]} "change [dict get $fields change]"
 }
@@ -202,7 +253,7 @@ test rc_worst_orders {
     foreach pairs {{levels tt settling tt} {settling tt levels tt}} misses [list [list $levels $settling] [list $settling $levels]] {
         set output [rc_fails base miss_levels:miss_settling $pairs {} $misses]
         expect {[string match "*\n$worst\n*" $output]} "order $pairs: $output"
-        expect {[string match "*\n22 figures compared in 2 of 2 bench corners, * 2 miss their rule\n*" $output]} "order $pairs summary: $output"
+        expect {[string match "*\n35 figures compared in 2 of 2 bench corners, * 2 miss their rule\n*" $output]} "order $pairs summary: $output"
     }
 }
 
@@ -236,6 +287,22 @@ test rc_missing_figure {
 test rc_repeated_figure {
     rc_fails base repeated {compliance tt} {{compliance tt}} \
         [list "compliance tt: compliance_k3 is printed more than once"]
+}
+
+test rc_tight_missing {
+    rc_fails base tight_missing {settling tt} {{settling tt}} \
+        [list "settling tt: tight_2to3 is missing from */tight_missing/spec/settling/tt/run.log"]
+}
+
+test rc_tight_garbled {
+    rc_fails base tight_garbled {settling tt} {{settling tt}} \
+        [list "settling tt: tight_3to0 '3.8.671e+01' is not a number"]
+}
+
+# a settling run of the deck before tight_* cannot be compared
+test rc_no_tight {
+    rc_fails no_tight no_tight {settling tt} {{settling tt}} \
+        [list "settling tt: no figure tight_?0-9?to?0-9? in either run of settling tt"]
 }
 
 test rc_garbled_number {

@@ -5,6 +5,11 @@
 
 .option klu gmin=1e-15 reltol=1e-5 abstol=1e-15
 
+* Band of the tight_* figures, read beside the 0.1 % band of settle_*.
+* A run with tight_band=1e-3 gives tight_* equal to settle_*.
+.param tight_band=0.8e-3
+.csparam tight = {tight_band}
+
 * supply, reference sink and load
 vdd    vdd 0 {vdd}
 iref   iref 0 1u
@@ -63,6 +68,9 @@ foreach to $steps
       meas tran last_{$from}to{$to} when error=$&band cross=last from=$&start to=$&end
       let settle_{$from}to{$to} = (last_{$from}to{$to} - start) * 1e6
       print settle_{$from}to{$to}
+      meas tran tight_last_{$from}to{$to} when error=$&tight cross=last from=$&start to=$&end
+      let tight_{$from}to{$to} = (tight_last_{$from}to{$to} - start) * 1e6
+      print tight_{$from}to{$to}
     end
   end
   set from = $to

@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------------------
 # rc_compare_cases.tcl    writes the run folders of tests/test_rc_compare.tcl
 # ------------------------------------------------------------------------------
-# Folder base holds the five benches at tt with figures from a sign-off run
-# at tt (leakage from ff_hot). Every other folder holds the benches a case
-# names, each a copy of its base log with figures moved, set, dropped,
-# repeated, garbled or put after a transient fallback. Each log is written
-# as run.txt, which the tests copy to run.log, signoff's name. Run it with tclsh
-# from this folder after a change.
+# Folder base holds the five benches at tt, with figures from a sign-off run
+# at tt (settling from the RC study's capacitance run at tt), and the
+# leakage bench also at ss_cold, ff_hot and ff_85 (from the study's runs at
+# those corners; at tt and ss_cold the shunts' floor). Every other folder
+# holds the benches a case names, each a copy of its base log with figures
+# moved, set, dropped, repeated, garbled or put after a transient fallback.
+# Each log is written as run.txt, which the tests copy to run.log,
+# signoff's name. Run it with tclsh from this folder after a change.
 
 set header "* Written by tests/cases/rc_compare_cases.tcl; edit the generator, not this file."
 set analysis "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
@@ -36,10 +38,13 @@ set overhead {
     1.0050279947e+00 1.0055512729e+00 1.0061345664e+00 1.0049754755e+00
 }
 set settle {
-    0to1 2.3073310000e+01  1to2 2.2364700000e+01  2to3 2.7194800000e+01  3to0 3.7238500000e+01
-    0to2 2.2641000000e+01  2to1 2.6174000000e+01  1to3 2.4967300000e+01  3to2 2.6523800000e+01
-    2to0 3.0632000000e+01  0to3 2.4048000000e+01  3to1 3.1465000000e+01  1to0 2.7087000000e+01
-    4to3 3.0100000000e+01
+    0to1 2.3069260000e+01 2.3652400000e+01  1to2 2.2357900000e+01 2.2872100000e+01
+    2to3 2.7198400000e+01 2.7890200000e+01  3to0 3.7243700000e+01 3.8671000000e+01
+    0to2 2.2639200000e+01 2.3013300000e+01  2to1 2.6171600000e+01 2.6776800000e+01
+    1to3 2.4963400000e+01 2.5417000000e+01  3to2 2.6530600000e+01 2.7214500000e+01
+    2to0 3.0637000000e+01 3.1249000000e+01  0to3 2.4049000000e+01 2.4415000000e+01
+    3to1 3.1464000000e+01 3.2247000000e+01  1to0 2.7088000000e+01 2.7811000000e+01
+    4to3 3.0103000000e+01 3.1221000000e+01
 }
 
 set base [dict create]
@@ -70,15 +75,31 @@ foreach value $compliance level {0 1 2 3 4 5 6 7 8} {
 }
 dict set base compliance $lines
 
-dict set base leakage [list $analysis $analysis \
-    "off_leakage_k0 = 5.9970700000e+00" \
-    "off_leakage_k8 = 5.9970697297e+00" \
-    "off_leakage = 5.9970700000e+00" \
-    "off_unit_pa = 2.3517900000e+01" \
-    "leakage_hand = 5.9970645000e+00" \
-    "leakage_hand_error = 9.1711536521e-05" \
-    $analysis $analysis \
-    "gmin_change = -1.033838191e-02"]
+# off leakage at k0 and k8 and the other figures of one leakage log
+proc leakage_log {k0 k8 unit_pa hand hand_error gmin_change} {
+    set larger $k8
+    if {$k0 >= $k8} {
+        set larger $k0
+    }
+    list $::analysis $::analysis \
+        "off_leakage_k0 = $k0" \
+        "off_leakage_k8 = $k8" \
+        "off_leakage = $larger" \
+        "off_unit_pa = $unit_pa" \
+        "leakage_hand = $hand" \
+        "leakage_hand_error = $hand_error" \
+        "floor_pa = 1.8000000000e-02" \
+        $::analysis $::analysis \
+        "gmin_change = $gmin_change"
+}
+dict set base leakage [leakage_log 8.0121600000e-03 8.0121534407e-03 4.0410800000e-02 \
+    1.0304754000e-02 -2.224792557e+01 7.7558361291e+00]
+dict set base {leakage ss_cold} [leakage_log 8.4916600000e-03 8.4916574640e-03 4.2281300000e-02 \
+    1.0781731500e-02 -2.124029429e+01 7.2842465629e+00]
+dict set base {leakage ff_hot} [leakage_log 5.9970700000e+00 5.9970697297e+00 2.3517900000e+01 \
+    5.9970645000e+00 9.1711536521e-05 -1.033838191e-02]
+dict set base {leakage ff_85} [leakage_log 2.2700300000e-01 2.2700332933e-01 8.8929100000e-01 \
+    2.2676920500e-01 1.0324344011e-01 -2.735646665e-01]
 
 set lines {}
 foreach value $overhead level {0 1 2 3 4 5 6 7 8} {
@@ -93,12 +114,14 @@ lappend lines $analysis "overhead_off = 1.0008611989e+00" "decoder_off = 8.66975
 dict set base bias $lines
 
 set lines [list $analysis "Initial Transient Solution"]
-foreach {step value} $settle {
+foreach {step value tight} $settle {
     lappend lines "final_$step          =  1.000000e-01 from=  1.200000e-04 to=  1.300000e-04" \
         "last_$step           =  3.307331e-05" \
-        "settle_$step = $value"
+        "settle_$step = $value" \
+        "tight_last_$step     =  3.365240e-05" \
+        "tight_$step = $tight"
 }
-lappend lines "ideal_settle = 1.3767050000e+01"
+lappend lines "ideal_settle = 1.3768790000e+01"
 dict set base settling $lines
 
 # The figure of a line "NAME = VALUE", or empty
@@ -113,17 +136,23 @@ proc figure_of {line} {
 # Cases
 # ==============================================================================
 
-# One run folder; each change is {bench action figure ?argument?}, with
-# action scale (by a factor), shift (by an amount), set, drop, repeat,
-# fallback (the notes before the figure), cut (the log ends inside the
-# figure's last digit) or stop (the log ends after the figure's line), or
-# {bench unended} for a log without ngspice's end line
+# One run folder; each bench is BENCH at tt or {BENCH CORNER}, and each
+# change is {bench action figure ?argument?}, with action scale (by a
+# factor), shift (by an amount), set, drop, repeat, fallback (the notes
+# before the figure), cut (the log ends inside the figure's last digit) or
+# stop (the log ends after the figure's line), or {bench unended} for a log
+# without ngspice's end line
 proc write_case {folder benches args} {
-    foreach bench $benches {
+    foreach item $benches {
+        lassign $item bench corner
+        if {$corner eq ""} {
+            set corner tt
+        }
+        set key [expr {$corner eq "tt" ? $bench : [list $bench $corner]}]
         set lines {}
         set ended [expr {[list $bench unended] ni $args}]
         set stopped 0
-        foreach line [dict get $::base $bench] {
+        foreach line [dict get $::base $key] {
             if {$stopped} {
                 break
             }
@@ -149,7 +178,7 @@ proc write_case {folder benches args} {
                 lappend lines $line
             }
         }
-        set path [file join rc_compare $folder spec $bench tt]
+        set path [file join rc_compare $folder spec $bench $corner]
         file mkdir $path
         set file [open [file join $path run.txt] w]
         if {$ended} {
@@ -162,18 +191,21 @@ proc write_case {folder benches args} {
 }
 
 file delete -force rc_compare
-write_case base {levels compliance leakage bias settling}
+write_case base {levels compliance leakage {leakage ss_cold} {leakage ff_hot} {leakage ff_85} bias settling}
 
 # just inside and just past each rule, above and below
-foreach {name bench figure action inside past} {
-    level        levels      i_3             scale  0.000099  0.000101
-    compliance   compliance  compliance_k4   shift  0.0099    0.0101
-    leakage_k8   leakage     off_leakage_k8  scale  0.0199    0.0201
-    leakage      leakage     off_leakage     scale  0.0199    0.0201
-    overhead_k7  bias        overhead_k7     scale  0.0199    0.0201
-    overhead_off bias        overhead_off    scale  0.0199    0.0201
-    vref         bias        vref            shift  0.0009    0.0011
-    settle       settling    settle_3to0     shift  0.99      1.01
+foreach {name bench corner figure action inside past} {
+    level        levels      tt       i_3             scale  0.000099  0.000101
+    compliance   compliance  tt       compliance_k4   shift  0.0099    0.0101
+    leakage_k8   leakage     ff_hot   off_leakage_k8  scale  0.0199    0.0201
+    leakage      leakage     ff_85    off_leakage     scale  0.0199    0.0201
+    floor_k0     leakage     tt       off_leakage_k0  shift  0.00742   0.00743
+    floor        leakage     ss_cold  off_leakage     shift  0.00742   0.00743
+    overhead_k7  bias        tt       overhead_k7     scale  0.0199    0.0201
+    overhead_off bias        tt       overhead_off    scale  0.0199    0.0201
+    vref         bias        tt       vref            shift  0.0009    0.0011
+    settle       settling    tt       settle_3to0     shift  0.99      1.01
+    tight        settling    tt       tight_2to3      shift  0.99      1.01
 } {
     foreach side {high low} sign {1 -1} {
         foreach edge {inside past} amount [list $inside $past] {
@@ -181,17 +213,23 @@ foreach {name bench figure action inside past} {
             if {$action eq "scale"} {
                 set amount [expr {1.0 + $amount}]
             }
-            write_case ${name}_${edge}_$side $bench [list $bench $action $figure $amount]
+            write_case ${name}_${edge}_$side [list [list $bench $corner]] [list $bench $action $figure $amount]
         }
     }
 }
 
 # off leakage 1.5 % up and a settling time 0.5 us down, for the hand figures
-write_case hand {leakage settling} {leakage set off_leakage 6.0870260500e+00} {settling set settle_2to0 3.0132000000e+01}
+write_case hand {{leakage ff_hot} settling} {leakage set off_leakage 6.0870260500e+00} \
+    {settling set settle_2to0 3.0137000000e+01} {settling set tight_2to0 3.1749000000e+01}
+
+# RC's 5.128 pA of extra shunt current at tt, at every floor and ff corner
+write_case shunts {leakage {leakage ss_cold} {leakage ff_85}} \
+    {leakage shift off_leakage_k0 0.005128} {leakage shift off_leakage_k8 0.005128} \
+    {leakage shift off_leakage 0.005128}
 
 # a negative C value, where RC reads 1 % more leakage out of OUT
-write_case negative    leakage {leakage set off_leakage_k0 -5.0000000000e+00}
-write_case negative_rc leakage {leakage set off_leakage_k0 -5.0500000000e+00}
+write_case negative    {{leakage ff_hot}} {leakage set off_leakage_k0 -5.0000000000e+00}
+write_case negative_rc {{leakage ff_hot}} {leakage set off_leakage_k0 -5.0500000000e+00}
 
 # level 3 twice its bound, and a settling time 1.5 times its bound
 write_case miss_levels levels {levels scale i_3 1.0002}
@@ -219,3 +257,15 @@ write_case negative_level      levels     {levels set i_5 -3.1998411949e-06}
 write_case negative_compliance compliance {compliance set compliance_k3 -3.7239282831e-02}
 write_case negative_settle     settling   {settling set settle_2to3 -2.7194800000e+01}
 write_case no_vref    bias       {bias drop vref}
+
+# a floor corner without its figure, and the settling figures of the deck
+# before tight_*: one step missing, one garbled, and none at all
+write_case floor_missing {{leakage ss_cold}} {leakage drop off_leakage_k8}
+write_case floor_garbled {{leakage ss_cold}} {leakage set off_leakage 1.36.10238804e-02}
+write_case tight_missing   settling {settling drop tight_2to3}
+write_case tight_garbled   settling {settling set tight_3to0 3.8.671e+01}
+set drops {}
+foreach {step value tight} $settle {
+    lappend drops [list settling drop tight_$step] [list settling drop tight_last_$step]
+}
+write_case no_tight settling {*}$drops

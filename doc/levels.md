@@ -79,51 +79,107 @@ The capacitance figure is the ngspice run of sample 1 of the ratio rows from `ma
 
 ### 3.1 RC extraction at the row corners
 
-studies/rc_corners.toml runs the levels, compliance, leakage and bias benches at the four row corners (tt, ss -40 C, ff 125 C and ff 85 C) on both extractions, one sample each, outside CI, and the settling bench at tt and ss -40 C. Without a shunt the RC extraction finds no operating point at ss -40 C and Vout 0.1 V (section 3), so both extractions run with `.option rshunt=1e14`, which puts 1e14 Ohm from every node to ground. At 1e15 Ohm the levels still fell back, and at 1e13 Ohm the shunts biased OUT by about 90 pA (TIARS design review, finding X5). The study's long copies of the compliance and settling benches allow a run more time than the sign-off benches do, because with wire resistance those runs took longer than 30 minutes. The commands were run on the working tree of the commit that brought the study, on this machine with one ngspice thread a run:
+studies/rc_corners.toml runs the levels, compliance, leakage and bias benches at the four row corners (tt, ss -40 C, ff 125 C and ff 85 C) on both extractions, one sample each, outside CI, and the settling bench at ss -40 C. Without a shunt the RC extraction finds no operating point at ss -40 C and Vout 0.1 V (section 3), so both extractions run with `.option rshunt=1e14`, which puts 1e14 Ohm from every node to ground. At 1e15 Ohm the levels still fell back, and at 1e13 Ohm the shunts biased OUT by about 90 pA (TIARS design review, finding X5). The study's long copies of the compliance and settling benches allow a run more time than the sign-off benches do, and the compliance runs use the long copy at every corner. Two further studies run what the shunts of 1e14 Ohm would mask. studies/rc_shunt.toml runs the leakage bench at 1e15 Ohm, which converges at Vout 0.9 V, and studies/rc_settling.toml runs the settling bench at tt without a shunt, where the levels converge on both extractions (section 3).
+
+The commands below were run on the working tree of commit d838f17 with the changes of this section, on this machine with one ngspice thread a run. The compliance run at ss -40 C on the RC extraction takes the iteration limits of the study's newton variable, as described below.
 
 ```
-signoff sim studies/rc_corners.toml levels compliance leakage bias \
-    --corner tt,ss_cold,ff_hot,ff_85 --samples 0 -j 2 -D extraction=c --out build/rc_corners/c
-signoff sim studies/rc_corners.toml levels compliance leakage bias \
-    --corner tt,ss_cold,ff_hot,ff_85 --samples 0 -j 4 -D extraction=rc --out build/rc_corners/rc
-signoff sim studies/rc_corners.toml compliance_long --corner ss_cold,ff_85 \
-    --samples 0 -j 2 -D extraction=c --out build/rc_corners/c_long        (and -D extraction=rc, --out build/rc_corners/rc_long)
-signoff sim studies/rc_corners.toml settling_long --corner tt,ss_cold \
-    --samples 0 -j 2 -D extraction=c --out build/rc_corners/c_long_settling   (and -D extraction=rc, --out build/rc_corners/rc_long_settling)
-tclsh measure/rc_compare.tcl build/rc_corners/c:build/rc_corners/c_long:build/rc_corners/c_long_settling \
-    build/rc_corners/rc:build/rc_corners/rc_long:build/rc_corners/rc_long_settling \
-    levels tt levels ss_cold ... settling_long ss_cold
-signoff sim studies/rc_shunt.toml leakage --corner tt,ff_85 --samples 0 -j 2 \
-    -D extraction=c --out build/rc_shunt/c        (and -D extraction=rc, and --corner ss_cold,ff_hot)
+signoff sim studies/rc_corners.toml levels bias --corner tt,ss_cold,ff_hot,ff_85 \
+    --samples 0 -j 1 -D extraction=c --out build/rc_corners/c         (and -D extraction=rc, --out build/rc_corners/rc)
+signoff sim studies/rc_corners.toml leakage --corner tt,ss_cold --samples 0 -j 1 \
+    -D extraction=c --out build/rc_corners/c_leak     (and -D extraction=rc, --out build/rc_corners/rc_leak)
+signoff sim studies/rc_shunt.toml leakage --corner ff_hot,ff_85 --samples 0 -j 1 \
+    -D extraction=c --out build/rc_shunt/c            (and -D extraction=rc, --out build/rc_shunt/rc)
+signoff sim studies/rc_corners.toml compliance_long --corner tt,ff_hot,ff_85 --samples 0 -j 1 \
+    -D extraction=c --out build/rc_corners/c_long
+signoff sim studies/rc_corners.toml compliance_long --corner ss_cold --samples 0 \
+    -D extraction=c --out build/rc_corners/c_split
+signoff sim studies/rc_corners.toml compliance_long --corner tt --samples 0 \
+    -D extraction=rc --out build/rc_corners/rc_long_tt   (and ff_hot, ff_85 in rc_long_ff_hot, rc_long_ff_85)
+signoff sim studies/rc_corners.toml compliance_long --corner ss_cold --samples 0 \
+    -D extraction=rc -D newton="itl1=1000 itl2=1000" --out build/rc_corners/rc_itl
+signoff sim studies/rc_settling.toml settling_long --corner tt --samples 0 \
+    -D extraction=c --out build/rc_settling/c          (and -D extraction=rc, --out build/rc_settling/rc)
+signoff sim studies/rc_corners.toml settling_long --corner ss_cold --samples 0 \
+    -D extraction=c --out build/rc_corners/c_settling  (and -D extraction=rc, --out build/rc_corners/rc_settling)
+cd build && tclsh ../measure/rc_compare.tcl \
+    rc_corners/c:rc_corners/c_leak:rc_shunt/c:rc_corners/c_long:rc_settling/c \
+    rc_corners/rc:rc_corners/rc_leak:rc_shunt/rc:rc_corners/rc_long_tt:rc_corners/rc_long_ff_hot:rc_corners/rc_long_ff_85:rc_settling/rc \
+    levels tt levels ss_cold levels ff_hot levels ff_85 \
+    compliance_long tt compliance_long ff_hot compliance_long ff_85 \
+    leakage tt leakage ss_cold leakage ff_hot leakage ff_85 \
+    bias tt bias ss_cold bias ff_hot bias ff_85 settling_long tt
 ```
 
-measure/rc_compare.tcl holds every figure of the RC run to the capacitance run: each level current within 0.01 %, each level's compliance within 0.01 % (the two figures' difference, both already in %), the off leakage and the overhead at each level and with EN low within 2 %, V(IREF) within 1 mV and each settling step within 1 us. A bench corner whose log is missing or did not finish, lacks a figure, repeats one, holds a figure that is not a number or is negative where it cannot be (section 2.1), or took any operating point from the transient fallback fails and is not compared. Its tests are in tests/test_rc_compare.tcl.
+The comparison at ss -40 C of the compliance bench takes the capacitance run build/rc_corners/c_split and the RC run build/rc_corners/rc_itl, and of the settling bench build/rc_corners/c_settling and build/rc_corners/rc_settling, once those runs end.
 
-The largest difference of each bench at each corner is listed below.
+measure/rc_compare.tcl holds each figure of the RC run to the capacitance run by the rules below. A relative rule is in percent of the capacitance run's figure, and the compliance rule in points of %, the unit of both figures.
+
+| Figure | Corners | Rule |
+|---|---|---|
+| i_0 to i_8 | every | within 0.01 % |
+| compliance_k0 to compliance_k8 | every | within 0.01 |
+| off_leakage, off_leakage_k0, off_leakage_k8 | tt, ss -40 C | within 7.425 pA (section 3.2) |
+| off_leakage, off_leakage_k0, off_leakage_k8 | ff 125 C, ff 85 C | within 2 % |
+| overhead_k0 to overhead_k8, overhead_off | every | within 2 % |
+| vref | every | within 1 mV |
+| settle_FROMtoTO, tight_FROMtoTO | every | within 1 us |
+
+A bench corner whose log is missing or did not finish, lacks a figure, repeats one, holds a figure that is not a number or is negative where it cannot be (section 2.1), or took any operating point from the transient fallback fails and is not compared. At tt and ss -40 C the comparison prints a note under the leakage lines that the off leakage there is the shunts' current at the simulator's floor. Its 42 tests are in tests/test_rc_compare.tcl, and the case logs are written by tests/cases/rc_compare_cases.tcl.
+
+The largest difference of each bench at each corner is listed below, from the comparison of the 16 bench corners that every run completed. The differences are the RC run less the capacitance run, relative for the currents and the overhead, in points of % for the compliance, and in pA or us where the rule is absolute.
 
 | Figure | tt | ss, -40 C | ff, 125 C | ff, 85 C |
 |---|---|---|---|---|
-| Level current | -0.0012 % (i_0) | -0.0012 % (i_0) | -0.0024 % (i_0) | -0.0025 % (i_0) |
-| Compliance | +0.0048 (level 0) | no figure | +0.0032 (level 0) | +0.0034 (level 0) |
-| Off leakage | +64.0 % (miss) | +60.3 % (miss) | -0.086 % | -2.34 % (miss) |
-| Overhead | +0.0070 % (EN low) | +0.0070 % (EN low) | -0.113 % (level 7) | -0.015 % (level 7) |
+| Level current | -0.0012 % (i_0) | -0.0012 % (i_0) | -0.0025 % (i_0) | -0.0025 % (i_0) |
+| Compliance | +0.0048 (level 0) | +0.0048 (level 0), levels 0 to 2 only | +0.0030 (level 0) | +0.0034 (level 0) |
+| Off leakage | +5.128 pA (k0) | +5.119 pA (k8) | -0.0091 % (k8) | -0.230 % (k8) |
+| Overhead | +0.0070 % (EN low) | +0.0070 % (EN low) | +0.0069 % (EN low) | +0.0071 % (EN low) |
 | V(IREF) | -0.15 mV | -0.15 mV | -0.15 mV | -0.15 mV |
-| Settling | +1.061 us, 2 to 3 (miss) | +0.083 us, 0 to 3 | | |
+| Settling, 0.1 % | -0.025 us (2 to 3) | | | |
+| Settling, 0.08 % | -0.034 us (2 to 3) | | | |
 
-The differences are the RC run less the capacitance run, relative for the currents and the overhead, and in points of % for the compliance. The script compared 145 figures in 17 of the 18 bench corners, and 10 miss their rule. Every level, every compliance figure that was read, every overhead and V(IREF) agree. The misses are listed below, and they stand in the row tiars:signoff:rc_corners of signoff/pending.
+The script compared 145 figures and every one met its rule. The worst, at 0.69 of its bound, is the off leakage at tt. The off leakage at ff 125 C and ff 85 C comes from the runs at 1e15 Ohm, and the settling from the runs without a shunt. The compliance bench at ss -40 C on the RC extraction is the one case that does not converge. It is not in the comparison, and its figures were read from the logs by hand.
 
-| Bench corner | Case | Figure |
+The compliance bench at ss -40 C was tried four times on the RC extraction with shunts of 1e14 Ohm. The first attempt ran on the working tree just before commit d838f17, with a single sweep from 0.9 V down to 0.1 V at each level. The other three ran the bench of d838f17, which finds each level at 0.5 V and sweeps from there up to 0.9 V and then down to 0.1 V. The attempts are listed below.
+
+| Attempt | Options beyond the shunt | Result |
 |---|---|---|
-| compliance, ss -40 C | on the RC extraction the operating point at level 0 and Vout 0.1 V fell back to a transient one, which read 1,507 % at level 0; levels 1 and 2 converged and agree within 0.0024, and the run was stopped at level 3 after about 40 minutes | no figure |
-| leakage, tt and ss -40 C | the readings of 8.0 pA and 8.5 pA on the capacitance extraction and 13.1 pA and 13.6 pA on the RC extraction are the shunts' own current, not junction leakage | +64.0 % and +60.3 % |
-| leakage, ff 85 C | 218.7 pA against 213.6 pA | -2.34 % |
-| settling, tt | the step from 2 to 3 settles in 32.39 us on the capacitance run and 33.45 us on the RC run | +1.061 us |
+| 1, downward sweep | none | levels 0 to 2 converged; at levels 3 and 4 gmin and source stepping failed at 0.9 V and the transient fallback read 99.99 %; stopped after about 75 min |
+| 2, split sweep (build/rc_corners/rc_long) | none | levels 0 and 1 converged; at level 2 the second point of the upward sweep, 0.55 V, fell back to a transient operating point; stopped after 12 min |
+| 3, split sweep (build/rc_corners/rc_itl) | itl1=1000 itl2=1000 | levels 0 to 2 converged, each sweep point by Newton alone; at level 3 the operating point at 0.5 V failed dynamic and true gmin stepping, and 100 min after its start the run was in source stepping |
+| 4, split sweep (build/rc_corners/rc_steps) | itl1=1000 itl2=1000 gminsteps=100 srcsteps=100 | levels 0 to 2 converged; at level 3 the point at 0.5 V converged by gmin stepping and the point at 0.55 V fell back to a transient operating point, so level 3 is void |
 
-The RC run reads the off leakage 5.1 pA apart from the capacitance run at every corner, in the sense of a current drawn from OUT, which is what the shunts on the extra nodes of the RC netlist draw at about 0.9 V. The OUT net alone has 315 nodes in the RC netlist against one in the capacitance netlist, and each shunt draws 9 fA at 0.9 V. studies/rc_shunt.toml runs the leakage bench again with a tenfold weaker shunt, 1e15 Ohm, on both extractions, which converges at Vout 0.9 V, and the difference shrinks tenfold: at ff 85 C the two read 227.0 pA and 226.5 pA (-0.23 %), and at ff 125 C 5,996.2 pA and 5,995.7 pA (-0.008 %). At tt and ss -40 C they still differ, by 6 % and 219 %, at 0.25 pA to 0.74 pA, which is the simulator's floor, as the leakage bench finds at tt without a shunt (Compliance, bias, leakage and settling of the current DAC, section 4). The specification reads the leakage at ff 85 C, where the sign-off's own run without a shunt gives 228 pA.
+Where they converged, the attempts agree with one another to every printed digit. The figures of the converged levels are listed below against the capacitance run (build/rc_corners/c_split), which converged at every level without the further options.
 
-The step from 2 to 3 at tt is the one that moves most between runs. Its output ends on a slow tail that stays close to the 0.1 % band, so the last crossing of the band moves by several us for a small change of the tail: the sign-off run without a shunt reads 27.2 us for it (Compliance, bias, leakage and settling of the current DAC, section 5). Every other step agrees within 0.083 us, and the slowest, 3 to 0, within 0.009 us. Every step of both runs lies more than 60 us inside the 100 us limit.
+| Level | Capacitance | RC | RC - C |
+|---|---|---|---|
+| 0 | 0.099679 | 0.104471 | +0.0048 |
+| 1 | 0.095318 | 0.097719 | +0.0024 |
+| 2 | 0.093167 | 0.094368 | +0.0012 |
 
-The RC runs took from about 1 min (leakage) to about 37 min (compliance at ff 85 C and settling) on one core each, four at a time on this machine, and the compliance run at ss -40 C was stopped after about 40 min.
+The void level 3 of attempt 4 read 0.092667 against 0.092054, +0.0006. Levels 3 to 8 at ss -40 C on the RC extraction therefore stay open, and they stand in the row tiars:signoff:rc_corners of signoff/pending. The newton variable of studies/rc_corners.toml sets only iteration limits, and the attempts with and without it read levels 0 to 2 alike.
+
+The RC runs took about 1 min (leakage, bias) to 37 min (settling at tt) on one core each, up to four at a time on this machine. The compliance runs took about 13 min at tt and 27 min and 30 min at ff 125 C and ff 85 C. The settling run at ss -40 C on the RC extraction (build/rc_corners/rc_settling, with the shunts) was still running when this section was written, so that corner is not compared here.
+
+### 3.2 Off leakage at the simulator's floor on the RC study
+
+At tt and ss -40 C one off unit leaks 0.040 pA and 0.042 pA, and the whole DAC reads 8.0 pA and 8.5 pA on the capacitance extraction and 13.1 pA and 13.6 pA on the RC extraction with the shunts of 1e14 Ohm. These readings are the shunts' own current, not junction leakage, so a relative rule cannot judge them. Each shunt on a node at OUT's 0.9 V draws 0.9 V / 1e14 Ohm = 9 fA from OUT. With EN low the source node of each unit's cascode also sits at OUT's potential (0.899997 V at tt and code 0 in the capacitance run, read from a copy of its deck), so its shunt draws from OUT as well. The nodes counted in the extracted netlists of the leakage runs are listed below.
+
+| Netlist | OUT nodes | Cascode source nodes | At OUT's potential | Shunt current at 0.9 V |
+|---|---|---|---|---|
+| capacitance | 1 | 255 | 256 | 2.304 pA |
+| capacitance and wire resistance | 315 | 510 | 825 | 7.425 pA |
+
+The RC netlist splits OUT into 315 nodes and each cascode source into two, so it holds 569 more of these nodes, which draw 5.121 pA. The two extractions differ by 5.128 pA at tt and 5.119 pA at ss -40 C. The rule at these two corners holds the difference within the current of all 825 shunts of the RC netlist, 825 x 9 fA = 7.425 pA, and the tests put the difference at 7.42 pA and 7.43 pA on either side. At ff 125 C and ff 85 C the junction leakage is far above the floor, and the runs of studies/rc_shunt.toml at 1e15 Ohm hold it to the 2 % rule.
+
+### 3.3 Settling on the RC study, and the 0.08 % band
+
+On the capacitance extraction at tt the step from 2 to 3 settles in 27.20 us without a shunt and in 32.38 us with shunts of 1e14 Ohm. The shunts alone move it by 5 us, because they set the starting voltages of floating inner nodes: 27 us after the step the error is 1.0e-3 without and 3.1e-3 with them. The error passes the band at about 0.3e-3 per us, so a difference of 0.3e-3 in the tail moves the last crossing by 1 us. The settling comparison therefore runs at tt without a shunt on both extractions.
+
+Beside settle_FROMtoTO the settling bench prints tight_FROMtoTO, the last exit from a band of 0.08 % measured the same way, so that a tail that runs close to the 0.1 % band shows as a large step from one figure to the other. The band is the deck parameter tight_band. The settling row still judges settle_FROMtoTO, and the comparison holds both figures to 1 us. With `--at tight_band=1e-3` the capacitance run at tt printed every tight_FROMtoTO equal to its settle_FROMtoTO at all 13 steps, and the run with the default band printed every figure of the deck before the change unchanged, names and values.
+
+Without a shunt the two extractions agree at every step, within 0.025 us at the 0.1 % band and 0.034 us at the 0.08 % band. The step from 2 to 3 differs most in both figures: 27.198 us on the capacitance run against 27.173 us on the RC run at 0.1 %, and 27.890 us against 27.856 us at 0.08 %. With the shunts of 1e14 Ohm the same step read 32.39 us and 33.45 us in the study's earlier run, so the 1.061 us it missed by came from the shunts' starting voltages and not from the wire resistance.
 
 ## 4. Levels at each corner
 

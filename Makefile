@@ -29,7 +29,7 @@ DUMMY_RING = tclsh tcl/array_checks.tcl dummy_ring build/idac/$(ARRAY).mag tiars
 GUARD_RING = tclsh tcl/array_checks.tcl guard_ring build/idac/$(CORE).mag n p
 ANTENNA    = tclsh tcl/antenna_check.tcl build/idac/$(CORE).mag && tclsh tcl/antenna_check.tcl build/idac/$(TOP).mag
 
-.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit mc venv decoder-loads smoke coupling direct gradient original test clean
+.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit mc-segment mc venv decoder-loads smoke coupling direct gradient original test clean
 
 all: checks signoff
 
@@ -146,6 +146,9 @@ extract: layout
 
 mc-unit: extract
 	tclsh montecarlo/mc_unit.tcl -runs $(RUNS) -workers $(WORKERS)
+
+mc-segment: extract
+	tclsh montecarlo/mc_segment.tcl -runs $(RUNS) -workers $(WORKERS)
 
 # The arguments are checked before the extraction and any run.
 mc: venv

@@ -56,6 +56,7 @@ The other targets are listed below.
 | `make mc RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the levels on the extracted tiars_idac in build/mc/: each level's mean, sigma and |mean| + 3 sigma, and a histogram of the worst level (build/mc/worst_level.png) |
 | `make venv` | a Python environment in build/venv with the pinned numpy and matplotlib of montecarlo/requirements.txt, for the histogram |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
+| `make mc-segment RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted res_xhigh_po segment, in build/mc-segment/ |
 | `tclsh tests/run.tcl NAME ...` | only the tests in tests/test_NAME.tcl, after `make extract`; `-jobs N` first runs the files on N workers, as `make test` does with WORKERS |
 
 ## 3. Repository

@@ -114,6 +114,20 @@ The schematic gives 100.03 kOhm at tt 27 C (`--schematic`). Two stretch rows hol
 
 The hand figure (hand::rxhp_resistance in hand/hand_rxhp.tcl) is 2000 Ohm/sq times the squares of the body plus two heads. The effective length is the drawn length plus 0.16 um less 0.0592 um, and the effective width is 0.35 um less 0.056 um and less 0.0672 x (0.69 um - 0.35 um) for current crowding, 0.2712 um. Each head is 188.2 Ohm um / (0.2712 um + 1.41 um) = 112 Ohm. This gives 100.03 kOhm, or 7.38 kOhm per um of body. `make test` holds the simulated R at tt to it within 10 % and to 100 kOhm within 0.5 %, and the stated R at -40 C and 125 C to the hand formula within 2 %. They agree within 0.01 %.
 
+### 2.4 Mismatch
+
+The calibration reference is sized from the mismatch of one segment. `make mc-segment RUNS=200 WORKERS=2` runs benches/cells/rxhp_mc.sp on the extracted segment at tt_mm and 27 C, ten segments a sample at 1 uA each, one `reset` a seed over seeds 1 to 200 (montecarlo/mc_segment.tcl). The sigma of one segment is taken from the ratios of the pairs 1/2, 3/4 and so on, 1,000 ratios in all, whose spread is sqrt(2) times the segment's. The figures below are from that run on the working tree of the commit that brought the target.
+
+| Figure | Value |
+|---|---|
+| Mean R | 100.027 kOhm |
+| Sigma of one segment, simulated | 2.119 % |
+| Sigma of one segment, by hand | 2.123 % |
+
+The hand figure takes the coefficients of the combined library that the benches load. The body varies by 4.64 % / sqrt(W L) (sw_mm_sky130_fd_pr__res_xhigh_po), 2.128 % for W = 0.35 um and L = 13.59 um, on 99.80 kOhm. Each head varies by 6.3 % / sqrt(W) (sw_mm_sky130_fd_pr__res_generic_po_head), 10.65 % on 111.9 Ohm, and the card draws the two heads apart. Together this gives 2.123 %. Note that the card of libs.ref, which the combined library does not load, states 3.47 % / sqrt(W L) for the body and would give 1.59 %. `make test` runs the same 200 seeds and holds the simulated sigma to the hand figure within 10 %, and the mean to 100.03 kOhm within 0.5 %. With 1,000 ratios the simulated sigma is known to about 2 % at one sigma.
+
+At 2.12 % a segment, a level needs about 37 segments in series-parallel for a sigma of 0.35 % (TIARS architecture, section 4.5), against the one to 64 segments of the table in section 2.1. The reference itself is not drawn yet, and the calibration study stays open in tiars:study:calibration.
+
 ## 3. MIM unit tiars_mim_unit
 
 ### 3.1 Design

@@ -79,7 +79,7 @@ The capacitance figure is the ngspice run of sample 1 of the ratio rows from `ma
 
 ### 3.1 RC extraction at the row corners
 
-studies/rc_corners.toml runs the levels, compliance, leakage and bias benches at the four row corners (tt, ss -40 C, ff 125 C and ff 85 C) on both extractions, one sample each, outside CI, and the settling bench at ss -40 C. Without a shunt the RC extraction finds no operating point at ss -40 C and Vout 0.1 V (section 3), so both extractions run with `.option rshunt=1e14`, which puts 1e14 Ohm from every node to ground. At 1e15 Ohm the levels still fell back, and at 1e13 Ohm the shunts biased OUT by about 90 pA (TIARS design review, finding X5). The study's long copies of the compliance and settling benches allow a run more time than the sign-off benches do, and the compliance runs use the long copy at every corner. Two further studies run what the shunts of 1e14 Ohm would mask. studies/rc_shunt.toml runs the leakage bench at 1e15 Ohm, which converges at Vout 0.9 V, and studies/rc_settling.toml runs the settling bench at tt without a shunt, where the levels converge on both extractions (section 3).
+studies/rc_corners.toml runs the levels, compliance, leakage and bias benches at the four row corners (tt, ss -40 C, ff 125 C and ff 85 C) on both extractions, one sample each, outside CI. Without a shunt the RC extraction finds no operating point at ss -40 C and Vout 0.1 V (section 3), so both extractions run with `.option rshunt=1e14`, which puts 1e14 Ohm from every node to ground. At 1e15 Ohm the levels still fell back, and at 1e13 Ohm the shunts biased OUT by about 90 pA (TIARS design review, finding X5). The study's long copies of the compliance and settling benches allow a run more time than the sign-off benches do, and the compliance runs use the long copy at every corner. Two further studies run what the shunts of 1e14 Ohm would mask. studies/rc_shunt.toml runs the leakage bench at 1e15 Ohm, which converges at Vout 0.9 V, and studies/rc_settling.toml runs the settling bench at tt and ss -40 C without a shunt, where both extractions converge. At ss -40 C the RC run finds its first operating point by dynamic gmin stepping.
 
 The commands below were run on the working tree of commit d838f17 with the changes of this section, on this machine with one ngspice thread a run. The compliance run at ss -40 C on the RC extraction takes the iteration limits of the study's newton variable, as described below.
 
@@ -100,8 +100,6 @@ signoff sim studies/rc_corners.toml compliance_long --corner ss_cold --samples 0
     -D extraction=rc -D newton="itl1=1000 itl2=1000" --out build/rc_corners/rc_itl
 signoff sim studies/rc_settling.toml settling_long --corner tt --samples 0 \
     -D extraction=c --out build/rc_settling/c          (and -D extraction=rc, --out build/rc_settling/rc)
-signoff sim studies/rc_corners.toml settling_long --corner ss_cold --samples 0 \
-    -D extraction=c --out build/rc_corners/c_settling  (and -D extraction=rc, --out build/rc_corners/rc_settling)
 cd build && tclsh ../measure/rc_compare.tcl \
     rc_corners/c:rc_corners/c_leak:rc_shunt/c:rc_corners/c_long:rc_settling/c \
     rc_corners/rc:rc_corners/rc_leak:rc_shunt/rc:rc_corners/rc_long_tt:rc_corners/rc_long_ff_hot:rc_corners/rc_long_ff_85:rc_settling/rc \
@@ -111,7 +109,13 @@ cd build && tclsh ../measure/rc_compare.tcl \
     bias tt bias ss_cold bias ff_hot bias ff_85 settling_long tt
 ```
 
-The comparison at ss -40 C of the compliance bench takes the capacitance run build/rc_corners/c_split and the RC run build/rc_corners/rc_itl, and of the settling bench build/rc_corners/c_settling and build/rc_corners/rc_settling, once those runs end.
+The comparison at ss -40 C of the compliance bench takes the capacitance run build/rc_corners/c_split and the RC run build/rc_corners/rc_itl. The settling bench at ss -40 C was run and compared on the working tree of commit a2ed1bd, whose benches and cells are those of d838f17 apart from the comparison script's rules:
+
+```
+signoff sim studies/rc_settling.toml settling_long --corner ss_cold --samples 0 \
+    -D extraction=c --out build/rc_settling/c_ss       (and -D extraction=rc, --out build/rc_settling/rc_ss)
+tclsh measure/rc_compare.tcl build/rc_settling/c_ss build/rc_settling/rc_ss settling_long ss_cold
+```
 
 measure/rc_compare.tcl holds each figure of the RC run to the capacitance run by the rules below. A relative rule is in percent of the capacitance run's figure, and the compliance rule in points of %, the unit of both figures.
 
@@ -136,10 +140,10 @@ The largest difference of each bench at each corner is listed below, from the co
 | Off leakage | +5.128 pA (k0) | +5.119 pA (k8) | -0.0091 % (k8) | -0.230 % (k8) |
 | Overhead | +0.0070 % (EN low) | +0.0070 % (EN low) | +0.0069 % (EN low) | +0.0071 % (EN low) |
 | V(IREF) | -0.15 mV | -0.15 mV | -0.15 mV | -0.15 mV |
-| Settling, 0.1 % | -0.025 us (2 to 3) | | | |
-| Settling, 0.08 % | -0.034 us (2 to 3) | | | |
+| Settling, 0.1 % | -0.025 us (2 to 3) | +0.102 us (0 to 3) | | |
+| Settling, 0.08 % | -0.034 us (2 to 3) | +0.030 us (0 to 3) | | |
 
-The script compared 145 figures and every one met its rule. The worst, at 0.69 of its bound, is the off leakage at tt. The off leakage at ff 125 C and ff 85 C comes from the runs at 1e15 Ohm, and the settling from the runs without a shunt. The compliance bench at ss -40 C on the RC extraction is the one case that does not converge. It is not in the comparison, and its figures were read from the logs by hand.
+The script compared 145 figures in the first comparison and 26 settling figures at ss -40 C in the second, and every one met its rule. The worst, at 0.69 of its bound, is the off leakage at tt. The off leakage at ff 125 C and ff 85 C comes from the runs at 1e15 Ohm, and the settling from the runs without a shunt. The compliance bench at ss -40 C on the RC extraction is the one case that does not converge. It is not in the comparison, and its figures were read from the logs by hand.
 
 The compliance bench at ss -40 C was tried four times on the RC extraction with shunts of 1e14 Ohm. The first attempt ran on the working tree just before commit d838f17, with a single sweep from 0.9 V down to 0.1 V at each level. The other three ran the bench of d838f17, which finds each level at 0.5 V and sweeps from there up to 0.9 V and then down to 0.1 V. The attempts are listed below.
 
@@ -160,7 +164,7 @@ Where they converged, the attempts agree with one another to every printed digit
 
 The void level 3 of attempt 4 read 0.092667 against 0.092054, +0.0006. Levels 3 to 8 at ss -40 C on the RC extraction therefore stay open, and they stand in the row tiars:signoff:rc_corners of signoff/pending. The newton variable of studies/rc_corners.toml sets only iteration limits, and the attempts with and without it read levels 0 to 2 alike.
 
-The RC runs took about 1 min (leakage, bias) to 37 min (settling at tt) on one core each, up to four at a time on this machine. The compliance runs took about 13 min at tt and 27 min and 30 min at ff 125 C and ff 85 C. The settling run at ss -40 C on the RC extraction (build/rc_corners/rc_settling, with the shunts) was still running when this section was written, so that corner is not compared here.
+The RC runs took about 1 min (leakage, bias) to 37 min (settling at tt) on one core each, up to four at a time on this machine. The compliance runs took about 13 min at tt and 27 min and 30 min at ff 125 C and ff 85 C. The settling run at ss -40 C took 45 min on the RC extraction and 2 min on the capacitance extraction, one core each.
 
 ### 3.2 Off leakage at the simulator's floor on the RC study
 
@@ -180,6 +184,8 @@ On the capacitance extraction at tt the step from 2 to 3 settles in 27.20 us wit
 Beside settle_FROMtoTO the settling bench prints tight_FROMtoTO, the last exit from a band of 0.08 % measured the same way, so that a tail that runs close to the 0.1 % band shows as a large step from one figure to the other. The band is the deck parameter tight_band. The settling row still judges settle_FROMtoTO, and the comparison holds both figures to 1 us. With `--at tight_band=1e-3` the capacitance run at tt printed every tight_FROMtoTO equal to its settle_FROMtoTO at all 13 steps, and the run with the default band printed every figure of the deck before the change unchanged, names and values.
 
 Without a shunt the two extractions agree at every step, within 0.025 us at the 0.1 % band and 0.034 us at the 0.08 % band. The step from 2 to 3 differs most in both figures: 27.198 us on the capacitance run against 27.173 us on the RC run at 0.1 %, and 27.890 us against 27.856 us at 0.08 %. With the shunts of 1e14 Ohm the same step read 32.39 us and 33.45 us in the study's earlier run, so the 1.061 us it missed by came from the shunts' starting voltages and not from the wire resistance.
+
+At ss -40 C without a shunt the two extractions agree within 0.102 us at the 0.1 % band and 0.030 us at the 0.08 % band, both at the step from 0 to 3. That step has the tail closest to the band in the bench. It settles to 0.1 % in 30.35 us and to 0.08 % in 34.93 us on the capacitance run, 4.6 us apart, and is still 65 us inside the 100 us limit.
 
 ## 4. Levels at each corner
 

@@ -64,8 +64,7 @@ proc mc_segment::hand_sigma {width length drawn_length} {
 # ==============================================================================
 
 proc mc_segment::usage {} {
-    puts stderr "usage: mc_segment.tcl ?-runs N? ?-workers N? ?-first SEED? ?-segment NETLIST? ?-out FOLDER?"
-    exit 2
+    return "usage: mc_segment.tcl ?-runs N? ?-workers N? ?-first SEED? ?-segment NETLIST? ?-out FOLDER?"
 }
 
 proc mc_segment::main {argv} {
@@ -80,16 +79,8 @@ proc mc_segment::main {argv} {
         -first   1 \
         -segment [file join $root build extracted tiars_rxhp_seg.spice] \
         -out     [file join $root build mc-segment]]
-    if {[catch {mc::options $defaults $argv} options]} {
-        usage
-    }
+    set options [mc::seed_options mc_segment [usage] $defaults $argv]
     dict with options {}
-    foreach {name value} [list runs ${-runs} first ${-first}] {
-        if {![string is integer -strict $value] || $value < 1} {
-            puts stderr "mc_segment: $name must be a positive integer, not '$value'"
-            exit 2
-        }
-    }
     set segment [file normalize ${-segment}]
     set out [file normalize ${-out}]
     set last [expr {${-first} + ${-runs} - 1}]
@@ -119,18 +110,11 @@ proc mc_segment::main {argv} {
         exit 1
     }
 
-    set csv [open [file join $out samples.csv] w]
+    # 1 uA a segment, so the volts read are megaohms
     set header seed
     for {set index 1} {$index <= $segments} {incr index} {
-        append header ",r${index}_ohm"
+        append header ",r${index}_MOhm"
     }
-    puts $csv $header
-    dict for {seed resistances} $samples {
-        puts $csv "$seed,[join $resistances ,]"
-    }
-    close $csv
-
-    # 1 uA a segment, so the volts read are megaohms
     set lines [list \
         "runs           = ${-runs}" \
         "seeds          = ${-first} to $last" \
@@ -139,10 +123,7 @@ proc mc_segment::main {argv} {
         "r_mean         = [format %.3f [expr {$mean * 1e3}]] kOhm" \
         "sigma_seg      = [format %.3f $sigma] %" \
         "sigma_seg_hand = [format %.3f $hand] %"]
-    set file [open [file join $out summary.txt] w]
-    puts $file [join $lines \n]
-    close $file
-    puts [join $lines \n]
+    mc::write_results $out $header $samples $lines
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -76,8 +76,7 @@ proc mc_unit::verdict {sigma} {
 # ==============================================================================
 
 proc mc_unit::usage {} {
-    puts stderr "usage: mc_unit.tcl ?-runs N? ?-workers N? ?-first SEED? ?-unit NETLIST? ?-out FOLDER?"
-    exit 2
+    return "usage: mc_unit.tcl ?-runs N? ?-workers N? ?-first SEED? ?-unit NETLIST? ?-out FOLDER?"
 }
 
 proc mc_unit::main {argv} {
@@ -89,16 +88,8 @@ proc mc_unit::main {argv} {
         -first   1 \
         -unit    [file join $root build extracted tiars_unit_cs.spice] \
         -out     [file join $root build mc-unit]]
-    if {[catch {mc::options $defaults $argv} options]} {
-        usage
-    }
+    set options [mc::seed_options mc_unit [usage] $defaults $argv]
     dict with options {}
-    foreach {name value} [list runs ${-runs} first ${-first}] {
-        if {![string is integer -strict $value] || $value < 1} {
-            puts stderr "mc_unit: $name must be a positive integer, not '$value'"
-            exit 2
-        }
-    }
     set unit [file normalize ${-unit}]
     set out [file normalize ${-out}]
     set last [expr {${-first} + ${-runs} - 1}]
@@ -124,13 +115,6 @@ proc mc_unit::main {argv} {
         exit 1
     }
 
-    set csv [open [file join $out samples.csv] w]
-    puts $csv "seed,i1_A,i2_A"
-    dict for {seed currents} $samples {
-        puts $csv "$seed,[join $currents ,]"
-    }
-    close $csv
-
     set lines [list \
         "runs          = ${-runs}" \
         "seeds         = ${-first} to $last" \
@@ -139,10 +123,7 @@ proc mc_unit::main {argv} {
         "gm_id         = [format %.3f $gmid] /V" \
         "sigma_u_hand  = [format %.3f $hand] %" \
         "bound         = $sigma_bound % ($verdict)"]
-    set file [open [file join $out summary.txt] w]
-    puts $file [join $lines \n]
-    close $file
-    puts [join $lines \n]
+    mc::write_results $out "seed,i1_A,i2_A" $samples $lines
     exit [expr {$verdict eq "met" ? 0 : 1}]
 }
 

@@ -37,6 +37,23 @@ proc mc::options {defaults argv} {
     return $options
 }
 
+# Options of a sample script's command line, with -runs and -first
+# checked as positive integers; a bad line prints to stderr and exits 2
+proc mc::seed_options {script usage defaults argv} {
+    if {[catch {options $defaults $argv} options]} {
+        puts stderr $usage
+        exit 2
+    }
+    foreach name {runs first} {
+        set value [dict get $options -$name]
+        if {![string is integer -strict $value] || $value < 1} {
+            puts stderr "$script: $name must be a positive integer, not '$value'"
+            exit 2
+        }
+    }
+    return $options
+}
+
 # Seeds first..last split into one contiguous slice for each worker
 proc mc::slices {first last workers} {
     if {![string is integer -strict $workers] || $workers < 1} {
@@ -119,6 +136,25 @@ proc mc::mean_sigma {values} {
         set squares [expr {$squares + ($value - $mean) ** 2}]
     }
     return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+}
+
+# ==============================================================================
+# Results
+# ==============================================================================
+
+# samples.csv under a header row, and summary.txt of the lines, which are
+# also printed
+proc mc::write_results {out header samples lines} {
+    set csv [open [file join $out samples.csv] w]
+    puts $csv $header
+    dict for {seed values} $samples {
+        puts $csv "$seed,[join $values ,]"
+    }
+    close $csv
+    set file [open [file join $out summary.txt] w]
+    puts $file [join $lines \n]
+    close $file
+    puts [join $lines \n]
 }
 
 # ==============================================================================

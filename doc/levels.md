@@ -145,7 +145,7 @@ The largest difference of each bench at each corner is listed below, from the co
 
 The script compared 145 figures in the first comparison and 26 settling figures at ss -40 C in the second, and every one met its rule. The worst, at 0.69 of its bound, is the off leakage at tt. The off leakage at ff 125 C and ff 85 C comes from the runs at 1e15 Ohm, and the settling from the runs without a shunt. The compliance bench at ss -40 C on the RC extraction is the one case that does not converge. It is not in the comparison, and its figures were read from the logs by hand.
 
-The compliance bench at ss -40 C was tried four times on the RC extraction with shunts of 1e14 Ohm. The first attempt ran on the working tree just before commit d838f17, with a single sweep from 0.9 V down to 0.1 V at each level. The other three ran the bench of d838f17, which finds each level at 0.5 V and sweeps from there up to 0.9 V and then down to 0.1 V. The attempts are listed below.
+The compliance bench at ss -40 C was tried five times on the RC extraction with shunts of 1e14 Ohm. The first attempt ran on the working tree just before commit d838f17, with a single sweep from 0.9 V down to 0.1 V at each level. The other four ran the bench of d838f17, which finds each level at 0.5 V and sweeps from there up to 0.9 V and then down to 0.1 V. The attempts are listed below.
 
 | Attempt | Options beyond the shunt | Result |
 |---|---|---|
@@ -153,6 +153,7 @@ The compliance bench at ss -40 C was tried four times on the RC extraction with 
 | 2, split sweep (build/rc_corners/rc_long) | none | levels 0 and 1 converged; at level 2 the second point of the upward sweep, 0.55 V, fell back to a transient operating point; stopped after 12 min |
 | 3, split sweep (build/rc_corners/rc_itl) | itl1=1000 itl2=1000 | levels 0 to 2 converged, each sweep point by Newton alone; at level 3 the operating point at 0.5 V failed dynamic and true gmin stepping, and 100 min after its start the run was in source stepping |
 | 4, split sweep (build/rc_corners/rc_steps) | itl1=1000 itl2=1000 gminsteps=100 srcsteps=100 | levels 0 to 2 converged; at level 3 the point at 0.5 V converged by gmin stepping and the point at 0.55 V fell back to a transient operating point, so level 3 is void |
+| 5, split sweep (build/rc_corners/rc_13, on the tree of commit 6254964) | itl1=1000 itl2=1000, and rshunt=1e13, which did not take | the first operating point, level 0 at 0.5 V, failed dynamic gmin stepping and was still in true gmin stepping 70 min after its start; stopped |
 
 Where they converged, the attempts agree with one another to every printed digit. The figures of the converged levels are listed below against the capacitance run (build/rc_corners/c_split), which converged at every level without the further options.
 
@@ -162,7 +163,7 @@ Where they converged, the attempts agree with one another to every printed digit
 | 1 | 0.095318 | 0.097719 | +0.0024 |
 | 2 | 0.093167 | 0.094368 | +0.0012 |
 
-The void level 3 of attempt 4 read 0.092667 against 0.092054, +0.0006. Levels 3 to 8 at ss -40 C on the RC extraction therefore stay open, and they stand in the row tiars:signoff:rc_corners of signoff/pending. The newton variable of studies/rc_corners.toml sets only iteration limits, and the attempts with and without it read levels 0 to 2 alike.
+The void level 3 of attempt 4 read 0.092667 against 0.092054, +0.0006. Levels 3 to 8 at ss -40 C on the RC extraction therefore stay open, and they stand in the row tiars:signoff:rc_corners of signoff/pending. The newton variable of studies/rc_corners.toml sets only iteration limits, and the attempts with and without it read levels 0 to 2 alike. Attempt 5 was meant to run with shunts of 1e13 Ohm, given as a second rshunt on the study's option line. A deck of one current source into one capacitor showed afterwards that ngspice keeps the first rshunt of a line, so attempt 5 ran with the options of attempt 3. It failed at level 0, where attempt 3 had converged, so the operating point at ss -40 C on the RC extraction does not converge reliably even where it once did. A run with shunts of 1e13 Ohm has not been made.
 
 The RC runs took about 1 min (leakage, bias) to 37 min (settling at tt) on one core each, up to four at a time on this machine. The compliance runs took about 13 min at tt and 27 min and 30 min at ff 125 C and ff 85 C. The settling run at ss -40 C took 45 min on the RC extraction and 2 min on the capacitance extraction, one core each.
 

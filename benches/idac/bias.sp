@@ -101,9 +101,15 @@ alter vcode dc = 0
 op
 let level0 = i(vout)
 set level0 = "$&level0"
+
+* V(IREF) at both sink currents, for the behavioural model's reference node
+let vref_base = v(iref)
+print vref_base
 alter iref dc = 1.05u
 op
 let iref_slope = (i(vout) - $level0) / 0.05e-6
 print iref_slope
+let vref_step = v(iref)
+print vref_step
 .endc
 .end

@@ -17,7 +17,7 @@ ARRAY_MAP ?= blocks/idac/segments.map
 GATES    := S0=G0 S1=G1 S2=G2 S3=G3 S4=G4 S5=G5 S6=G6 S7=G7 S8=G8 R=VSS
 RUNS     ?= 200
 WORKERS  ?= 2
-TOOLS    := magic netgen ngspice klayout signoff tclsh
+TOOLS    := magic netgen ngspice klayout signoff tclsh openvaf xschem
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 EXTRACTED  = build/idac/extract/$(ARRAY).spice
@@ -29,7 +29,7 @@ DUMMY_RING = tclsh tcl/array_checks.tcl dummy_ring build/idac/$(ARRAY).mag tiars
 GUARD_RING = tclsh tcl/array_checks.tcl guard_ring build/idac/$(CORE).mag n p
 ANTENNA    = tclsh tcl/antenna_check.tcl build/idac/$(CORE).mag && tclsh tcl/antenna_check.tcl build/idac/$(TOP).mag
 
-.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit mc venv decoder-loads smoke coupling direct gradient original test clean
+.PHONY: all tools layout array core decoder top views lef osdi model extract signoff checks centroid dummy-ring guard-ring antenna mc-unit mc venv decoder-loads smoke coupling direct gradient original test clean
 
 all: checks signoff
 
@@ -56,8 +56,9 @@ build/mag/%.mag: cells/%.tcl $(wildcard tcl/*.tcl) | tools
 layout: $(CELLS:%=build/mag/%.mag) array core decoder top
 
 # committed views, compared with the rebuilt ones by signoff
-views: layout
+views: layout lef
 	cp $(CELLS:%=build/mag/%.mag) cells/
+	cp build/views/$(TOP).lef views/
 
 # ==============================================================================
 # Unit array, core and their checks
@@ -135,10 +136,53 @@ checks: core top
 	$(ANTENNA)
 
 # ==============================================================================
+# Hand-over views
+# ==============================================================================
+
+# LEF abstract of the top cell, compared by signoff with views/tiars_idac.lef
+build/views/$(TOP).lef: blocks/idac/write_lef.tcl build/idac/$(TOP).mag | tools
+	@mkdir -p build/views
+	cd build/idac && TIARS_LEF=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/blocks/idac/write_lef.tcl > ../views/$(TOP)_lef.log 2>&1 \
+	    || { cat ../views/$(TOP)_lef.log; rm -f $(CURDIR)/$@; exit 1; }
+
+lef: top build/views/$(TOP).lef
+
+# behavioural model, compiled by OpenVAF for ngspice
+build/views/$(TOP).osdi: views/$(TOP).va measure/va_model.tcl
+	@mkdir -p build/views
+	tclsh measure/va_model.tcl compile views/$(TOP).va $@
+
+osdi: build/views/$(TOP).osdi
+
+# The model through the levels and compliance decks of the transistor runs
+# at each corner, held to them at tt and printed at the extremes
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_RUN = build/model/$(1)/spec/$(2)/$(1)
+
+model: top osdi
+	rm -rf build/model && mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/idac.toml levels compliance --corner $$corner --samples 0 --out build/model/$$corner \
+	        > build/model/$$corner.txt || { cat build/model/$$corner.txt; exit 1; }; \
+	    for bench in levels compliance; do \
+	        tclsh measure/va_model.tcl bench build/views/$(TOP).osdi build/model/$$corner/spec/$$bench/$$corner \
+	            build/model/va/$$corner/$$bench || exit 1; \
+	    done; \
+	done
+	for corner in $(MODEL_CORNERS); do \
+	    mode=print; [ $$corner = tt ] && mode=gate; \
+	    tclsh measure/va_model.tcl compare $$mode \
+	        $(call MODEL_RUN,$$corner,levels)/run.log build/model/va/$$corner/levels/run.log \
+	        $(call MODEL_RUN,$$corner,compliance)/run.log build/model/va/$$corner/compliance/run.log \
+	        > build/model/$$corner.compare.txt; code=$$?; \
+	    echo "== $$corner"; cat build/model/$$corner.compare.txt; [ $$code = 0 ] || exit 1; \
+	done
+
+# ==============================================================================
 # Sign-off, extraction and Monte Carlo
 # ==============================================================================
 
-signoff: layout decoder-loads
+signoff: layout decoder-loads lef osdi
 	signoff run signoff/idac.toml
 
 extract: layout
@@ -234,7 +278,7 @@ original: $(GATE_CELLS:%=build/mag/%.mag)
 # longest first, and the test files on WORKERS processes
 test:
 	$(MAKE) extract build/extracted/$(CORE).spice build/extracted/$(TOP).spice
-	$(MAKE) -j$(WORKERS) gradient decoder-loads smoke coupling checks original venv
+	$(MAKE) -j$(WORKERS) gradient model decoder-loads smoke coupling checks original venv
 	tclsh tests/run.tcl -jobs $(WORKERS)
 
 clean:

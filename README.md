@@ -6,7 +6,7 @@
 
 TIARS (Tiled Interface Arrays for Resistive Sensors) is a library of matched layout primitives for SKY130 (sky130A) and the sensor-excitation current DAC that is built from it. The DAC forces a known current of 100 nA x 2^k (k = 0..8) into a chemiresistor of 10 kOhm to 9 MOhm, and the voltage across the sensor is digitised by the sensor node.
 
-Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit, a pnp_05v5 unit, an antenna tie-down and three logic gates (tiars_inv, tiars_nand2, tiars_nor2), characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map, bordered with dummies and wired by the strap tiler, and the core tiars_idac_core adds antenna tie-downs, an n-well tap ring, a p-tap ring and its pins. The DAC top cell tiars_idac joins the core to the thermometer decoder tiars_idac_decoder in a strip along its lower edge and carries the block's pins (doc/array.md). Its nine levels, the ratio rows and the ratio drift from -40 C to 125 C are characterised in doc/levels.md, its compliance, bias, off-state leakage and settling in doc/benches.md, and its runs at the corner crossings, with the operating points at sf -40 C and the cascode at 1.62 V, in doc/crossings.md. The design review of the plan is in doc/design_review.rst.
+Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit, a pnp_05v5 unit, an antenna tie-down and three logic gates (tiars_inv, tiars_nand2, tiars_nor2), characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map, bordered with dummies and wired by the strap tiler, and the core tiars_idac_core adds antenna tie-downs, an n-well tap ring, a p-tap ring and its pins. The DAC top cell tiars_idac joins the core to the thermometer decoder tiars_idac_decoder in a strip along its lower edge and carries the block's pins (doc/array.md). Its nine levels, the ratio rows and the ratio drift from -40 C to 125 C are characterised in doc/levels.md, its compliance, bias, off-state leakage and settling in doc/benches.md, and its runs at the corner crossings, with the operating points at sf -40 C and the cascode at 1.62 V, in doc/crossings.md. The hand-over views of the DAC, an xschem symbol, a LEF abstract and a behavioural Verilog-A model, are described with their checks in doc/views.md. The design review of the plan is in doc/design_review.rst.
 
 ## 1. Tools
 
@@ -21,6 +21,8 @@ The project needs the tools below on PATH and the sky130A kit under PDK_ROOT. `m
 | KLayout | 0.30 | DRC, through signoff |
 | signoff | 1.6 | the project's sign-off |
 | tclsh | 8.6 | scripts and tests |
+| OpenVAF | OpenVAF-reloaded, which reports no version | the behavioural model, compiled for ngspice |
+| xschem | 3.4.7 | the symbol's testbench, netlisted in batch mode |
 | sky130A | under PDK_ROOT | models (libs.tech/combined/sky130.lib.spice) and Magic technology |
 
 The sign-off is the machine's `signoff` command, configured in signoff/idac.toml, which includes the locked specification signoff/idac.limits.toml. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the open-items list signoff/pending, which is printed by CI. Where signoff itself cannot judge an item, its row there starts with 'tool:' and names the project's own check that stands in. The tap cells' LVS is such an item: the lvs check refuses a schematic without a device, and the match that `signoff extract` runs in `make extract` stands in. The top cell is signed off on its capacitance extraction; `make smoke` runs its extraction with wire resistance and compares the two (doc/levels.md, section 3).
@@ -45,7 +47,10 @@ The other targets are listed below.
 | `make top` | the core and the decoder, then the top cell tiars_idac in build/idac/ with its schematic |
 | `make checks` | the core and the top cell, then the centroid and dummy ring checks on the array, the guard ring check on the core and the antenna check on the core and the top cell |
 | `make centroid`, `make dummy-ring`, `make guard-ring`, `make antenna` | one check on the layout as it is built, building nothing; the centroid and antenna checks extract it with Magic in build/ first |
-| `make views` | build/mag/*.mag copied to cells/, to be committed; signoff compares the two |
+| `make views` | build/mag/*.mag copied to cells/ and build/views/tiars_idac.lef to views/, to be committed; signoff compares them |
+| `make lef` | the LEF abstract of tiars_idac, written by Magic into build/views/tiars_idac.lef |
+| `make osdi` | views/tiars_idac.va compiled by OpenVAF into build/views/tiars_idac.osdi |
+| `make model` | the levels and compliance benches at tt, ss -40 C and ff 125 C, run again with the compiled model for the block; every level held within 0.05 % and every compliance change within 0.02 points at tt, the extremes printed (doc/views.md, section 4.3) |
 | `make extract` | extracted netlists in build/extracted/ |
 | `make decoder-loads` | the gate line loads of the decoder bench from the extracted core, in build/idac/decoder_loads.inc; signoff compares them with benches/idac/decoder_loads.inc |
 | `make original` | signoff's original check on the three gates, through the cell library configuration signoff/gates.toml |
@@ -69,9 +74,10 @@ The folders are laid out as below.
 | blocks/idac/ | everything that builds the DAC: segment sizes, strap plan, segment map and its writer (write_segment_map.tcl), decoder row and schematic, the array schematic generator, the decoder's gate-line loads (gate_loads.tcl), build scripts of the array, core, decoder and top cell |
 | benches/idac/ | the DAC's ngspice decks, code.inc (the code source that every DAC bench includes) and decoder_loads.inc |
 | benches/cells/ | the leaf cells' decks: unit, unit Monte Carlo and gm/Id, res_xhigh_po segment, cap_mim_m3_1 unit, pnp_05v5 unit |
-| measure/ | readers of bench logs and netlists whose figures signoff or make judges: the spec script, direct measurement check, RC comparison, net-to-net coupling and its AC check, levels smoke check, gradient netlist and check, bench figure parsing |
+| measure/ | readers of bench logs and netlists whose figures signoff or make judges: the spec script, the behavioural model's comparison and the symbol's check, direct measurement check, RC comparison, net-to-net coupling and its AC check, levels smoke check, gradient netlist and check, bench figure parsing |
 | montecarlo/ | Monte Carlo run machinery, the unit's and the levels' figures, the histogram script and its pinned requirements |
 | hand/ | hand figures of the primitives |
+| views/ | the hand-over views of tiars_idac: symbol, testbench schematic, LEF abstract and behavioural Verilog-A model |
 | signoff/ | idac.toml, the locked idac.limits.toml, pending |
 | doc/ | unit, primitive, array and levels datasheets, design review |
 | studies/ | configurations of studies run outside CI, such as the corner crossings, the RC extraction at the row corners and the tap ring joints |

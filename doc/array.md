@@ -347,6 +347,8 @@ Every pin is a metal 4 column of 0.34 um that ends at the block's lower edge and
 | EN | 2.00 to 2.34 | digital input | high turns the DAC on |
 | IDACNO[3] to IDACNO[0] | 2.70 to 3.04, 3.40 to 3.74, 4.10 to 4.44, 4.80 to 5.14 | digital input | level select |
 
+The same pins stand in the LEF abstract, the xschem symbol and the behavioural model of the block (Hand-over views of the current DAC tiars_idac, sections 2 to 4).
+
 ### 10.2 Area
 
 The block is 102.85 um x 242.66 um in Magic, 24,958 um2. signoff reads tiars_idac.area_um2 = 25,031 um2 from the GDS that Magic writes, where the select implant of the p-tap ring reaches a little past Magic's outline, and the area row (at most 30,000 um2) is met. The parts are listed below, measured on the layout built by `make`, against the floorplan budget of the plan (TIARS architecture, section 3.4).

@@ -138,3 +138,5 @@ tests/test_views.tcl holds the tests below. The model runs are own decks and tak
 | views_lef_built | write_lef.tcl on the built top cell | 9 pins on met4 |
 
 `tclsh tests/run.tcl views` passed all 19 tests in 1 min 57 s on the tree of section 1.
+
+`make test` on commit a27c4ee, run with `taskset -c 5,6` and two workers, passed all 523 tests in 11 min 25 s, with `make model` among the inputs of the tests. A clean-clone run of `.ci/run` was not made, so the CI times of Compliance, bias, leakage and settling of the current DAC tiars_idac, section 8.1, do not yet hold `make model` and the symbol runs.

@@ -9,6 +9,10 @@ CELLS    := tiars_unit_cs tiars_unit_dummy \
             $(RINGS) \
             tiars_rxhp_seg tiars_mim_unit tiars_pnp_unit tiars_tiedown \
             $(GATE_CELLS)
+FINGERS  := tiars_nfinger tiars_nfinger_dummy tiars_pfinger tiars_pfinger_dummy
+PAIRS    := tiars_pair_n tiars_pair_p
+PAIR_N_PATTERN ?= blocks/wurx/tiars_pair_n.pattern
+PAIR_P_PATTERN ?= blocks/wurx/tiars_pair_p.pattern
 ARRAY    := tiars_idac_array
 CORE     := tiars_idac_core
 DECODER  := tiars_idac_decoder
@@ -29,9 +33,16 @@ DUMMY_RING = tclsh tcl/array_checks.tcl dummy_ring build/idac/$(ARRAY).mag tiars
 GUARD_RING = tclsh tcl/array_checks.tcl guard_ring build/idac/$(CORE).mag n p
 ANTENNA    = tclsh tcl/antenna_check.tcl build/idac/$(CORE).mag && tclsh tcl/antenna_check.tcl build/idac/$(TOP).mag
 
-.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit mc venv decoder-loads smoke coupling direct gradient original test clean
+# A pair's Magic extraction afresh, then its centroid check; the pair, then its finger
+PAIR_CENTROID = rm -rf build/wurx/extract/$(1) && mkdir -p build/wurx/extract/$(1) && \
+             (cd build/wurx/extract/$(1) && TIARS_LAYOUT=$(CURDIR)/build/wurx/$(1) TIARS_PATH="$(CURDIR)/build/wurx $(CURDIR)/build/mag" \
+              TIARS_NETLIST=$(1).spice $(MAGIC) $(CURDIR)/tcl/extract.tcl > $(1).log 2>&1 || { cat $(1).log; exit 1; }) && \
+             tclsh tcl/array_checks.tcl pair_centroid build/wurx/$(1).mag build/wurx/extract/$(1)/$(1).spice $(2) A=GA B=GB
+PAIR_ENDS = tclsh tcl/array_checks.tcl row_ends build/wurx/$(1).mag $(2)
 
-all: checks signoff
+.PHONY: all tools layout array core decoder top pairs pair-pictures views extract signoff signoff-wurx checks centroid dummy-ring guard-ring antenna pair-centroid pair-ends mc-unit mc venv decoder-loads smoke coupling direct gradient original test clean
+
+all: checks signoff signoff-wurx
 
 # ==============================================================================
 # Tools and kit
@@ -53,11 +64,12 @@ build/mag/%.mag: cells/%.tcl $(wildcard tcl/*.tcl) | tools
 	cd build/mag && TIARS_ROOT=$(CURDIR) TIARS_CELL=$* $(MAGIC) $(CURDIR)/tcl/generate.tcl > $*.log 2>&1 \
 	    || { cat $*.log; rm -f $*.mag; exit 1; }
 
-layout: $(CELLS:%=build/mag/%.mag) array core decoder top
+layout: $(CELLS:%=build/mag/%.mag) $(FINGERS:%=build/mag/%.mag) array core decoder top pairs
 
 # committed views, compared with the rebuilt ones by signoff
 views: layout
-	cp $(CELLS:%=build/mag/%.mag) cells/
+	cp $(CELLS:%=build/mag/%.mag) $(FINGERS:%=build/mag/%.mag) cells/
+	cp $(PAIRS:%=build/wurx/%.mag) blocks/wurx/
 
 # ==============================================================================
 # Unit array, core and their checks
@@ -128,11 +140,59 @@ guard-ring:
 antenna:
 	$(ANTENNA)
 
-checks: core top
+pair-centroid:
+	$(call PAIR_CENTROID,tiars_pair_n,tiars_nfinger)
+	$(call PAIR_CENTROID,tiars_pair_p,tiars_pfinger)
+
+pair-ends:
+	$(call PAIR_ENDS,tiars_pair_n,tiars_nfinger_dummy)
+	$(call PAIR_ENDS,tiars_pair_p,tiars_pfinger_dummy)
+
+checks: core top pairs
 	$(CENTROID)
 	$(DUMMY_RING)
 	$(GUARD_RING)
 	$(ANTENNA)
+	$(call PAIR_CENTROID,tiars_pair_n,tiars_nfinger)
+	$(call PAIR_CENTROID,tiars_pair_p,tiars_pfinger)
+	$(call PAIR_ENDS,tiars_pair_n,tiars_nfinger_dummy)
+	$(call PAIR_ENDS,tiars_pair_p,tiars_pfinger_dummy)
+
+# ==============================================================================
+# Matched pairs
+# ==============================================================================
+
+# The test pairs are built in build/wurx and read their fingers from
+# build/mag, which their use lines name as ../mag.
+build/wurx/tiars_pair_n.mag: PATTERN = $(PAIR_N_PATTERN)
+build/wurx/tiars_pair_p.mag: PATTERN = $(PAIR_P_PATTERN)
+build/wurx/tiars_pair_n.mag: $(PAIR_N_PATTERN) build/mag/tiars_nfinger.mag build/mag/tiars_nfinger_dummy.mag
+build/wurx/tiars_pair_p.mag: $(PAIR_P_PATTERN) build/mag/tiars_pfinger.mag build/mag/tiars_pfinger_dummy.mag
+
+build/wurx/%.mag: blocks/wurx/tiars_pair.tcl blocks/wurx/pairs.tcl $(wildcard tcl/*.tcl) | tools
+	@mkdir -p build/wurx
+	rm -f $@
+	cd build/wurx && TIARS_ROOT=$(CURDIR) TIARS_CELL=$* TIARS_SCRIPT=blocks/wurx/tiars_pair.tcl \
+	    TIARS_PATTERN=$(PATTERN) $(MAGIC) $(CURDIR)/tcl/generate.tcl > $*.log 2>&1 \
+	    || { cat $*.log; rm -f $*.mag; exit 1; }
+
+pairs: $(PAIRS:%=build/wurx/%.mag)
+
+# KLayout pictures of the three patterns for the pair datasheet, from GDS
+# that Magic writes of the built pairs; the PNG files are committed
+PYTHON_EXE ?= python3
+PICTURES   := pair_abba:doc/pair_abba.png tiars_pair_n:doc/pair_abbaabba.png tiars_pair_p:doc/pair_two_rows.png
+
+pair-pictures: pairs
+	rm -rf build/wurx/pictures && mkdir -p build/wurx/pictures
+	cd build/wurx/pictures && TIARS_ROOT=$(CURDIR) $(MAGIC) $(CURDIR)/blocks/wurx/pair_pictures.tcl > pictures.log 2>&1 \
+	    || { cat pictures.log; exit 1; }
+	@for entry in $(PICTURES); do \
+	    cell=$${entry%%:*}; png=$${entry#*:}; \
+	    echo "$$cell -> $$png"; \
+	    $(PYTHON_EXE) blocks/wurx/pair_pictures.py build/wurx/pictures/$$cell.gds $$cell \
+	        $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp $$png || exit 1; \
+	done
 
 # ==============================================================================
 # Sign-off, extraction and Monte Carlo
@@ -140,6 +200,9 @@ checks: core top
 
 signoff: layout decoder-loads
 	signoff run signoff/idac.toml
+
+signoff-wurx: $(FINGERS:%=build/mag/%.mag) pairs
+	signoff run signoff/wurx.toml
 
 extract: layout
 	signoff extract signoff/idac.toml $(CELLS)

@@ -5,6 +5,14 @@
 namespace eval array_check {
     variable gate_pin G
 
+    # words of the centroid report: an array of segments, or a pair of devices
+    variable centroid_words {
+        array {label "centroid check failed" group segment groups segments unit unit units units
+               pitch "site pitch" pitches "site pitches" centre "array centroid" done centroid}
+        pair  {label "pair centroid check failed" group device groups devices unit finger units fingers
+               pitch "finger pitch" pitches "finger pitches" centre "pair centroid" done "pair centroid"}
+    }
+
     # tap kind: diffusion layers, tap contact
     variable taps {
         n {{nsubdiff nsubdiffcont} nsubdiffcont}
@@ -273,21 +281,34 @@ proc array_check::netlist {path} {
 # file units, doubled for the site centres, so that a segment exactly one
 # pitch off passes. groups is a list of SEGMENT=NET. Returns the report;
 # fails with it when a segment is off.
-proc array_check::centroid {path netlist unit groups} {
+#
+# In mode pair the groups are the two devices of a matched pair, the
+# reference is the mean of their fingers alone, leaving the dummies out,
+# and the two must have as many fingers each.
+proc array_check::centroid {path netlist unit groups {mode array}} {
     variable gate_pin
+    variable centroid_words
 
+    if {![dict exists $centroid_words $mode]} {
+        error "centroid mode '$mode' is not array or pair"
+    }
+    set words [dict get $centroid_words $mode]
+    set label [dict get $words label]
     if {[llength $groups] == 0} {
-        error "no segments given"
+        error "no [dict get $words groups] given"
+    }
+    if {$mode eq "pair" && [llength $groups] != 2} {
+        error "a pair has two devices, not [llength $groups]"
     }
     set segments {}
     set nets [dict create]
     set groups_by_segment [dict create]
     foreach group $groups {
         if {![regexp {^([^=\s]+)=([^=\s]+)$} $group -> segment net]} {
-            error "'$group' is not SEGMENT=NET"
+            error "'$group' is not [string toupper [dict get $words group]]=NET"
         }
         if {$segment in $segments || [dict exists $nets $net]} {
-            error "'$group' repeats a segment or a net"
+            error "'$group' repeats a [dict get $words group] or a net"
         }
         lappend segments $segment
         dict set nets $net $segment
@@ -315,11 +336,11 @@ proc array_check::centroid {path netlist unit groups} {
     set units {}
     foreach instance $instances {
         lassign $instance name cell x1 y1 x2 y2
-        set groups_of [list ""]
+        set groups_of [expr {$mode eq "array" ? [list ""] : {}}]
         if {$cell eq $unit} {
             lappend units $name
             if {![dict exists $wired $name]} {
-                error "unit $name of the layout is not in $netlist"
+                error "[dict get $words unit] $name of the layout is not in $netlist"
             }
             lassign [dict get $wired $name] wired_cell wired_nets
             if {$wired_cell ne $unit || [llength $wired_nets] != [llength [dict get $subckts $unit ports]]} {
@@ -327,9 +348,12 @@ proc array_check::centroid {path netlist unit groups} {
             }
             set net [lindex $wired_nets $pin]
             if {[dict exists $nets $net]} {
+                if {$mode eq "pair"} {
+                    lappend groups_of ""
+                }
                 lappend groups_of [dict get $nets $net]
             } else {
-                lappend failures "centroid check failed: unit $name has its gate on $net, which is no segment's gate line"
+                lappend failures "$label: [dict get $words unit] $name has its gate on $net, which is no [dict get $words group]'s gate line"
             }
         }
         foreach group $groups_of {
@@ -340,15 +364,15 @@ proc array_check::centroid {path netlist unit groups} {
     }
     dict for {name entry} $wired {
         if {[lindex $entry 0] eq $unit && $name ni $units} {
-            error "unit $name of $netlist is not in the layout"
+            error "[dict get $words unit] $name of $netlist is not in the layout"
         }
     }
 
-    set report [list [format "%-8s %6s %10s %10s" segment units "x offset" "y offset"]]
+    set report [list [format "%-8s %6s %10s %10s" [dict get $words group] [dict get $words units] "x offset" "y offset"]]
     set worst {}
     foreach segment $segments {
         if {![info exists count($segment)]} {
-            lappend failures "centroid check failed: segment $segment has no unit wired to its gate line [dict get $groups_by_segment $segment]"
+            lappend failures "$label: [dict get $words group] $segment has no [dict get $words unit] wired to its gate line [dict get $groups_by_segment $segment]"
             continue
         }
         set n $count($segment)
@@ -360,7 +384,7 @@ proc array_check::centroid {path netlist unit groups} {
             set value [expr {double($numerator) / $limit}]
             lappend offsets $value
             if {abs($numerator) > $limit} {
-                lappend failures "centroid check failed: $segment lies [offset [expr {abs($value)}]] site pitches from the array centroid in $axis (limit 1)"
+                lappend failures "$label: $segment lies [offset [expr {abs($value)}]] [dict get $words pitches] from the [dict get $words centre] in $axis (limit 1)"
             }
             if {$worst eq "" || abs($value) > [lindex $worst 1]} {
                 set worst [list $segment [expr {abs($value)}] $axis]
@@ -370,23 +394,35 @@ proc array_check::centroid {path netlist unit groups} {
     }
     if {$worst ne ""} {
         lassign $worst segment value axis
-        lappend report "worst: $segment at [offset $value] site pitches in $axis"
+        lappend report "worst: $segment at [offset $value] [dict get $words pitches] in $axis"
+    }
+    if {$mode eq "pair" && [info exists count([lindex $segments 0])] && [info exists count([lindex $segments 1])]} {
+        lassign $segments first second
+        if {$count($first) != $count($second)} {
+            lappend failures "$label: $first has $count($first) fingers and $second has $count($second), a pair needs as many of each"
+        }
     }
     if {[llength $failures] > 0} {
         error [join [concat $report $failures] \n]
     }
-    lappend report "centroid: every segment's units, grouped by the net on their gate, lie within one site pitch of the array centroid"
+    lappend report "[dict get $words done]: every [dict get $words group]'s [dict get $words units], grouped by the net on their gate, lie within one [dict get $words pitch] of the [dict get $words centre]"
     return [join $report \n]
+}
+
+# The centroid check of a matched pair: two devices, DEVICE=NET each, whose
+# fingers are instances of the finger cell
+proc array_check::pair_centroid {path netlist finger groups} {
+    centroid $path $netlist $finger $groups pair
 }
 
 # ==============================================================================
 # Dummy ring
 # ==============================================================================
 
-# The outermost row and column on every side must be whole, each site
-# holding exactly one instance of the dummy cell. Every instance must sit on
-# the site grid of the array's bounding box.
-proc array_check::dummy_ring {path dummy_cell} {
+# The sites of a layout's bounding box: a dict of columns, rows and names
+# and cells (COLUMN,ROW to the instance's name and cell, from the lower
+# left). Every instance must sit on the site grid, one to a site.
+proc array_check::sites {path} {
     set instances [instances $path]
     lassign [pitch $instances] width height
 
@@ -394,22 +430,37 @@ proc array_check::dummy_ring {path dummy_cell} {
     set bottom [lindex [lsort -integer -index 3 $instances] 0 3]
     set right  [lindex [lsort -integer -index 4 $instances] end 4]
     set top    [lindex [lsort -integer -index 5 $instances] end 5]
+    set names [dict create]
+    set cells [dict create]
     foreach instance $instances {
         lassign $instance name cell x1 y1
         if {($x1 - $left) % $width || ($y1 - $bottom) % $height} {
             error "instance $name is off the site grid"
         }
         set key [expr {($x1 - $left) / $width}],[expr {($y1 - $bottom) / $height}]
-        if {[info exists site($key)]} {
-            error "instances $site($key) and $name share site $key"
+        if {[dict exists $names $key]} {
+            error "instances [dict get $names $key] and $name share site $key"
         }
-        set site($key) $name
-        set kind($key) $cell
+        dict set names $key $name
+        dict set cells $key $cell
     }
-    set columns [expr {($right - $left) / $width}]
-    set rows    [expr {($top - $bottom) / $height}]
+    dict create columns [expr {($right - $left) / $width}] rows [expr {($top - $bottom) / $height}] \
+        names $names cells $cells
+}
+
+# The outermost row and column on every side must be whole, each site
+# holding exactly one instance of the dummy cell. Every instance must sit on
+# the site grid of the array's bounding box.
+proc array_check::dummy_ring {path dummy_cell} {
+    set grid [sites $path]
+    set columns [dict get $grid columns]
+    set rows    [dict get $grid rows]
     if {$columns < 3 || $rows < 3} {
         error "a $columns x $rows array has no sites inside its border"
+    }
+    foreach key [dict keys [dict get $grid names]] {
+        set site($key) [dict get $grid names $key]
+        set kind($key) [dict get $grid cells $key]
     }
 
     set ring {}
@@ -432,6 +483,39 @@ proc array_check::dummy_ring {path dummy_cell} {
         error [join $failures \n]
     }
     return "dummy ring: all [llength $ring] border sites of the $columns x $rows array hold $dummy_cell"
+}
+
+# Row ends of a matched pair: every site of the layout's bounding box holds
+# an instance, and the first and last site of every row hold the dummy
+# finger, so that every finger of the pair has a finger on either side.
+proc array_check::row_ends {path dummy_cell} {
+    set grid [sites $path]
+    set columns [dict get $grid columns]
+    set rows    [dict get $grid rows]
+    if {$columns < 3} {
+        error "a row of $columns sites has no finger between its ends"
+    }
+    set failures {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            if {![dict exists $grid names $column,$row]} {
+                lappend failures "row ends check failed: site column $column, row $row is empty"
+            }
+        }
+        foreach column [list 0 [expr {$columns - 1}]] side {left right} {
+            if {![dict exists $grid names $column,$row]} {
+                continue
+            }
+            set cell [dict get $grid cells $column,$row]
+            if {$cell ne $dummy_cell} {
+                lappend failures "row ends check failed: the $side end of row $row holds [dict get $grid names $column,$row], a $cell"
+            }
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    return "row ends: both ends of every row of the $rows x $columns sites hold $dummy_cell"
 }
 
 # ==============================================================================
@@ -733,16 +817,22 @@ proc array_check::guard_ring {path kinds} {
 # tclsh tcl/array_checks.tcl centroid LAYOUT NETLIST UNIT_CELL SEGMENT=NET ...
 # tclsh tcl/array_checks.tcl dummy_ring LAYOUT DUMMY_CELL
 # tclsh tcl/array_checks.tcl guard_ring LAYOUT KIND ...
+# tclsh tcl/array_checks.tcl pair_centroid LAYOUT NETLIST FINGER_CELL A=NET B=NET
+# tclsh tcl/array_checks.tcl row_ends LAYOUT DUMMY_CELL
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set arguments [lassign $argv check path]
     if {$check eq "centroid" && [llength $arguments] > 2} {
         set code [catch {array_check::centroid $path {*}[lrange $arguments 0 1] [lrange $arguments 2 end]} message]
+    } elseif {$check eq "pair_centroid" && [llength $arguments] > 2} {
+        set code [catch {array_check::pair_centroid $path {*}[lrange $arguments 0 1] [lrange $arguments 2 end]} message]
     } elseif {$check eq "dummy_ring" && [llength $arguments] == 1} {
         set code [catch {array_check::dummy_ring $path [lindex $arguments 0]} message]
+    } elseif {$check eq "row_ends" && [llength $arguments] == 1} {
+        set code [catch {array_check::row_ends $path [lindex $arguments 0]} message]
     } elseif {$check eq "guard_ring" && [llength $arguments] > 0} {
         set code [catch {array_check::guard_ring $path $arguments} message]
     } else {
-        puts stderr "usage: tclsh tcl/array_checks.tcl centroid LAYOUT NETLIST UNIT_CELL SEGMENT=NET ... | dummy_ring LAYOUT DUMMY_CELL | guard_ring LAYOUT KIND ..."
+        puts stderr "usage: tclsh tcl/array_checks.tcl centroid LAYOUT NETLIST UNIT_CELL SEGMENT=NET ... | dummy_ring LAYOUT DUMMY_CELL | guard_ring LAYOUT KIND ... | pair_centroid LAYOUT NETLIST FINGER_CELL A=NET B=NET | row_ends LAYOUT DUMMY_CELL"
         exit 2
     }
     if {$code} {

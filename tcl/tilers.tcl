@@ -6,6 +6,8 @@ source [file join [file dirname [info script]] paint.tcl]
 source [file join [file dirname [info script]] segment_map.tcl]
 source [file join [file dirname [info script]] ring.tcl]
 source [file join [file dirname [info script]] straps.tcl]
+source [file join [file dirname [info script]] finger.tcl]
+source [file join [file dirname [info script]] pair_pattern.tcl]
 
 namespace eval tiler {}
 
@@ -522,4 +524,164 @@ proc tiler::tiedowns {cell plan x y rows height rail_end} {
         }
     }
     return $strip
+}
+
+# ==============================================================================
+# Matched pair
+# ==============================================================================
+
+# Checks a pair's nets, a dict of A and B (each a dict of the finger's D, G
+# and S nets) and bulk. Returns the nets in line order, which is the pair's
+# port order.
+proc tiler::pair_nets {nets} {
+    foreach key {A B bulk} {
+        if {[catch {dict exists $nets $key} found] || !$found} {
+            error "tiler: the pair's nets '$nets' name no $key"
+        }
+    }
+    set names {}
+    foreach device {A B} {
+        set terminals [dict get $nets $device]
+        foreach terminal {D G S} {
+            if {[catch {dict exists $terminals $terminal} found] || !$found} {
+                error "tiler: device $device's nets '$terminals' give no $terminal"
+            }
+        }
+    }
+    foreach terminal {G D S} {
+        foreach device {A B} {
+            lappend names [dict get $nets $device $terminal]
+        }
+    }
+    lappend names [dict get $nets bulk]
+    foreach name $names {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            error "tiler: pair net '$name' is not a plain name"
+        }
+    }
+
+    # The centroid check finds each device by its gate net.
+    set gate_a [dict get $nets A G]
+    set gate_b [dict get $nets B G]
+    if {$gate_a eq $gate_b} {
+        error "tiler: A and B share the gate net $gate_a, so the pair is one device"
+    }
+    if {[dict get $nets bulk] in [list $gate_a $gate_b]} {
+        error "tiler: a gate of the pair is on the bulk net [dict get $nets bulk]"
+    }
+    return [straps::nets $names]
+}
+
+# Places a matched pair from a pattern (see pair_pattern::parse) with its
+# lower left corner at x, y (um): each row of fingers between two dummy
+# fingers, row 0 at the bottom. Fingers are named A_rROW_cCOLUMN and
+# B_rROW_cCOLUMN and dummies D_rROW_cCOLUMN, column 0 being the left dummy.
+# Each row carries one metal 3 line for each net, each finger stripe takes
+# a via2 onto the line of its net, and a dummy only its bulk stripe. Two
+# rows are joined by one metal 4 line for each net. Each net is a port,
+# labelled on its bottom-row line. Every input is checked before the first
+# instance is placed. Returns the nets in port order.
+proc tiler::matched_pair {pattern finger dummy nets {x 0} {y 0}} {
+    set grid [pair_pattern::parse $pattern]
+    set lines [pair_nets $nets]
+    set x0 [paint::units $x]
+    set y0 [paint::units $y]
+
+    set edit [cellname list self]
+    if {[llength [cellname list childinst $edit]] > 0} {
+        error "tiler: cell $edit already holds instances"
+    }
+    set want [list [paint::units $finger::width] [paint::units $finger::height]]
+    foreach cell [list $finger $dummy] {
+        set size [site $cell]
+        if {$size ne $want} {
+            error "tiler: $cell is [join $size x], not the [join $want x] finger site of tcl/finger.tcl"
+        }
+    }
+    lassign [finger::line [expr {[llength $lines] - 1}]] -> top_line
+    if {$top_line > $finger::height} {
+        error "tiler: [llength $lines] lines reach $top_line um, past the $finger::height um site"
+    }
+
+    set rows    [llength [dict get $grid rows]]
+    set columns [expr {[dict get $grid columns] + 2}]
+    set width   [expr {$columns * $finger::width}]
+    if {$rows > 1} {
+        lassign [finger::join_span [expr {[llength $lines] - 1}]] -> last_join
+        if {$last_join > $width} {
+            error "tiler: [llength $lines] joins reach $last_join um, past the pair's $width um"
+        }
+    }
+
+    # fingers
+    set site_x [paint::units $finger::width]
+    set site_y [paint::units $finger::height]
+    set row 0
+    foreach line [dict get $grid rows] {
+        set letters [list D {*}$line D]
+        set column 0
+        foreach letter $letters {
+            set cell [expr {$letter eq "D" ? $dummy : $finger}]
+            place $cell ${letter}_r${row}_c$column \
+                [expr {$x0 + $column * $site_x}] [expr {$y0 + $row * $site_y}]
+            incr column
+        }
+        set placed($row) $letters
+        incr row
+    }
+
+    # um from here
+    set left   [expr {$x0 / 200.0}]
+    set bottom [expr {$y0 / 200.0}]
+    set right  [expr {$left + $width}]
+
+    # row lines and via2 joins
+    for {set row 0} {$row < $rows} {incr row} {
+        set base [expr {$bottom + $row * $finger::height}]
+        for {set index 0} {$index < [llength $lines]} {incr index} {
+            lassign [finger::line $index] y1 y2
+            paint::rect metal3 $left [expr {$base + $y1}] $right [expr {$base + $y2}]
+        }
+        set column 0
+        foreach letter $placed($row) {
+            set terminals [list B [dict get $nets bulk]]
+            if {$letter ne "D"} {
+                dict for {terminal net} [dict get $nets $letter] {
+                    dict set terminals $terminal $net
+                }
+            }
+            set site [expr {$left + $column * $finger::width}]
+            dict for {terminal net} $terminals {
+                lassign [finger::stripe $terminal] x1 x2
+                lassign [finger::line [lsearch -exact $lines $net]] y1 y2
+                straps::via2 [expr {$site + $x1}] [expr {$site + $x2}] [expr {$base + $y1}] [expr {$base + $y2}]
+            }
+            incr column
+        }
+    }
+
+    # metal 4 joins between the rows
+    if {$rows > 1} {
+        set top [expr {$bottom + $rows * $finger::height}]
+        for {set index 0} {$index < [llength $lines]} {incr index} {
+            lassign [finger::join_span $index] x1 x2
+            set x1 [expr {$left + $x1}]
+            set x2 [expr {$left + $x2}]
+            lassign [finger::line $index] y1 y2
+            paint::rect metal4 $x1 [expr {$bottom + $y1}] $x2 [expr {$top - $finger::height + $y2}]
+            for {set row 0} {$row < $rows} {incr row} {
+                set base [expr {$bottom + $row * $finger::height}]
+                straps::via3 $x1 $x2 [expr {$base + $y1}] [expr {$base + $y2}]
+            }
+        }
+    }
+
+    # ports
+    set index 0
+    foreach net $lines {
+        lassign [finger::line $index] y1 y2
+        paint::pin $net metal3 $left [expr {$bottom + $y1}] $right [expr {$bottom + $y2}] [expr {$index + 1}]
+        incr index
+    }
+    return $lines
 }

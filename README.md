@@ -8,6 +8,8 @@ TIARS (Tiled Interface Arrays for Resistive Sensors) is a library of matched lay
 
 Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit, a pnp_05v5 unit, an antenna tie-down and three logic gates (tiars_inv, tiars_nand2, tiars_nor2), characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map, bordered with dummies and wired by the strap tiler, and the core tiars_idac_core adds antenna tie-downs, an n-well tap ring, a p-tap ring and its pins. The DAC top cell tiars_idac joins the core to the thermometer decoder tiars_idac_decoder in a strip along its lower edge and carries the block's pins (doc/array.md). Its nine levels, the ratio rows and the ratio drift from -40 C to 125 C are characterised in doc/levels.md, its compliance, bias, off-state leakage and settling in doc/benches.md, and its runs at the corner crossings, with the operating points at sf -40 C and the cascode at 1.62 V, in doc/crossings.md. The design review of the plan is in doc/design_review.rst.
 
+The next release, the wake-up receiver baseband, starts with the matched-pair tiler tiler::matched_pair and its own finger cells (tiars_nfinger, tiars_pfinger and their dummies), signed off on two test pairs in signoff/wurx.toml and described in doc/pair.md. No block of the baseband is drawn yet.
+
 ## 1. Tools
 
 The project needs the tools below on PATH and the sky130A kit under PDK_ROOT. `make` stops with a message that names a missing tool or kit.
@@ -23,14 +25,14 @@ The project needs the tools below on PATH and the sky130A kit under PDK_ROOT. `m
 | tclsh | 8.6 | scripts and tests |
 | sky130A | under PDK_ROOT | models (libs.tech/combined/sky130.lib.spice) and Magic technology |
 
-The sign-off is the machine's `signoff` command, configured in signoff/idac.toml, which includes the locked specification signoff/idac.limits.toml. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the open-items list signoff/pending, which is printed by CI. Where signoff itself cannot judge an item, its row there starts with 'tool:' and names the project's own check that stands in. The tap cells' LVS is such an item: the lvs check refuses a schematic without a device, and the match that `signoff extract` runs in `make extract` stands in. The top cell is signed off on its capacitance extraction; `make smoke` runs its extraction with wire resistance and compares the two (doc/levels.md, section 3).
+The sign-off is the machine's `signoff` command, configured in signoff/idac.toml, which includes the locked specification signoff/idac.limits.toml. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the open-items list signoff/pending, which is printed by CI. Where signoff itself cannot judge an item, its row there starts with 'tool:' and names the project's own check that stands in. The tap cells' LVS is such an item: the lvs check refuses a schematic without a device, and the match that `signoff extract` runs in `make extract` stands in. The top cell is signed off on its capacitance extraction; `make smoke` runs its extraction with wire resistance and compares the two (doc/levels.md, section 3). The baseband has its own configuration, signoff/wurx.toml with the locked signoff/wurx.limits.toml, which CI runs after the DAC's.
 
 ## 2. Commands
 
 Two commands set up and run everything on a fresh machine with the tools above.
 
 ```
-make          # build every layout and netlist from source, run the layout checks, then signoff run signoff/idac.toml
+make          # build every layout and netlist from source, run the layout checks, then signoff run signoff/idac.toml and signoff/wurx.toml
 make test     # the project's own tests, ending with 'N passed, N failed'
 ```
 
@@ -38,14 +40,18 @@ The other targets are listed below.
 
 | Target | Result |
 |---|---|
-| `make layout` | cells/*.tcl generated into build/mag/*.mag, the unit array, the core, the decoder and the top cell |
+| `make layout` | cells/*.tcl generated into build/mag/*.mag, the unit array, the core, the decoder, the top cell and the test pairs |
+| `make pairs` | the two test pairs of the matched-pair tiler in build/wurx/, each tiled from its pattern file (PAIR_N_PATTERN, PAIR_P_PATTERN) |
+| `make pair-centroid`, `make pair-ends` | the pair centroid check on each test pair, after a Magic extraction in build/wurx/extract/, and the row ends check, building nothing |
+| `make pair-pictures` | KLayout pictures of the three patterns in doc/pair_*.png, to be committed, from GDS that Magic writes in build/wurx/pictures/ |
+| `make signoff-wurx` | the test pairs, then signoff run signoff/wurx.toml |
 | `make array` | the strapped unit array in build/idac/: layout, schematics of the array and core, and the segment map written again from its generator |
 | `make core` | the array, then the core in build/idac/: the array with its tie-downs inside its two tap rings |
 | `make decoder` | the thermometer decoder in build/idac/ |
 | `make top` | the core and the decoder, then the top cell tiars_idac in build/idac/ with its schematic |
-| `make checks` | the core and the top cell, then the centroid and dummy ring checks on the array, the guard ring check on the core and the antenna check on the core and the top cell |
+| `make checks` | the core, the top cell and the test pairs, then the centroid and dummy ring checks on the array, the guard ring check on the core, the antenna check on the core and the top cell, and the pair centroid and row ends checks on the test pairs |
 | `make centroid`, `make dummy-ring`, `make guard-ring`, `make antenna` | one check on the layout as it is built, building nothing; the centroid and antenna checks extract it with Magic in build/ first |
-| `make views` | build/mag/*.mag copied to cells/, to be committed; signoff compares the two |
+| `make views` | build/mag/*.mag copied to cells/ and the test pairs to blocks/wurx/, to be committed; signoff compares them |
 | `make extract` | extracted netlists in build/extracted/ |
 | `make decoder-loads` | the gate line loads of the decoder bench from the extracted core, in build/idac/decoder_loads.inc; signoff compares them with benches/idac/decoder_loads.inc |
 | `make original` | signoff's original check on the three gates, through the cell library configuration signoff/gates.toml |
@@ -65,14 +71,15 @@ The folders are laid out as below.
 | Folder | Content |
 |---|---|
 | cells/ | leaf cell generators (.tcl), generated layouts (.mag) and schematics (.spice) |
-| tcl/ | shared Magic procedures, tap ring, strap and gate row geometry, tilers, the decoder's channel router, layout checks and the antenna check, the segment map reader and the numbered-line reader it shares with the coupling script |
+| tcl/ | shared Magic procedures, tap ring, strap, gate row and pair finger geometry, tilers, the pair pattern reader, the decoder's channel router, layout checks and the antenna check, the segment map reader and the numbered-line reader it shares with the coupling script |
 | blocks/idac/ | everything that builds the DAC: segment sizes, strap plan, segment map and its writer (write_segment_map.tcl), decoder row and schematic, the array schematic generator, the decoder's gate-line loads (gate_loads.tcl), build scripts of the array, core, decoder and top cell |
+| blocks/wurx/ | the baseband's test pairs: their nets (pairs.tcl), pattern files, schematics and committed layouts, the build script and the picture generators |
 | benches/idac/ | the DAC's ngspice decks, code.inc (the code source that every DAC bench includes) and decoder_loads.inc |
 | benches/cells/ | the leaf cells' decks: unit, unit Monte Carlo and gm/Id, res_xhigh_po segment, cap_mim_m3_1 unit, pnp_05v5 unit |
 | measure/ | readers of bench logs and netlists whose figures signoff or make judges: the spec script, direct measurement check, RC comparison, net-to-net coupling and its AC check, levels smoke check, gradient netlist and check, bench figure parsing |
 | montecarlo/ | Monte Carlo run machinery, the unit's and the levels' figures, the histogram script and its pinned requirements |
 | hand/ | hand figures of the primitives |
-| signoff/ | idac.toml, the locked idac.limits.toml, pending |
-| doc/ | unit, primitive, array and levels datasheets, design review |
+| signoff/ | idac.toml, wurx.toml, the locked idac.limits.toml and wurx.limits.toml, pending |
+| doc/ | unit, primitive, array, levels and matched-pair datasheets, design review |
 | studies/ | configurations of studies run outside CI, such as the corner crossings, the RC extraction at the row corners and the tap ring joints |
 | tests/ | test runner, Magic driver of the tiler tests, cases/ (own inputs), faults/ (planted test bugs) |

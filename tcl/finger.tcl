@@ -37,10 +37,10 @@ namespace eval finger {
     variable join_pitch 0.70
     variable join_width 0.34
 
-    # kind: device, diffusion, diffusion contact, tap, tap contact
+    # kind: diffusion, diffusion contact, tap, tap contact
     variable kinds {
-        n {device nfet_01v8 diffusion ndiff contact ndiffc tap psubdiff tap_contact psubdiffcont}
-        p {device pfet_01v8 diffusion pdiff contact pdiffc tap nsubdiff tap_contact nsubdiffcont}
+        n {diffusion ndiff contact ndiffc tap psubdiff tap_contact psubdiffcont}
+        p {diffusion pdiff contact pdiffc tap nsubdiff tap_contact nsubdiffcont}
     }
 }
 

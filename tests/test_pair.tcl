@@ -108,16 +108,15 @@ test pair_pattern_refused {
         abba         "*holds 'a', which is neither A nor B"
         "AB BA"      "*holds ' ', which is neither A nor B"
         ABBB         "*holds 1 A and 3 B fingers, a pair needs as many of each"
-        AABBA/BAABB  "*holds 5 A and 5 B fingers*"
+        AABBA/ABBBB  "*holds 4 A and 6 B fingers, a pair needs as many of each"
         ABBA/BAA     "*row 2 of 'ABBA/BAA' has 3 fingers, row 1 has 4"
         AB/BA/AB     "*has 3 rows, a pair takes one or two"
     } {
-        if {$pattern eq "AABBA/BAABB"} {
-            expect {[dict get [pair_pattern::parse $pattern] fingers] == 5}
-            continue
-        }
         expect_error $message [list pair_pattern::parse $pattern]
     }
+
+    # counts are taken over the whole pattern, not row by row
+    expect {[dict get [pair_pattern::parse AABBA/BAABB] fingers] == 5}
 }
 
 test pair_pattern_file {

@@ -138,8 +138,9 @@ checks: core top
 # Sign-off, extraction and Monte Carlo
 # ==============================================================================
 
+# The run is named in build/signoff/idac/run_name.txt for the datasheet.
 signoff: layout decoder-loads
-	signoff run signoff/idac.toml
+	tclsh datasheet/named_run.tcl build/signoff/idac "signoff run signoff/idac.toml" signoff run signoff/idac.toml
 
 extract: layout
 	signoff extract signoff/idac.toml $(CELLS)
@@ -151,7 +152,8 @@ mc-unit: extract
 mc: venv
 	tclsh montecarlo/mc_levels.tcl -runs "$(RUNS)" -workers "$(WORKERS)" -check yes
 	$(MAKE) build/extracted/$(TOP).spice
-	tclsh montecarlo/mc_levels.tcl -runs "$(RUNS)" -workers "$(WORKERS)"
+	tclsh datasheet/named_run.tcl build/mc "make mc RUNS=$(RUNS) WORKERS=$(WORKERS)" \
+	    tclsh montecarlo/mc_levels.tcl -runs "$(RUNS)" -workers "$(WORKERS)"
 
 build/extracted/$(TOP).spice: top
 	signoff extract signoff/idac.toml $(TOP)

@@ -43,12 +43,14 @@ foreach level 0 1 2 3 4 5 6 7 8
   meas dc mid find iout at=0.5
   meas dc on_up find i(eon) at=0.9
   meas dc off_up find i(eoff) at=0.9
+  wrdata compliance_k{$level}_up.txt iout
   set up_plot = $curplot
 
   dc vout 0.5 0.1 -0.05
   let iout = i(vout)
   meas dc down_max max iout
   meas dc down_min min iout
+  wrdata compliance_k{$level}_down.txt iout
   let i_mid = {$up_plot}.mid
   let on_high = {$up_plot}.on_up
   let off_high = {$up_plot}.off_up

@@ -43,6 +43,9 @@ alter @vcode[pwl] = [ 0 0 10u 0 10.000001u 1 130u 1 130.000001u 2 250u 2 250.000
 let stop = first + 14 * window
 tran 0.1u $&stop 0 0.5u
 
+* output waveform, for the datasheet's plot of the slowest step
+wrdata settling_out.txt v(out)
+
 * In each window the final value is the mean of its last 10 us, and the
 * settling time runs from the step to the last exit from the 0.1 % band.
 * An output that still moves by a tenth of the band over those 10 us has

@@ -29,7 +29,7 @@ DUMMY_RING = tclsh tcl/array_checks.tcl dummy_ring build/idac/$(ARRAY).mag tiars
 GUARD_RING = tclsh tcl/array_checks.tcl guard_ring build/idac/$(CORE).mag n p
 ANTENNA    = tclsh tcl/antenna_check.tcl build/idac/$(CORE).mag && tclsh tcl/antenna_check.tcl build/idac/$(TOP).mag
 
-.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit mc venv decoder-loads smoke coupling direct gradient original test clean
+.PHONY: all tools layout array core decoder top views extract signoff checks centroid dummy-ring guard-ring antenna mc-unit mc venv datasheet decoder-loads smoke coupling direct gradient original test clean
 
 all: checks signoff
 
@@ -231,6 +231,30 @@ gradient: top
 # again as one in signoff/gates.toml
 original: $(GATE_CELLS:%=build/mag/%.mag)
 	signoff run signoff/gates.toml --only original
+
+# ==============================================================================
+# Datasheet
+# ==============================================================================
+
+# The datasheet from the runs of make signoff and make mc, which it does not
+# start. The case that the document needs is written into the project, so
+# that make test can write the document again without the runs.
+SIGNOFF_RUN    := build/signoff/idac
+DATASHEET_CASE := tests/cases/datasheet
+LAYOUT_GDS     := $(SIGNOFF_RUN)/cells/$(TOP)/layout.gds
+
+datasheet: venv
+	@test -f $(LAYOUT_GDS) || { echo "no $(LAYOUT_GDS): run make signoff first" >&2; exit 1; }
+	tclsh datasheet/datasheet.tcl case $(SIGNOFF_RUN) build/mc $(DATASHEET_CASE)
+	tclsh datasheet/datasheet.tcl render $(DATASHEET_CASE) doc build/datasheet
+	klayout -b -r datasheet/layout.py -rd gds=$(LAYOUT_GDS) \
+	    -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp -rd png=build/datasheet/layout_raw.png
+	build/venv/bin/python datasheet/plots.py build/datasheet doc/tiars_idac build/datasheet/layout_raw.png
+	tclsh datasheet/datasheet.tcl figures doc
+
+# ==============================================================================
+# Tests
+# ==============================================================================
 
 # The extractions first, one at a time, then the inputs of the tests, the
 # longest first, and the test files on WORKERS processes

@@ -6,7 +6,7 @@
 
 TIARS (Tiled Interface Arrays for Resistive Sensors) is a library of matched layout primitives for SKY130 (sky130A) and the sensor-excitation current DAC that is built from it. The DAC forces a known current of 100 nA x 2^k (k = 0..8) into a chemiresistor of 10 kOhm to 9 MOhm, and the voltage across the sensor is digitised by the sensor node.
 
-Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit, a pnp_05v5 unit, an antenna tie-down and three logic gates (tiars_inv, tiars_nand2, tiars_nor2), characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map, bordered with dummies and wired by the strap tiler, and the core tiars_idac_core adds antenna tie-downs, an n-well tap ring, a p-tap ring and its pins. The DAC top cell tiars_idac joins the core to the thermometer decoder tiars_idac_decoder in a strip along its lower edge and carries the block's pins (doc/array.md). Its nine levels, the ratio rows and the ratio drift from -40 C to 125 C are characterised in doc/levels.md, its compliance, bias, off-state leakage and settling in doc/benches.md, and its runs at the corner crossings, with the operating points at sf -40 C and the cascode at 1.62 V, in doc/crossings.md. The design review of the plan is in doc/design_review.rst.
+Leaf cells are drawn in Magic by Tcl generators, one cell per file, and each has a SPICE schematic written apart from its layout. The cells so far are the DAC's unit current source (tiars_unit_cs) and its dummy (tiars_unit_dummy), characterised in doc/unit.md, and the tap ring segments and corners, a res_xhigh_po segment, a cap_mim_m3_1 unit, a pnp_05v5 unit, an antenna tie-down and three logic gates (tiars_inv, tiars_nand2, tiars_nor2), characterised in doc/primitives.md. The DAC's unit array tiars_idac_array is tiled from a common-centroid segment map, bordered with dummies and wired by the strap tiler, and the core tiars_idac_core adds antenna tie-downs, an n-well tap ring, a p-tap ring and its pins. The DAC top cell tiars_idac joins the core to the thermometer decoder tiars_idac_decoder in a strip along its lower edge and carries the block's pins (doc/array.md). Its nine levels, the ratio rows and the ratio drift from -40 C to 125 C are characterised in doc/levels.md, its compliance, bias, off-state leakage and settling in doc/benches.md, and its runs at the corner crossings, with the operating points at sf -40 C and the cascode at 1.62 V, in doc/crossings.md. The user's datasheet of the block, doc/tiars_idac.md with its plots, is generated from a named sign-off run and Monte Carlo run by `make datasheet`. The design review of the plan is in doc/design_review.rst.
 
 ## 1. Tools
 
@@ -17,7 +17,7 @@ The project needs the tools below on PATH and the sky130A kit under PDK_ROOT. `m
 | Magic | 8.3 | layout generators, extraction |
 | netgen | 1.5 | LVS, through signoff |
 | ngspice | 45 | benches and Monte Carlo |
-| Python | 3.11 | the Monte Carlo histogram, in a venv that `make venv` fills from PyPI |
+| Python | 3.11 | the Monte Carlo histogram and the datasheet's plots, in a venv that `make venv` fills from PyPI |
 | KLayout | 0.30 | DRC, through signoff |
 | signoff | 1.6 | the project's sign-off |
 | tclsh | 8.6 | scripts and tests |
@@ -54,7 +54,8 @@ The other targets are listed below.
 | `make direct` | the direct measurement at tt on the extracted tiars_idac, every level held within 0.2 % to the operating point that the same run reads at Vout 0.5 V (doc/levels.md, section 9); `signoff run` makes the same comparison after its own run of the bench, so `make test` leaves it out |
 | `make gradient` | the levels at tt under linear and bowl threshold gradients on a hierarchical extraction of tiars_idac, every level's change and lever held to the segment map's prediction within 2 % (doc/array.md, section 2) |
 | `make mc RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the levels on the extracted tiars_idac in build/mc/: each level's mean, sigma and |mean| + 3 sigma, and a histogram of the worst level (build/mc/worst_level.png) |
-| `make venv` | a Python environment in build/venv with the pinned numpy and matplotlib of montecarlo/requirements.txt, for the histogram |
+| `make venv` | a Python environment in build/venv with the pinned numpy and matplotlib of montecarlo/requirements.txt, for the histogram and the datasheet's plots |
+| `make datasheet` | after `make signoff` and `make mc RUNS=200 WORKERS=2`, the case of tests/cases/datasheet written from their runs (build/signoff/idac and build/mc, each named in its run_name.txt), then doc/tiars_idac.md and its plots in doc/tiars_idac/ written from that case, and the layout picture drawn with KLayout from the run's GDS; it starts no simulation |
 | `make mc-unit RUNS=200 WORKERS=2` | fixed-seed Monte Carlo of the extracted unit, in build/mc-unit/ |
 | `tclsh tests/run.tcl NAME ...` | only the tests in tests/test_NAME.tcl, after `make extract`; `-jobs N` first runs the files on N workers, as `make test` does with WORKERS |
 
@@ -73,6 +74,7 @@ The folders are laid out as below.
 | montecarlo/ | Monte Carlo run machinery, the unit's and the levels' figures, the histogram script and its pinned requirements |
 | hand/ | hand figures of the primitives |
 | signoff/ | idac.toml, the locked idac.limits.toml, pending |
-| doc/ | unit, primitive, array and levels datasheets, design review |
+| datasheet/ | the datasheet generator (datasheet.tcl), its template, the plot script, the KLayout picture script and the run namer that `make signoff` and `make mc` call |
+| doc/ | unit, primitive, array and levels datasheets, design review, and the generated user datasheet tiars_idac.md with its plots |
 | studies/ | configurations of studies run outside CI, such as the corner crossings, the RC extraction at the row corners and the tap ring joints |
 | tests/ | test runner, Magic driver of the tiler tests, cases/ (own inputs), faults/ (planted test bugs) |

@@ -32,6 +32,8 @@ The corners are those of the locked specification: tt at 27 C, ss at -40 C with 
 
 benches/idac/compliance.sp sweeps OUT from 0.1 V to 0.9 V in steps of 50 mV at each of the nine levels and prints compliance_k0 to compliance_k8, the change (I max - I min) / I(0.5 V) in percent. The current falls steadily as Vout rises at every level and corner, so the extremes lie at the ends of the sweep, and a run of the sweep in 20 mV steps before commit f29f693 gave the same figures to the digits shown. Each level is found at Vout 0.5 V and swept from there to 0.9 V and then, in a second dc analysis, from 0.5 V down to 0.1 V, so each point is an operating point that starts from the one before. With wire resistance at ss -40 C no operating point was found from scratch at 0.1 V (Levels of the current DAC tiars_idac, section 3.1) nor, at levels 3 and 4, at 0.9 V, so the sweeps start where the levels bench converges. Against the single sweep from 0.1 V that the bench ran before, the nine figures at tt, ss -40 C and ff 125 C came out alike to the ten printed digits in the CI runs of commits 41fc9ec and d838f17. Only the lone units of the hand figure below moved, by at most 0.00003 percentage points, because their points at 0.9 V now follow from 0.5 V.
 
+The bench also writes each sweep into its run folder with `wrdata`, as compliance_kK_up.txt and compliance_kK_down.txt, for the plots of the user datasheet (Datasheet of the current DAC tiars_idac, section 5.2). The compliance and settling benches were run with `signoff sim` at all four corners on commit 0be873e, before the files were written, and the same benches in `make signoff` on commit 0290be6, which writes them, printed every figure alike to the ten printed digits at every corner that both ran (tt, ss -40 C and ff 125 C for the compliance bench, all four for the settling bench).
+
 The table below lists the change at each level, from the `make signoff` run of section 3.
 
 | Level | tt (%) | ss, -40 C (%) | ff, 125 C (%) |
@@ -116,6 +118,8 @@ At ff 85 C the leakage is 0.228 nA against the 2 nA limit. The code makes no dif
 ## 5. Settling
 
 benches/idac/settling.sp loads OUT with 1 MOhm parallel with 2 pF and steps the code through levels 0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0, 4, 3 in one transient, one step every 120 us from 10 us. This holds every ordered pair of levels 0 to 3 once and then the step from 4 to 3, which starts from an output clipped above compliance, because level 4 asks for 1.6 V from 1 MOhm. The step into level 4 has no figure. The code source moves in 1 ps and the bits follow through the include's 1 ns low pass.
+
+After the transient the bench writes V(OUT) into settling_out.txt in its run folder, from which the user datasheet plots the slowest step (Datasheet of the current DAC tiars_idac, section 5.3). Writing it moved no figure (section 2).
 
 In each window the final value is the mean of the output over the last 10 us. If the output still moves by more than a tenth of the 0.1 % band over those 10 us, the step prints a line that says so and no figure, and the worst case then fails on the missing step. Otherwise the bench finds the last time that |V(OUT) / V_final - 1| crosses 0.1 % and prints it from the step as settle_FROMtoTO in us.
 

@@ -40,7 +40,7 @@ PAIR_CENTROID = rm -rf build/wurx/extract/$(1) && mkdir -p build/wurx/extract/$(
              tclsh tcl/array_checks.tcl pair_centroid build/wurx/$(1).mag build/wurx/extract/$(1)/$(1).spice $(2) A=GA B=GB
 PAIR_ENDS = tclsh tcl/array_checks.tcl row_ends build/wurx/$(1).mag $(2)
 
-.PHONY: all tools layout array core decoder top pairs pair-pictures views lef osdi model extract signoff signoff-wurx checks centroid dummy-ring guard-ring antenna pair-centroid pair-ends mc-unit mc-segment mc venv decoder-loads smoke coupling direct gradient original test clean
+.PHONY: all tools layout array core decoder top pairs pair-pictures views lef osdi model extract signoff signoff-wurx checks centroid dummy-ring guard-ring antenna pair-centroid pair-ends mc-unit mc-segment mc venv datasheet decoder-loads smoke coupling direct gradient original test clean
 
 all: checks signoff signoff-wurx
 
@@ -242,8 +242,9 @@ model: top osdi
 # Sign-off, extraction and Monte Carlo
 # ==============================================================================
 
+# The run is named in build/signoff/idac/run_name.txt for the datasheet.
 signoff: layout decoder-loads lef osdi
-	signoff run signoff/idac.toml
+	tclsh datasheet/named_run.tcl build/signoff/idac "signoff run signoff/idac.toml" signoff run signoff/idac.toml
 
 signoff-wurx: $(FINGERS:%=build/mag/%.mag) pairs
 	signoff run signoff/wurx.toml
@@ -261,7 +262,8 @@ mc-segment: extract
 mc: venv
 	tclsh montecarlo/mc_levels.tcl -runs "$(RUNS)" -workers "$(WORKERS)" -check yes
 	$(MAKE) build/extracted/$(TOP).spice
-	tclsh montecarlo/mc_levels.tcl -runs "$(RUNS)" -workers "$(WORKERS)"
+	tclsh datasheet/named_run.tcl build/mc "make mc RUNS=$(RUNS) WORKERS=$(WORKERS)" \
+	    tclsh montecarlo/mc_levels.tcl -runs "$(RUNS)" -workers "$(WORKERS)"
 
 build/extracted/$(TOP).spice: top
 	signoff extract signoff/idac.toml $(TOP)
@@ -339,6 +341,30 @@ gradient: top
 # again as one in signoff/gates.toml
 original: $(GATE_CELLS:%=build/mag/%.mag)
 	signoff run signoff/gates.toml --only original
+
+# ==============================================================================
+# Datasheet
+# ==============================================================================
+
+# The datasheet from the runs of make signoff and make mc, which it does not
+# start. The case that the document needs is written into the project, so
+# that make test can write the document again without the runs.
+SIGNOFF_RUN    := build/signoff/idac
+DATASHEET_CASE := tests/cases/datasheet
+LAYOUT_GDS     := $(SIGNOFF_RUN)/cells/$(TOP)/layout.gds
+
+datasheet: venv
+	@test -f $(LAYOUT_GDS) || { echo "no $(LAYOUT_GDS): run make signoff first" >&2; exit 1; }
+	tclsh datasheet/datasheet.tcl case $(SIGNOFF_RUN) build/mc $(DATASHEET_CASE)
+	tclsh datasheet/datasheet.tcl render $(DATASHEET_CASE) doc build/datasheet
+	klayout -b -r datasheet/layout.py -rd gds=$(LAYOUT_GDS) \
+	    -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp -rd png=build/datasheet/layout_raw.png
+	build/venv/bin/python datasheet/plots.py build/datasheet doc/tiars_idac build/datasheet/layout_raw.png
+	tclsh datasheet/datasheet.tcl figures doc
+
+# ==============================================================================
+# Tests
+# ==============================================================================
 
 # The extractions first, one at a time, then the inputs of the tests, the
 # longest first, and the test files on WORKERS processes

@@ -25,8 +25,11 @@ namespace eval comparator {
 # Reading
 # ==============================================================================
 
-# Every "NAME = VALUE" line of a finished log as a dict, each name once and
-# each value a number; returns {values failures}
+# Every "NAME = VALUE" line of a finished log as a dict; a name printed
+# twice maps to the word twice, and a value that is no number to the word
+# garbled, which take reports for the names a reading needs. The timing
+# bench's own measures repeat for every common mode and are not needed.
+# Returns {values failures}.
 proc comparator::read_values {path} {
     lassign [spec::read_log $path] text failure
     if {$failure ne ""} {
@@ -42,9 +45,9 @@ proc comparator::read_values {path} {
             continue
         }
         if {[dict exists $values $name]} {
-            lappend failures "$name is printed more than once"
+            dict set values $name twice
         } elseif {![spec::is_number $value]} {
-            lappend failures "$name '$value' is not a number"
+            dict set values $name [list garbled $value]
         } else {
             dict set values $name [expr {double($value)}]
         }
@@ -57,11 +60,17 @@ proc comparator::take {values names path} {
     set found {}
     set failures {}
     foreach name $names {
-        if {[dict exists $values $name]} {
-            lappend found [dict get $values $name]
-        } else {
+        if {![dict exists $values $name]} {
             lappend failures "$name is missing from $path"
             lappend found {}
+        } elseif {[dict get $values $name] eq "twice"} {
+            lappend failures "$name is printed more than once"
+            lappend found {}
+        } elseif {[lindex [dict get $values $name] 0] eq "garbled"} {
+            lappend failures "$name '[lindex [dict get $values $name] 1]' is not a number"
+            lappend found {}
+        } else {
+            lappend found [dict get $values $name]
         }
     }
     list $found $failures

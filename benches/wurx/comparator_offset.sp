@@ -10,7 +10,7 @@
 vdd   vdd  0 {vdd}
 vinp  inp  0 pwl(0 0.4 1 0.4)
 vinn  inn  0 pwl(0 0.6 1 0.6)
-vclk  clk  0 pwl(0 0 0.5n 0 0.55n {vdd} 6.5n {vdd} 6.55n 0 12n 0 12.05n {vdd})
+vclk  clk  0 pwl(0 0 0.5n 0 0.55n {vdd} 25n {vdd} 25.05n 0 30n 0 30.05n {vdd})
 vt0   t0   0 0
 vt1   t1   0 0
 vt2   t2   0 0
@@ -31,7 +31,7 @@ set numdgt = 8
 
 * Every decision starts from a set-reset latch with OUTP low, set by a
 * first clock cycle at -200 mV, and not from the metastable point of the
-* operating point. The test input follows at 8 ns, the edge at 12 ns.
+* operating point. The test input follows at 26 ns, the edge at 30 ns.
 let preset = -0.2
 let start_low  = -0.15
 let start_high = 0.15
@@ -75,9 +75,9 @@ while round < 10
   let vn = vcm - 0 / 2
   let pp = vcm + preset / 2
   let pn = vcm - preset / 2
-  alter @vinp[pwl] = [ 0 $&pp 8n $&pp 9n $&vp ]
-  alter @vinn[pwl] = [ 0 $&pn 8n $&pn 9n $&vn ]
-  tran 0.2n 62n
+  alter @vinp[pwl] = [ 0 $&pp 26n $&pp 27n $&vp ]
+  alter @vinn[pwl] = [ 0 $&pn 26n $&pn 27n $&vn ]
+  tran 0.2n 80n
   let decision = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
   if decision gt vddc / 2
     set above = 1
@@ -150,9 +150,9 @@ foreach index 0 1 2
     let vn = vcm - vd / 2
     let pp = vcm + preset / 2
     let pn = vcm - preset / 2
-    alter @vinp[pwl] = [ 0 $&pp 8n $&pp 9n $&vp ]
-    alter @vinn[pwl] = [ 0 $&pn 8n $&pn 9n $&vn ]
-    tran 0.2n 62n
+    alter @vinp[pwl] = [ 0 $&pp 26n $&pp 27n $&vp ]
+    alter @vinn[pwl] = [ 0 $&pn 26n $&pn 27n $&vn ]
+    tran 0.2n 80n
     let decision = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
     if decision gt vddc / 2
       set above = 1

@@ -10,7 +10,7 @@
 vdd   vdd  0 {vdd}
 vinp  inp  0 pwl(0 0.4 1 0.4)
 vinn  inn  0 pwl(0 0.6 1 0.6)
-vclk  clk  0 pwl(0 0 0.5n 0 0.55n {vdd} 6.5n {vdd} 6.55n 0 12n 0 12.05n {vdd})
+vclk  clk  0 pwl(0 0 0.5n 0 0.55n {vdd} 25n {vdd} 25.05n 0 30n 0 30.05n {vdd})
 vt0   t0   0 0
 vt1   t1   0 0
 vt2   t2   0 0
@@ -62,9 +62,9 @@ foreach cm 0.35 0.45 0.55 0.65
     let vn = vcm - vd / 2
     let pp = vcm + preset / 2
     let pn = vcm - preset / 2
-    alter @vinp[pwl] = [ 0 $&pp 8n $&pp 9n $&vp ]
-    alter @vinn[pwl] = [ 0 $&pn 8n $&pn 9n $&vn ]
-    tran 0.2n 62n
+    alter @vinp[pwl] = [ 0 $&pp 26n $&pp 27n $&vp ]
+    alter @vinn[pwl] = [ 0 $&pn 26n $&pn 27n $&vn ]
+    tran 0.2n 80n
     let decision = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
     if decision gt vddc / 2
       set above = 1
@@ -111,14 +111,14 @@ foreach cm 0.35 0.45 0.55 0.65
     let vn = vcm - vd / 2
     let pp = vcm + preset / 2
     let pn = vcm - preset / 2
-    alter @vinp[pwl] = [ 0 $&pp 8n $&pp 9n $&vp ]
-    alter @vinn[pwl] = [ 0 $&pn 8n $&pn 9n $&vn ]
-    tran 0.01n 62n
+    alter @vinp[pwl] = [ 0 $&pp 26n $&pp 27n $&vp ]
+    alter @vinn[pwl] = [ 0 $&pn 26n $&pn 27n $&vn ]
+    tran 0.01n 80n
     meas tran edge_$polarity when v(clk)=$&half rise=2
     if $sense gt 0
-      meas tran out_$polarity when v(outp)=$&half rise=1 from=12n
+      meas tran out_$polarity when v(outp)=$&half rise=1 from=30n
     else
-      meas tran out_$polarity when v(outn)=$&half rise=1 from=12n
+      meas tran out_$polarity when v(outn)=$&half rise=1 from=30n
     end
     let decision = (out_$polarity - edge_$polarity) * 1e9
     echo "decision_{$cmtag}_$polarity = $&decision"

@@ -40,7 +40,7 @@ Each trim bit k enables 2^k identical units of a long finger beside one input de
 
 The benches in benches/wurx/ are signoff decks that instantiate tiars_comparator and include no netlist. On the schematic, benches/wurx/run.tcl writes the kit's model section, the seed, the temperature and the supply as signoff does, includes the gates and a netlist (`-netlist`, by default the schematic), and runs ngspice with one thread. measure/comparator.tcl reads each log and fails on a cut or garbled log, a bisection that does not bracket its trip point, an undecided decision and a trim search that runs off the end of its range.
 
-Every decision is one transient run from a reset operating point, stepped by `alter` on the sources, with one netlist load a run. A first clock cycle at -200 mV comes before the tested one, so that the set-reset latch does not start from the metastable point of the operating point.
+Every decision is one transient run from a reset operating point, stepped by `alter` on the sources, with one netlist load a run. A first clock cycle at -200 mV comes before the tested one, so that the set-reset latch does not start from the metastable point of the operating point. That cycle lasts 24.5 ns in the offset and timing benches. In the trim bench it is still 6 ns, which is too short for a decision, so there the latch starts from whichever state the operating point falls into. The decision read 50 ns after the tested edge does not depend on it, but the trim deck needs the same change.
 
 The benches are listed in the table below.
 
@@ -63,7 +63,7 @@ The trim study was run as `taskset -c 2,3 tclsh benches/wurx/run.tcl trim` with 
 
 Every measured step at tt has the same sign, but the trip point falls as the word rises, against the sense that the benches and the schematic's comment assume, so range_min reads -46.11 mV and the range row fails on its sign. The step per code shrinks by a factor of about 2 to 2.4 from bit 0 to bit 6 because the imbalance reaches 0.67 of the pair at full scale, and the negative side steps about 1.5 times as much as the positive side, which is not understood yet. The largest step, 1.373 mV at tt and 0.35 V, misses the 1 mV row.
 
-At ss -40 C and common mode 0.65 V every bisection had an undecided decision, since the latch had not resolved 50 ns after the edge, so that corner gives no trim figures. The ff 125 C run had not finished when this draft was written.
+At ss -40 C and common mode 0.65 V every bisection had an undecided decision, since the latch had not resolved 50 ns after the edge, so that corner gives no trim figures. The ff 125 C run was stopped before it finished.
 
 ## 4. Decision time on the schematic
 
@@ -76,7 +76,7 @@ The timing bench was run as `taskset -c 2,3 tclsh benches/wurx/run.tcl timing -w
 | 0.55 V | 0.027 | 11.54 | 11.59 |
 | 0.65 V | 0.027 | 16.26 | 16.30 |
 
-decision_worst at tt is 16.30 ns at 0.65 V, inside the 50 ns row and outside the 10 ns stretch row. The ss -40 C and ff 125 C runs had not finished.
+decision_worst at tt is 16.30 ns at 0.65 V, inside the 50 ns row and outside the 10 ns stretch row. At ss -40 C the same run gave 12.92 ns and 12.99 ns at 0.35 V, 14.89 ns and 14.93 ns at 0.45 V and 22.32 ns and 22.35 ns at 0.55 V, and at 0.65 V neither output reached VDD/2 within 50 ns of the edge, so the reader fails that corner. The ff 125 C run was stopped before it finished.
 
 ## 5. Offset and hand comparison
 

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] .. measure spec.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tcl text.tcl]
 
 namespace eval datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -38,22 +39,6 @@ namespace eval datasheet {
 # Small readers
 # ==============================================================================
 
-proc datasheet::read_text {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set file [open $path r]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc datasheet::write_text {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
-
 # Lines "KEY = VALUE" of a run name, as a dict; every key of keys must be
 # there once and not empty
 proc datasheet::read_keys {path keys} {
@@ -61,7 +46,7 @@ proc datasheet::read_keys {path keys} {
         error "the run is not named: no file $path"
     }
     set found [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [text::read_file $path] \n] {
         if {[string trim $line] eq ""} {
             continue
         }
@@ -123,7 +108,7 @@ proc datasheet::csv_fields {line} {
 
 # Rows of a comma-separated file with the given header, each a list
 proc datasheet::read_csv {path header} {
-    set text [read_text $path]
+    set text [text::read_file $path]
     set lines [split [string trimright $text \n] \n]
     if {[lindex $lines 0] ne [join $header ,]} {
         error "$path does not start with the header [join $header ,]"
@@ -173,7 +158,7 @@ proc datasheet::config_rows {} {
     foreach {file source} {signoff/idac.limits.toml specification signoff/idac.toml project} {
         set spec 0
         set row {}
-        foreach line [split [read_text [file join $root $file]] \n] {
+        foreach line [split [text::read_file [file join $root $file]] \n] {
             if {[regexp {^\[\[(\w+)\]\]} $line -> table]} {
                 if {$spec} {
                     lappend rows $row
@@ -201,7 +186,7 @@ proc datasheet::config_rows {} {
 # Limit and status of each row of signoff's table, by its description
 proc datasheet::table_rows {path} {
     set found [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [text::read_file $path] \n] {
         set cells [split [string trim $line |] |]
         if {[llength $cells] != 8 || [string trim [lindex $cells 0]] in {Row ---}} {
             continue
@@ -216,7 +201,7 @@ proc datasheet::table_rows {path} {
 }
 
 proc datasheet::copy_lines {path lines} {
-    write_text $path "[join $lines \n]\n"
+    text::write_file $path "[join $lines \n]\n"
 }
 
 # The slowest settling step: its corner, step, start and waveform window
@@ -237,10 +222,10 @@ proc datasheet::settling_window {run values} {
     }
     set corner [lindex $worst 0]
     set folder [file join $run spec settling $corner]
-    if {![regexp -line {^settle worst at (\S+)$} [read_text [file join $folder post.log]] -> step]} {
+    if {![regexp -line {^settle worst at (\S+)$} [text::read_file [file join $folder post.log]] -> step]} {
         error "no worst step in [file join $folder post.log]"
     }
-    set deck [read_text [file join $folder run.sp]]
+    set deck [text::read_file [file join $folder run.sp]]
     if {![regexp -line {^set steps = \( (.*) \)$} $deck -> steps]
         || ![regexp -line {^let first\s+= (\S+)$} $deck -> first]
         || ![regexp -line {^let window\s+= (\S+)$} $deck -> window]} {
@@ -264,7 +249,7 @@ proc datasheet::settling_window {run values} {
         error [join $failures "; "]
     }
     set rows {}
-    foreach line [split [string trim [read_text [file join $folder settling_out.txt]]] \n] {
+    foreach line [split [string trim [text::read_file [file join $folder settling_out.txt]]] \n] {
         lassign $line time vout
         if {$time >= $found && $time <= $found + $window} {
             lappend rows [list $corner $step [format %.6f [expr {($time - $found) * 1e6}]] $vout]
@@ -298,7 +283,7 @@ proc datasheet::write_case_files {run mc case} {
 
     # run names and verdict
     set name [read_run [file join $run run_name.txt]]
-    if {![regexp {"verdict":\s*"([^"]*)"} [read_text [file join $run report.json]] -> verdict]} {
+    if {![regexp {"verdict":\s*"([^"]*)"} [text::read_file [file join $run report.json]] -> verdict]} {
         error "no verdict in [file join $run report.json]"
     }
     if {$verdict ni {PASS OPEN}} {
@@ -352,7 +337,7 @@ proc datasheet::write_case_files {run mc case} {
         for {set level 0} {$level < $levels} {incr level} {
             set points [dict create]
             foreach part {down up} {
-                foreach line [split [string trim [read_text [file join $folder compliance_k${level}_$part.txt]]] \n] {
+                foreach line [split [string trim [text::read_file [file join $folder compliance_k${level}_$part.txt]]] \n] {
                     lassign $line vout current
                     dict set points [format %.3f $vout] $current
                 }
@@ -402,7 +387,7 @@ proc datasheet::write_case_files {run mc case} {
 
     # open items of the block
     set lines {}
-    foreach line [split [read_text [file join $root signoff pending]] \n] {
+    foreach line [split [text::read_file [file join $root signoff pending]] \n] {
         if {[regexp {^(idac|tiars):} $line]} {
             lappend lines $line
         }
@@ -457,7 +442,7 @@ proc datasheet::read_case {case} {
 
     # rows of the configuration
     set rows {}
-    set lines [split [string trimright [read_text [file join $case rows.tsv]] \n] \n]
+    set lines [split [string trimright [text::read_file [file join $case rows.tsv]] \n] \n]
     if {[lindex $lines 0] ne "name\tsource\tstretch\tbench\tcorners\tlimit\tstatus\tabout"} {
         error "rows.tsv does not start with its header"
     }
@@ -548,7 +533,7 @@ proc datasheet::read_case {case} {
     }
     dict set data samples $samples
 
-    dict set data pending [split [string trimright [read_text [file join $case pending.txt]] \n] \n]
+    dict set data pending [split [string trimright [text::read_file [file join $case pending.txt]] \n] \n]
     return $data
 }
 
@@ -1057,7 +1042,7 @@ proc datasheet::render {case doc plotdata} {
         @LEVEL8_AT_10K@   [format %.3f [expr {$top * $datasheet::sensor_low}]] \
         @LEVEL0_HOT_TOP@  [format %.2f [expr {$datasheet::window_high / [interpolate [dict get $data sweeps ff_hot,0] $datasheet::window_high] / 1e6}]] \
     ]
-    set text [string map $map [read_text [file join $root datasheet tiars_idac.md.in]]]
+    set text [string map $map [text::read_file [file join $root datasheet tiars_idac.md.in]]]
     if {[regexp {@[A-Z0-9_]+@} $text missing]} {
         error "the template's $missing has no value"
     }
@@ -1067,13 +1052,13 @@ proc datasheet::render {case doc plotdata} {
         }
     }
     file mkdir $doc
-    write_text [file join $doc tiars_idac.md] $text
+    text::write_file [file join $doc tiars_idac.md] $text
     return $text
 }
 
 # Every figure that the document names must be a PNG file beside it
 proc datasheet::check_figures {doc} {
-    set text [read_text [file join $doc tiars_idac.md]]
+    set text [text::read_file [file join $doc tiars_idac.md]]
     set missing {}
     foreach {match path} [regexp -all -inline {\]\((tiars_idac/[^)]+\.png)\)} $text] {
         set file [file join $doc $path]

@@ -4,20 +4,11 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] spec.tcl]
+source [file join [file dirname [info script]] .. tcl text.tcl]
 
 namespace eval symbol {
     variable agree_max 0.01
     variable usage "usage: tclsh measure/symbol.tcl SCHEMATIC LEVELS_RUN_FOLDER OUT_FOLDER"
-}
-
-proc symbol::read_text {path what} {
-    if {![file isfile $path]} {
-        error "no $what $path"
-    }
-    set file [open $path r]
-    set text [read $file]
-    close $file
-    return $text
 }
 
 # xschem's SPICE netlist of the schematic, with the symbols of its folder
@@ -25,7 +16,7 @@ proc symbol::netlist {schematic folder} {
     if {[auto_execok xschem] eq ""} {
         error "missing tool: xschem is not on PATH, so $schematic cannot be netlisted"
     }
-    read_text $schematic schematic
+    text::read_file $schematic schematic
     set name [file rootname [file tail $schematic]].spice
     set netlist [file join $folder $name]
     file delete -force $netlist
@@ -36,7 +27,7 @@ proc symbol::netlist {schematic folder} {
     if {$code || ![file isfile $netlist]} {
         error "xschem wrote no netlist of $schematic: [string trim $output]"
     }
-    set text [read_text $netlist netlist]
+    set text [text::read_file $netlist netlist]
     if {[string match "*symbol not found*" $text] || [string match "*symbol not found*" $output]} {
         error "xschem could not find a symbol of $schematic"
     }
@@ -46,9 +37,9 @@ proc symbol::netlist {schematic folder} {
 # The corner's header of the levels run, its extracted cells and the
 # netlist of the testbench, in one deck
 proc symbol::deck {levels_folder netlist} {
-    set run [read_text [file join $levels_folder run.sp] "levels deck"]
+    set run [text::read_file [file join $levels_folder run.sp] "levels deck"]
     set cells [file normalize [file join $levels_folder cells.spice]]
-    read_text $cells "extracted netlist"
+    text::read_file $cells "extracted netlist"
     set header {}
     set found 0
     foreach line [lrange [split $run \n] 1 end] {

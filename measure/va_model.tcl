@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] spec.tcl]
+source [file join [file dirname [info script]] .. tcl text.tcl]
 
 namespace eval va_model {
     variable levels          9
@@ -21,28 +22,12 @@ namespace eval va_model {
        tclsh measure/va_model.tcl compare gate|print LEVELS_LOG MODEL_LEVELS_LOG COMPLIANCE_LOG MODEL_COMPLIANCE_LOG"
 }
 
-proc va_model::read_text {path what} {
-    if {![file isfile $path]} {
-        error "no $what $path"
-    }
-    set file [open $path r]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc va_model::write_text {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
-
 # ==============================================================================
 # Compilation
 # ==============================================================================
 
 proc va_model::compile {source osdi} {
-    read_text $source "Verilog-A source"
+    text::read_file $source "Verilog-A source"
     if {[auto_execok openvaf] eq ""} {
         error "missing tool: openvaf is not on PATH, so $source cannot be compiled"
     }
@@ -120,13 +105,13 @@ proc va_model::with_model {deck osdi} {
 proc va_model::simulate {folder deck} {
     variable cell
     file mkdir $folder
-    write_text [file join $folder run.sp] $deck
+    text::write_file [file join $folder run.sp] $deck
     set log [file join $folder run.log]
     set here [pwd]
     cd $folder
     set code [catch {exec ngspice -b run.sp > run.log 2>@1} message]
     cd $here
-    set text [expr {[file isfile $log] ? [read_text $log log] : ""}]
+    set text [expr {[file isfile $log] ? [text::read_file $log log] : ""}]
     foreach {line name} [regexp -all -inline -line {Parameter (\S+) is out of bounds!} $text] {
         error "model parameter $name is out of its range (ngspice: $line), see $log"
     }
@@ -150,14 +135,14 @@ proc va_model::check_osdi {osdi} {
 # A transistor run of signoff's again, with the model for the block
 proc va_model::bench {osdi run_folder model_folder} {
     check_osdi $osdi
-    set deck [read_text [file join $run_folder run.sp] "bench deck"]
-    set cells [read_text [file join $run_folder cells.spice] "netlist"]
+    set deck [text::read_file [file join $run_folder run.sp] "bench deck"]
+    set cells [text::read_file [file join $run_folder cells.spice] "netlist"]
     if {[regexp -all -line {^\.include cells\.spice\s*$} $deck] != 1} {
         error "[file join $run_folder run.sp] includes cells.spice [regexp -all -line {^\.include cells\.spice\s*$} $deck] times, not once"
     }
     file delete -force $model_folder
     file mkdir $model_folder
-    write_text [file join $model_folder cells.spice] [swap_cell $cells]
+    text::write_file [file join $model_folder cells.spice] [swap_cell $cells]
     simulate $model_folder [with_model $deck $osdi]
     return "model run of $run_folder in $model_folder"
 }
@@ -165,7 +150,7 @@ proc va_model::bench {osdi run_folder model_folder} {
 # An own deck that instantiates the block by name
 proc va_model::deck {osdi path model_folder} {
     check_osdi $osdi
-    set deck [read_text $path deck]
+    set deck [text::read_file $path deck]
     variable ports
     set lines [split $deck \n]
     set deck [join [list [lindex $lines 0] [wrapper $ports] {*}[lrange $lines 1 end]] \n]

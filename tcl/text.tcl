@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# text.tcl    numbered lines of a text file
+# text.tcl    whole and numbered reads of text files
 # ------------------------------------------------------------------------------
 
 namespace eval text {}
@@ -22,4 +22,21 @@ proc text::lines {path comment} {
         lappend lines [list $number $line]
     }
     return $lines
+}
+
+# Whole content of a file; what names it in the error of a missing file
+proc text::read_file {path {what file}} {
+    if {![file isfile $path]} {
+        error "no $what $path"
+    }
+    set file [open $path r]
+    set content [read $file]
+    close $file
+    return $content
+}
+
+proc text::write_file {path content} {
+    set file [open $path w]
+    puts -nonewline $file $content
+    close $file
 }

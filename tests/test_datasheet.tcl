@@ -31,12 +31,12 @@ proc render_copy {folder} {
 }
 
 proc edit_file {path from to} {
-    set text [datasheet::read_text $path]
+    set text [text::read_file $path]
     set changed [string map [list $from $to] $text]
     if {$changed eq $text} {
         error "no '$from' in $path"
     }
-    datasheet::write_text $path $changed
+    text::write_file $path $changed
 }
 
 # ==============================================================================
@@ -45,7 +45,7 @@ proc edit_file {path from to} {
 
 test datasheet_doc_equals_case {
     set text [datasheet::render $::datasheet_case [file join $::datasheet_folder doc] [file join $::datasheet_folder plot]]
-    set committed [datasheet::read_text [file join $::root doc tiars_idac.md]]
+    set committed [text::read_file [file join $::root doc tiars_idac.md]]
     if {$text ne $committed} {
         set lines [split $text \n]
         set old [split $committed \n]
@@ -98,8 +98,8 @@ test datasheet_garbled_values {
     set folder [case_copy garbled_header {edit_file values.csv "row,where,value" "row,value,where"}]
     expect_error "*does not start with the header*" {render_copy $folder}
     set folder [case_copy garbled_cut {
-        set text [datasheet::read_text values.csv]
-        datasheet::write_text values.csv [string range $text 0 [expr {[string length $text] / 2}]]
+        set text [text::read_file values.csv]
+        text::write_file values.csv [string range $text 0 [expr {[string length $text] / 2}]]
     }]
     expect_error "*values.csv*" {render_copy $folder}
 }
@@ -110,13 +110,13 @@ test datasheet_missing_figure {
     set folder [case_copy missing_iref {edit_file values.csv "iref_voltage,ss_cold," "iref_gone,ss_cold,"}]
     expect_error "*row iref_voltage at ss_cold*" {render_copy $folder}
     set folder [case_copy missing_sweep {
-        set lines [split [string trim [datasheet::read_text compliance.csv]] \n]
-        datasheet::write_text compliance.csv "[join [lsearch -all -inline -not -glob $lines ff_hot,4,*] \n]\n"
+        set lines [split [string trim [text::read_file compliance.csv]] \n]
+        text::write_file compliance.csv "[join [lsearch -all -inline -not -glob $lines ff_hot,4,*] \n]\n"
     }]
     expect_error "*no sweep of level 4 at ff_hot*" {render_copy $folder}
     set folder [case_copy missing_level {
-        set lines [split [string trim [datasheet::read_text levels.csv]] \n]
-        datasheet::write_text levels.csv "[join [lsearch -all -inline -not -glob $lines ss_cold,7,*] \n]\n"
+        set lines [split [string trim [text::read_file levels.csv]] \n]
+        text::write_file levels.csv "[join [lsearch -all -inline -not -glob $lines ss_cold,7,*] \n]\n"
     }]
     expect_error "*no level 7 at ss_cold*" {render_copy $folder}
     set folder [case_copy missing_wave {file delete settling.csv}]
@@ -136,23 +136,23 @@ test datasheet_unnamed_run {
     set folder [case_copy no_name {file delete signoff_run.txt}]
     expect_error "*not named: no file*signoff_run.txt*" {render_copy $folder}
     set folder [case_copy no_commit {
-        set text [datasheet::read_text signoff_run.txt]
+        set text [text::read_file signoff_run.txt]
         regsub {commit  = [0-9a-f]+} $text {commit  = } text
-        datasheet::write_text signoff_run.txt $text
+        text::write_file signoff_run.txt $text
     }]
     expect_error "*not named*gives no commit*" {render_copy $folder}
     set folder [case_copy short_commit {
-        set text [datasheet::read_text signoff_run.txt]
+        set text [text::read_file signoff_run.txt]
         regsub {commit  = ([0-9a-f]{12})[0-9a-f]+} $text {commit  = \1} text
-        datasheet::write_text signoff_run.txt $text
+        text::write_file signoff_run.txt $text
     }]
     expect_error "*not a full git hash*" {render_copy $folder}
     set folder [case_copy no_mc_name {file delete mc_run.txt}]
     expect_error "*not named: no file*mc_run.txt*" {render_copy $folder}
     set folder [case_copy no_command {
-        set text [datasheet::read_text mc_run.txt]
+        set text [text::read_file mc_run.txt]
         regsub {command = [^\n]+} $text {command = } text
-        datasheet::write_text mc_run.txt $text
+        text::write_file mc_run.txt $text
     }]
     expect_error "*gives no command*" {render_copy $folder}
 }
@@ -166,11 +166,11 @@ test datasheet_case_refuses_run {
     set target [file join $::datasheet_folder kept]
     file delete -force $target
     file mkdir $target
-    datasheet::write_text [file join $target marker] kept
-    datasheet::write_text [file join $run report.json] "{\"verdict\": \"OPEN\"}"
+    text::write_file [file join $target marker] kept
+    text::write_file [file join $run report.json] "{\"verdict\": \"OPEN\"}"
     expect_error "*not named: no file*run_name.txt*" {datasheet::write_case $run [file join $run mc] $target}
     file copy [file join $::datasheet_case signoff_run.txt] [file join $run run_name.txt]
-    datasheet::write_text [file join $run report.json] "{\"verdict\": \"FAIL\"}"
+    text::write_file [file join $run report.json] "{\"verdict\": \"FAIL\"}"
     expect_error "*SIGNOFF FAIL*" {datasheet::write_case $run [file join $run mc] $target}
     expect {[file isfile [file join $target marker]]}
     expect {![file exists $target.new]}
@@ -264,7 +264,7 @@ test datasheet_case_by_hand {
     # level 8 against 100 nA x 2^8 at tt, as the levels plot takes it
     set plot [file join $::datasheet_folder hand_plot]
     datasheet::write_plot_data $data $plot
-    set line [lindex [split [datasheet::read_text [file join $plot levels.txt]] \n] 9]
+    set line [lindex [split [text::read_file [file join $plot levels.txt]] \n] 9]
     expect {[lindex $line 0] == 8}
     expect {[near [lindex $line 1] [expr {([dict get $data currents tt 8] / 25.6e-6 - 1) * 100}] 1e-9]}
 
@@ -280,14 +280,14 @@ test datasheet_case_by_hand {
 test datasheet_compliance_mismatch {
     set folder [case_copy compliance_mismatch {
         set lines {}
-        foreach line [split [string trim [datasheet::read_text compliance.csv]] \n] {
+        foreach line [split [string trim [text::read_file compliance.csv]] \n] {
             if {[string match "ss_cold,2,0.100,*" $line]} {
                 lassign [split $line ,] corner level vout current
                 set line "$corner,$level,$vout,[expr {$current * 1.002}]"
             }
             lappend lines $line
         }
-        datasheet::write_text compliance.csv "[join $lines \n]\n"
+        text::write_file compliance.csv "[join $lines \n]\n"
     }]
     expect_error "*compliance sweeps at ss_cold give*" {render_copy $folder}
 }

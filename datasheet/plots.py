@@ -129,7 +129,7 @@ def settling(folder, run, png):
     figure, panels = plt.subplots(2, 1, figsize=(6.5, 6), sharex=True)
     panels[0].plot(data[:, 0], data[:, 1], color="0.1")
     panels[0].set_ylabel("V(OUT) (V)")
-    panels[0].set_title(f"Slowest code step, {step.replace('to', ' to ')} at {corner}, into 1 MOhm and 2 pF")
+    panels[0].set_title(f"Slowest of the bench's code steps, {step.replace('to', ' to ')} at {corner}, into 1 MOhm and 2 pF")
     error = (data[:, 1] / final - 1) * 100
     panels[1].plot(data[:, 0], error, color="0.1")
     for edge in (-0.1, 0.1):

@@ -10,8 +10,8 @@ The plan of the DAC was reviewed before any design work, by reviewers who
 had only the requirements and the plan, and the plan was then fixed.
 Findings R10 and R11 come from a second round on the revised bias scheme,
 R12 from a review of the straps, decoder and top cell, X1 to X3 from a
-review of the sign-off extraction of the top cell, and X4 and X5 from
-probes of the built top cell and its levels bench.
+review of the sign-off extraction of the top cell, and X4 to X6 from
+probes of the built top cell and its benches.
 Each finding is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 
@@ -201,7 +201,8 @@ The table below lists the eleven findings of the review.
        ``make coupling`` reads the same capacitance from an AC run at 1 MHz
        on the extraction (85.14 fF) and on the schematic (28.76 fF), and the
        difference of 56.38 fF agrees with the netlist within 0.43 %. The
-       settling bench reads 37.2 us for the slowest step (3 to 0 at tt).
+       settling bench reads 37.2 us for the slowest of the bench's steps (3 to 0
+       at tt).
    * - R11
      - At level 0 and ff 125 C, the 254 off units keep their cascodes on, so
        the junction leakage of each switch drain and cascode source (18.8 pA)
@@ -387,7 +388,7 @@ the current DAC, section 3.1). The stretch row bias_overhead_hot prints it.
 ================================================================
 
 Probes were run against the built block, each in its own copy, with the
-layouts built by ``make``. The table below lists the two findings.
+layouts built by ``make``. The table below lists the three findings.
 
 .. list-table::
    :header-rows: 1
@@ -446,3 +447,9 @@ layouts built by ``make``. The table below lists the two findings.
        5.1 pA (-2.34 % at ff 85 C), and the settling step from 2 to 3 at tt
        moved by 1.061 us. These cases stay in the open item (Levels of the
        current DAC tiars_idac, section 3.1).
+   * - X6
+     - An IREF sink of tens of picofarads, or a step from levels 5 to 8,
+       slows the settling, and the user datasheet named neither.
+     - low
+     - The user datasheet states both (sections 3 and 5.3).
+     - None. No bench runs these cases.

@@ -39,8 +39,8 @@ parameter real ref_current = 1.0e-6 from (0:inf);
 parameter real ref_drop = 1.4141107362 from (0:inf);
 parameter real ref_slope = 0.2533242907 from (0:inf);
 
-// settling bench: settle_3to0, the slowest step, 37.2437 us into
-// 1 MOhm and 2 pF, solved for the lag of a first-order current source
+// settling bench: settle_3to0, the slowest of the bench's steps, 37.2437 us
+// into 1 MOhm and 2 pF, solved for the lag of a first-order current source
 parameter real tau = 3.889442e-06 from (0:inf);
 
 real half, code, target, reference;

@@ -119,7 +119,7 @@ At ff 85 C the leakage is 0.228 nA against the 2 nA limit. The code makes no dif
 
 benches/idac/settling.sp loads OUT with 1 MOhm parallel with 2 pF and steps the code through levels 0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0, 4, 3 in one transient, one step every 120 us from 10 us. This holds every ordered pair of levels 0 to 3 once and then the step from 4 to 3, which starts from an output clipped above compliance, because level 4 asks for 1.6 V from 1 MOhm. The step into level 4 has no figure. The code source moves in 1 ps and the bits follow through the include's 1 ns low pass.
 
-After the transient the bench writes V(OUT) into settling_out.txt in its run folder, from which the user datasheet plots the slowest step (Datasheet of the current DAC tiars_idac, section 5.3). Writing it moved no figure (section 2).
+After the transient the bench writes V(OUT) into settling_out.txt in its run folder, from which the user datasheet plots the slowest of the bench's steps (Datasheet of the current DAC tiars_idac, section 5.3). Writing it moved no figure (section 2).
 
 In each window the final value is the mean of the output over the last 10 us. If the output still moves by more than a tenth of the 0.1 % band over those 10 us, the step prints a line that says so and no figure, and the worst case then fails on the missing step. Otherwise the bench finds the last time that |V(OUT) / V_final - 1| crosses 0.1 % and prints it from the step as settle_FROMtoTO in us.
 
@@ -145,7 +145,7 @@ The settling times at each corner, from the `make signoff` run of section 3, are
 | Worst | 37.2 (3 to 0) | 33.5 (3 to 0) | 37.0 (0 to 3) | 36.7 (3 to 0) |
 | Ideal step | 13.77 (-0.34 %) | 13.77 (-0.34 %) | 13.76 (-0.39 %) | 13.77 (-0.34 %) |
 
-The worst step settles in 37.2 us, 63 us inside the limit. The step from the clipped output takes 29.4 us to 30.7 us, no longer than the steps among levels 0 to 3. The load alone has a time constant of 2 us, so an ideal source settles from 3 to 0 in 2 us x ln(0.7 / 0.0001) = 17.7 us. The design review traced the time beyond the load's own to the kick that a step couples into VBP (TIARS design review, finding R10), and these runs did not separate it.
+The worst of the bench's steps settles in 37.2 us, 63 us inside the limit. The step from level 4, whose output is clipped, takes 29.4 us to 30.7 us, no longer than the steps among levels 0 to 3. Steps from levels 5 to 8 are not in the bench and settle more slowly. The load alone has a time constant of 2 us, so an ideal source settles from 3 to 0 in 2 us x ln(0.7 / 0.0001) = 17.7 us. The design review traced the time beyond the load's own to the kick that a step couples into VBP (TIARS design review, finding R10), and these runs did not separate it.
 
 ## 6. Tests
 

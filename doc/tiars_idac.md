@@ -43,16 +43,17 @@ The block is characterised under the conditions below. Every figure of this data
 | Process corners | tt 27 C, ss -40 C with res and cap high, ff 125 C and ff 85 C with res and cap low |
 | IREF | a sink of 1 uA out of the pin, which sets I(0) = IREF / 10 |
 | IREF voltage floor | the sink must work with its pin at 0.326 V (ss, -40 C, level 0, Vout 0.9 V) |
+| IREF capacitance | none beyond the block's own wiring in every figure. Capacitance on IREF slows the settling after a code step, and a sink that adds tens of picofarads can make a step from a clipped level miss the settling row |
 | Vout | 0.1 V to 0.9 V, the compliance range of every level |
 | Digital inputs | 0 V or VDD |
 
-The IREF pin sits at VDD less the gate-source voltage of the reference mirror, which rises at cold. The floor above is the lowest V(IREF) of the four corners in the run of section 9. At 1.62 V supply the pin fell to 0.206 V at tt (Corner crossings of the current DAC tiars_idac, section 2), so a sink that must also serve a low supply needs that floor. The current of each level scales with the sink, with dI(0) / dIREF near 0.1 (row iref_slope in section 4.2).
+The IREF pin sits at VDD less the gate-source voltage of the reference mirror, which rises at cold. The floor above is the lowest V(IREF) of the four corners in the run of section 9, and the sf -40 C crossing read 0.294 V (Corner crossings of the current DAC tiars_idac, section 2). At 1.62 V supply the pin fell to 0.206 V at tt and falls lower at slow and cold, so neither figure is a floor for a low supply. The current of each level scales with the sink, with dI(0) / dIREF near 0.1 (row iref_slope in section 4.2).
 
 ## 4. Specification
 
 ### 4.1 Specification rows
 
-The specification's rows are listed below with the figure of the run of section 9 at each corner. The ratio rows run 40 fixed-seed mismatch samples at tt, and their cell gives the mean less and the mean plus 3 sigma of the samples. The area has no corner and stands in the tt column. A stretch row is printed and gates nothing. The last column is signoff's status of the row.
+The specification's rows are listed below with the figure of the run of section 9 at each corner. The settling figure is the worst of the steps among levels 0 to 3 and from 4 to 3 (section 5.3). The ratio rows run 40 fixed-seed mismatch samples at tt, and their cell gives the mean less and the mean plus 3 sigma of the samples. The area has no corner and stands in the tt column. A stretch row is printed and gates nothing. The last column is signoff's status of the row.
 
 | Row | Description | Limit | Unit | tt, 27 C | ss, -40 C | ff, 125 C | ff, 85 C | Samples | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -132,9 +133,9 @@ The output current of every level over Vout 0.1 V to 0.9 V, normalised to its cu
 
 ### 5.3 Settling
 
-The slowest code step of the run is 3 to 0 at tt, 27 C, into 1 MOhm parallel with 2 pF. The bench prints 37.2 us to the last exit from the 0.1 % band, and the generator reads 37.2 us from the waveform that the bench writes, against a final value taken as the mean of the last 10 us of the 120 us window, as the bench takes it. The generator refuses a waveform whose exit lies more than 0.2 us from the bench's figure.
+The slowest of the bench's code steps is 3 to 0 at tt, 27 C, into 1 MOhm parallel with 2 pF. The run holds every step among levels 0 to 3 and the step from 4 to 3. A step from a higher level, whose output is clipped further above compliance, settles more slowly and is not in the run. The bench prints 37.2 us to the last exit from the 0.1 % band, and the generator reads 37.2 us from the waveform that the bench writes, against a final value taken as the mean of the last 10 us of the 120 us window, as the bench takes it. The generator refuses a waveform whose exit lies more than 0.2 us from the bench's figure.
 
-![Slowest settling step](tiars_idac/settling.png)
+![Slowest of the bench's settling steps](tiars_idac/settling.png)
 
 ### 5.4 Mismatch
 
